@@ -1,0 +1,98 @@
+clk_rx: forwarded clock pair from the RX pads through the receiver, spine driver and spine at code 0
+.include cells/top/clock_path.sp
+
+* SUPPLIES AND BIAS
+Vclock vdd_clock 0 {vdd}
+Iref vdd_clock iref 50u
+Xbias iref vbn vbp vdd_clock 0 bias
+
+* CLOCK PAIR, 800 MHZ
+* 0.4 V pp behind 50 ohm gives +-100 mV across each pad's 50 ohm termination.
+Vclkp srcp 0 PULSE(-0.2 0.2 0.2n 60p 60p 565p 1250p)
+Vclkn srcn 0 PULSE(0.2 -0.2 0.2n 60p 60p 565p 1250p)
+Rsrcp srcp padp 50
+Rsrcn srcn padn 50
+
+* CLOCK PATH
+Xclock padp padn vbn 0 0 0 0 0
++ ck1 ckb1 ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8
++ ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16
++ vdd_clock 0 clock_path
+
+* BIT LOADS
+* Two sampler clock inverters, the deserialiser's clock inverter and 50 um of route come to
+* about 18 fF on each output. Caps stand in for them here because this bench looks at the front end.
+.subckt bench_bit ck ckb vss
+XCck ck vss cap_cmim w=3.5u l=3.5u $ 18 fF
+XCckb ckb vss cap_cmim w=3.5u l=3.5u $ 18 fF
+.ends bench_bit
+
+Xbit1 ck1 ckb1 0 bench_bit
+Xbit2 ck2 ckb2 0 bench_bit
+Xbit3 ck3 ckb3 0 bench_bit
+Xbit4 ck4 ckb4 0 bench_bit
+Xbit5 ck5 ckb5 0 bench_bit
+Xbit6 ck6 ckb6 0 bench_bit
+Xbit7 ck7 ckb7 0 bench_bit
+Xbit8 ck8 ckb8 0 bench_bit
+Xbit9 ck9 ckb9 0 bench_bit
+Xbit10 ck10 ckb10 0 bench_bit
+Xbit11 ck11 ckb11 0 bench_bit
+Xbit12 ck12 ckb12 0 bench_bit
+Xbit13 ck13 ckb13 0 bench_bit
+Xbit14 ck14 ckb14 0 bench_bit
+Xbit15 ck15 ckb15 0 bench_bit
+Xbit16 ck16 ckb16 0 bench_bit
+
+.option method=gear
+.tran 1p 8n
+
+.control
+* clock_path has one supply, so each block's draw is read from its two vdd-side PMOS.
+save all @n.xclock.xrx.xmp1.nsg13_lv_pmos[ids] @n.xclock.xrx.xmp2.nsg13_lv_pmos[ids]
++ @n.xclock.xdrv.xmp1.nsg13_lv_pmos[ids] @n.xclock.xdrv.xmp2.nsg13_lv_pmos[ids]
+run
+
+* SWING ALONG THE SPINE
+meas tran p1_max max v(xclock.p1) from=5.5n to=8n
+meas tran p1_min min v(xclock.p1) from=5.5n to=8n
+meas tran p8_max max v(xclock.p8) from=5.5n to=8n
+meas tran p8_min min v(xclock.p8) from=5.5n to=8n
+meas tran p16_max max v(xclock.p16) from=5.5n to=8n
+meas tran p16_min min v(xclock.p16) from=5.5n to=8n
+let swing_tap1_mv = 1000*(p1_max - p1_min)
+let swing_tap8_mv = 1000*(p8_max - p8_min)
+let swing_far_mv = 1000*(p16_max - p16_min)
+let far_low_mv = 1000*p16_min
+let far_high_mv = 1000*p16_max
+
+* DELAYS FROM THE PAD CROSSING
+meas tran t_pad when v(padp)=v(padn) rise=5
+meas tran t_out when v(xclock.op)=v(xclock.on) rise=5
+meas tran t_sp when v(xclock.sp)=v(xclock.sn) rise=5
+meas tran t_far when v(xclock.p16)=v(xclock.n16) rise=5
+let clk_rx_ps = 1e12*(t_out - t_pad)
+let pad_to_sp_ps = 1e12*(t_sp - t_pad)
+let spine_ps = 1e12*(t_far - t_sp)
+
+* POWER
+let i_clk_rx = @n.xclock.xrx.xmp1.nsg13_lv_pmos[ids] + @n.xclock.xrx.xmp2.nsg13_lv_pmos[ids]
+let i_spine_drv = @n.xclock.xdrv.xmp1.nsg13_lv_pmos[ids] + @n.xclock.xdrv.xmp2.nsg13_lv_pmos[ids]
+meas tran i_rx_avg avg i_clk_rx from=3n to=8n
+meas tran i_drv_avg avg i_spine_drv from=3n to=8n
+meas tran vdd_now find v(vdd_clock) at=3n
+let clk_rx_mw = 1000*vdd_now*i_rx_avg
+let spine_drv_mw = 1000*vdd_now*i_drv_avg
+
+echo "swing_tap1_mv = $&swing_tap1_mv"
+echo "swing_tap8_mv = $&swing_tap8_mv"
+echo "swing_far_mv = $&swing_far_mv"
+echo "far_low_mv = $&far_low_mv"
+echo "far_high_mv = $&far_high_mv"
+echo "clk_rx_ps = $&clk_rx_ps"
+echo "pad_to_sp_ps = $&pad_to_sp_ps"
+echo "spine_ps = $&spine_ps"
+echo "clk_rx_mw = $&clk_rx_mw"
+echo "spine_drv_mw = $&spine_drv_mw"
+.endc
+.end

@@ -1,0 +1,154 @@
+rx_sampler offset trim and decision time
+
+Vdd vdd 0 {vdd}
+
+* CLOCK
+Vck ckr 0 pulse(0 {vdd} 0.2n 37.5p 37.5p 587.5p 1.25n)
+Rck ckr cks 50
+XMp1 ckm cks vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+XMn1 ckm cks 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XMp2 ckd ckm vdd vdd sg13_lv_pmos w=4.48u l=0.13u
+XMn2 ckd ckm 0 0 sg13_lv_nmos w=2.96u l=0.13u
+Vckm ckd ck dc 0
+Cck ck 0 5f
+
+* DATA AND REFERENCE
+* The pulse source stays at zero except in the decision-time run.
+Vinp inpd 0 dc 0
+Vstep inps inpd pulse(0 0 1n 20p 20p 1.23n 2.5n)
+Rinp inps inp 25
+Vinn inns 0 dc 0
+Rinn inns inn 25
+
+* TRIM
+Vt0 t0 0 dc 0
+Vt1 t1 0 dc 0
+Vt2 t2 0 dc 0
+Vt3 t3 0 dc 0
+Vt4 t4 0 dc 0
+Vt5 t5 0 dc 0
+
+Xdut inp inn ck t0 t1 t2 t3 t4 t5 q qb vdd 0 rx_sampler
+
+* DESERIALISER INPUT LOAD
+XMqp qo q vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+XMqn qo q 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XMqbp qbo qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+XMqbn qbo qb 0 0 sg13_lv_nmos w=0.74u l=0.13u
+Cq q 0 2f
+Cqb qb 0 2f
+
+.control
+set num_threads=1
+let vsup = @vdd[dc]
+let vhalf = vsup/2
+let nbisect = 10
+let span = 0.15
+let codes = vector(6)
+let offsets = vector(6)
+
+* TRIM SEARCH AT ZERO INPUT
+let code = 0
+let bit = 5
+while bit >= 0
+  let trial = code + 2^bit
+  let k = 0
+  while k < 6
+    let level = vsup*(floor(trial/2^k) - 2*floor(trial/2^(k+1)))
+    set idx = "$&k"
+    alter vt$idx dc = $&level
+    let k = k + 1
+  end
+  tran 20p 3.95n
+  meas tran d1 find v(q) at=1.2n
+  meas tran d2 find v(q) at=2.45n
+  meas tran d3 find v(q) at=3.7n
+  let ones = (d1 gt vhalf) + (d2 gt vhalf) + (d3 gt vhalf)
+  if ones > 1
+    let code = trial
+  end
+  destroy all
+  let bit = bit - 1
+end
+
+* OFFSET BY INPUT BISECTION
+* Jobs: the search result and the code above it, both ends, and the two codes around mid-scale.
+let codes[0] = code
+let codes[1] = code + 1 - 2*(code eq 63)
+let codes[2] = 0
+let codes[3] = 63
+let codes[4] = 31
+let codes[5] = 33
+let job = 0
+while job < 6
+  let trial = codes[job]
+  let k = 0
+  while k < 6
+    let level = vsup*(floor(trial/2^k) - 2*floor(trial/2^(k+1)))
+    set idx = "$&k"
+    alter vt$idx dc = $&level
+    let k = k + 1
+  end
+  let low = -span
+  let high = span
+  let step = 0
+  while step < nbisect
+    let mid = (low + high)/2
+    alter @vinp[dc] = $&mid
+    tran 20p 3.95n
+    meas tran d1 find v(q) at=1.2n
+    meas tran d2 find v(q) at=2.45n
+    meas tran d3 find v(q) at=3.7n
+    let ones = (d1 gt vhalf) + (d2 gt vhalf) + (d3 gt vhalf)
+    if ones > 1
+      let high = mid
+    else
+      let low = mid
+    end
+    destroy all
+    let step = step + 1
+  end
+  let offsets[job] = (low + high)/2
+  let job = job + 1
+end
+
+* RESULTS
+let pick = abs(offsets[1]) lt abs(offsets[0])
+let trim_code = codes[0] + pick*(codes[1] - codes[0])
+let residual = offsets[0] + pick*(offsets[1] - offsets[0])
+let offset_mv = 1000*abs(residual)
+let lsb_mv = 1000*(offsets[5] - offsets[4])/2
+let trim_low_mv = 1000*offsets[2]
+let trim_high_mv = 1000*offsets[3]
+
+* DECISION TIME AND CLOCK LOAD
+* The input alternates 5 mV either side of the residual offset, so every decision toggles q.
+let k = 0
+while k < 6
+  let level = vsup*(floor(trim_code/2^k) - 2*floor(trim_code/2^(k+1)))
+  set idx = "$&k"
+  alter vt$idx dc = $&level
+  let k = k + 1
+end
+alter @vinp[dc] = $&residual
+alter @vstep[pulse] = [ -5m 5m 1n 20p 20p 1.23n 2.5n ]
+tran 2p 4.6n
+meas tran t_fall trig v(ck) val=$&vhalf rise=1 from=2.6n targ v(q) val=$&vhalf fall=1 from=2.6n
+meas tran t_rise trig v(ck) val=$&vhalf rise=1 from=3.85n targ v(q) val=$&vhalf rise=1 from=3.85n
+meas tran q_ck integ i(vckm) from=3.85n to=4.15n
+let decision_ps = 1e12*t_rise
+if t_fall > t_rise
+  let decision_ps = 1e12*t_fall
+end
+let ck_cap_ff = 1e15*q_ck/vsup
+
+echo "offset_mv = $&offset_mv"
+echo "trim_code = $&trim_code"
+echo "lsb_mv = $&lsb_mv"
+echo "trim_low_mv = $&trim_low_mv"
+echo "trim_high_mv = $&trim_high_mv"
+echo "decision_ps = $&decision_ps"
+echo "ck_cap_ff = $&ck_cap_ff"
+.endc
+
+.end

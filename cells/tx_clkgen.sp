@@ -1,0 +1,135 @@
+.subckt tx_clkgen_dff d clk clkb rstb rst q qn vdd vss
+
+* MASTER
+XMt1n d clkb ma vss sg13_lv_nmos w=0.8u l=0.13u $ input gate, open while clk is low
+XMt1p d clk ma vdd sg13_lv_pmos w=1.2u l=0.13u $ input gate, open while clk is low
+XMa1n mb ma x1 vss sg13_lv_nmos w=1.2u l=0.13u $ NAND with rstb, stacked pair at twice the inverter width
+XMa2n x1 rstb vss vss sg13_lv_nmos w=1.2u l=0.13u $ NAND with rstb, stacked pair at twice the inverter width
+XMa1p mb ma vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ rise matched to the stacked pull-down
+XMa2p mb rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ reset pull-up, static
+XMf1n mf mb vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
+XMf1p mf mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
+XMt2n mf clk ma vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while clk is high
+XMt2p mf clkb ma vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk is high
+
+* SLAVE
+XMt3n mb clk sa vss sg13_lv_nmos w=0.8u l=0.13u $ transfer gate, open while clk is high
+XMt3p mb clkb sa vdd sg13_lv_pmos w=1.2u l=0.13u $ transfer gate, open while clk is high
+XMo1n q sa vss vss sg13_lv_nmos w=1u l=0.13u $ NOR with rst, drives the splitter and one gate
+XMo2n q rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset pull-down, static
+XMo1p q sa x2 vdd sg13_lv_pmos w=3u l=0.13u $ stacked pair, rise matched to the 1u pull-down
+XMo2p x2 rst vdd vdd sg13_lv_pmos w=3u l=0.13u $ stacked pair, rise matched to the 1u pull-down
+XMf2n qn q vss vss sg13_lv_nmos w=1u l=0.13u $ keeper and complementary output, equal to the NOR
+XMf2p qn q vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ keeper and complementary output, equal to the NOR
+XMt4n qn clkb sa vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while clk is low
+XMt4p qn clk sa vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk is low
+
+Cma ma vss 0.5f
+Csa sa vss 0.5f
+.ends tx_clkgen_dff
+
+.subckt tx_clkgen_split a an y yn vdd vss k=1
+XMyn y an vss vss sg13_lv_nmos w={k*1u} l=0.13u $ k sets the load it can drive at about 20 ps
+XMyp y an vdd vdd sg13_lv_pmos w={k*2u} l=0.13u $ twice the NMOS for equal edges
+XMzn yn a vss vss sg13_lv_nmos w={k*1u} l=0.13u $ mirror of XMyn
+XMzp yn a vdd vdd sg13_lv_pmos w={k*2u} l=0.13u $ mirror of XMyp
+
+* CROSS COUPLING
+XMcyn y yn vss vss sg13_lv_nmos w={k*0.3u} l=0.13u $ about a third of the driver, pulls the two crossings together
+XMcyp y yn vdd vdd sg13_lv_pmos w={k*0.6u} l=0.13u $ about a third of the driver, pulls the two crossings together
+XMczn yn y vss vss sg13_lv_nmos w={k*0.3u} l=0.13u $ mirror of XMcyn
+XMczp yn y vdd vdd sg13_lv_pmos w={k*0.6u} l=0.13u $ mirror of XMcyp
+.ends tx_clkgen_split
+
+.subckt tx_clkgen_mux it ic qt qc sel seln yt yc vdd vss
+XMitn it seln yt vss sg13_lv_nmos w=2u l=0.13u $ about 250 ohm into the 1u/2u driver input
+XMitp it sel yt vdd sg13_lv_pmos w=3u l=0.13u $ about 250 ohm into the 1u/2u driver input
+XMicn ic seln yc vss sg13_lv_nmos w=2u l=0.13u $ same as the true side
+XMicp ic sel yc vdd sg13_lv_pmos w=3u l=0.13u $ same as the true side
+XMqtn qt sel yt vss sg13_lv_nmos w=2u l=0.13u $ Q gates equal to I gates, so both settings see one path
+XMqtp qt seln yt vdd sg13_lv_pmos w=3u l=0.13u $ Q gates equal to I gates, so both settings see one path
+XMqcn qc sel yc vss sg13_lv_nmos w=2u l=0.13u $ same as the true side
+XMqcp qc seln yc vdd sg13_lv_pmos w=3u l=0.13u $ same as the true side
+.ends tx_clkgen_mux
+
+.subckt tx_clkgen_drive a an y yn vdd vss k=1
+Xs1 a an b bn vdd vss tx_clkgen_split k={k}
+Xs2 b bn c cn vdd vss tx_clkgen_split k={k*4}
+Xs3 c cn y yn vdd vss tx_clkgen_split k={k*14}
+Cb b vss 1f
+Cbn bn vss 1f
+Cc c vss 2f
+Ccn cn vss 2f
+.ends tx_clkgen_drive
+
+.subckt tx_clkgen ck ckb rstb qsel ci cib cf cfb c4 c4b c8 vdd vss
+
+* INPUT BUFFERS
+XMin1n ckn ck vss vss sg13_lv_nmos w=1u l=0.13u $ about 5 fF on the 50 ohm source
+XMin1p ckn ck vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
+XMin2n ckbuf ckn vss vss sg13_lv_nmos w=3u l=0.13u $ drives four gate pairs of the dividers
+XMin2p ckbuf ckn vdd vdd sg13_lv_pmos w=6u l=0.13u $ twice the NMOS for equal edges
+XMib1n ckbn ckb vss vss sg13_lv_nmos w=1u l=0.13u $ copy of the ck buffer
+XMib1p ckbn ckb vdd vdd sg13_lv_pmos w=2u l=0.13u $ copy of the ck buffer
+XMib2n ckbbuf ckbn vss vss sg13_lv_nmos w=3u l=0.13u $ copy of the ck buffer
+XMib2p ckbbuf ckbn vdd vdd sg13_lv_pmos w=6u l=0.13u $ copy of the ck buffer
+
+* RESET AND SELECT
+XMrn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u $ static, five NOR gates
+XMrp rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, five NOR gates
+XMsn seln qsel vss vss sg13_lv_nmos w=1u l=0.13u $ static, mux gates only
+XMsp seln qsel vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
+XMs2n sel seln vss vss sg13_lv_nmos w=1u l=0.13u $ static, mux gates only
+XMs2p sel seln vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
+
+* I AND Q DIVIDERS
+* The Q flop samples I on the rising edge of ckb instead of dividing ckb on its own.
+* Q is then always the half-period later phase, whatever the reset release did.
+Xdivi iphasen ckbuf ckbbuf rstb rst iphase iphasen vdd vss tx_clkgen_dff
+Xdivq iphase ckbbuf ckbuf rstb rst qphase qphasen vdd vss tx_clkgen_dff
+XMdqn qphase vss vss vss sg13_lv_nmos w=0.8u l=0.13u $ stands in for the Q flop input on iphase
+XMdqp qphase vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stands in for the Q flop input on iphase
+XMdqnn qphasen vss vss vss sg13_lv_nmos w=0.8u l=0.13u $ stands in for the I flop input on iphasen
+XMdqnp qphasen vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stands in for the I flop input on iphasen
+Xspliti iphase iphasen itrue icomp vdd vss tx_clkgen_split k=2
+Xsplitq qphase qphasen qtrue qcomp vdd vss tx_clkgen_split k=2
+
+* MUXES
+* ci passes a copy of the mux held on I, so it leaves with cf.
+Xmuxf itrue icomp qtrue qcomp sel seln cfm cfbm vdd vss tx_clkgen_mux
+Xmuxi itrue icomp qtrue qcomp vss vdd cim cibm vdd vss tx_clkgen_mux
+
+* OUTPUT DRIVERS
+Xdrvf cfm cfbm cf cfb vdd vss tx_clkgen_drive k=1.6
+Xdrvi cim cibm ci cib vdd vss tx_clkgen_drive k=1
+
+* DIVIDE BY 4 AND 8
+Xdiv4 div4n ci cib rstb rst div4 div4n vdd vss tx_clkgen_dff
+XMx1n div8 div4n div8d vss sg13_lv_nmos w=0.8u l=0.13u $ div8 xor div4, held during the 1.25 ns cycle
+XMx1p div8 div4 div8d vdd sg13_lv_pmos w=1.2u l=0.13u $ div8 xor div4, held during the 1.25 ns cycle
+XMx2n div8n div4 div8d vss sg13_lv_nmos w=0.8u l=0.13u $ div8 xor div4, held during the 1.25 ns cycle
+XMx2p div8n div4n div8d vdd sg13_lv_pmos w=1.2u l=0.13u $ div8 xor div4, held during the 1.25 ns cycle
+Xdiv8 div8d ci cib rstb rst div8 div8n vdd vss tx_clkgen_dff
+Xsplit4 div4 div4n c4m c4bm vdd vss tx_clkgen_split k=1
+Xdrv4 c4m c4bm c4 c4b vdd vss tx_clkgen_split k=3
+XMc8an c8m div8n vss vss sg13_lv_nmos w=1u l=0.13u $ inverts qn, equal in delay to the c4 splitter
+XMc8ap c8m div8n vdd vdd sg13_lv_pmos w=2u l=0.13u $ inverts qn, equal in delay to the c4 splitter
+XMc8bn c8n c8m vss vss sg13_lv_nmos w=1u l=0.13u $ second stage, FO3 into the output inverter
+XMc8bp c8n c8m vdd vdd sg13_lv_pmos w=2u l=0.13u $ second stage, FO3 into the output inverter
+XMc8cn c8 c8n vss vss sg13_lv_nmos w=3u l=0.13u $ 8 capture latches and the RTL clock root, about 60 fF
+XMc8cp c8 c8n vdd vdd sg13_lv_pmos w=6u l=0.13u $ 8 capture latches and the RTL clock root, about 60 fF
+
+* WIRE LOADS
+Cwck ckbuf vss 3f $ 30 um to the two dividers
+Cwckb ckbbuf vss 3f
+Cwit itrue vss 4f $ 40 um to the two muxes
+Cwic icomp vss 4f
+Cwqt qtrue vss 4f
+Cwqc qcomp vss 4f
+Cwcfm cfm vss 2f
+Cwcfbm cfbm vss 2f
+Cwcim cim vss 2f
+Cwcibm cibm vss 2f
+Cwd4 div4 vss 2f
+Cwd4n div4n vss 2f
+.ends tx_clkgen
