@@ -1,5 +1,6 @@
 clk_rx: forwarded clock pair from the RX pads through the receiver, spine driver and spine at code 0
 .include cells/top/clock_path.sp
+.include cells/top/bit_load.sp
 
 * SUPPLIES AND BIAS
 Vclock vdd_clock 0 {vdd}
@@ -17,41 +18,34 @@ Rsrcn srcn padn 50
 Xclock padp padn vbn 0 0 0 0 0
 + ck1 ckb1 ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8
 + ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16
-+ vdd_clock 0 clock_path
++ vdd_clock vdd_clock 0 clock_path
 
 * BIT LOADS
-* Two sampler clock inverters, the deserialiser's clock inverter and 50 um of route come to
-* about 18 fF on each output. Caps stand in for them here because this bench looks at the front end.
-.subckt bench_bit ck ckb vss
-XCck ck vss cap_cmim w=3.5u l=3.5u $ 18 fF
-XCckb ckb vss cap_cmim w=3.5u l=3.5u $ 18 fF
-.ends bench_bit
-
-Xbit1 ck1 ckb1 0 bench_bit
-Xbit2 ck2 ckb2 0 bench_bit
-Xbit3 ck3 ckb3 0 bench_bit
-Xbit4 ck4 ckb4 0 bench_bit
-Xbit5 ck5 ckb5 0 bench_bit
-Xbit6 ck6 ckb6 0 bench_bit
-Xbit7 ck7 ckb7 0 bench_bit
-Xbit8 ck8 ckb8 0 bench_bit
-Xbit9 ck9 ckb9 0 bench_bit
-Xbit10 ck10 ckb10 0 bench_bit
-Xbit11 ck11 ckb11 0 bench_bit
-Xbit12 ck12 ckb12 0 bench_bit
-Xbit13 ck13 ckb13 0 bench_bit
-Xbit14 ck14 ckb14 0 bench_bit
-Xbit15 ck15 ckb15 0 bench_bit
-Xbit16 ck16 ckb16 0 bench_bit
+* This bench looks at the front end, so every tap carries bit_load in place of a whole bit.
+Xbit1 ck1 ckb1 0 bit_load
+Xbit2 ck2 ckb2 0 bit_load
+Xbit3 ck3 ckb3 0 bit_load
+Xbit4 ck4 ckb4 0 bit_load
+Xbit5 ck5 ckb5 0 bit_load
+Xbit6 ck6 ckb6 0 bit_load
+Xbit7 ck7 ckb7 0 bit_load
+Xbit8 ck8 ckb8 0 bit_load
+Xbit9 ck9 ckb9 0 bit_load
+Xbit10 ck10 ckb10 0 bit_load
+Xbit11 ck11 ckb11 0 bit_load
+Xbit12 ck12 ckb12 0 bit_load
+Xbit13 ck13 ckb13 0 bit_load
+Xbit14 ck14 ckb14 0 bit_load
+Xbit15 ck15 ckb15 0 bit_load
+Xbit16 ck16 ckb16 0 bit_load
 
 .option method=gear
-.tran 1p 8n
 
 .control
-* clock_path has one supply, so each block's draw is read from its two vdd-side PMOS.
+* clk_rx and spine_drv share one supply, so each block's draw is read from its two vdd-side PMOS.
 save all @n.xclock.xrx.xmp1.nsg13_lv_pmos[ids] @n.xclock.xrx.xmp2.nsg13_lv_pmos[ids]
 + @n.xclock.xdrv.xmp1.nsg13_lv_pmos[ids] @n.xclock.xdrv.xmp2.nsg13_lv_pmos[ids]
-run
+tran 1p 8n
 
 * SWING ALONG THE SPINE
 meas tran p1_max max v(xclock.p1) from=5.5n to=8n

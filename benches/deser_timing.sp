@@ -1,7 +1,7 @@
 rx_deser load window against the rx_clkdiv word clock at the extreme bit clock offsets
 
 .param skew=-100p
-.param period=1250p edge=37.5p start=1n qdelay=130p
+.param period=1250p edge=37.5p start=1n amp=0.2
 
 Vdd vdd 0 {vdd}
 
@@ -20,49 +20,46 @@ Rbitb bit_ckb_src bit_ckb 50
 * RESET, RELEASED BETWEEN DIVIDER EDGES
 Vrst rstb 0 PWL(0 0 3.3n 0 3.35n {vdd})
 
-* SAMPLER OUTPUTS
-* PRBS7 from the all-ones seed, bit 2j on qe after bit clock edge j and bit 2j+1 on qo after
-* the following ckb edge, each qdelay after its clock.
-Vqe qe_src 0 PWL(
-+ 0n 0 0.0375n {vdd} 5n {vdd} 5.0375n 0 12.5n 0 12.5375n {vdd}
-+ 13.75n {vdd} 13.7875n 0 20n 0 20.0375n {vdd} 22.5n {vdd} 22.5375n 0
-+ 27.5n 0 27.5375n {vdd} 28.75n {vdd} 28.7875n 0 30n 0 30.0375n {vdd}
-+ 31.25n {vdd} 31.2875n 0 35n 0 35.0375n {vdd} 40n {vdd} 40.0375n 0
-+ 42.5n 0 42.5375n {vdd} 43.75n {vdd} 43.7875n 0 47.5n 0 47.5375n {vdd}
-+ 48.75n {vdd} 48.7875n 0 50n 0 50.0375n {vdd} 52.5n {vdd} 52.5375n 0
-+ 55n 0 55.0375n {vdd} 58.75n {vdd} 58.7875n 0 60n 0 60.0375n {vdd}
-+ 61.25n {vdd} 61.2875n 0 62.5n 0 62.5375n {vdd} 63.75n {vdd} 63.7875n 0
-+ 66.25n 0 66.2875n {vdd} 72.5n {vdd} 72.5375n 0 73.75n 0 73.7875n {vdd}
-+ 75n {vdd} 75.0375n 0
-+ ) td={start+skew+qdelay-edge/2}
-Vqo qo_src 0 PWL(
-+ 0n 0 0.0375n {vdd} 3.75n {vdd} 3.7875n 0 7.5n 0 7.5375n {vdd}
-+ 8.75n {vdd} 8.7875n 0 11.25n 0 11.2875n {vdd} 12.5n {vdd} 12.5375n 0
-+ 15n 0 15.0375n {vdd} 17.5n {vdd} 17.5375n 0 18.75n 0 18.7875n {vdd}
-+ 21.25n {vdd} 21.2875n 0 22.5n 0 22.5375n {vdd} 23.75n {vdd} 23.7875n 0
-+ 25n 0 25.0375n {vdd} 27.5n {vdd} 27.5375n 0 28.75n 0 28.7875n {vdd}
-+ 33.75n {vdd} 33.7875n 0 35n 0 35.0375n {vdd} 37.5n {vdd} 37.5375n 0
-+ 41.25n 0 41.2875n {vdd} 43.75n {vdd} 43.7875n 0 45n 0 45.0375n {vdd}
-+ 46.25n {vdd} 46.2875n 0 48.75n 0 48.7875n {vdd} 50n {vdd} 50.0375n 0
-+ 51.25n 0 51.2875n {vdd} 55n {vdd} 55.0375n 0 56.25n 0 56.2875n {vdd}
-+ 60n {vdd} 60.0375n 0 62.5n 0 62.5375n {vdd} 65n {vdd} 65.0375n 0
-+ 67.5n 0 67.5375n {vdd} 68.75n {vdd} 68.7875n 0 70n 0 70.0375n {vdd}
-+ 71.25n {vdd} 71.2875n 0 72.5n 0 72.5375n {vdd} 73.75n {vdd} 73.7875n 0
-+ 75n 0 75.0375n {vdd}
-+ ) td={start+skew+period/2+qdelay-edge/2}
-Rqe qe_src qe 50
-Rqo qo_src qo 50
-Cqe qe 0 3f
-Cqo qo 0 3f
+* RECEIVED DATA
+* PRBS7 from the all-ones seed at the pad, +-100 mV after the termination, each bit centred on
+* the sampling edge that takes it (even bits on the bit clock, odd bits on its complement).
+Vdata data_src 0 PWL(
++ 0n {amp} 4.375n {amp} 4.435n {-amp} 8.125n {-amp} 8.185n {amp} 8.75n {amp}
++ 8.81n {-amp} 11.875n {-amp} 11.935n {amp} 13.125n {amp} 13.185n {-amp} 15.625n {-amp}
++ 15.685n {amp} 16.25n {amp} 16.31n {-amp} 16.875n {-amp} 16.935n {amp} 17.5n {amp}
++ 17.56n {-amp} 19.375n {-amp} 19.435n {amp} 21.875n {amp} 21.935n {-amp} 23.125n {-amp}
++ 23.185n {amp} 23.75n {amp} 23.81n {-amp} 25.625n {-amp} 25.685n {amp} 26.25n {amp}
++ 26.31n {-amp} 26.875n {-amp} 26.935n {amp} 28.125n {amp} 28.185n {-amp} 29.375n {-amp}
++ 29.435n {amp} 31.25n {amp} 31.31n {-amp} 31.875n {-amp} 31.935n {amp} 32.5n {amp}
++ 32.56n {-amp} 33.125n {-amp} 33.185n {amp} 33.75n {amp} 33.81n {-amp} 35n {-amp}
++ 35.06n {amp} 38.125n {amp} 38.185n {-amp} 38.75n {-amp} 38.81n {amp} 39.375n {amp}
++ 39.435n {-amp} 41.875n {-amp} 41.935n {amp} 43.75n {amp} 43.81n {-amp} 45.625n {-amp}
++ 45.685n {amp} 46.25n {amp} 46.31n {-amp} 47.5n {-amp} 47.56n {amp} 48.125n {amp}
++ 48.185n {-amp} 49.375n {-amp} 49.435n {amp} 50.625n {amp} 50.685n {-amp} 51.25n {-amp}
++ 51.31n {amp} 52.5n {amp} 52.56n {-amp} 53.125n {-amp} 53.185n {amp} 53.75n {amp}
++ 53.81n {-amp} 54.375n {-amp} 54.435n {amp} 55.625n {amp} 55.685n {-amp} 56.25n {-amp}
++ 56.31n {amp} 58.75n {amp} 58.81n {-amp} 59.375n {-amp} 59.435n {amp} 60.625n {amp}
++ 60.685n {-amp} 62.5n {-amp} 62.56n {amp} 63.75n {amp} 63.81n {-amp} 64.375n {-amp}
++ 64.435n {amp} 65n {amp} 65.06n {-amp} 66.25n {-amp} 66.31n {amp} 66.875n {amp}
++ 66.935n {-amp} 67.5n {-amp} 67.56n {amp} 69.375n {amp} 69.435n {-amp} 70n {-amp}
++ 70.06n {amp} 71.875n {amp} 71.935n {-amp} 73.125n {-amp} 73.185n {amp} 74.375n {amp}
++ 74.435n {-amp} 75.625n {-amp} 75.685n {amp} 76.25n {amp} 76.31n {-amp} 76.875n {-amp}
++ 76.935n {amp} 77.5n {amp} 77.56n {-amp} 78.125n {-amp} 78.185n {amp} 78.75n {amp}
++ 78.81n {-amp} 79.375n {-amp} 79.435n {amp}
++ ) td={start+skew-period/4-30p}
+Rdata data_src pad 50
+Xterm pad 0 rx_term
+Xeven pad 0 bit_ck 0 0 0 0 0 vdd qe even_qb vdd 0 rx_sampler
+Xodd pad 0 bit_ckb 0 0 0 0 0 vdd qo odd_qb vdd 0 rx_sampler
 
 * DEVICES UNDER TEST
 Xdivider tap_ck tap_ckb rstb q4 vdd 0 rx_clkdiv
 Xdeser qe qo bit_ck bit_ckb q4 r0 r1 r2 r3 r4 r5 r6 r7 vdd 0 rx_deser
 
 * LOADS
-* q4 also reaches fifteen other rx_deser inputs (about 2 fF each), 1 mm of route and the
+* q4 also reaches fifteen other rx_deser inputs (about 3 fF each), 1 mm of route and the
 * RTL clock root.
-Cq4 q4 0 140f
+Cq4 q4 0 150f
 Cr0 r0 0 5f
 Cr1 r1 0 5f
 Cr2 r2 0 5f
@@ -79,6 +76,7 @@ compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 
 + 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1
 let errors = 0
 
+* CODE 0 AT TAP 1 (BIT CLOCK 100 PS EARLY), CODE 31 AT TAP 16 (130 PS LATE)
 foreach code 0 31
   if $code = 0
     alterparam skew=-100p
@@ -86,7 +84,7 @@ foreach code 0 31
     alterparam skew=130p
   end
   reset
-  tran 2p 82n
+  tran 10p 82n
 
   meas tran supply find v(vdd) at=1n
   let half = supply/2
@@ -99,21 +97,25 @@ foreach code 0 31
   let word = 0
   repeat 13
     let edge = word + 2
-    let tload = 0
     meas tran tload when v(xdeser.load)=$&half rise=$&edge
     let before = tload - period
     let after = tload + period
+    * Each window holds one shift edge, so a register output changed in it exactly when its
+    * level differs at the two ends. Only then is the crossing measured.
     foreach node even1 even2 even3 even4 odd1 odd2 odd3 odd4
-      let change = -1
-      meas tran change when v(xdeser.$node)=$&half cross=last from=$&before to=$&tload
-      if change > 0
+      meas tran first find v(xdeser.$node) at=$&before
+      meas tran middle find v(xdeser.$node) at=$&tload
+      meas tran last find v(xdeser.$node) at=$&after
+      let moved = abs(middle - first)
+      if moved > half
+        meas tran change when v(xdeser.$node)=$&half cross=last from=$&before to=$&tload
         if tload - change < setup
           let setup = tload - change
         end
       end
-      let change = -1
-      meas tran change when v(xdeser.$node)=$&half cross=1 from=$&tload to=$&after
-      if change > 0
+      let moved = abs(last - middle)
+      if moved > half
+        meas tran change when v(xdeser.$node)=$&half cross=1 from=$&tload to=$&after
         if change - tload < hold
           let hold = change - tload
         end

@@ -92,10 +92,12 @@ let duty31_pct = duty[31]
 * APERTURE SEARCH
 * A 100 mV data step on the even sampler is moved against the clock at codes 0 and 31, and
 * the step time where the decision flips is the aperture. The window opens 300 ps ahead of
-* the ck crossing so the earlier decision still sees the old bit.
+* the ck crossing so the earlier decision still sees the old bit. Both ends are simulated
+* first, and a window that does not flip voids the aperture figures alone.
 alterparam dlo = -0.05
 alterparam dhi = 0.05
 let aperture = vector(2)
+let unbracketed = 0
 let which = 0
 repeat 2
   let code = 31*which
@@ -108,6 +110,20 @@ repeat 2
   let early = edge[code] - 300e-12
   let late = edge[code] + 200e-12
   let sense = edge[code] + 800e-12
+  let ends = vector(2)
+  let side = 0
+  repeat 2
+    let middle = early + side*(late - early)
+    alterparam tstep = $&middle
+    reset
+    tran 10p 5.4n
+    let qnow = -1
+    meas tran qnow find v(qe) at=$&sense > /dev/null
+    let ends[side] = qnow
+    destroy all
+    let side = side + 1
+  end
+  let unbracketed = unbracketed + (ends[0] lt half) + (ends[1] gt half)
   repeat 9
     let middle = 0.5*(early + late)
     alterparam tstep = $&middle
@@ -115,7 +131,6 @@ repeat 2
     tran 10p 5.4n
     let qnow = -1
     meas tran qnow find v(qe) at=$&sense > /dev/null
-    let failed = failed + (qnow lt -0.5)
     if qnow gt half
       let early = middle
     else
@@ -139,13 +154,17 @@ if failed eq 0
   echo "delay31_ps = $&delay31_ps"
   echo "duty0_pct = $&duty0_pct"
   echo "duty31_pct = $&duty31_pct"
+else
+  echo "deskew: $&failed delay measurements failed"
+end
+if unbracketed eq 0
   echo "aperture0_ps = $&aperture0_ps"
   echo "aperture31_ps = $&aperture31_ps"
   echo "ck_to_aperture_ps = $&ck_to_aperture_ps"
 else
-  echo "deskew: $&failed measurements failed"
+  echo "deskew: the sampler decision did not flip inside the aperture window"
 end
-print delay > delay_table.txt
+print delay duty > delay_table.txt
 .endc
 
 .end

@@ -7,12 +7,12 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 .include tests/cases/lane_words.sp
 
 * CODES AND TIMING
-.param code=8
+.param code=0
 .param trim_even=32 trim_odd=32
-.param tfirst=2.5n
-.param tword={tfirst+0.3n}
-.param tbit={tfirst+4.0n}
-.param tstop=125n tsettle=30n
+* First word 0.3 ns after the first rise of c8, which follows rstb by a fixed count of ck edges
+.param tword=3.81n
+.param tbit=3.25n
+.param tstop=115n tsettle=28n
 
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
 
@@ -106,25 +106,17 @@ Cr5 r5 0 3f
 Cr6 r6 0 3f
 Cr7 r7 0 3f
 
-.option method=gear
-.tran 2p {tstop}
 
 .meas tran i_tx_lane avg i(vtx_lane) from={tsettle} to={tstop}
 .meas tran i_rx_lane avg i(vrx_lane) from={tsettle} to={tstop}
 .meas tran i_tx_clock avg i(vtx_clock) from={tsettle} to={tstop}
 .meas tran i_rx_clock avg i(vrx_clock) from={tsettle} to={tstop}
 .meas tran i_rx_buffers avg i(vrx_buffers) from={tsettle} to={tstop}
-.meas tran dclk_s trig v(rxclkp,rxclkn) val=0 rise=20 targ v(ck16) val={vdd/2} rise=20
-.meas tran dclk_ps param='dclk_s*1e12'
-.meas tran tword param='tword'
-.meas tran deskew_code param='code'
-.meas tran trim_even_code param='trim_even'
-.meas tran trim_odd_code param='trim_odd'
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+tran 10p 115n
 wrdata lane_wave.txt v(rxpad) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(ck16) v(rxclkp) v(rxclkn)
 .endc
 .end

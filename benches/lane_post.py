@@ -1,25 +1,41 @@
 """Figures of the transistor lane from the files its deck wrote in $SIGNOFF_DIR."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 from lane_words import sent_bits
-from measure import MeasureError, compare, energy_pj_per_bit, eye, log_values, read_wrdata, sample_words
+from measure import (
+    MeasureError, compare, crossings, delay_after, energy_pj_per_bit, eye_scan, log_values, phase_offset, read_wrdata, sample_words)
 
 UNIT = 625e-12
 RATE = 1 / UNIT
-SETTLE = 30e-9
+SETTLE = 28e-9
 WAVES = "lane_wave.txt"
 SENT_BITS = 200
 OUTPUTS = [f"v(r{bit})" for bit in range(8)]
 SUPPLIES = ["i_tx_lane", "i_rx_lane", "i_tx_clock", "i_rx_clock", "i_rx_buffers"]
+PARAMETERS = ["tword", "code", "trim_even", "trim_odd"]
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def deck_parameters(text, names):
+    """Plain numeric .param values of the run's deck; the last definition wins, as in ngspice."""
+    found = {}
+    for line in re.findall(r"(?mi)^\.param\s+(.*)$", text):
+        for name, number, suffix in re.findall(r"(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)(?=\s|$)", line):
+            found[name.lower()] = float(number) * SCALE[suffix.lower()]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the run's deck gives no plain value of {', '.join(missing)}")
+    return {name: found[name] for name in names}
 
 
 def figures(folder):
-    waves = read_wrdata(folder / WAVES, ["time", "v(rxpad)", "v(q4)", "v(vdd_tx_lane)", *OUTPUTS])
+    waves = read_wrdata(folder / WAVES, ["time", "v(rxpad)", "v(q4)", "v(vdd_tx_lane)", "v(rxclkp)", "v(ck16)", *OUTPUTS])
     log = (folder / "run.log").read_text(errors="replace")
-    values = log_values(log, [*SUPPLIES, "tword"])
+    values = log_values(log, SUPPLIES) | deck_parameters((folder / "run.sp").read_text(errors="replace"), PARAMETERS)
     volts = float(waves["v(vdd_tx_lane)"].mean())
     time, sent = waves["time"], sent_bits(SENT_BITS)
 
@@ -27,12 +43,21 @@ def figures(folder):
     bits, errors = compare([bit for word in words for bit in word], sent)
 
     skip = int((SETTLE - values["tword"]) // UNIT)
-    height, width = eye(time, waves["v(rxpad)"], sent, values["tword"], UNIT, skip=skip)
+    found = eye_scan(time, waves["v(rxpad)"], sent, values["tword"], UNIT, skip=skip)
 
-    lane = -(values["i_tx_lane"] + values["i_rx_lane"])
-    clock = -(values["i_tx_clock"] + values["i_rx_clock"])
-    energy = energy_pj_per_bit(lane, clock, -values["i_rx_buffers"], volts, RATE)
-    return {"bits": bits, "errors": errors, "eye_height_mv": height * 1e3, "eye_width_ui": width, "energy_pj_per_bit": energy}
+    lane_amps = -(values["i_tx_lane"] + values["i_rx_lane"])
+    clock_amps = -(values["i_tx_clock"] + values["i_rx_clock"])
+    energy = energy_pj_per_bit(lane_amps, clock_amps, -values["i_rx_buffers"], volts, RATE)
+    rising, falling = (crossings(time, waves["v(ck16)"], volts / 2, rising=edge) for edge in (True, False))
+    delay = delay_after(crossings(time, waves["v(rxclkp)"], 0.0), rising, SETTLE)
+    result = {"bits": bits, "errors": errors, "eye_height_mv": found["height"] * 1e3, "eye_width_ui": found["width"],
+              "energy_pj_per_bit": energy, "dclk_ck_ps": delay * 1e12, "deskew_code": values["code"],
+              "trim_even_code": values["trim_even"], "trim_odd_code": values["trim_odd"]}
+    if found["centre"] is not None:
+        for name, edges in (("even", rising), ("odd", falling)):
+            offset = phase_offset(edges[edges >= SETTLE], values["tword"], found["centre"], UNIT)
+            result[f"ck_{name}_offset_ps"] = offset * 1e12
+    return result
 
 
 def main():

@@ -41,7 +41,7 @@ def uniform(time, value, start, stop, step):
 
 # EYE
 
-def eye(time, value, bits, first, unit, threshold=0.0, step=1e-12, latencies=64, skip=0):
+def eye_scan(time, value, bits, first, unit, threshold=0.0, step=1e-12, latencies=64, skip=0):
     """Eye height (V) and width (UI) of a waveform that carries bits, bit n launched at first + n*unit.
 
     The waveform is folded on the unit interval for every whole-UI latency; the opening at a total
@@ -49,7 +49,8 @@ def eye(time, value, bits, first, unit, threshold=0.0, step=1e-12, latencies=64,
     after the first skip. The width is the longest
     run of delays where every one lies above the threshold and every zero below it, and the height
     the largest opening inside that run. With no such run the width is 0 and the height is the
-    largest opening anywhere, which is negative for a closed eye.
+    largest opening anywhere, which is negative for a closed eye. The centre is the middle of that
+    run, as a time after first modulo the unit interval (None for a closed eye).
     """
     bits = np.asarray(bits)
     points = int(round(unit / step))
@@ -81,8 +82,23 @@ def eye(time, value, bits, first, unit, threshold=0.0, step=1e-12, latencies=64,
                 best, best_start = index - start, start
             start = None
     if best == 0:
-        return float(opening.max()), 0.0
-    return float(opening[best_start:best_start + best].max()), best / points
+        return {"height": float(opening.max()), "width": 0.0, "centre": None}
+    centre = ((best_start + best / 2) % points) * step
+    return {"height": float(opening[best_start:best_start + best].max()), "width": best / points, "centre": centre}
+
+
+def eye(time, value, bits, first, unit, **options):
+    """(height in V, width in UI) of eye_scan."""
+    found = eye_scan(time, value, bits, first, unit, **options)
+    return found["height"], found["width"]
+
+
+def phase_offset(moments, first, centre, unit):
+    """Median offset of the moments from the eye centre, wrapped into half a unit interval either side."""
+    if len(moments) == 0:
+        raise MeasureError("no edge to place against the eye")
+    offsets = (np.asarray(moments) - first - centre + unit / 2) % unit - unit / 2
+    return float(np.median(offsets))
 
 
 # BITS
@@ -121,6 +137,25 @@ def compare(received, sent):
     return len(received), errors
 
 
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, by linear interpolation."""
+    sign = 1 if rising else -1
+    index = np.nonzero((sign * (value[:-1] - level) < 0) & (sign * (value[1:] - level) >= 0))[0]
+    return time[index] + (level - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
+
+
+def delay_after(triggers, targets, start):
+    """Median delay from each trigger after start to the first target that follows it."""
+    delays = []
+    for moment in triggers[triggers >= start]:
+        later = targets[targets > moment]
+        if len(later):
+            delays.append(later[0] - moment)
+    if not delays:
+        raise MeasureError("no target edge follows a trigger edge")
+    return float(np.median(delays))
+
+
 # ENERGY
 
 def energy_pj_per_bit(lane_amps, clock_amps, buffer_amps, volts, rate, bits_sharing=16):
@@ -132,11 +167,15 @@ def energy_pj_per_bit(lane_amps, clock_amps, buffer_amps, volts, rate, bits_shar
 
 
 def log_values(text, names):
-    """Values of ngspice .meas lines 'name = number' in a run log; each name must appear exactly once."""
+    """Values of ngspice .meas lines 'name = number' in a run log.
+
+    ngspice prints the measures again when a batch run ends, so a name may repeat, but only with
+    one value.
+    """
     found = {}
     for name in names:
-        hits = re.findall(rf"(?mi)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+        hits = {float(hit) for hit in re.findall(rf"(?mi)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)}
         if len(hits) != 1:
-            raise MeasureError(f"the log has {len(hits)} values of {name}")
-        found[name] = float(hits[0])
+            raise MeasureError(f"the log has {len(hits)} distinct values of {name}")
+        found[name] = hits.pop()
     return found

@@ -6,7 +6,8 @@ XMp1 pref pref vdd vdd sg13_lv_pmos w=4u l=0.18u ng=1 $ reference at the tail's 
 XMp2 tail pref vdd vdd sg13_lv_pmos w=160u l=0.18u ng=40 $ 4 mA tail, 40x the reference
 
 * INPUT PAIR
-* The pair sits in its own n-well tied to the tail. With the gates near 0 V this keeps about 0.6 V for the tail source.
+* The pair's n-well is tied to the tail to remove body effect. With the gates near 0 V this
+* leaves the tail source about 0.6 V of headroom.
 XMp3 op an tail tail sg13_lv_pmos w=200u l=0.13u ng=40 $ 10 uA/um, steers most of the tail on 0.2 V
 XMp4 on ip tail tail sg13_lv_pmos w=200u l=0.13u ng=40 $ matched to XMp3
 

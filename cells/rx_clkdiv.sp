@@ -33,9 +33,8 @@ XMp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 $ twice the NMOS for even edge
 .subckt rx_clkdiv ck ckb rstb q4 vdd vss
 
 * DIVIDER CLOCKS
-* The divider runs on the falling edge of ck through a single inverting stage. The q4 path
-* (clock stage, flop, output driver, load buffer in rx_deser) then trails the shift path in
-* rx_deser by about 100 ps, which puts the load edge near the middle of the shift window.
+* The divider runs on the falling edge of ck, so the load edge in rx_deser falls half a period
+* after its shift edge. rx_deser delays its shift clock to match the rest of the q4 path.
 Xclock ck clock vdd vss rx_clkdiv_inv wn=1u wp=2u $ eight clock gates of four flops plus route, about 10 fF
 Xclockb ckb clockb vdd vss rx_clkdiv_inv wn=1u wp=2u $ matched to the ck path
 Cclock clock vss 3f

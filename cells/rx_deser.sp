@@ -23,7 +23,7 @@ XMp8 slavek clk slave vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ keeper gate, closes
 
 .subckt rx_deser_inv a y vdd vss wn=0.5u wp=1u l=0.13u
 XMn1 y a vss vss sg13_lv_nmos w={wn} l={l} ng=1 $ size set per instance by its fan-out or delay
-XMp1 y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 $ twice the NMOS for even edges
+XMp1 y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 $ set per instance for equal rise and fall
 .ends rx_deser_inv
 
 .subckt rx_deser qe qo ck ckb q4 r0 r1 r2 r3 r4 r5 r6 r7 vdd vss
@@ -33,15 +33,15 @@ XMp1 y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 $ twice the NMOS for even edges
 * tap-8 ck through rx_clkdiv and the load buffer below, so the load edge stays in the middle
 * of the shift window at every corner instead of drifting with gate delay.
 Xshift1 ck shift_a vdd vss rx_deser_inv wn=0.5u wp=1u $ keeps the load on the bit_clkbuf output near 2 fF
-Xshift2 shift_a shift_b vdd vss rx_deser_inv wn=0.5u wp=1u l=0.25u $ long channel, about 50 ps a stage
-Xshift3 shift_b shift_c vdd vss rx_deser_inv wn=0.5u wp=1u l=0.25u $ long channel, about 50 ps a stage
-Xshift4 shift_c shift_d vdd vss rx_deser_inv wn=0.5u wp=1u l=0.25u $ long channel, about 50 ps a stage
+Xshift2 shift_a shift_b vdd vss rx_deser_inv wn=0.5u wp=1.6u l=0.25u $ long channel for about 60 ps a stage, PMOS widened for equal edges
+Xshift3 shift_b shift_c vdd vss rx_deser_inv wn=0.5u wp=1.6u l=0.25u $ long channel for about 60 ps a stage, PMOS widened for equal edges
+Xshift4 shift_c shift_d vdd vss rx_deser_inv wn=0.5u wp=1.6u l=0.25u $ long channel for about 60 ps a stage, PMOS widened for equal edges
 Xshift5 shift_d shift_e vdd vss rx_deser_inv wn=0.7u wp=1.4u $ fan-out of four into the last stage
 Xshift6 shift_e shift vdd vss rx_deser_inv wn=2u wp=4u $ clock gates of nine flops plus route, about 20 fF
 Xshiftb1 ckb shiftb_a vdd vss rx_deser_inv wn=0.5u wp=1u $ matched to the ck path
-Xshiftb2 shiftb_a shiftb_b vdd vss rx_deser_inv wn=0.5u wp=1u l=0.25u $ matched to the ck path
-Xshiftb3 shiftb_b shiftb_c vdd vss rx_deser_inv wn=0.5u wp=1u l=0.25u $ matched to the ck path
-Xshiftb4 shiftb_c shiftb_d vdd vss rx_deser_inv wn=0.5u wp=1u l=0.25u $ matched to the ck path
+Xshiftb2 shiftb_a shiftb_b vdd vss rx_deser_inv wn=0.5u wp=1.6u l=0.25u $ matched to the ck path
+Xshiftb3 shiftb_b shiftb_c vdd vss rx_deser_inv wn=0.5u wp=1.6u l=0.25u $ matched to the ck path
+Xshiftb4 shiftb_c shiftb_d vdd vss rx_deser_inv wn=0.5u wp=1.6u l=0.25u $ matched to the ck path
 Xshiftb5 shiftb_d shiftb_e vdd vss rx_deser_inv wn=0.7u wp=1.4u $ matched to the ck path
 Xshiftb6 shiftb_e shiftb vdd vss rx_deser_inv wn=2u wp=4u $ matched to the ck path
 Cshift shift vss 6f
@@ -49,7 +49,8 @@ Cshiftb shiftb vss 6f
 
 * EVEN STREAM
 * qe is first taken on the ckb edge, half a period after the sampler decided. Taking it on ck
-* would leave only the sampler's own 100 ps clock-to-q, less the local clock delay, as hold.
+* would leave only the sampler's own clock-to-q (about 90 ps), less the local clock delay, as
+* hold.
 Xeven0 qe even0 shiftb shift vdd vss rx_deser_flop
 Xeven1 even0 even1 shift shiftb vdd vss rx_deser_flop
 Xeven2 even1 even2 shift shiftb vdd vss rx_deser_flop
@@ -57,8 +58,8 @@ Xeven3 even2 even3 shift shiftb vdd vss rx_deser_flop
 Xeven4 even3 even4 shift shiftb vdd vss rx_deser_flop
 
 * ODD STREAM
-* The first odd flop moves qo from the ckb domain onto ck. qo settles 130 ps after ckb
-* rises, so it has half a period of setup left before the next ck edge.
+* The first odd flop moves qo from the ckb domain onto ck. With the shift clock 310 ps behind
+* ck, qo keeps about 400 ps of hold and 850 ps of setup there.
 Xodd1 qo odd1 shift shiftb vdd vss rx_deser_flop
 Xodd2 odd1 odd2 shift shiftb vdd vss rx_deser_flop
 Xodd3 odd2 odd3 shift shiftb vdd vss rx_deser_flop

@@ -7,8 +7,9 @@
 * solve of that cross-section (oxide below the passivation, air above) gives per line and mm:
 * L = 0.469 nH, mutual 0.029 nH (K = 0.062), C to ground 77.2 fF, C between lines 3.4 fF,
 * R = 2.75 ohm (0.011 ohm/sq). Unloaded the odd mode is 72 ohm and 6.1 ps/mm.
-* Each bit_clkbuf hangs about 25 fF on every line at each 62.5 um tap, 400 fF/mm. Loaded the
-* line is sqrt(L/(C+Cl)) = 30 ohm odd (32 ohm even) and sqrt(L(C+Cl)) = 14.6 ps/mm.
+* Each bit_clkbuf input shows about 13 fF per line at 1 GHz and its stub adds 2 fF, so Cl is
+* 15 fF a tap or 240 fF/mm. Loaded the line is sqrt(L/(C+Cl)) = 37 ohm odd (40 ohm even) and
+* sqrt(L(C+Cl)) = 11.9 ps/mm.
 
 * LINE
 Xseg1 sp sn p1 n1 vss spine_segment
@@ -29,8 +30,8 @@ Xseg15 p14 n14 p15 n15 vss spine_segment
 Xseg16 p15 n15 p16 n16 vss spine_segment
 
 * FAR-END TERMINATION
-XRp p16 vss vss rppd w=20u l=2.1u b=0 $ 31 ohm, between the loaded odd and even impedance
-XRn n16 vss vss rppd w=20u l=2.1u b=0 $ matched to XRp
+XRp p16 vss vss rppd w=20u l=2.6u b=0 $ 37 ohm, the loaded odd-mode impedance
+XRn n16 vss vss rppd w=20u l=2.6u b=0 $ matched to XRp
 .ends spine
 
 * 15.625 UM SECTION

@@ -7,38 +7,52 @@ XMa1n mb ma x1 vss sg13_lv_nmos w=1.2u l=0.13u $ NAND with rstb, stacked pair at
 XMa2n x1 rstb vss vss sg13_lv_nmos w=1.2u l=0.13u $ NAND with rstb, stacked pair at twice the inverter width
 XMa1p mb ma vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ rise matched to the stacked pull-down
 XMa2p mb rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ reset pull-up, static
-XMf1n mf mb vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
-XMf1p mf mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
+XMf1n mf mb vss vss sg13_lv_nmos w=0.6u l=0.13u $ keeper, also drives the complementary slave
+XMf1p mf mb vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ keeper, also drives the complementary slave
 XMt2n mf clk ma vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while clk is high
 XMt2p mf clkb ma vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk is high
 
-* SLAVE
+* SLAVES
+* Two slaves, one from mb and one from mf, give q and qn one gate delay each after clk.
+* An inverter between q and qn would put a gate of skew on every crossing.
 XMt3n mb clk sa vss sg13_lv_nmos w=0.8u l=0.13u $ transfer gate, open while clk is high
-XMt3p mb clkb sa vdd sg13_lv_pmos w=1.2u l=0.13u $ transfer gate, open while clk is high
-XMo1n q sa vss vss sg13_lv_nmos w=1u l=0.13u $ NOR with rst, drives the splitter and one gate
+XMt3p mb clkb sa vdd sg13_lv_pmos w=1.6u l=0.13u $ transfer gate, wide PMOS so sa rises as fast as it falls
+XMo1n q sa vss vss sg13_lv_nmos w=1.5u l=0.13u $ NOR with rst, fall equal to the NAND below
 XMo2n q rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset pull-down, static
-XMo1p q sa x2 vdd sg13_lv_pmos w=3u l=0.13u $ stacked pair, rise matched to the 1u pull-down
-XMo2p x2 rst vdd vdd sg13_lv_pmos w=3u l=0.13u $ stacked pair, rise matched to the 1u pull-down
-XMf2n qn q vss vss sg13_lv_nmos w=1u l=0.13u $ keeper and complementary output, equal to the NOR
-XMf2p qn q vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ keeper and complementary output, equal to the NOR
-XMt4n qn clkb sa vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while clk is low
-XMt4p qn clk sa vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk is low
+XMo1p q sa x2 vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ stacked pair, rise equal to the NAND's stacked pull-down
+XMo2p x2 rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ stacked pair, rise equal to the NAND's stacked pull-down
+XMf2n sf q vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
+XMf2p sf q vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
+XMt4n sf clkb sa vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while clk is low
+XMt4p sf clk sa vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk is low
+
+XMt5n mf clk sb vss sg13_lv_nmos w=0.8u l=0.13u $ copy of the true transfer gate
+XMt5p mf clkb sb vdd sg13_lv_pmos w=1.6u l=0.13u $ copy of the true transfer gate
+XMn1n qn sb x3 vss sg13_lv_nmos w=2u l=0.13u $ NAND with rstb, stacked pair, fall equal to the NOR's stacked pull-up
+XMn2n x3 rstb vss vss sg13_lv_nmos w=2u l=0.13u $ NAND with rstb, stacked pair, fall equal to the NOR's stacked pull-up
+XMn1p qn sb vdd vdd sg13_lv_pmos w=2.2u l=0.13u $ rise equal to the NOR's 1.5u pull-down
+XMn2p qn rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ reset pull-up, static
+XMf3n sbf qn vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
+XMf3p sbf qn vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
+XMt6n sbf clkb sb vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while clk is low
+XMt6p sbf clk sb vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk is low
 
 Cma ma vss 0.5f
 Csa sa vss 0.5f
+Csb sb vss 0.5f
 .ends tx_clkgen_dff
 
 .subckt tx_clkgen_split a an y yn vdd vss k=1
-XMyn y an vss vss sg13_lv_nmos w={k*1u} l=0.13u $ k sets the load it can drive at about 20 ps
-XMyp y an vdd vdd sg13_lv_pmos w={k*2u} l=0.13u $ twice the NMOS for equal edges
-XMzn yn a vss vss sg13_lv_nmos w={k*1u} l=0.13u $ mirror of XMyn
-XMzp yn a vdd vdd sg13_lv_pmos w={k*2u} l=0.13u $ mirror of XMyp
+XMyn y an vss vss sg13_lv_nmos w={k*1u} l=0.13u ng={max(1, floor(k/2+0.5))} $ k sets the load, 2 um fingers
+XMyp y an vdd vdd sg13_lv_pmos w={k*2u} l=0.13u ng={max(1, floor(k+0.5))} $ twice the NMOS for equal edges
+XMzn yn a vss vss sg13_lv_nmos w={k*1u} l=0.13u ng={max(1, floor(k/2+0.5))} $ mirror of XMyn
+XMzp yn a vdd vdd sg13_lv_pmos w={k*2u} l=0.13u ng={max(1, floor(k+0.5))} $ mirror of XMyp
 
 * CROSS COUPLING
-XMcyn y yn vss vss sg13_lv_nmos w={k*0.3u} l=0.13u $ about a third of the driver, pulls the two crossings together
-XMcyp y yn vdd vdd sg13_lv_pmos w={k*0.6u} l=0.13u $ about a third of the driver, pulls the two crossings together
-XMczn yn y vss vss sg13_lv_nmos w={k*0.3u} l=0.13u $ mirror of XMcyn
-XMczp yn y vdd vdd sg13_lv_pmos w={k*0.6u} l=0.13u $ mirror of XMcyp
+XMcyn y yn vss vss sg13_lv_nmos w={k*0.25u} l=0.13u ng={max(1, floor(k/8+0.5))} $ a quarter of the driver, pulls the two crossings together
+XMcyp y yn vdd vdd sg13_lv_pmos w={k*0.5u} l=0.13u ng={max(1, floor(k/4+0.5))} $ a quarter of the driver, pulls the two crossings together
+XMczn yn y vss vss sg13_lv_nmos w={k*0.25u} l=0.13u ng={max(1, floor(k/8+0.5))} $ mirror of XMcyn
+XMczp yn y vdd vdd sg13_lv_pmos w={k*0.5u} l=0.13u ng={max(1, floor(k/4+0.5))} $ mirror of XMcyp
 .ends tx_clkgen_split
 
 .subckt tx_clkgen_mux it ic qt qc sel seln yt yc vdd vss
@@ -67,12 +81,12 @@ Ccn cn vss 2f
 * INPUT BUFFERS
 XMin1n ckn ck vss vss sg13_lv_nmos w=1u l=0.13u $ about 5 fF on the 50 ohm source
 XMin1p ckn ck vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
-XMin2n ckbuf ckn vss vss sg13_lv_nmos w=3u l=0.13u $ drives four gate pairs of the dividers
-XMin2p ckbuf ckn vdd vdd sg13_lv_pmos w=6u l=0.13u $ twice the NMOS for equal edges
+XMin2n ckbuf ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ drives four gate pairs of the dividers
+XMin2p ckbuf ckn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ twice the NMOS for equal edges
 XMib1n ckbn ckb vss vss sg13_lv_nmos w=1u l=0.13u $ copy of the ck buffer
 XMib1p ckbn ckb vdd vdd sg13_lv_pmos w=2u l=0.13u $ copy of the ck buffer
-XMib2n ckbbuf ckbn vss vss sg13_lv_nmos w=3u l=0.13u $ copy of the ck buffer
-XMib2p ckbbuf ckbn vdd vdd sg13_lv_pmos w=6u l=0.13u $ copy of the ck buffer
+XMib2n ckbbuf ckbn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ copy of the ck buffer
+XMib2p ckbbuf ckbn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ copy of the ck buffer
 
 * RESET AND SELECT
 XMrn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u $ static, five NOR gates
@@ -87,17 +101,20 @@ XMs2p sel seln vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
 * Q is then always the half-period later phase, whatever the reset release did.
 Xdivi iphasen ckbuf ckbbuf rstb rst iphase iphasen vdd vss tx_clkgen_dff
 Xdivq iphase ckbbuf ckbuf rstb rst qphase qphasen vdd vss tx_clkgen_dff
-XMdqn qphase vss vss vss sg13_lv_nmos w=0.8u l=0.13u $ stands in for the Q flop input on iphase
-XMdqp qphase vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stands in for the Q flop input on iphase
-XMdqnn qphasen vss vss vss sg13_lv_nmos w=0.8u l=0.13u $ stands in for the I flop input on iphasen
-XMdqnp qphasen vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ stands in for the I flop input on iphasen
-Xspliti iphase iphasen itrue icomp vdd vss tx_clkgen_split k=2
-Xsplitq qphase qphasen qtrue qcomp vdd vss tx_clkgen_split k=2
+* Two unused flops load qphase and qphasen as the two real inputs load iphase and iphasen,
+* one with its master open and one with it shut when the phase changes.
+Xdumq qphase ckbuf ckbbuf rstb rst dumq dumqn vdd vss tx_clkgen_dff
+Xdumi qphasen ckbbuf ckbuf rstb rst dumi dumin vdd vss tx_clkgen_dff
+Xsplitfi iphase iphasen itrue icomp vdd vss tx_clkgen_split k=1.5
+Xsplitfq qphase qphasen qtrue qcomp vdd vss tx_clkgen_split k=1.5
+Xsplitci iphase iphasen itrue2 icomp2 vdd vss tx_clkgen_split k=1.5
+Xsplitcq qphase qphasen qtrue2 qcomp2 vdd vss tx_clkgen_split k=1.5
 
 * MUXES
-* ci passes a copy of the mux held on I, so it leaves with cf.
+* ci passes a copy of the mux held on I, so it leaves with cf. Each mux has its own pair of
+* splitters, so the selected phase sees the same load whichever way qsel is set.
 Xmuxf itrue icomp qtrue qcomp sel seln cfm cfbm vdd vss tx_clkgen_mux
-Xmuxi itrue icomp qtrue qcomp vss vdd cim cibm vdd vss tx_clkgen_mux
+Xmuxi itrue2 icomp2 qtrue2 qcomp2 vss vdd cim cibm vdd vss tx_clkgen_mux
 
 * OUTPUT DRIVERS
 Xdrvf cfm cfbm cf cfb vdd vss tx_clkgen_drive k=1.6
@@ -116,8 +133,8 @@ XMc8an c8m div8n vss vss sg13_lv_nmos w=1u l=0.13u $ inverts qn, equal in delay 
 XMc8ap c8m div8n vdd vdd sg13_lv_pmos w=2u l=0.13u $ inverts qn, equal in delay to the c4 splitter
 XMc8bn c8n c8m vss vss sg13_lv_nmos w=1u l=0.13u $ second stage, FO3 into the output inverter
 XMc8bp c8n c8m vdd vdd sg13_lv_pmos w=2u l=0.13u $ second stage, FO3 into the output inverter
-XMc8cn c8 c8n vss vss sg13_lv_nmos w=3u l=0.13u $ 8 capture latches and the RTL clock root, about 60 fF
-XMc8cp c8 c8n vdd vdd sg13_lv_pmos w=6u l=0.13u $ 8 capture latches and the RTL clock root, about 60 fF
+XMc8cn c8 c8n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ 8 capture latches and the RTL clock root, about 60 fF
+XMc8cp c8 c8n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ 8 capture latches and the RTL clock root, about 60 fF
 
 * WIRE LOADS
 Cwck ckbuf vss 3f $ 30 um to the two dividers

@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import MeasureError, compare, energy_pj_per_bit, eye, log_values, read_wrdata, sample_words  # noqa: E402
+from measure import (  # noqa: E402
+    MeasureError, compare, crossings, delay_after, energy_pj_per_bit, eye, eye_scan, log_values, phase_offset, read_wrdata, sample_words)
 from prbs import prbs  # noqa: E402
 
 UNIT = 625e-12
@@ -167,10 +168,48 @@ def test_read_wrdata_fails_on_missing_garbled_or_short_files(tmp_path):
         read_wrdata(short, ["time"])
 
 
-def test_log_values_needs_each_name_exactly_once():
+def test_log_values_needs_one_value_for_each_name():
     text = "i_lane = -1.5e-03 from= 1e-8 to= 2e-8\ni_clock = -2.0e-02\n"
     assert log_values(text, ["i_lane"]) == {"i_lane": -1.5e-3}
     with pytest.raises(MeasureError):
         log_values(text, ["i_bits"])
+    assert log_values(text + "i_lane = -1.5e-03\n", ["i_lane"]) == {"i_lane": -1.5e-3}
     with pytest.raises(MeasureError):
         log_values(text + "i_lane = 3\n", ["i_lane"])
+
+
+# CLOCK DELAY
+
+def test_delay_after_pairs_each_trigger_with_the_next_target():
+    time = np.arange(0, 20e-9, 1e-12)
+    trigger = np.sin(2 * np.pi * 0.8e9 * time)
+    target = np.sin(2 * np.pi * 0.8e9 * (time - 300e-12))
+    rises = crossings(time, trigger, 0.0)
+    assert np.diff(rises) == pytest.approx(1.25e-9, rel=1e-3)
+    assert delay_after(rises, crossings(time, target, 0.0), 2e-9) == pytest.approx(300e-12, abs=2e-12)
+    late = np.sin(2 * np.pi * 0.8e9 * (time - 1000e-12))
+    assert delay_after(rises, crossings(time, late, 0.0), 2e-9) == pytest.approx(1000e-12, abs=2e-12)
+    falls = crossings(time, target, 0.0, rising=False)
+    assert delay_after(rises, falls, 2e-9) == pytest.approx(300e-12 + 625e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        delay_after(rises, crossings(time, target, 0.0), 30e-9)
+
+
+def test_eye_scan_finds_the_centre_of_a_shifted_eye():
+    bits = prbs(7, 254)
+    found = eye_scan(*nrz(bits, 0.15, -0.05, 200e-12, 300e-12), bits, 0.0, UNIT)
+    assert found["centre"] == pytest.approx(612.5e-12, abs=2e-12)
+    found = eye_scan(*nrz(bits, 0.1, -0.1, 100e-12, 100e-12), bits, 0.0, UNIT)
+    assert found["centre"] == pytest.approx(412.5e-12, abs=2e-12)
+    time, value = nrz(bits, 0.1, -0.1, 100e-12, 0.0)
+    assert eye_scan(time, -value, bits, 0.0, UNIT)["centre"] is None
+
+
+def test_phase_offset_wraps_into_half_a_unit_either_side():
+    moments = 612.5e-12 + 25e-12 + UNIT * np.arange(5)
+    assert phase_offset(moments, 0.0, 612.5e-12, UNIT) == pytest.approx(25e-12)
+    moments = 612.5e-12 - 330e-12 + UNIT * np.arange(5)
+    assert phase_offset(moments, 0.0, 612.5e-12, UNIT) == pytest.approx(295e-12)
+    assert phase_offset(moments, 1e-9, 612.5e-12, UNIT) == pytest.approx(-80e-12)
+    with pytest.raises(MeasureError):
+        phase_offset([], 0.0, 0.0, UNIT)

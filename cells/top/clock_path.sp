@@ -1,4 +1,4 @@
-.subckt clock_path padp padn vbn k0 k1 k2 k3 k4 ck1 ckb1 ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8 ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16 vdd vss
+.subckt clock_path padp padn vbn k0 k1 k2 k3 k4 ck1 ckb1 ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8 ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16 vdd vddb vss
 
 * PADS
 Xpadp padp vdd vss io_pad
@@ -14,22 +14,22 @@ Xdrv op on vbn sp sn vdd vss spine_drv
 Xspine sp sn p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 vss spine
 
 * BIT CLOCK BUFFERS
-Xbuf1 p1 n1 k0 k1 k2 k3 k4 vbn ck1 ckb1 vdd vss bit_clkbuf
-Xbuf2 p2 n2 k0 k1 k2 k3 k4 vbn ck2 ckb2 vdd vss bit_clkbuf
-Xbuf3 p3 n3 k0 k1 k2 k3 k4 vbn ck3 ckb3 vdd vss bit_clkbuf
-Xbuf4 p4 n4 k0 k1 k2 k3 k4 vbn ck4 ckb4 vdd vss bit_clkbuf
-Xbuf5 p5 n5 k0 k1 k2 k3 k4 vbn ck5 ckb5 vdd vss bit_clkbuf
-Xbuf6 p6 n6 k0 k1 k2 k3 k4 vbn ck6 ckb6 vdd vss bit_clkbuf
-Xbuf7 p7 n7 k0 k1 k2 k3 k4 vbn ck7 ckb7 vdd vss bit_clkbuf
-Xbuf8 p8 n8 k0 k1 k2 k3 k4 vbn ck8 ckb8 vdd vss bit_clkbuf
-Xbuf9 p9 n9 k0 k1 k2 k3 k4 vbn ck9 ckb9 vdd vss bit_clkbuf
-Xbuf10 p10 n10 k0 k1 k2 k3 k4 vbn ck10 ckb10 vdd vss bit_clkbuf
-Xbuf11 p11 n11 k0 k1 k2 k3 k4 vbn ck11 ckb11 vdd vss bit_clkbuf
-Xbuf12 p12 n12 k0 k1 k2 k3 k4 vbn ck12 ckb12 vdd vss bit_clkbuf
-Xbuf13 p13 n13 k0 k1 k2 k3 k4 vbn ck13 ckb13 vdd vss bit_clkbuf
-Xbuf14 p14 n14 k0 k1 k2 k3 k4 vbn ck14 ckb14 vdd vss bit_clkbuf
-Xbuf15 p15 n15 k0 k1 k2 k3 k4 vbn ck15 ckb15 vdd vss bit_clkbuf
-Xbuf16 p16 n16 k0 k1 k2 k3 k4 vbn ck16 ckb16 vdd vss bit_clkbuf
+Xbuf1 p1 n1 k0 k1 k2 k3 k4 vbn ck1 ckb1 vddb vss bit_clkbuf
+Xbuf2 p2 n2 k0 k1 k2 k3 k4 vbn ck2 ckb2 vddb vss bit_clkbuf
+Xbuf3 p3 n3 k0 k1 k2 k3 k4 vbn ck3 ckb3 vddb vss bit_clkbuf
+Xbuf4 p4 n4 k0 k1 k2 k3 k4 vbn ck4 ckb4 vddb vss bit_clkbuf
+Xbuf5 p5 n5 k0 k1 k2 k3 k4 vbn ck5 ckb5 vddb vss bit_clkbuf
+Xbuf6 p6 n6 k0 k1 k2 k3 k4 vbn ck6 ckb6 vddb vss bit_clkbuf
+Xbuf7 p7 n7 k0 k1 k2 k3 k4 vbn ck7 ckb7 vddb vss bit_clkbuf
+Xbuf8 p8 n8 k0 k1 k2 k3 k4 vbn ck8 ckb8 vddb vss bit_clkbuf
+Xbuf9 p9 n9 k0 k1 k2 k3 k4 vbn ck9 ckb9 vddb vss bit_clkbuf
+Xbuf10 p10 n10 k0 k1 k2 k3 k4 vbn ck10 ckb10 vddb vss bit_clkbuf
+Xbuf11 p11 n11 k0 k1 k2 k3 k4 vbn ck11 ckb11 vddb vss bit_clkbuf
+Xbuf12 p12 n12 k0 k1 k2 k3 k4 vbn ck12 ckb12 vddb vss bit_clkbuf
+Xbuf13 p13 n13 k0 k1 k2 k3 k4 vbn ck13 ckb13 vddb vss bit_clkbuf
+Xbuf14 p14 n14 k0 k1 k2 k3 k4 vbn ck14 ckb14 vddb vss bit_clkbuf
+Xbuf15 p15 n15 k0 k1 k2 k3 k4 vbn ck15 ckb15 vddb vss bit_clkbuf
+Xbuf16 p16 n16 k0 k1 k2 k3 k4 vbn ck16 ckb16 vddb vss bit_clkbuf
 
 * WIRE LOADS
 Cpadp padp vss 6f $ 60 um from pad to receiver

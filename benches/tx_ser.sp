@@ -1,0 +1,105 @@
+tx_ser: four words through tx_clkgen and tx_ser, checked as tx_drv would show them
+
+.param period=625p edge=37.5p start=0.2n
+
+* TX_DRV INPUTS
+* Stand-in for one tx_drv: about 300 fF of switch gates on each clock and 4 fF on each data input.
+.subckt drv_gate_load ck ckb de do vdd vss
+XMckn vss ck vss vss sg13_lv_nmos w=60u l=0.13u ng=12
+XMckp vdd ck vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
+XMcbn vss ckb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
+XMcbp vdd ckb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
+XMden vss de vss vss sg13_lv_nmos w=1u l=0.13u
+XMdep vdd de vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMdon vss do vss vss sg13_lv_nmos w=1u l=0.13u
+XMdop vdd do vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends drv_gate_load
+
+Vdd vdd 0 {vdd}
+
+* 1.6 GHZ CLOCK AND RESET
+Vck ck_src 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+Vckb ckb_src 0 PULSE({vdd} 0 {start} {edge} {edge} {period/2-edge} {period})
+Rck ck_src ck 50
+Rckb ckb_src ckb 50
+Vrstb rstb_src 0 PWL(0 0 1n 0 1.05n {vdd})
+Rrstb rstb_src rstb 200
+Vqsel qsel 0 0
+
+* WORDS 0x4B 0xB4 0x0F 0xE6
+* Each word is launched 0.4 ns after a c8 rising edge (first one at 3.46 ns), as the RTL would.
+Vd0 d0_src 0 PWL(0 {vdd} 8.86n {vdd} 8.91n 0 13.86n 0 13.91n {vdd} 18.86n {vdd} 18.91n 0)
+Vd1 d1_src 0 PWL(0 {vdd} 8.86n {vdd} 8.91n 0 13.86n 0 13.91n {vdd})
+Vd2 d2_src 0 PWL(0 0 8.86n 0 8.91n {vdd})
+Vd3 d3_src 0 PWL(0 {vdd} 8.86n {vdd} 8.91n 0 13.86n 0 13.91n {vdd} 18.86n {vdd} 18.91n 0)
+Vd4 d4_src 0 PWL(0 0 8.86n 0 8.91n {vdd} 13.86n {vdd} 13.91n 0)
+Vd5 d5_src 0 PWL(0 0 8.86n 0 8.91n {vdd} 13.86n {vdd} 13.91n 0 18.86n 0 18.91n {vdd})
+Vd6 d6_src 0 PWL(0 {vdd} 8.86n {vdd} 8.91n 0 18.86n 0 18.91n {vdd})
+Vd7 d7_src 0 PWL(0 0 8.86n 0 8.91n {vdd} 13.86n {vdd} 13.91n 0 18.86n 0 18.91n {vdd})
+Rd0 d0_src d0 100
+Rd1 d1_src d1 100
+Rd2 d2_src d2 100
+Rd3 d3_src d3 100
+Rd4 d4_src d4 100
+Rd5 d5_src d5 100
+Rd6 d6_src d6 100
+Rd7 d7_src d7 100
+
+* DEVICES UNDER TEST
+Xgen ck ckb rstb qsel ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
+Xser d0 d1 d2 d3 d4 d5 d6 d7 ci cib c4 c4b c8 de do vdd 0 tx_ser
+Xdrv ci cib de do vdd 0 drv_gate_load
+Xclkp cf cfb vdd 0 vdd 0 drv_gate_load
+Xclkn cf cfb 0 vdd vdd 0 drv_gate_load
+Cci ci 0 10f $ 100 um route to the serialiser and driver
+Ccib cib 0 10f
+Ccf cf 0 20f $ 200 um route to the two clock lanes
+Ccfb cfb 0 20f
+Cc8 c8 0 30f $ RTL clock root
+Cde de 0 4f $ 40 um to tx_drv
+Cdo do 0 4f
+
+.tran 2p 29n
+
+.control
+run
+let half = v(vdd)[0]/2
+let word = vector(4)
+let word[0] = 75
+let word[1] = 180
+let word[2] = 15
+let word[3] = 230
+let errors = 0
+let bits = 0
+let k = 0
+* Word k shows d(2j) on de in the ci high phase that starts at ci rising edge 6+4k+j, and
+* d(2j+1) on do in the low phase after it.
+repeat 4
+  let j = 0
+  repeat 4
+    let n = 6 + 4*k + j
+    meas tran t_rise when v(ci)=$&half rise=$&n
+    let t_high = t_rise + 312.5e-12
+    let t_low = t_rise + 937.5e-12
+    meas tran v_de find v(de) at=$&t_high
+    meas tran v_do find v(do) at=$&t_low
+    let even = floor(word[k]/2^(2*j)) - 2*floor(word[k]/2^(2*j+1))
+    let odd = floor(word[k]/2^(2*j+1)) - 2*floor(word[k]/2^(2*j+2))
+    let got_even = 0
+    let got_odd = 0
+    if v_de > half
+      let got_even = 1
+    end
+    if v_do > half
+      let got_odd = 1
+    end
+    let errors = errors + abs(got_even - even) + abs(got_odd - odd)
+    let bits = bits + 2
+    let j = j + 1
+  end
+  let k = k + 1
+end
+echo "errors = $&errors"
+echo "bits = $&bits"
+.endc
+.end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reading and arithmetic, against the
+specification alone. Each finding below was fixed in the plan. The last column names the bench
+or run that covers it and what that run gave. Figures are schematic figures from ``signoff sim``
+runs of the named bench, at typical, slow and fast in that order, unless the row says otherwise.
+A finding with no covering run yet says so, and its item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Deskew window misplaced: with D_clk(0) at 222.5 ps and 140 ps of range at fast, a near-tap
+       bit with +20 ps of skew needs a code past 31, and at slow a far-tap bit needs one before 0.
+     - blocks lane_errors and model_margin at fast
+     - D_clk(0) measured to the sampler aperture, 200 ± 10 ps at typical and within ±30 ps over
+       corners; range at least 200 ps at typical and 190 ps at fast.
+     - ``spine`` prints the pad-to-ck delay at taps 1, 8 and 16 (DCLK_SPINE). ``deskew``
+       prints the delay at codes 0 and 31 and the ck-to-aperture time (DCLK_DESKEW).
+       D_clk(0) is over its target, see ``dclk0`` in ``signoff/pending``. The model run with
+       every skew at its limit is not built.
+   * - R2
+     - Training on the vertical opening centres on the eye top, up to 75 ps from the timing
+       centre, which costs 0.20 UI.
+     - blocks model_margin
+     - Train on data edges with the clock lane in quadrature, then switch to I; tx_clkgen has a
+       matched I/Q mux.
+     - ``tx_clocks`` prints the I-to-Q step of cf (IQ_STEP). The model bench that checks the
+       trained point is not built.
+   * - R3
+     - Centring errors were charged once, but the margin is twice the smaller side.
+     - risks model_margin
+     - Budget rebuilt with 2δ and the noise-induced jitter.
+     - Not built: the model's unit test on a synthetic eye.
+   * - R4
+     - rx_deser's load window cannot exist when the even and odd streams shift on opposite edges.
+     - risks lane_errors
+     - Odd stream retimed onto ck inside rx_deser; ck200 placed mid-period; at least 300 ps of
+       setup and hold at codes 0 and 31.
+     - ``deser_timing``: setup/hold at code 0 and code 31 of DESER_TIMING ps, errors 0 at
+       every corner.
+   * - R5
+     - 30 pF flying caps droop 21 % over a UI, and the eye is worst at fast.
+     - blocks eye_height at fast
+     - 50 pF per phase, vs at 0.225 V at typical.
+     - ``drv_droop``: droop DROOP %. The plan's 12 % is missed at fast, see
+       ``tx_drv-droop`` in ``signoff/pending``. The eye_height row at fast comes from the lane.
+   * - R6
+     - A 6-bit trim cannot give both a 2 mV LSB and ±60 mV over temperature.
+     - risks training at fast
+     - Edge training needs no eye scan; trim range at least ±35 mV at the weakest corner and LSB
+       at most 3 mV at the strongest.
+     - ``sampler`` (no mismatch): trim ends TRIM_ENDS mV, LSB at mid-scale LSB mV. Over the
+       20-sample run the largest mid-scale step reached 3.8 mV at slow.
+   * - R7
+     - One switched-load RC stage cannot give the range with steps of 10 ps or less.
+     - risks deskew_step
+     - Two cascaded stages, MSBs thermometer-coded.
+     - ``deskew``: largest step STEP_MAX ps, smallest STEP_MIN ps.
+   * - R8
+     - Lane codes trained on a model with random offsets leave a nominal sampler mistrimmed.
+     - risks lane_errors
+     - The lane's codes come from a model of that lane alone.
+     - ``lane`` prints the applied deskew and trim codes. Until the logic exists the codes are
+       the mid-scale trim and a deskew code chosen at typical (``doc/notes/lane-deskew-code.md``).
+   * - R9
+     - At 2.0 Gb/s the eye centre falls at code 0.
+     - blocks the stretch row lane_2g0
+     - D_clk(0) of 200 ps serves both rates.
+     - Not built: model training at 2.0 Gb/s and the ``lane2g`` bench.
+   * - R10
+     - D_clk was defined up to the decision, but the sample is taken at the aperture.
+     - blocks the phase plan
+     - D_clk(0) is defined to the aperture.
+     - ``deskew``: pad-equivalent input to aperture at codes 0 and 31 of APERTURE ps.
+   * - R11
+     - CI time was undercounted.
+     - risks the 30-minute aim
+     - Lane at most 200 bits a corner, faults on short benches.
+     - ``doc/ci_time.md`` records each bench's time from ``report.json`` of a whole run on this
+       machine's 8 cores. The 2-core run has not been made.
+
+Second review
+-------------
+
+The second review worked concrete cases through the plan and the specification. Each case that
+held for the plan is kept here with its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Status
+     - Covered by
+   * - S1
+     - Word alignment on PRBS7 alone accepts every slip, because the self-synchronising checker
+       sees valid PRBS7 at any rotation.
+     - Not built. The rule is kept for the logic: align on 0x00FF, which differs under all 16
+       rotations, then verify on PRBS7, and compare mission words in the logic bench.
+     - ``logic-word-align`` in ``signoff/pending``.
+   * - S2
+     - rx_deser's outputs change about 220 ps after q4 reaches it, which races an RTL clock tree
+       on ck200 of up to 1.5 ns.
+     - Not built. The rule is kept for the logic: rx_lane captures r0..r7 on the falling edge of
+       ck200, constrained with rx_deser's simulated delays.
+     - ``logic-rx-capture`` in ``signoff/pending``.
+   * - S3
+     - train_seq on the RX die has no handshake with the TX modes that the sideband writes.
+     - Not built. The rule is kept for the logic: publish the needed mode, wait for a mode-ready
+       bit with a time-out, and delay the sideband at random in the bench.
+     - ``logic-tx-handshake`` in ``signoff/pending``.
+   * - S4
+     - duty_far is measured on a matched path at code 0, where mismatch duty error cannot show.
+     - Still open. The spine bench has no mismatch run yet.
+     - ``duty-mismatch`` in ``signoff/pending``.
+   * - S5
+     - The trained point depends on the duty of the 1.6 GHz clock, which was unspecified.
+     - The input requirement is 50 ± 0.8 % duty at tx_clkgen. ``iq_spacing`` prints the I-to-Q
+       step at 49.2, 50 and 50.8 % duty.
+     - ``iq_spacing``: IQ_SPACING ps.

@@ -1,0 +1,51 @@
+# resolute-spine
+
+resolute-spine is a ground-referenced die-to-die data slice for a networking chiplet, in IHP SG13G2
+CMOS at 1.2 V. Sixteen single-ended data pins run at 1.6 Gb/s beside a forwarded 0.8 GHz clock pair
+over a 25 mm organic package trace. Each pin is driven by a half-rate flying-capacitor driver that
+swings ±100 mV around ground, so the line idles at 0 V and the supply current does not depend on the
+data. On the receiving die the clock pair drives a distributed-loaded spine, on which sixteen per-bit
+clock buffers with 5-bit deskew sit at the pitch that keeps the loaded line matched to its
+termination. Each bit has two trimmed StrongARM samplers and a 2:8 deserialiser. Every block is a
+hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors.
+
+## Block diagram
+
+    TX die                                           package (25 mm)           RX die
+    d[7:0] @200M -> tx_ser 8:2 --de/do--> tx_drv --> io_pad == pkg_trace ==> io_pad + rx_term
+                      ^ ci, c4, c8          ^ vs                                 |-> rx_sampler (ck)  --.
+    ck1600 -> tx_clkgen              tx_vreg <- bias <- 50 uA                   |-> rx_sampler (ckb) --+-> rx_deser 2:8 -> r[7:0]
+                |  cf (I or Q)                                                        ^ ck/ckb          ^ q4 (200 MHz)
+                +-> tx_drv x2 (clkp, clkn) ==> io_pad == pkg_trace ==> clk_rx -> spine_drv -> spine (1 mm)
+                                                                                        |-> bit_clkbuf x16 (5-bit deskew)
+                                                                                        '-> rx_clkdiv /4 at tap 8
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machines, as well as
+ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the benches at the typical, slow
+and fast corners and holds each figure to the specification. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason.
+
+| command | what it does |
+| --- | --- |
+| `bash .ci/run` | installs the Python packages into `.venv`, then runs `make check` |
+| `make check` | regenerates the test inputs, runs the unit tests, runs `signoff run signoff/slice.toml` whole and prints `signoff/pending` |
+| `make lane` | runs the lane at the typical corner and draws its eye into `doc/plots/eye_typical.png` |
+| `make review` | runs the block and design-review benches at every corner |
+
+## Layout of the tree
+
+| folder | contents |
+| --- | --- |
+| `cells/` | one block a file; `cells/top/` holds the levels above (tx_lane, tx_clock, rx_bit, clock_path) |
+| `benches/` | ngspice decks, the lane's post-processing and the stimulus generator |
+| `signoff/` | `slice.toml`, the locked `slice.limits.toml`, and `pending` |
+| `doc/` | design review table, design notes and plots |
+| `tests/` | unit tests of the measurement code; `tests/cases/` holds generated stimulus |
+| `tools/` | plot scripts |
