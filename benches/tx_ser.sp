@@ -63,34 +63,50 @@ Cdo do 0 4f
 
 .control
 run
+linearize v(ci) v(de) v(do) v(vdd)
 let half = v(vdd)[0]/2
+let dt = time[1] - time[0]
 let word = vector(4)
 let word[0] = 75
 let word[1] = 180
 let word[2] = 15
 let word[3] = 230
+
+* SIXTH RISING EDGE OF CI
+* It falls near 8.2 ns, so the search starts at 7.6 ns and gives up after 2 ns.
+let i = floor(7.6e-9/dt)
+let edge = 0
+repeat 1000
+  if edge = 0
+    if v(ci)[i] >= half
+      if v(ci)[i-1] < half
+        let edge = i
+      end
+    end
+  end
+  let i = i + 1
+end
+
+* BITS AS TX_DRV SHOWS THEM
+* Word k puts d(2j) on de in the ci high phase that starts at ci rising edge 6+4k+j and
+* d(2j+1) on do in the low phase after it. Each is sampled in the middle of its phase.
 let errors = 0
 let bits = 0
 let k = 0
-* Word k shows d(2j) on de in the ci high phase that starts at ci rising edge 6+4k+j, and
-* d(2j+1) on do in the low phase after it.
 repeat 4
   let j = 0
   repeat 4
-    let n = 6 + 4*k + j
-    meas tran t_rise when v(ci)=$&half rise=$&n
-    let t_high = t_rise + 312.5e-12
-    let t_low = t_rise + 937.5e-12
-    meas tran v_de find v(de) at=$&t_high
-    meas tran v_do find v(do) at=$&t_low
+    let step = 4*k + j
+    let at_high = edge + floor((step*1.25e-9 + 312.5e-12)/dt + 0.5)
+    let at_low = edge + floor((step*1.25e-9 + 937.5e-12)/dt + 0.5)
     let even = floor(word[k]/2^(2*j)) - 2*floor(word[k]/2^(2*j+1))
     let odd = floor(word[k]/2^(2*j+1)) - 2*floor(word[k]/2^(2*j+2))
     let got_even = 0
     let got_odd = 0
-    if v_de > half
+    if v(de)[at_high] > half
       let got_even = 1
     end
-    if v_do > half
+    if v(do)[at_low] > half
       let got_odd = 1
     end
     let errors = errors + abs(got_even - even) + abs(got_odd - odd)
@@ -98,6 +114,9 @@ repeat 4
     let j = j + 1
   end
   let k = k + 1
+end
+if edge = 0
+  let errors = bits
 end
 echo "errors = $&errors"
 echo "bits = $&bits"

@@ -1,0 +1,125 @@
+duty_mismatch: sampler clock duty at the far tap with mismatch, deskew codes 2 and 29
+.include cells/top/clock_path.sp
+.include cells/top/rx_bit.sp
+.include cells/top/bit_load.sp
+
+.param code=2
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+Xbias iref vbn vbp vdd 0 bias
+
+* CLOCK PAIR, 800 MHZ
+* 0.4 V pp behind 50 ohm gives +-100 mV across each pad's 50 ohm termination. The pair starts
+* balanced at 0 V, so the operating point leaves the bit_clkbuf coupling caps near their
+* running charge. Started from a full-swing level, ck16 needed about 9 ns to come within 0.1 % duty.
+Vclkp srcp 0 PWL(0 0 0.23n 0 0.26n 0.2 0.825n 0.2 0.885n -0.2 1.45n -0.2 1.51n 0.2) r=0.26n
+Vclkn srcn 0 PWL(0 0 0.23n 0 0.26n -0.2 0.825n -0.2 0.885n 0.2 1.45n 0.2 1.51n -0.2) r=0.26n
+Rsrcp srcp padp 50
+Rsrcn srcn padn 50
+
+* DESKEW CODE
+Vk0 k0 0 {vdd*(code - 2*floor(code/2))}
+Vk1 k1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vk2 k2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vk3 k3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vk4 k4 0 {vdd*floor(code/16)}
+
+* CLOCK PATH
+Xclock padp padn vbn k0 k1 k2 k3 k4
++ ck1 ckb1 ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8
++ ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16
++ vdd vdd 0 clock_path
+
+* BIT LOADS
+* The far tap carries a whole bit on a quiet pad at trim code 33, one LSB off centre, so both
+* samplers stay out of metastability.
+Xbit1 ck1 ckb1 0 bit_load
+Xbit2 ck2 ckb2 0 bit_load
+Xbit3 ck3 ckb3 0 bit_load
+Xbit4 ck4 ckb4 0 bit_load
+Xbit5 ck5 ckb5 0 bit_load
+Xbit6 ck6 ckb6 0 bit_load
+Xbit7 ck7 ckb7 0 bit_load
+Xbit8 ck8 ckb8 0 bit_load
+Xbit9 ck9 ckb9 0 bit_load
+Xbit10 ck10 ckb10 0 bit_load
+Xbit11 ck11 ckb11 0 bit_load
+Xbit12 ck12 ckb12 0 bit_load
+Xbit13 ck13 ckb13 0 bit_load
+Xbit14 ck14 ckb14 0 bit_load
+Xbit15 ck15 ckb15 0 bit_load
+Xbit16 pad16 ck16 ckb16 0 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd
++ r16_0 r16_1 r16_2 r16_3 r16_4 r16_5 r16_6 r16_7 vdd 0 rx_bit
+
+.option method=gear
+
+.control
+set num_threads=1
+
+* CODE STEP
+* alterparam and reset rebuild the circuit and draw the mismatch again from the seed that
+* signoff set. The draw order is unchanged, so both codes see the same sample.
+let codes = vector(2)
+let codes[0] = 2
+let codes[1] = 29
+let duty = vector(2)
+let failed = 0
+let which = 0
+repeat 2
+  let code = codes[which]
+  alterparam code = $&code
+  reset
+  tran 10p 11n
+
+  * DUTY OVER THREE CYCLES
+  * The coupling caps in bit_clkbuf settle with a time constant of about 1.5 ns, so the
+  * cycles start at the rising pad crossing near 6.5 ns.
+  meas tran vsup find v(vdd) at=1n > /dev/null
+  let vhalf = 0.5*vsup
+  let tpad = -1
+  meas tran tpad when v(padp)=v(padn) rise=1 td=6.3n > /dev/null
+  let rise = vector(4)
+  let fall = vector(3)
+  let edge = 0
+  repeat 4
+    let count = edge + 1
+    let tedge = -1
+    meas tran tedge when v(ck16)=$&vhalf rise=$&count td=$&tpad > /dev/null
+    let rise[edge] = tedge
+    let edge = edge + 1
+  end
+  let tfirst = rise[0]
+  let edge = 0
+  repeat 3
+    let count = edge + 1
+    let tedge = -1
+    meas tran tedge when v(ck16)=$&vhalf fall=$&count td=$&tfirst > /dev/null
+    let fall[edge] = tedge
+    let edge = edge + 1
+  end
+  let failed = failed + (tpad lt 0) + (tfirst le tpad) + (vecmin(fall - rise[0,2]) le 0)
+  let failed = failed + (vecmin(rise[1,3] - fall) le 0)
+  let duty[which] = 300*mean(fall - rise[0,2])/(rise[3] - tfirst)
+  destroy all
+  let which = which + 1
+end
+
+* RESULTS
+let duty_code2_pct = duty[0]
+let duty_code29_pct = duty[1]
+let duty_pct = duty[0]
+if abs(duty[1] - 50) gt abs(duty[0] - 50)
+  let duty_pct = duty[1]
+end
+if failed eq 0
+  echo "duty_pct = $&duty_pct"
+  echo "duty_code2_pct = $&duty_code2_pct"
+  echo "duty_code29_pct = $&duty_code29_pct"
+else
+  echo "duty_mismatch: $&failed edge measurements failed"
+end
+.endc
+
+.end
