@@ -71,11 +71,12 @@ repeat 2
   let code = codes[which]
   alterparam code = $&code
   reset
-  tran 10p 11n
+  tran 10p 11.3n
 
   * DUTY OVER THREE CYCLES
-  * The coupling caps in bit_clkbuf settle with a time constant of about 1.5 ns, so the
-  * cycles start at the rising pad crossing near 6.5 ns.
+  * The cycles start at the rising pad crossing near 6.5 ns, once the supply and bias are
+  * steady. The bit_clkbuf coupling caps are still settling there (about half the error is
+  * left after each cycle at slow), so the settled duty is extrapolated from the three cycles.
   meas tran vsup find v(vdd) at=1n > /dev/null
   let vhalf = 0.5*vsup
   let tpad = -1
@@ -101,7 +102,22 @@ repeat 2
   end
   let failed = failed + (tpad lt 0) + (tfirst le tpad) + (vecmin(fall - rise[0,2]) le 0)
   let failed = failed + (vecmin(rise[1,3] - fall) le 0)
-  let duty[which] = 300*mean(fall - rise[0,2])/(rise[3] - tfirst)
+  let cycle = 100*(fall - rise[0,2])/(rise[1,3] - rise[0,2])
+  let duty[which] = cycle[2]
+
+  * SETTLING EXTRAPOLATION
+  * Only a steady geometric approach is extended. The ratio limit keeps the correction within
+  * four times the last step.
+  let step1 = cycle[1] - cycle[0]
+  let step2 = cycle[2] - cycle[1]
+  if abs(step1) gt 1e-6
+    let ratio = step2/step1
+    if ratio gt 0
+      if ratio lt 0.8
+        let duty[which] = cycle[2] + step2*ratio/(1 - ratio)
+      end
+    end
+  end
   destroy all
   let which = which + 1
 end

@@ -65,7 +65,7 @@ Rck_hi_q ck_hi_q_src ck_hi_q 50
 Rckb_hi_q ckb_hi_q_src ckb_hi_q 50
 Xhi_i ck_hi_i ckb_hi_i rstb 0 cf_hi_i vdd 0 clkgen_loaded
 Xhi_q ck_hi_q ckb_hi_q rstb qsel1 cf_hi_q vdd 0 clkgen_loaded
-.tran 1p 13n
+.tran 2p 11n
 
 * MEASUREMENTS
 .meas tran iq_lo trig v(cf_lo_i) val={vdd/2} rise=6 targ v(cf_lo_q) val={vdd/2} rise=6

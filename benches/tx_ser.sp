@@ -27,15 +27,15 @@ Rrstb rstb_src rstb 200
 Vqsel qsel 0 0
 
 * WORDS 0x4B 0xB4 0x0F 0xE6
-* Each word is launched 0.4 ns after a c8 rising edge (first one at 3.46 ns), as the RTL would.
-Vd0 d0_src 0 PWL(0 {vdd} 8.86n {vdd} 8.91n 0 13.86n 0 13.91n {vdd} 18.86n {vdd} 18.91n 0)
-Vd1 d1_src 0 PWL(0 {vdd} 8.86n {vdd} 8.91n 0 13.86n 0 13.91n {vdd})
-Vd2 d2_src 0 PWL(0 0 8.86n 0 8.91n {vdd})
-Vd3 d3_src 0 PWL(0 {vdd} 8.86n {vdd} 8.91n 0 13.86n 0 13.91n {vdd} 18.86n {vdd} 18.91n 0)
-Vd4 d4_src 0 PWL(0 0 8.86n 0 8.91n {vdd} 13.86n {vdd} 13.91n 0)
-Vd5 d5_src 0 PWL(0 0 8.86n 0 8.91n {vdd} 13.86n {vdd} 13.91n 0 18.86n 0 18.91n {vdd})
-Vd6 d6_src 0 PWL(0 {vdd} 8.86n {vdd} 8.91n 0 18.86n 0 18.91n {vdd})
-Vd7 d7_src 0 PWL(0 0 8.86n 0 8.91n {vdd} 13.86n {vdd} 13.91n 0 18.86n 0 18.91n {vdd})
+* Each word is launched 0.4 ns after a c8 rising edge (first one at 2.79 ns), as the RTL would.
+Vd0 d0_src 0 PWL(0 {vdd} 8.19n {vdd} 8.24n 0 13.19n 0 13.24n {vdd} 18.19n {vdd} 18.24n 0)
+Vd1 d1_src 0 PWL(0 {vdd} 8.19n {vdd} 8.24n 0 13.19n 0 13.24n {vdd})
+Vd2 d2_src 0 PWL(0 0 8.19n 0 8.24n {vdd})
+Vd3 d3_src 0 PWL(0 {vdd} 8.19n {vdd} 8.24n 0 13.19n 0 13.24n {vdd} 18.19n {vdd} 18.24n 0)
+Vd4 d4_src 0 PWL(0 0 8.19n 0 8.24n {vdd} 13.19n {vdd} 13.24n 0)
+Vd5 d5_src 0 PWL(0 0 8.19n 0 8.24n {vdd} 13.19n {vdd} 13.24n 0 18.19n 0 18.24n {vdd})
+Vd6 d6_src 0 PWL(0 {vdd} 8.19n {vdd} 8.24n 0 18.19n 0 18.24n {vdd})
+Vd7 d7_src 0 PWL(0 0 8.19n 0 8.24n {vdd} 13.19n {vdd} 13.24n 0 18.19n 0 18.24n {vdd})
 Rd0 d0_src d0 100
 Rd1 d1_src d1 100
 Rd2 d2_src d2 100
@@ -73,8 +73,9 @@ let word[2] = 15
 let word[3] = 230
 
 * SIXTH RISING EDGE OF CI
-* It falls near 8.2 ns, so the search starts at 7.6 ns and gives up after 2 ns.
-let i = floor(7.6e-9/dt)
+* It falls near 7.5 ns, so the search starts at 6.9 ns, while ci is high or just low,
+* and gives up after 2 ns.
+let i = floor(6.9e-9/dt)
 let edge = 0
 repeat 1000
   if edge = 0

@@ -42,6 +42,33 @@ Csa sa vss 0.5f
 Csb sb vss 0.5f
 .ends tx_clkgen_dff
 
+.subckt tx_clkgen_latch d dn en enb rstb rst q qn vdd vss
+XMtan dn en sa vss sg13_lv_nmos w=0.8u l=0.13u $ transfer gate, open while en is high
+XMtap dn enb sa vdd sg13_lv_pmos w=1.6u l=0.13u $ wide PMOS so sa rises as fast as it falls
+XMo1n q sa vss vss sg13_lv_nmos w=1.5u l=0.13u $ NOR with rst, fall equal to the NAND below
+XMo2n q rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset pull-down, static
+XMo1p q sa x2 vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ stacked pair, rise equal to the NAND's stacked pull-down
+XMo2p x2 rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ stacked pair, rise equal to the NAND's stacked pull-down
+XMf2n sf q vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
+XMf2p sf q vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
+XMkan sf enb sa vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while en is low
+XMkap sf en sa vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while en is low
+
+XMtbn d en sb vss sg13_lv_nmos w=0.8u l=0.13u $ copy of the true transfer gate
+XMtbp d enb sb vdd sg13_lv_pmos w=1.6u l=0.13u $ copy of the true transfer gate
+XMn1n qn sb x3 vss sg13_lv_nmos w=2u l=0.13u $ NAND with rstb, stacked pair, fall equal to the NOR's stacked pull-up
+XMn2n x3 rstb vss vss sg13_lv_nmos w=2u l=0.13u $ NAND with rstb, stacked pair, fall equal to the NOR's stacked pull-up
+XMn1p qn sb vdd vdd sg13_lv_pmos w=2.2u l=0.13u $ rise equal to the NOR's 1.5u pull-down
+XMn2p qn rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ reset pull-up, static
+XMf3n sbf qn vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
+XMf3p sbf qn vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
+XMkbn sbf enb sb vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while en is low
+XMkbp sbf en sb vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while en is low
+
+Csa sa vss 0.5f
+Csb sb vss 0.5f
+.ends tx_clkgen_latch
+
 .subckt tx_clkgen_split a an y yn vdd vss k=1
 XMyn y an vss vss sg13_lv_nmos w={k*1u} l=0.13u ng={max(1, floor(k/2+0.5))} $ k sets the load, 2 um fingers
 XMyp y an vdd vdd sg13_lv_pmos w={k*2u} l=0.13u ng={max(1, floor(k+0.5))} $ twice the NMOS for equal edges
@@ -81,7 +108,7 @@ Ccn cn vss 2f
 * INPUT BUFFERS
 XMin1n ckn ck vss vss sg13_lv_nmos w=1u l=0.13u $ about 5 fF on the 50 ohm source
 XMin1p ckn ck vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS for equal edges
-XMin2n ckbuf ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ drives four gate pairs of the dividers
+XMin2n ckbuf ckn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ drives the gate pairs of the two latches
 XMin2p ckbuf ckn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ twice the NMOS for equal edges
 XMib1n ckbn ckb vss vss sg13_lv_nmos w=1u l=0.13u $ copy of the ck buffer
 XMib1p ckbn ckb vdd vdd sg13_lv_pmos w=2u l=0.13u $ copy of the ck buffer
@@ -89,22 +116,21 @@ XMib2n ckbbuf ckbn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ copy of the ck buffe
 XMib2p ckbbuf ckbn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ copy of the ck buffer
 
 * RESET AND SELECT
-XMrn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u $ static, five NOR gates
-XMrp rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, five NOR gates
+XMrn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u $ static, four NOR gates
+XMrp rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, four NOR gates
 XMsn seln qsel vss vss sg13_lv_nmos w=1u l=0.13u $ static, mux gates only
 XMsp seln qsel vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
 XMs2n sel seln vss vss sg13_lv_nmos w=1u l=0.13u $ static, mux gates only
 XMs2p sel seln vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
 
 * I AND Q DIVIDERS
-* The Q flop samples I on the rising edge of ckb instead of dividing ckb on its own.
-* Q is then always the half-period later phase, whatever the reset release did.
-Xdivi iphasen ckbuf ckbbuf rstb rst iphase iphasen vdd vss tx_clkgen_dff
-Xdivq iphase ckbbuf ckbuf rstb rst qphase qphasen vdd vss tx_clkgen_dff
-* Two unused flops load qphase and qphasen as the two real inputs load iphase and iphasen,
-* one with its master open and one with it shut when the phase changes.
-Xdumq qphase ckbuf ckbbuf rstb rst dumq dumqn vdd vss tx_clkgen_dff
-Xdumi qphasen ckbbuf ckbuf rstb rst dumi dumin vdd vss tx_clkgen_dff
+* Two equal latches in a ring: the one open while ck is high gives I, the one open while ckb
+* is high gives Q. Each input has been still for half a period when its latch opens, so the
+* spacing is one latch delay on each side and no setup time is spent.
+* Release rstb while ck is low. Released while ck is high, I rises at once and its first high
+* phase is short.
+Xlati qphasen qphase ckbuf ckbbuf rstb rst iphase iphasen vdd vss tx_clkgen_latch
+Xlatq iphase iphasen ckbbuf ckbuf rstb rst qphase qphasen vdd vss tx_clkgen_latch
 Xsplitfi iphase iphasen itrue icomp vdd vss tx_clkgen_split k=1.5
 Xsplitfq qphase qphasen qtrue qcomp vdd vss tx_clkgen_split k=1.5
 Xsplitci iphase iphasen itrue2 icomp2 vdd vss tx_clkgen_split k=1.5
@@ -137,9 +163,9 @@ XMc8cn c8 c8n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ 8 capture latches and the
 XMc8cp c8 c8n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ 8 capture latches and the RTL clock root, about 60 fF
 
 * WIRE LOADS
-Cwck ckbuf vss 3f $ 30 um to the two dividers
+Cwck ckbuf vss 3f $ 30 um to the two latches
 Cwckb ckbbuf vss 3f
-Cwit itrue vss 4f $ 40 um to the two muxes
+Cwit itrue vss 4f $ 40 um to the mux
 Cwic icomp vss 4f
 Cwqt qtrue vss 4f
 Cwqc qcomp vss 4f
