@@ -31,6 +31,10 @@ lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner typical
 	$(PYTHON) tools/plot_eye.py build/signoff/slice.sim.lane/spec/lane/typical doc/plots/eye_typical.png
 
+plots: lane
+	$(SIGNOFF) sim $(CONFIG) channel --corner typical
+	$(PYTHON) tools/channel_plot.py
+
 review:
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in $(REVIEW_CORNERS); do \

@@ -13,7 +13,7 @@ Xbias iref vbn vbp vdd 0 bias
 * CLOCK PAIR, 800 MHZ
 * 0.4 V pp behind 50 ohm gives +-100 mV across each pad's 50 ohm termination. The pair starts
 * balanced at 0 V, so the operating point leaves the bit_clkbuf coupling caps near their
-* running charge. Started from a full-swing level, ck16 needed about 9 ns to come within 0.1 % duty.
+* running charge. From a full-swing start, ck16 took about 9 ns to settle within 0.1 % duty.
 Vclkp srcp 0 PWL(0 0 0.23n 0 0.26n 0.2 0.825n 0.2 0.885n -0.2 1.45n -0.2 1.51n 0.2) r=0.26n
 Vclkn srcn 0 PWL(0 0 0.23n 0 0.26n -0.2 0.825n -0.2 0.885n 0.2 1.45n 0.2 1.51n -0.2) r=0.26n
 Rsrcp srcp padp 50

@@ -86,8 +86,9 @@ XMb2m cm t3 cm vss sg13_lv_nmos w=2.47u l=2u ng=2 $ 8 LSB, thermometer segment 3
 XCcp cp xp cap_cmim w=8u l=8u $ about 100 fF, five times the inverter input
 XCcm cm xm cap_cmim w=8u l=8u $ about 100 fF, five times the inverter input
 * The replica PMOS is narrower than in the signal inverters. That bias offset makes up for the
-* CML edges, whose rise is slower than their fall at the trip point, and centres the duty cycle.
-Xrep vm vm vdd vss bit_clkbuf_inv wn=3u wp=4.6u $ same NMOS as the signal inverters
+* CML edges, whose rise is slower than their fall at the trip point, and centres the duty cycle at
+* the far tap of the whole clock path.
+Xrep vm vm vdd vss bit_clkbuf_inv wn=3u wp=5.2u $ same NMOS as the signal inverters
 XCvm vm vss cap_cmim w=6u l=6u $ about 55 fF, quiet trip-point reference
 XRbp vm xp vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1 ns with the coupling cap
 XRbm vm xm vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1 ns with the coupling cap

@@ -25,8 +25,9 @@ First review
      - blocks lane_errors and model_margin at fast
      - D_clk(0) measured to the sampler aperture, 200 ± 10 ps at typical and within ±30 ps over
        corners; range at least 200 ps at typical and 190 ps at fast.
-     - ``spine`` prints the pad-to-ck delay at taps 1, 8 and 16 (DCLK_SPINE). ``deskew``
-       prints the delay at codes 0 and 31 and the ck-to-aperture time (DCLK_DESKEW).
+     - ``spine`` prints the pad-to-ck delay at taps 1, 8 and 16: 329/336/344, 449/457/466 and
+       261/268/276 ps (whole sign-off run). ``deskew`` prints the delay at codes 0 and 31, 223/450,
+       314/550 and 170/373 ps, and ck to aperture at code 0, 16, 13 and 6 ps.
        D_clk(0) is over its target, see ``dclk0`` in ``signoff/pending``. The model run with
        every skew at its limit is not built.
    * - R2
@@ -35,7 +36,8 @@ First review
      - blocks model_margin
      - Train on data edges with the clock lane in quadrature, then switch to I; tx_clkgen has a
        matched I/Q mux.
-     - ``tx_clocks`` prints the I-to-Q step of cf (IQ_STEP). The model bench that checks the
+     - ``tx_clocks`` prints the I-to-Q step of cf: 320.4, 325.9 and 318.2 ps, against
+       312.5 ± 5 ps (``iq-offset`` in ``signoff/pending``). The model bench that checks the
        trained point is not built.
    * - R3
      - Centring errors were charged once, but the margin is twice the smaller side.
@@ -47,26 +49,27 @@ First review
      - risks lane_errors
      - Odd stream retimed onto ck inside rx_deser; ck200 placed mid-period; at least 300 ps of
        setup and hold at codes 0 and 31.
-     - ``deser_timing``: setup/hold at code 0 and code 31 of DESER_TIMING ps, errors 0 at
-       every corner.
+     - ``deser_timing``: setup and hold at code 0 of 726/493, 730/477 and 723/508 ps, and at
+       code 31 of 496/723, 500/707 and 493/739 ps, with no wrong word at any corner.
    * - R5
      - 30 pF flying caps droop 21 % over a UI, and the eye is worst at fast.
      - blocks eye_height at fast
      - 50 pF per phase, vs at 0.225 V at typical.
-     - ``drv_droop``: droop DROOP %. The plan's 12 % is missed at fast, see
+     - ``drv_droop``: droop 11.6, 9.1 and 14.2 %. The plan's 12 % is missed at fast, see
        ``tx_drv-droop`` in ``signoff/pending``. The eye_height row at fast comes from the lane.
    * - R6
      - A 6-bit trim cannot give both a 2 mV LSB and ±60 mV over temperature.
      - risks training at fast
      - Edge training needs no eye scan; trim range at least ±35 mV at the weakest corner and LSB
        at most 3 mV at the strongest.
-     - ``sampler`` (no mismatch): trim ends TRIM_ENDS mV, LSB at mid-scale LSB mV. Over the
+     - ``sampler`` (no mismatch): trim ends -50/+68, -45/+58 and -66/+89 mV, LSB at
+       mid-scale 2.1, 2.5 and 2.5 mV. Over the
        20-sample run the largest mid-scale step reached 3.8 mV at slow.
    * - R7
      - One switched-load RC stage cannot give the range with steps of 10 ps or less.
      - risks deskew_step
      - Two cascaded stages, MSBs thermometer-coded.
-     - ``deskew``: largest step STEP_MAX ps, smallest STEP_MIN ps.
+     - ``deskew`` at slow: largest step 9.2 ps, smallest 5.0 ps.
    * - R8
      - Lane codes trained on a model with random offsets leave a nominal sampler mistrimmed.
      - risks lane_errors
@@ -82,7 +85,9 @@ First review
      - D_clk was defined up to the decision, but the sample is taken at the aperture.
      - blocks the phase plan
      - D_clk(0) is defined to the aperture.
-     - ``deskew``: pad-equivalent input to aperture at codes 0 and 31 of APERTURE ps.
+     - ``deskew``: input crossing to aperture at codes 0 and 31 of 239/466, 327/491 and
+       176/380 ps. At slow the code-31 aperture reads 59 ps before the ck crossing, which is not
+       explained yet (``aperture-slow`` in ``signoff/pending``).
    * - R11
      - CI time was undercounted.
      - risks the 30-minute aim
@@ -123,10 +128,14 @@ held for the plan is kept here with its status.
      - ``logic-tx-handshake`` in ``signoff/pending``.
    * - S4
      - duty_far is measured on a matched path at code 0, where mismatch duty error cannot show.
-     - Still open. The spine bench has no mismatch run yet.
-     - ``duty-mismatch`` in ``signoff/pending``.
+     - Fixed. The project row ``duty_far_mismatch`` holds the far-tap duty over codes 2 and 29
+       with three mismatch samples a corner; it showed the duty low at slow, and bit_clkbuf's
+       replica was retuned.
+     - ``duty_mismatch``: worst 49.4 % at slow without mismatch after the retune (47.2 % before,
+       seed 2).
    * - S5
      - The trained point depends on the duty of the 1.6 GHz clock, which was unspecified.
      - The input requirement is 50 ± 0.8 % duty at tx_clkgen. ``iq_spacing`` prints the I-to-Q
        step at 49.2, 50 and 50.8 % duty.
-     - ``iq_spacing``: IQ_SPACING ps.
+     - ``iq_spacing`` at typical: 315.4, 320.4 and 325.4 ps at 49.2, 50 and 50.8 % duty, so the
+       duty moves the step by ±5 ps as planned, on top of the 8 ps offset of the divider.

@@ -1,0 +1,47 @@
+"""Tabulate the time of a whole sign-off run, bench by bench.
+
+Usage: ci_time.py BUILD_FOLDER
+
+BUILD_FOLDER is build/signoff/slice after `signoff run signoff/slice.toml`. report.json gives only
+the wall time of each check, so the time of each run is taken from its own files: from the
+command line that signoff writes when it starts ngspice to the last log of the run. Each run is
+one single-threaded ngspice, so this is close to its CPU time on an unloaded core.
+"""
+
+import json
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    folder = Path(argv[1])
+    report = json.loads((folder / "report.json").read_text())
+    benches = defaultdict(list)
+    for start in sorted(folder.glob("spec/*/*/run.log.cmd")):
+        run = start.parent
+        logs = [path for path in (run / "run.log", run / "post.log") if path.exists()]
+        if not logs:
+            sys.exit(f"ci_time: {run} has no log")
+        seconds = max(path.stat().st_mtime for path in logs) - start.stat().st_mtime
+        benches[run.parent.name].append((run.name, seconds))
+    if not benches:
+        sys.exit(f"ci_time: no run logs under {folder}/spec")
+
+    print("| bench | runs | minutes, all runs | longest run, minutes |")
+    print("| --- | --- | --- | --- |")
+    total = 0.0
+    for name, runs in sorted(benches.items()):
+        seconds = sum(time for _, time in runs)
+        total += seconds
+        point, longest = max(runs, key=lambda run: run[1])
+        print(f"| {name} | {len(runs)} | {seconds / 60:.1f} | {longest / 60:.1f} ({point}) |")
+    print(f"| all | {sum(map(len, benches.values()))} | {total / 60:.1f} | |")
+    print()
+    print(f"Wall time of the spec check in report.json: {report['checks']['spec']['seconds'] / 60:.1f} minutes; verdict {report['verdict']}.")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
