@@ -1,24 +1,18 @@
 tx_clkgen I/Q spacing against the duty cycle of the 1.6 GHz input clock
+.include cells/top/tx_lane.sp
+.include cells/top/tx_clock.sp
 
 .param period=625p edge=37.5p start=0.2n
 .param duty_lo=0.492 duty_nom=0.5 duty_hi=0.508
 
-* TX_DRV CLOCK INPUTS
-* Stand-in for the switch gates on ck and ckb of one tx_drv, about 300 fF on each side.
-.subckt drv_gate_load ck ckb vdd vss
-XMckn vss ck vss vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMckp vdd ck vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XMcbn vss ckb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMcbp vdd ckb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
-.ends drv_gate_load
-
 * ONE TX_CLKGEN WITH ITS LOADS
-.subckt clkgen_loaded ck ckb rstb qsel cf vdd vss
+.subckt clkgen_loaded ck ckb rstb qsel vbn cf vdd vss
 Xgen ck ckb rstb qsel ci cib cf cfb c4 c4b c8 vdd vss tx_clkgen
-Xser vss vss vss vss vss vss vss vss ci cib c4 c4b c8 de do vdd vss tx_ser
-Xdrv ci cib vdd vss drv_gate_load
-Xclkp cf cfb vdd vss drv_gate_load
-Xclkn cf cfb vdd vss drv_gate_load
+Xlane vss vss vss vss vss vss vss vss ci cib c4 c4b c8 vdd vbn pad vdd vss tx_lane
+Xclock cf cfb vdd vbn padp padn vdd vss tx_clock
+Xterm pad vss rx_term
+Xtermp padp vss rx_term
+Xtermn padn vss rx_term
 Cci ci vss 10f
 Ccib cib vss 10f
 Ccf cf vss 20f
@@ -27,6 +21,10 @@ Cc8 c8 vss 30f
 .ends clkgen_loaded
 
 Vdd vdd 0 {vdd}
+
+* BIAS
+Iref vdd iref 50u
+Xbias iref vbn vbp vdd 0 bias
 
 * RESET AND SELECT
 Vrstb rstb_src 0 PWL(0 0 1n 0 1.05n {vdd})
@@ -41,8 +39,8 @@ Vck_lo_q ck_lo_q_src 0 PULSE(0 {vdd} {start} {edge} {edge} {duty_lo*period-edge}
 Vckb_lo_q ckb_lo_q_src 0 PULSE({vdd} 0 {start} {edge} {edge} {duty_lo*period-edge} {period})
 Rck_lo_q ck_lo_q_src ck_lo_q 50
 Rckb_lo_q ckb_lo_q_src ckb_lo_q 50
-Xlo_i ck_lo_i ckb_lo_i rstb 0 cf_lo_i vdd 0 clkgen_loaded
-Xlo_q ck_lo_q ckb_lo_q rstb qsel1 cf_lo_q vdd 0 clkgen_loaded
+Xlo_i ck_lo_i ckb_lo_i rstb 0 vbn cf_lo_i vdd 0 clkgen_loaded
+Xlo_q ck_lo_q ckb_lo_q rstb qsel1 vbn cf_lo_q vdd 0 clkgen_loaded
 * DUTY 50.0 %, I AND Q
 Vck_nom_i ck_nom_i_src 0 PULSE(0 {vdd} {start} {edge} {edge} {duty_nom*period-edge} {period})
 Vckb_nom_i ckb_nom_i_src 0 PULSE({vdd} 0 {start} {edge} {edge} {duty_nom*period-edge} {period})
@@ -52,8 +50,8 @@ Vck_nom_q ck_nom_q_src 0 PULSE(0 {vdd} {start} {edge} {edge} {duty_nom*period-ed
 Vckb_nom_q ckb_nom_q_src 0 PULSE({vdd} 0 {start} {edge} {edge} {duty_nom*period-edge} {period})
 Rck_nom_q ck_nom_q_src ck_nom_q 50
 Rckb_nom_q ckb_nom_q_src ckb_nom_q 50
-Xnom_i ck_nom_i ckb_nom_i rstb 0 cf_nom_i vdd 0 clkgen_loaded
-Xnom_q ck_nom_q ckb_nom_q rstb qsel1 cf_nom_q vdd 0 clkgen_loaded
+Xnom_i ck_nom_i ckb_nom_i rstb 0 vbn cf_nom_i vdd 0 clkgen_loaded
+Xnom_q ck_nom_q ckb_nom_q rstb qsel1 vbn cf_nom_q vdd 0 clkgen_loaded
 * DUTY 50.8 %, I AND Q
 Vck_hi_i ck_hi_i_src 0 PULSE(0 {vdd} {start} {edge} {edge} {duty_hi*period-edge} {period})
 Vckb_hi_i ckb_hi_i_src 0 PULSE({vdd} 0 {start} {edge} {edge} {duty_hi*period-edge} {period})
@@ -63,8 +61,8 @@ Vck_hi_q ck_hi_q_src 0 PULSE(0 {vdd} {start} {edge} {edge} {duty_hi*period-edge}
 Vckb_hi_q ckb_hi_q_src 0 PULSE({vdd} 0 {start} {edge} {edge} {duty_hi*period-edge} {period})
 Rck_hi_q ck_hi_q_src ck_hi_q 50
 Rckb_hi_q ckb_hi_q_src ckb_hi_q 50
-Xhi_i ck_hi_i ckb_hi_i rstb 0 cf_hi_i vdd 0 clkgen_loaded
-Xhi_q ck_hi_q ckb_hi_q rstb qsel1 cf_hi_q vdd 0 clkgen_loaded
+Xhi_i ck_hi_i ckb_hi_i rstb 0 vbn cf_hi_i vdd 0 clkgen_loaded
+Xhi_q ck_hi_q ckb_hi_q rstb qsel1 vbn cf_hi_q vdd 0 clkgen_loaded
 .tran 2p 11n
 
 * MEASUREMENTS

@@ -9,7 +9,8 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 * CODES AND TIMING
 .param code=0
 .param trim_even=32 trim_odd=32
-* First word 0.3 ns after the first rise of c8, which follows rstb by a fixed count of ck edges
+* Words launch about 1 ns after c8 rises (2.8 ns typical, 3.1 slow, 2.6 fast after this rstb),
+* so tx_ser captures them on the falling edge of c8 with more than 1 ns to spare either side
 .param tword=3.81n
 .param tbit=3.25n
 .param tstop=115n tsettle=28n

@@ -1,17 +1,14 @@
 tx_clkgen clocks: duty, I/Q spacing, c8 start after reset and ci-to-cf skew
+.include cells/top/tx_lane.sp
+.include cells/top/tx_clock.sp
 
 .param period=625p edge=37.5p start=0.2n
 
-* TX_DRV CLOCK INPUTS
-* Stand-in for the switch gates on ck and ckb of one tx_drv, about 300 fF on each side.
-.subckt drv_gate_load ck ckb vdd vss
-XMckn vss ck vss vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMckp vdd ck vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XMcbn vss ckb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMcbp vdd ckb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
-.ends drv_gate_load
-
 Vdd vdd 0 {vdd}
+
+* BIAS
+Iref vdd iref 50u
+Xbias iref vbn vbp vdd 0 bias
 
 * 1.6 GHZ CLOCK, ONE PAIR PER INSTANCE
 Vck0 ck0_src 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
@@ -31,31 +28,29 @@ Vqsel1 qsel1 0 {vdd}
 
 * QSEL = 0
 Xgen0 ck0 ckb0 rstb qsel0 ci0 cib0 cf0 cfb0 c40 c4b0 c80 vdd 0 tx_clkgen
-Xser0 0 0 0 0 0 0 0 0 ci0 cib0 c40 c4b0 c80 de0 do0 vdd 0 tx_ser
-Xdrv0 ci0 cib0 vdd 0 drv_gate_load
-Xclkp0 cf0 cfb0 vdd 0 drv_gate_load
-Xclkn0 cf0 cfb0 vdd 0 drv_gate_load
+Xlane0 0 0 0 0 0 0 0 0 ci0 cib0 c40 c4b0 c80 vdd vbn pad0 vdd 0 tx_lane
+Xclock0 cf0 cfb0 vdd vbn padp0 padn0 vdd 0 tx_clock
+Xterm0 pad0 0 rx_term
+Xtermp0 padp0 0 rx_term
+Xtermn0 padn0 0 rx_term
 Cci0 ci0 0 10f $ 100 um route to the serialiser and driver
 Ccib0 cib0 0 10f
 Ccf0 cf0 0 20f $ 200 um route to the two clock lanes
 Ccfb0 cfb0 0 20f
 Cc80 c80 0 30f $ RTL clock root
-Cde0 de0 0 4f
-Cdo0 do0 0 4f
 
 * QSEL = 1
 Xgen1 ck1 ckb1 rstb qsel1 ci1 cib1 cf1 cfb1 c41 c4b1 c81 vdd 0 tx_clkgen
-Xser1 0 0 0 0 0 0 0 0 ci1 cib1 c41 c4b1 c81 de1 do1 vdd 0 tx_ser
-Xdrv1 ci1 cib1 vdd 0 drv_gate_load
-Xclkp1 cf1 cfb1 vdd 0 drv_gate_load
-Xclkn1 cf1 cfb1 vdd 0 drv_gate_load
+Xlane1 0 0 0 0 0 0 0 0 ci1 cib1 c41 c4b1 c81 vdd vbn pad1 vdd 0 tx_lane
+Xclock1 cf1 cfb1 vdd vbn padp1 padn1 vdd 0 tx_clock
+Xterm1 pad1 0 rx_term
+Xtermp1 padp1 0 rx_term
+Xtermn1 padn1 0 rx_term
 Cci1 ci1 0 10f
 Ccib1 cib1 0 10f
 Ccf1 cf1 0 20f
 Ccfb1 cfb1 0 20f
 Cc81 c81 0 30f
-Cde1 de1 0 4f
-Cdo1 do1 0 4f
 
 .tran 1p 20n
 

@@ -1,21 +1,13 @@
 tx_ser: four words through tx_clkgen and tx_ser, checked as tx_drv would show them
+.include cells/top/tx_clock.sp
 
 .param period=625p edge=37.5p start=0.2n
 
-* TX_DRV INPUTS
-* Stand-in for one tx_drv: about 300 fF of switch gates on each clock and 4 fF on each data input.
-.subckt drv_gate_load ck ckb de do vdd vss
-XMckn vss ck vss vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMckp vdd ck vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XMcbn vss ckb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMcbp vdd ckb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12
-XMden vss de vss vss sg13_lv_nmos w=1u l=0.13u
-XMdep vdd de vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMdon vss do vss vss sg13_lv_nmos w=1u l=0.13u
-XMdop vdd do vdd vdd sg13_lv_pmos w=2u l=0.13u
-.ends drv_gate_load
-
 Vdd vdd 0 {vdd}
+
+* BIAS
+Iref vdd iref 50u
+Xbias iref vbn vbp vdd 0 bias
 
 * 1.6 GHZ CLOCK AND RESET
 Vck ck_src 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
@@ -48,9 +40,17 @@ Rd7 d7_src d7 100
 * DEVICES UNDER TEST
 Xgen ck ckb rstb qsel ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
 Xser d0 d1 d2 d3 d4 d5 d6 d7 ci cib c4 c4b c8 de do vdd 0 tx_ser
-Xdrv ci cib de do vdd 0 drv_gate_load
-Xclkp cf cfb vdd 0 vdd 0 drv_gate_load
-Xclkn cf cfb 0 vdd vdd 0 drv_gate_load
+
+* DATA AND CLOCK LANES
+Xreg vbn vdd vs vdd 0 tx_vreg
+Xdrv de do ci cib vdd vs pad vdd 0 tx_drv
+Xpad pad vdd 0 io_pad
+Xterm pad 0 rx_term
+Xclock cf cfb vdd vbn padp padn vdd 0 tx_clock
+Xtermp padp 0 rx_term
+Xtermn padn 0 rx_term
+
+* WIRE LOADS
 Cci ci 0 10f $ 100 um route to the serialiser and driver
 Ccib cib 0 10f
 Ccf cf 0 20f $ 200 um route to the two clock lanes
@@ -58,6 +58,7 @@ Ccfb cfb 0 20f
 Cc8 c8 0 30f $ RTL clock root
 Cde de 0 4f $ 40 um to tx_drv
 Cdo do 0 4f
+Cvs vs 0 10f $ regulator output strap
 
 .tran 2p 29n
 

@@ -50,6 +50,14 @@ D_clk(0) is about 360 ps at typical against 200 ± 10 ps, the I-to-Q step is 320
 
 ![Package trace insertion loss](doc/plots/channel_loss.png)
 
+## Inputs
+
+| input | requirement |
+| --- | --- |
+| TX clock into tx_clkgen | 1.6 GHz, complementary CMOS, duty 50 ± 0.8 %, because Q follows I by the clock's high time |
+| reference current into each die's bias | 50 µA |
+| supply | 1.2 V ± 5 %, -20 to 105 °C |
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
