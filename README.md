@@ -22,24 +22,26 @@ hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors
 
 ## Results
 
-Figures are from the whole sign-off run (`make check`) on the schematic netlists, with estimated
-wire loads and the kit's junction areas. No layout is extracted yet. The lane carries PRBS7 for
-115 ns, of which 136 bits are compared after 28 ns of settling. That is a short run: it shows no
-low error rate, and ngspice adds no device noise in a transient. The rows and their limits are
-the specification's.
+Figures are from the whole sign-off run (`bash .ci/run` in a fresh clone) on the schematic
+netlists, with estimated wire loads and the kit's junction areas. No layout is extracted yet. The
+spine figures at fast come from `signoff sim ... spine --corner fast` after its operating-point
+fix. The lane carries PRBS7 for 115 ns, of which 136 bits are compared after 28 ns of settling.
+That is a short run: it shows no low error rate, and ngspice adds no device noise in a transient.
+The rows and their limits are the specification's.
 
 | row | limit | typical | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- |
 | lane_errors (136 bits compared) | 0 | 0 | 0 | 0 | lane |
-| eye_height at the sampler input | >= 70 mV | 132.8 | 134.6 | 128.9 | lane |
-| eye_width at the sampler input | >= 0.55 UI | 0.918 | 0.898 | 0.926 | lane |
-| clock_spread along the spine | <= 25 ps | 15.1 | 21.7 | 15.1 | spine |
-| duty_far at the far tap | 47..53 % | 48.6 | 47.1 | 48.7 | spine |
-| deskew_range | >= 100 ps | 229.3 | 238.6 | 205.9 | deskew |
-| deskew_step, largest | <= 10 ps | 8.3 | 9.3 | 7.7 | deskew |
-| deskew_monotonic, smallest step | >= 0 ps | 6.5 | 5.2 | 5.9 | deskew |
+| eye_height at the sampler input | >= 70 mV | 133.1 | 135.3 | 128.0 | lane |
+| eye_width at the sampler input | >= 0.55 UI | 0.918 | 0.901 | 0.926 | lane |
+| clock_spread along the spine | <= 25 ps | 14.9 | 21.4 | 14.9 | spine |
+| duty_far at the far tap | 47..53 % | 49.2 | 48.6 | 49.4 | spine |
+| deskew_range | >= 100 ps | 226.4 | 235.9 | 203.2 | deskew |
+| deskew_step, largest | <= 10 ps | 8.3 | 9.2 | 7.8 | deskew |
+| deskew_monotonic, smallest step | >= 0 ps | 6.4 | 5.0 | 5.8 | deskew |
 | sampler_offset after trim, worst of 20 mismatch samples | <= 10 mV | 1.03 | 2.20 | 1.32 | sampler |
-| energy (stretch, typical only), with 1/16 of the clock path | <= 6 pJ/bit | 10.7 | 9.1 | 12.5 | lane |
+| duty_far_mismatch (project row), worst of 3 samples at codes 2 and 29 | 47..53 % | 49.1 | | | duty_mismatch |
+| energy (stretch, typical only), with 1/16 of the clock path | <= 6 pJ/bit | 10.6 | 9.1 | 12.5 | lane |
 
 Every other row of the specification (model agreement, model margin, IBIS, the logic and its
 flow) is not built yet and stands in `signoff/pending`, as do the plan figures that are missed:
