@@ -128,11 +128,11 @@ held for the plan is kept here with its status.
      - ``logic-tx-handshake`` in ``signoff/pending``.
    * - S4
      - duty_far is measured on a matched path at code 0, where mismatch duty error cannot show.
-     - Fixed. The project row ``duty_far_mismatch`` holds the far-tap duty over codes 2 and 29
-       with three mismatch samples a corner; it showed the duty low at slow, and bit_clkbuf's
-       replica was retuned.
-     - ``duty_mismatch``: worst 49.4 % at slow without mismatch after the retune (47.2 % before,
-       seed 2).
+     - Fixed at typical. The project row ``duty_far_mismatch`` holds the far-tap duty over codes
+       2 and 29 with three mismatch samples at typical. Runs by hand with three samples at slow and
+       fast showed the duty low at slow, and bit_clkbuf's replica was retuned.
+     - ``duty_mismatch``: worst of three samples 49.1 % at typical (whole sign-off run); at slow
+       49.4 % without mismatch after the retune, against 47.2 % before it (seed 2).
    * - S5
      - The trained point depends on the duty of the 1.6 GHz clock, which was unspecified.
      - The input requirement is 50 ± 0.8 % duty at tx_clkgen. ``iq_spacing`` prints the I-to-Q
