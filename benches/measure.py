@@ -87,12 +87,6 @@ def eye_scan(time, value, bits, first, unit, threshold=0.0, step=1e-12, latencie
     return {"height": float(opening[best_start:best_start + best].max()), "width": best / points, "centre": centre}
 
 
-def eye(time, value, bits, first, unit, **options):
-    """(height in V, width in UI) of eye_scan."""
-    found = eye_scan(time, value, bits, first, unit, **options)
-    return found["height"], found["width"]
-
-
 def phase_offset(moments, first, centre, unit):
     """Median offset of the moments from the eye centre, wrapped into half a unit interval either side."""
     if len(moments) == 0:

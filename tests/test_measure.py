@@ -7,10 +7,15 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import (  # noqa: E402
-    MeasureError, compare, crossings, delay_after, energy_pj_per_bit, eye, eye_scan, log_values, phase_offset, read_wrdata, sample_words)
+    MeasureError, compare, crossings, delay_after, energy_pj_per_bit, eye_scan, log_values, phase_offset, read_wrdata, sample_words)
 from prbs import prbs  # noqa: E402
 
 UNIT = 625e-12
+
+
+def eye(*arguments, **options):
+    found = eye_scan(*arguments, **options)
+    return found["height"], found["width"]
 
 
 def nrz(bits, high, low, rise, delay, unit=UNIT, step=1e-12):

@@ -50,7 +50,7 @@ D_clk(0) is about 360 ps at typical against 200 ± 10 ps, the I-to-Q step is 320
 
 ![Eye at the sampler input, typical corner, schematic](doc/plots/eye_typical.png)
 
-![Package trace insertion loss](doc/plots/channel_loss.png)
+![Package trace insertion loss, channel bench at typical](doc/plots/channel_loss.png)
 
 ## Inputs
 
