@@ -15,10 +15,10 @@ Rsrcp srcp padp 50
 Rsrcn srcn padn 50
 
 * CLOCK PATH
-Xclock padp padn vbn 0 0 0 0 0
-+ ck1 ckb1 ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8
-+ ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16
-+ vdd_clock vdd_clock 0 clock_path
+Xclock padp padn vbn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ck1 ckb1
++ ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8 ck9 ckb9 ck10 ckb10 ck11 ckb11
++ ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16 vdd_clock vdd_clock 0 clock_path
 
 * BIT LOADS
 * This bench looks at the front end, so every tap carries bit_load in place of a whole bit.
@@ -43,8 +43,8 @@ Xbit16 ck16 ckb16 0 bit_load
 
 .control
 * clk_rx and spine_drv share one supply, so each block's draw is read from its two vdd-side PMOS.
-save all @n.xclock.xrx.xmp1.nsg13_lv_pmos[ids] @n.xclock.xrx.xmp2.nsg13_lv_pmos[ids]
-+ @n.xclock.xdrv.xmp1.nsg13_lv_pmos[ids] @n.xclock.xdrv.xmp2.nsg13_lv_pmos[ids]
+save all @n.xclock.xfront.xrx.xmp1.nsg13_lv_pmos[ids] @n.xclock.xfront.xrx.xmp2.nsg13_lv_pmos[ids]
++ @n.xclock.xfront.xdrv.xmp1.nsg13_lv_pmos[ids] @n.xclock.xfront.xdrv.xmp2.nsg13_lv_pmos[ids]
 tran 1p 8n
 
 * SWING ALONG THE SPINE
@@ -62,16 +62,16 @@ let far_high_mv = 1000*p16_max
 
 * DELAYS FROM THE PAD CROSSING
 meas tran t_pad when v(padp)=v(padn) rise=5
-meas tran t_out when v(xclock.op)=v(xclock.on) rise=5
-meas tran t_sp when v(xclock.sp)=v(xclock.sn) rise=5
+meas tran t_out when v(xclock.xfront.op)=v(xclock.xfront.on) rise=5
+meas tran t_sp when v(xclock.xfront.sp)=v(xclock.xfront.sn) rise=5
 meas tran t_far when v(xclock.p16)=v(xclock.n16) rise=5
 let clk_rx_ps = 1e12*(t_out - t_pad)
 let pad_to_sp_ps = 1e12*(t_sp - t_pad)
 let spine_ps = 1e12*(t_far - t_sp)
 
 * POWER
-let i_clk_rx = @n.xclock.xrx.xmp1.nsg13_lv_pmos[ids] + @n.xclock.xrx.xmp2.nsg13_lv_pmos[ids]
-let i_spine_drv = @n.xclock.xdrv.xmp1.nsg13_lv_pmos[ids] + @n.xclock.xdrv.xmp2.nsg13_lv_pmos[ids]
+let i_clk_rx = @n.xclock.xfront.xrx.xmp1.nsg13_lv_pmos[ids] + @n.xclock.xfront.xrx.xmp2.nsg13_lv_pmos[ids]
+let i_spine_drv = @n.xclock.xfront.xdrv.xmp1.nsg13_lv_pmos[ids] + @n.xclock.xfront.xdrv.xmp2.nsg13_lv_pmos[ids]
 meas tran i_rx_avg avg i_clk_rx from=3n to=8n
 meas tran i_drv_avg avg i_spine_drv from=3n to=8n
 meas tran vdd_now find v(vdd_clock) at=3n

@@ -1,7 +1,7 @@
-deskew: bit_clkbuf delay over its 32 codes and the sampler aperture at codes 0 and 31
+deskew: bit_clkbuf delay to the sampler aperture over its 32 codes, and ck and ckb duty
 
-.param k0=0 k1=0 k2=0 k3=0 k4=0
-.param tstep=20n dlo=5m dhi=5m
+.param tstep=20n dlo=-0.05 dhi=0.05 code=0
+.param hold=11.25n start=1.025n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -9,17 +9,27 @@ Iref vdd iref 50u
 Xbias iref vbn vbp vdd 0 bias
 
 * SPINE TAP
-Vsp sp 0 pulse(0 0.31 0.075n 50p 50p 575p 1.25n)
-Vsn sn 0 pulse(0.31 0 0.075n 50p 50p 575p 1.25n)
+* The pair starts balanced at mid swing, so the operating point leaves the coupling caps in
+* bit_clkbuf near their running charge. After the first half cycle the rising input crossings
+* fall at 1.475 ns + n*1.25 ns.
+Vsp sp 0 PWL(0 0.155 0.2n 0.155 0.25n 0.31 0.825n 0.31 0.875n 0 1.45n 0 1.5n 0.31) r=0.25n
+Vsn sn 0 PWL(0 0.155 0.2n 0.155 0.25n 0 0.825n 0 0.875n 0.31 1.45n 0.31 1.5n 0) r=0.25n
 Rsp sp ip 31
 Rsn sn an 31
 
 * DESKEW CODE
-Vk0 k0 0 {vdd*k0}
-Vk1 k1 0 {vdd*k1}
-Vk2 k2 0 {vdd*k2}
-Vk3 k3 0 {vdd*k3}
-Vk4 k4 0 {vdd*k4}
+* In the sweep the code counts up by one every hold (nine clock cycles) from start, 0.45 ns ahead
+* of a rising input crossing. The aperture runs make hold long and hold the code's own bits.
+Vk0 k0s 0 PULSE({vdd*(code - 2*floor(code/2))} {vdd*(1 - code + 2*floor(code/2))} {start + hold} 20p 20p {hold - 20p} {2*hold})
+Vk1 k1s 0 PULSE({vdd*(floor(code/2) - 2*floor(code/4))} {vdd*(1 - floor(code/2) + 2*floor(code/4))} {start + 2*hold} 20p 20p {2*hold - 20p} {4*hold})
+Vk2 k2s 0 PULSE({vdd*(floor(code/4) - 2*floor(code/8))} {vdd*(1 - floor(code/4) + 2*floor(code/8))} {start + 4*hold} 20p 20p {4*hold - 20p} {8*hold})
+Vk3 k3s 0 PULSE({vdd*(floor(code/8) - 2*floor(code/16))} {vdd*(1 - floor(code/8) + 2*floor(code/16))} {start + 8*hold} 20p 20p {8*hold - 20p} {16*hold})
+Vk4 k4s 0 PULSE({vdd*floor(code/16)} {vdd*(1 - floor(code/16))} {start + 16*hold} 20p 20p {16*hold - 20p} {32*hold})
+Rk0 k0s k0 1k
+Rk1 k1s k1 1k
+Rk2 k2s k2 1k
+Rk3 k3s k3 1k
+Rk4 k4s k4 1k
 
 Xdut ip an k0 k1 k2 k3 k4 vbn ck ckb vdd 0 bit_clkbuf
 
@@ -27,7 +37,7 @@ Xdut ip an k0 k1 k2 k3 k4 vbn ck ckb vdd 0 bit_clkbuf
 * Both samplers sit at trim code 32. The even one gets the data step of the aperture search,
 * the odd one a small DC level. rx_deser's clock pins are taken as 20 fF on each phase.
 Vt5 t5 0 {vdd}
-Vdata dsrc 0 pwl(0 {dlo} {tstep-15p} {dlo} {tstep+15p} {dhi})
+Vdata dsrc 0 PWL(0 {dlo} {tstep-15p} {dlo} {tstep+15p} {dhi})
 Rdata dsrc din 25
 Vodd dodd 0 5m
 Xeven din 0 ck 0 0 0 0 0 t5 qe qeb vdd 0 rx_sampler
@@ -36,135 +46,200 @@ Cdck ck 0 20f
 Cdckb ckb 0 20f
 
 .control
+set num_threads=1
 
 * SUPPLY LEVEL
 op
 setplot const
 let half = op1.v(vdd)/2
+let failed = 0
 destroy all
 
 * CODE SWEEP
-* The rising input crossing at 3.85 ns is measured, after the coupling caps in bit_clkbuf
-* have settled. Each delay runs from that crossing to the next 50 % crossing of ck.
+* One transient steps through the 32 codes, nine cycles each. At each code the eight cycles
+* between the first and the ninth rising edge give the duty of ck and of ckb, and the delay runs
+* from the ninth rising input crossing to the next rising crossing of ck. A one-code step moves
+* the edges by a few ps, so the coupling caps need no settling cycle after it. The 20 ps time
+* step limit reads the steps within 0.3 ps of a 5 ps limit at less than half the CPU time.
 let delay = vector(32)
-let duty = vector(32)
-let edge = vector(32)
-let failed = 0
+let duty_ck = vector(32)
+let duty_ckb = vector(32)
+save v(ip) v(an) v(ck) v(ckb)
+tran 20p 361.1n
 let code = 0
 repeat 32
-  let bit = code - 2*floor(code/2)
-  alterparam k0 = $&bit
-  let bit = floor(code/2) - 2*floor(code/4)
-  alterparam k1 = $&bit
-  let bit = floor(code/4) - 2*floor(code/8)
-  alterparam k2 = $&bit
-  let bit = floor(code/8) - 2*floor(code/16)
-  alterparam k3 = $&bit
-  let bit = floor(code/16)
-  alterparam k4 = $&bit
-  reset
-  tran 10p 5.2n
-  let vin = v(ip) - v(an)
+  let begin = 1.025e-9 + 11.25e-9*code
+  let cross = begin + 10.3e-9
   let tin = -1
-  let tup = -1
-  let tdown = -1
-  meas tran tin when vin=0 rise=1 td=3.75n > /dev/null
-  meas tran tup when v(ck)=$&half rise=1 td=3.75n > /dev/null
-  meas tran tdown when v(ck)=$&half fall=1 td=$&tup > /dev/null
-  let failed = failed + (tin lt 0) + (tup lt 0) + (tdown lt tup)
-  let delay[code] = (tup - tin)*1e12
-  let duty[code] = 100*(tdown - tup)/1.25e-9
-  let edge[code] = tup
-  destroy all
+  meas tran tin when v(ip)=v(an) rise=1 td=$&cross > /dev/null
+  let tck = -1
+  meas tran tck when v(ck)=$&half rise=1 td=$&tin > /dev/null
+  let failed = failed + (tin lt 0) + (tck lt tin)
+  let delay[code] = (tck - tin)*1e12
+  let side = 0
+  foreach node ck ckb
+    let high = 0
+    let first = -1
+    let last = -1
+    meas tran first when v($node)=$&half rise=1 td=$&begin > /dev/null
+    meas tran last when v($node)=$&half rise=9 td=$&begin > /dev/null
+    let edge = 1
+    repeat 8
+      let tr = -1
+      let tf = -1
+      meas tran tr when v($node)=$&half rise=$&edge td=$&begin > /dev/null
+      meas tran tf when v($node)=$&half fall=1 td=$&tr > /dev/null
+      let failed = failed + (tr lt 0) + (tf lt tr)
+      let high = high + tf - tr
+      let edge = edge + 1
+    end
+    let failed = failed + (first lt 0) + (last le first)
+    if side eq 0
+      let duty_ck[code] = 100*high/(last - first)
+    else
+      let duty_ckb[code] = 100*high/(last - first)
+    end
+    let side = side + 1
+  end
+  let code = code + 1
+end
+destroy all
+
+* RANGE AT CK
+let ck_range_ps = delay[31] - delay[0]
+
+* DUTY OVER THE TRAINABLE CODES
+let duty_worst_pct = 50
+let duty_worst_code = -1
+let code = 2
+repeat 28
+  if abs(duty_ck[code] - 50) gt abs(duty_worst_pct - 50)
+    let duty_worst_pct = duty_ck[code]
+    let duty_worst_code = code
+  end
+  if abs(duty_ckb[code] - 50) gt abs(duty_worst_pct - 50)
+    let duty_worst_pct = duty_ckb[code]
+    let duty_worst_code = code
+  end
   let code = code + 1
 end
 
-* STEP STATISTICS
-let steps = delay[1,31] - delay[0,30]
-let range_ps = delay[31] - delay[0]
-let max_step_ps = vecmax(steps)
-let min_step_ps = vecmin(steps)
-let delay0_ps = delay[0]
-let delay31_ps = delay[31]
-let duty0_pct = duty[0]
-let duty31_pct = duty[31]
-
 * APERTURE SEARCH
-* A 100 mV data step on the even sampler is moved against the clock at codes 0 and 31, and
-* the step time where the decision flips is the aperture. The window opens 300 ps ahead of
-* the ck crossing so the earlier decision still sees the old bit. Both ends are simulated
-* first, and a window that does not flip voids the aperture figures alone.
-alterparam dlo = -0.05
-alterparam dhi = 0.05
-let aperture = vector(2)
-let unbracketed = 0
+* The aperture is the data-step time at which the even sampler's decision flips. Bisection at
+* every code would cost about nine transients a code. The offset from ck's crossing to the
+* aperture moves slowly within a thermometer segment and jumps by up to 1.4 ps where a stage B
+* segment switches in, so it is found by bisection at codes 0, 15, 16, 23, 24 and 31 and taken
+* linearly in code in between. Each run starts from the balanced operating point and uses the
+* ck edge after the rising input crossing near 2.725 ns. Every run measures that edge itself, so
+* the offset does not depend on how far the coupling caps have settled. The window runs from
+* 200 ps ahead of the crossing to 150 ps after it, both ends are simulated first, and a window
+* that does not flip fails the bench. The 20 ps step limit moves every offset alike, by about
+* 0.3 ps against 10 ps.
+alterparam hold = 1u
+let probes = vector(6)
+let probes[0] = 0
+let probes[1] = 15
+let probes[2] = 16
+let probes[3] = 23
+let probes[4] = 24
+let probes[5] = 31
+let offset = vector(6)
 let which = 0
-repeat 2
-  let code = 31*which
-  let bit = which
-  alterparam k0 = $&bit
-  alterparam k1 = $&bit
-  alterparam k2 = $&bit
-  alterparam k3 = $&bit
-  alterparam k4 = $&bit
-  let early = edge[code] - 300e-12
-  let late = edge[code] + 200e-12
-  let sense = edge[code] + 800e-12
-  let ends = vector(2)
-  let side = 0
-  repeat 2
-    let middle = early + side*(late - early)
-    alterparam tstep = $&middle
-    reset
-    tran 10p 5.4n
-    let qnow = -1
-    meas tran qnow find v(qe) at=$&sense > /dev/null
-    let ends[side] = qnow
-    destroy all
-    let side = side + 1
-  end
-  let unbracketed = unbracketed + (ends[0] lt half) + (ends[1] gt half)
+repeat 6
+  let code = probes[which]
+  alterparam code = $&code
+  let guess = 2.725e-9 + delay[code]*1e-12
+  let early = guess - 200e-12
+  let late = guess + 150e-12
+  let sense = guess + 700e-12
+  let failed = failed + (sense gt 3.95e-9)
+  let edges = 0
+  let runs = 0
   repeat 9
     let middle = 0.5*(early + late)
+    if runs eq 0
+      let middle = early
+    end
+    if runs eq 1
+      let middle = late
+    end
     alterparam tstep = $&middle
     reset
-    tran 10p 5.4n
-    let qnow = -1
+    save v(ip) v(an) v(ck) v(qe)
+    tran 20p 4n
+    let tin = -1
+    let tck = -1
+    let qnow = -10
+    meas tran tin when v(ip)=v(an) rise=2 td=0.3n > /dev/null
+    meas tran tck when v(ck)=$&half rise=1 td=tin > /dev/null
     meas tran qnow find v(qe) at=$&sense > /dev/null
-    if qnow gt half
-      let early = middle
-    else
-      let late = middle
+    let failed = failed + (tin lt 0) + (tck lt tin) + (qnow lt -1)
+    let edges = edges + tck
+    if runs eq 0
+      let failed = failed + (qnow lt half)
+    end
+    if runs eq 1
+      let failed = failed + (qnow gt half)
+    end
+    if runs gt 1
+      if qnow gt half
+        let early = middle
+      else
+        let late = middle
+      end
     end
     destroy all
+    let runs = runs + 1
   end
-  let aperture[which] = (0.5*(early + late) - edge[code])*1e12 + delay[code]
+  let offset[which] = (0.5*(early + late) - edges/9)*1e12
   let which = which + 1
 end
-let aperture0_ps = aperture[0]
-let aperture31_ps = aperture[1]
-let ck_to_aperture_ps = aperture[0] - delay[0]
+
+* DELAY TABLE TO THE APERTURE
+let aperture = vector(32)
+let code = 0
+repeat 32
+  let which = 0
+  repeat 4
+    if code gt probes[which + 1]
+      let which = which + 1
+    end
+  end
+  let low = probes[which]
+  let high = probes[which + 1]
+  let weight = (code - low)/(high - low)
+  let aperture[code] = delay[code] + offset[which] + weight*(offset[which + 1] - offset[which])
+  let code = code + 1
+end
+let steps = aperture[1,31] - aperture[0,30]
+let range_ps = aperture[31] - aperture[0]
+let max_step_ps = vecmax(steps)
+let min_step_ps = vecmin(steps)
+let aperture_offset_0_ps = offset[0]
+let aperture_offset_16_ps = offset[2]
+let aperture_offset_31_ps = offset[5]
 
 * RESULTS
 if failed eq 0
+  let code = 0
+  repeat 32
+    let value = aperture[code]
+    echo "aperture_ps_$&code = $&value"
+    let code = code + 1
+  end
   echo "range_ps = $&range_ps"
   echo "max_step_ps = $&max_step_ps"
   echo "min_step_ps = $&min_step_ps"
-  echo "delay0_ps = $&delay0_ps"
-  echo "delay31_ps = $&delay31_ps"
-  echo "duty0_pct = $&duty0_pct"
-  echo "duty31_pct = $&duty31_pct"
+  echo "ck_range_ps = $&ck_range_ps"
+  echo "aperture_offset_0_ps = $&aperture_offset_0_ps"
+  echo "aperture_offset_16_ps = $&aperture_offset_16_ps"
+  echo "aperture_offset_31_ps = $&aperture_offset_31_ps"
+  echo "duty_worst_pct = $&duty_worst_pct"
+  echo "duty_worst_code = $&duty_worst_code"
 else
-  echo "deskew: $&failed delay measurements failed"
+  echo "deskew: $&failed measurements failed"
 end
-if unbracketed eq 0
-  echo "aperture0_ps = $&aperture0_ps"
-  echo "aperture31_ps = $&aperture31_ps"
-  echo "ck_to_aperture_ps = $&ck_to_aperture_ps"
-else
-  echo "deskew: the sampler decision did not flip inside the aperture window"
-end
-print delay duty > delay_table.txt
+print delay aperture duty_ck duty_ckb probes offset > delay_table.txt
 .endc
 
 .end

@@ -6,9 +6,11 @@ duty_mismatch: sampler clock duty at the far tap with mismatch, deskew codes 2 a
 .param code=2
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
-Iref vdd iref 50u
-Xbias iref vbn vbp vdd 0 bias
+* The supply net is not called vdd: passed by that name into clock_path and on into clock_front,
+* it left clk_rx, spine_drv and the buffers unpowered in ngspice 45.
+Vdd vdd_rx 0 {vdd}
+Iref vdd_rx iref 50u
+Xbias iref vbn vbp vdd_rx 0 bias
 
 * CLOCK PAIR, 800 MHZ
 * 0.4 V pp behind 50 ohm gives +-100 mV across each pad's 50 ohm termination. The pair starts
@@ -27,10 +29,12 @@ Vk3 k3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 Vk4 k4 0 {vdd*floor(code/16)}
 
 * CLOCK PATH
-Xclock padp padn vbn k0 k1 k2 k3 k4
-+ ck1 ckb1 ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8
-+ ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16
-+ vdd vdd 0 clock_path
+* Every buffer gets the same code.
+Xclock padp padn vbn k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4
++ k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0
++ k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 ck1 ckb1 ck2 ckb2 ck3
++ ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8 ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12
++ ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16 vdd_rx vdd_rx 0 clock_path
 
 * BIT LOADS
 * The far tap carries a whole bit on a quiet pad at trim code 33, one LSB off centre, so both
@@ -50,8 +54,8 @@ Xbit12 ck12 ckb12 0 bit_load
 Xbit13 ck13 ckb13 0 bit_load
 Xbit14 ck14 ckb14 0 bit_load
 Xbit15 ck15 ckb15 0 bit_load
-Xbit16 pad16 ck16 ckb16 0 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd
-+ r16_0 r16_1 r16_2 r16_3 r16_4 r16_5 r16_6 r16_7 vdd 0 rx_bit
+Xbit16 pad16 ck16 ckb16 0 vdd_rx 0 0 0 0 vdd_rx vdd_rx 0 0 0 0 vdd_rx
++ r16_0 r16_1 r16_2 r16_3 r16_4 r16_5 r16_6 r16_7 vdd_rx 0 rx_bit
 
 .option method=gear
 
@@ -77,7 +81,7 @@ repeat 2
   * The cycles start at the rising pad crossing near 6.5 ns, once the supply and bias are
   * steady. The bit_clkbuf coupling caps are still settling there (about half the error is
   * left after each cycle at slow), so the settled duty is extrapolated from the three cycles.
-  meas tran vsup find v(vdd) at=1n > /dev/null
+  meas tran vsup find v(vdd_rx) at=1n > /dev/null
   let vhalf = 0.5*vsup
   let tpad = -1
   meas tran tpad when v(padp)=v(padn) rise=1 td=6.3n > /dev/null

@@ -2,18 +2,31 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 .include cells/top/tx_lane.sp
 .include cells/top/tx_clock.sp
 .include cells/top/rx_bit.sp
-.include cells/top/clock_path.sp
+.include cells/top/clock_front.sp
+.include cells/top/bit_clkbuf_front.sp
 .include cells/top/bit_load.sp
 .include tests/cases/lane_words.sp
 
-* CODES AND TIMING
-.param code=0
-.param trim_even=32 trim_odd=32
+* CODES
+.param code16=0
+.param code8=0
+.param trim_even=32
+.param trim_odd=32
+
+* TIMING
 * Words launch about 1 ns after c8 rises (2.8 ns typical, 3.1 slow, 2.6 fast after this rstb),
 * so tx_ser captures them on the falling edge of c8 with more than 1 ns to spare either side
 .param tword=3.81n
-.param tbit=3.25n
-.param tstop=115n tsettle=28n
+.param tden=2n
+
+* The neighbour patterns change halfway through the other phase's drive window. The windows sit
+* 250 ps later at slow and 160 ps earlier at fast than at typical, so tgrid splits the difference.
+.param tgrid=0.39n
+
+* The first PRBS bit reaches the pad at about 8.2 ns, and the first word clock edge after tsettle
+* (15.7 ns at typical) loads a word of PRBS bits only. Sixteen words follow by tstop.
+.param tstop=95n
+.param tsettle=12.5n
 
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
 
@@ -23,6 +36,7 @@ Vtx_clock vdd_tx_clock 0 {vdd}
 Vrx_lane vdd_rx_lane 0 {vdd}
 Vrx_clock vdd_rx_clock 0 {vdd}
 Vrx_buffers vdd_rx_buffers 0 {vdd}
+Vrx_fronts vdd_rx_fronts 0 {vdd}
 Vrx_others vdd_rx_others 0 {vdd}
 
 * TX DIE
@@ -35,13 +49,33 @@ Rckb ckb_src ckb 50
 Vrstb_tx rstb_tx_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb_tx rstb_tx_src rstb_tx 200
 Vqsel qsel 0 0
-Ven_tx en_tx 0 {vdd}
 Xclkgen ck ckb rstb_tx qsel ci cib cf cfb c4 c4b c8 vdd_tx_clock 0 tx_clkgen
-Xtx d0 d1 d2 d3 d4 d5 d6 d7 ci cib c4 c4b c8 en_tx vbn_tx txpad vdd_tx_lane 0 tx_lane
-Xtxclock cf cfb en_tx vbn_tx txclkp txclkn vdd_tx_clock 0 tx_clock
+
+* ENABLES
+* The data driver leaves idle once the clocks run, as after offset calibration. Its regulator and
+* the clock lanes are up from the start.
+Vren ren 0 {vdd}
+Vden den_src 0 PWL(0 0 {tden} 0 {tden+50p} {vdd})
+Rden den_src den 200
+Ven_clock en_clock 0 {vdd}
+Xtx d0 d1 d2 d3 d4 d5 d6 d7 ci cib c4 c4b c8 den ren vbn_tx txpad vdd_tx_lane 0 tx_lane
+Xtxclock cf cfb en_clock vbn_tx txclkp txclkn vdd_tx_clock 0 tx_clock
+
+* NEIGHBOURS
+* Each neighbour stands for a tx_drv charged to the victim's vs, so it is +-vs behind 50 ohm and
+* launches +-vs/2. It switches on the victim's drive switch gates, so it keeps the victim's UI
+* grid and notch, and each drive phase sends the bit that its own pattern holds.
+Baggressor1 aggressor1_src 0 V = v(xtx.vs)*(v(aggressor1_even)*max(v(xtx.xdrv.xeven.g_aout), v(xtx.xdrv.xeven.g_bout))
++ + v(aggressor1_odd)*max(v(xtx.xdrv.xodd.g_aout), v(xtx.xdrv.xodd.g_bout)))/{vdd}
+Raggressor1 aggressor1_src aggressor1_tx 50
+Xaggressor1_pad aggressor1_tx vdd_tx_lane 0 io_pad
+Baggressor3 aggressor3_src 0 V = v(xtx.vs)*(v(aggressor3_even)*max(v(xtx.xdrv.xeven.g_aout), v(xtx.xdrv.xeven.g_bout))
++ + v(aggressor3_odd)*max(v(xtx.xdrv.xodd.g_aout), v(xtx.xdrv.xodd.g_bout)))/{vdd}
+Raggressor3 aggressor3_src aggressor3_tx 50
+Xaggressor3_pad aggressor3_tx vdd_tx_lane 0 io_pad
 
 * PACKAGE
-Xpkg_data aggressor1_pad txpad aggressor3_pad aggressor1_rx rxpad aggressor3_rx 0 pkg_trace
+Xpkg_data aggressor1_tx txpad aggressor3_tx aggressor1_rx rxpad aggressor3_rx 0 pkg_trace
 Xpkg_clock txclkp txclkn spare_tx rxclkp rxclkn spare_rx 0 pkg_trace
 Rspare_tx spare_tx 0 50
 Rspare_rx spare_rx 0 50
@@ -53,11 +87,16 @@ Xterm_aggressor3 aggressor3_rx 0 rx_term
 * RX DIE
 Iref_rx vdd_rx_clock iref_rx 50u
 Xbias_rx iref_rx vbn_rx vbp_rx vdd_rx_clock 0 bias
-Vk0 k0 0 {vdd*bit(code, 0)}
-Vk1 k1 0 {vdd*bit(code, 1)}
-Vk2 k2 0 {vdd*bit(code, 2)}
-Vk3 k3 0 {vdd*bit(code, 3)}
-Vk4 k4 0 {vdd*bit(code, 4)}
+Vk16_0 k16_0 0 {vdd*bit(code16, 0)}
+Vk16_1 k16_1 0 {vdd*bit(code16, 1)}
+Vk16_2 k16_2 0 {vdd*bit(code16, 2)}
+Vk16_3 k16_3 0 {vdd*bit(code16, 3)}
+Vk16_4 k16_4 0 {vdd*bit(code16, 4)}
+Vk8_0 k8_0 0 {vdd*bit(code8, 0)}
+Vk8_1 k8_1 0 {vdd*bit(code8, 1)}
+Vk8_2 k8_2 0 {vdd*bit(code8, 2)}
+Vk8_3 k8_3 0 {vdd*bit(code8, 3)}
+Vk8_4 k8_4 0 {vdd*bit(code8, 4)}
 Vte0 te0 0 {vdd*bit(trim_even, 0)}
 Vte1 te1 0 {vdd*bit(trim_even, 1)}
 Vte2 te2 0 {vdd*bit(trim_even, 2)}
@@ -73,29 +112,34 @@ Vto5 to5 0 {vdd*bit(trim_odd, 5)}
 Vrstb_rx rstb_rx_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb_rx rstb_rx_src rstb_rx 200
 
-Xclock rxclkp rxclkn vbn_rx k0 k1 k2 k3 k4
-+ ck1 ckb1 ck2 ckb2 ck3 ckb3 ck4 ckb4 ck5 ckb5 ck6 ckb6 ck7 ckb7 ck8 ckb8
-+ ck9 ckb9 ck10 ckb10 ck11 ckb11 ck12 ckb12 ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16
-+ vdd_rx_clock vdd_rx_buffers 0 clock_path
+* CLOCK PATH
+Xclock rxclkp rxclkn vbn_rx p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8
++ p9 n9 p10 n10 p11 n11 p12 n12 p13 n13 p14 n14 p15 n15 p16 n16 vdd_rx_clock 0 clock_front
+Xbuf16 p16 n16 k16_0 k16_1 k16_2 k16_3 k16_4 vbn_rx ck16 ckb16 vdd_rx_buffers 0 bit_clkbuf
+Xbuf8 p8 n8 k8_0 k8_1 k8_2 k8_3 k8_4 vbn_rx ck8 ckb8 vdd_rx_buffers 0 bit_clkbuf
 Xdivider ck8 ckb8 rstb_rx q4 vdd_rx_clock 0 rx_clkdiv
+
+* VICTIM
 Xbit rxpad ck16 ckb16 q4 te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 r0 r1 r2 r3 r4 r5 r6 r7 vdd_rx_lane 0 rx_bit
 
 * OTHER BITS
-Xload1 ck1 ckb1 0 bit_load
-Xload2 ck2 ckb2 0 bit_load
-Xload3 ck3 ckb3 0 bit_load
-Xload4 ck4 ckb4 0 bit_load
-Xload5 ck5 ckb5 0 bit_load
-Xload6 ck6 ckb6 0 bit_load
-Xload7 ck7 ckb7 0 bit_load
+* The other fourteen taps carry bit_clkbuf's input stage with its real load, which sets the spine's
+* loading and the tap's bias draw as a whole buffer does. Tap 8 carries the clock pins of its own bit.
+Xfront1 p1 n1 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront2 p2 n2 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront3 p3 n3 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront4 p4 n4 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront5 p5 n5 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront6 p6 n6 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront7 p7 n7 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront9 p9 n9 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront10 p10 n10 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront11 p11 n11 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront12 p12 n12 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront13 p13 n13 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront14 p14 n14 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
+Xfront15 p15 n15 vbn_rx vdd_rx_fronts 0 bit_clkbuf_front
 Xload8 ck8 ckb8 0 bit_load
-Xload9 ck9 ckb9 0 bit_load
-Xload10 ck10 ckb10 0 bit_load
-Xload11 ck11 ckb11 0 bit_load
-Xload12 ck12 ckb12 0 bit_load
-Xload13 ck13 ckb13 0 bit_load
-Xload14 ck14 ckb14 0 bit_load
-Xload15 ck15 ckb15 0 bit_load
 
 * RTL INPUT LOADS
 Cr0 r0 0 3f
@@ -107,7 +151,6 @@ Cr5 r5 0 3f
 Cr6 r6 0 3f
 Cr7 r7 0 3f
 
-
 .meas tran i_tx_lane avg i(vtx_lane) from={tsettle} to={tstop}
 .meas tran i_rx_lane avg i(vrx_lane) from={tsettle} to={tstop}
 .meas tran i_tx_clock avg i(vtx_clock) from={tsettle} to={tstop}
@@ -117,7 +160,9 @@ Cr7 r7 0 3f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 115n
-wrdata lane_wave.txt v(rxpad) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(ck16) v(rxclkp) v(rxclkn)
+* A 25 ps print step lets the time step grow between edges. Against a 10 ps step the pad
+* waveforms move by under 3 mV and the clock edges by about 2 ps.
+tran 25p 95n
+wrdata lane_wave.txt v(rxpad) v(txpad) v(aggressor1_tx) v(aggressor3_tx) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(ck16) v(rxclkp)
 .endc
 .end

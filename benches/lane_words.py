@@ -1,4 +1,4 @@
-"""Write the lane bench's stimulus: PRBS7 words for tx_ser and PRBS lines for the two neighbours.
+"""Write the lane bench's stimulus: PRBS7 words for tx_ser and PRBS patterns for the two neighbours.
 
 Usage: lane_words.py OUTPUT [WORDS]
 """
@@ -11,9 +11,10 @@ from prbs import prbs, words
 WORD_NS = 5.0
 UNIT_PS = 625.0
 WORD_EDGE_PS = 60.0
-NEIGHBOUR_EDGE_PS = 60.0
+PATTERN_EDGE_PS = 60.0
 VICTIM = (7, 1)
 NEIGHBOURS = ((9, 0x1A5), (11, 0x2C3))
+NEIGHBOUR_NAMES = ("aggressor1", "aggressor3")
 
 
 def sent_bits(count):
@@ -31,15 +32,25 @@ def pwl(points):
     return f"PWL({body})"
 
 
-def steps(levels, period_ps, edge_ps, high, low):
-    """PWL points of a level sequence, each held one period, with linear edges that start at the period's boundary."""
+def steps(levels, period_ps, edge_ps, high, low, offset_ps=0.0):
+    """PWL points of a level sequence, each held one period from offset_ps on, with linear edges that start at the period's boundary."""
     points, previous = [(0.0, high if levels[0] else low)], levels[0]
     for index, level in enumerate(levels[1:], start=1):
         if level != previous:
-            start = index * period_ps
+            start = offset_ps + index * period_ps
             points += [(start, high if previous else low), (start + edge_ps, high if level else low)]
             previous = level
     return points
+
+
+def phase_patterns(bits):
+    """The even and odd drive phases' patterns: bit 2m is held from UI 2m to 2m + 2, bit 2m + 1 from UI 2m + 1 to 2m + 3.
+
+    Each pattern changes one UI before its phase drives the bit, while the other phase drives.
+    """
+    even, odd = bits[0::2], bits[1::2]
+    return (steps(even, 2 * UNIT_PS, PATTERN_EDGE_PS, 1, -1),
+            steps(odd, 2 * UNIT_PS, PATTERN_EDGE_PS, 1, -1, offset_ps=UNIT_PS))
 
 
 def deck_text(count):
@@ -52,12 +63,15 @@ def deck_text(count):
         levels = [word[bit] for word in words(bits)]
         lines.append(f"Vword{bit} word{bit}_src 0 {pwl(steps(levels, WORD_NS * 1000, WORD_EDGE_PS, '{vdd}', 0))} td={{tword}}")
         lines.append(f"Rword{bit} word{bit}_src d{bit} 200")
-    lines.append("* Neighbour lines, +-100 mV through 50 ohm, first bit at {tbit}.")
-    for index, name in enumerate(("aggressor1", "aggressor3")):
-        levels = neighbour_bits(index, 8 * count)
-        points = steps(levels, UNIT_PS, NEIGHBOUR_EDGE_PS, 0.1, -0.1)
-        lines.append(f"V{name} {name}_src 0 {pwl(points)} td={{tbit}}")
-        lines.append(f"R{name} {name}_src {name}_pad 50")
+    lines += [
+        "* Neighbour patterns of +-1 for each drive phase, from {tgrid}, half a UI before an even drive window.",
+        "* They are B sources because a PWL source would put two time-step breakpoints at every change,",
+        "* and each change falls while the phase that reads the pattern is off.",
+    ]
+    for index, name in enumerate(NEIGHBOUR_NAMES):
+        for phase, points in zip(("even", "odd"), phase_patterns(neighbour_bits(index, 8 * count))):
+            body = ", ".join(f"{time * 1e-12:.6g}, {level}" for time, level in points)
+            lines.append(f"B{name}_{phase} {name}_{phase} 0 V = pwl(time - {{tgrid}}, {body})")
     return "\n".join(lines) + "\n"
 
 

@@ -42,10 +42,11 @@ Cqb qb 0 2f
 set num_threads=1
 let vsup = @vdd[dc]
 let vhalf = vsup/2
-let nbisect = 10
-let span = 0.15
-let codes = vector(6)
-let offsets = vector(6)
+
+* One decision per transient: the clock's first rising edge at 0.2 ns, read at 0.8 ns. The
+* operating point is the reset state, so the first decision sees no history.
+let tread = 0.8n
+let tstop = 0.85n
 
 * TRIM SEARCH AT ZERO INPUT
 let code = 0
@@ -59,12 +60,9 @@ while bit >= 0
     alter vt$idx dc = $&level
     let k = k + 1
   end
-  tran 20p 3.95n
-  meas tran d1 find v(q) at=1.2n
-  meas tran d2 find v(q) at=2.45n
-  meas tran d3 find v(q) at=3.7n
-  let ones = (d1 gt vhalf) + (d2 gt vhalf) + (d3 gt vhalf)
-  if ones > 1
+  tran 20p $&tstop
+  meas tran d1 find v(q) at=$&tread
+  if d1 > vhalf
     let code = trial
   end
   destroy all
@@ -72,15 +70,40 @@ while bit >= 0
 end
 
 * OFFSET BY INPUT BISECTION
-* Jobs: the search result and the code above it, both ends, and the two codes around mid-scale.
+* Jobs: the search result and its neighbour, both ends, and the two codes around mid-scale.
+* Each job bisects the input over its own window. The trimmed codes get +-20 mV in 7 steps
+* (0.31 mV), the ends and code 31 get +-150 mV, and code 33 gets 4 mV below to 16 mV above
+* code 31's offset. A result at a window edge means the offset lies outside it, and is
+* reported at the edge.
+let codes = vector(6)
+let centres = 0*vector(6)
+let spans = vector(6)
+let steps = vector(6)
+let offsets = vector(6)
+let clipped = 0*vector(6)
 let codes[0] = code
 let codes[1] = code + 1 - 2*(code eq 63)
 let codes[2] = 0
 let codes[3] = 63
 let codes[4] = 31
 let codes[5] = 33
+let spans[0] = 0.02
+let spans[1] = 0.02
+let spans[2] = 0.15
+let spans[3] = 0.15
+let spans[4] = 0.15
+let spans[5] = 0.01
+let steps[0] = 7
+let steps[1] = 7
+let steps[2] = 7
+let steps[3] = 7
+let steps[4] = 9
+let steps[5] = 7
 let job = 0
 while job < 6
+  if job eq 5
+    let centres[5] = offsets[4] + 0.006
+  end
   let trial = codes[job]
   let k = 0
   while k < 6
@@ -89,18 +112,17 @@ while job < 6
     alter vt$idx dc = $&level
     let k = k + 1
   end
-  let low = -span
-  let high = span
+  let low = centres[job] - spans[job]
+  let high = centres[job] + spans[job]
+  let low_edge = low
+  let high_edge = high
   let step = 0
-  while step < nbisect
+  while step < steps[job]
     let mid = (low + high)/2
     alter @vinp[dc] = $&mid
-    tran 20p 3.95n
-    meas tran d1 find v(q) at=1.2n
-    meas tran d2 find v(q) at=2.45n
-    meas tran d3 find v(q) at=3.7n
-    let ones = (d1 gt vhalf) + (d2 gt vhalf) + (d3 gt vhalf)
-    if ones > 1
+    tran 20p $&tstop
+    meas tran d1 find v(q) at=$&tread
+    if d1 > vhalf
       let high = mid
     else
       let low = mid
@@ -109,6 +131,14 @@ while job < 6
     let step = step + 1
   end
   let offsets[job] = (low + high)/2
+  if low eq low_edge
+    let offsets[job] = low_edge
+    let clipped[job] = 1
+  end
+  if high eq high_edge
+    let offsets[job] = high_edge
+    let clipped[job] = 1
+  end
   let job = job + 1
 end
 
@@ -117,9 +147,13 @@ let pick = abs(offsets[1]) lt abs(offsets[0])
 let trim_code = codes[0] + pick*(codes[1] - codes[0])
 let residual = offsets[0] + pick*(offsets[1] - offsets[0])
 let offset_mv = 1000*abs(residual)
+let resolution_mv = 1000*2*spans[0]/2^steps[0]
+let step_mv = 1000*abs(offsets[1] - offsets[0])
 let lsb_mv = 1000*(offsets[5] - offsets[4])/2
+let lsb_avg_mv = 1000*(offsets[3] - offsets[2])/63
 let trim_low_mv = 1000*offsets[2]
 let trim_high_mv = 1000*offsets[3]
+let search_clipped = clipped[0] + clipped[1] + clipped[2] + clipped[3] + clipped[4] + clipped[5]
 
 * DECISION TIME AND CLOCK LOAD
 * The input alternates 5 mV either side of the residual offset, so every decision toggles q.
@@ -132,7 +166,7 @@ while k < 6
 end
 alter @vinp[dc] = $&residual
 alter @vstep[pulse] = [ -5m 5m 1n 20p 20p 1.23n 2.5n ]
-tran 2p 4.6n
+tran 1p 4.6n 0 4p
 meas tran t_fall trig v(ck) val=$&vhalf rise=1 from=2.6n targ v(q) val=$&vhalf fall=1 from=2.6n
 meas tran t_rise trig v(ck) val=$&vhalf rise=1 from=3.85n targ v(q) val=$&vhalf rise=1 from=3.85n
 meas tran q_ck integ i(vckm) from=3.85n to=4.15n
@@ -143,10 +177,14 @@ end
 let ck_cap_ff = 1e15*q_ck/vsup
 
 echo "offset_mv = $&offset_mv"
+echo "offset_resolution_mv = $&resolution_mv"
 echo "trim_code = $&trim_code"
+echo "trim_step_mv = $&step_mv"
 echo "lsb_mv = $&lsb_mv"
+echo "lsb_avg_mv = $&lsb_avg_mv"
 echo "trim_low_mv = $&trim_low_mv"
 echo "trim_high_mv = $&trim_high_mv"
+echo "search_clipped = $&search_clipped"
 echo "decision_ps = $&decision_ps"
 echo "ck_cap_ff = $&ck_cap_ff"
 .endc

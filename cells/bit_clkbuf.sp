@@ -9,6 +9,17 @@ Cwp outp vss 2f
 Cwn outn vss 2f
 .ends bit_clkbuf_stage
 
+.subckt bit_clkbuf_last inp inn outp outn pb vdd vss
+XMt tail pb vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ 800 uA, twice the input stage
+XMa outn inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ same gate as the input stage's pair
+XMb outp inn tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ same gate as the input stage's pair
+XRp outp vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, same R*C per segment as stage A
+XRn outn vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, same R*C per segment as stage A
+Cwt tail vss 2f
+Cwp outp vss 2f
+Cwn outn vss 2f
+.ends bit_clkbuf_last
+
 .subckt bit_clkbuf_inv a y vdd vss wn=0.5u wp=1u
 XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u $ twice the NMOS, trip point near vdd/2
 XMn y a vss vss sg13_lv_nmos w={wn} l=0.13u $ minimum length for speed
@@ -61,49 +72,53 @@ Xin ip an ap am pb vdd vss bit_clkbuf_stage
 * one gate driver, whose node is an AC ground for the differential signal. They are drawn at
 * l=2u because the off-state junction and overlap capacitance, which sets the fixed delay at
 * code 0, is half of what the same gate area costs at l=1u.
-Xsa ap am bp bm pb vdd vss bit_clkbuf_stage
-XMa0p bp s0 bp vss sg13_lv_nmos w=0.28u l=2u $ 1 LSB, about 7 ps with 1 kohm
-XMa0m bm s0 bm vss sg13_lv_nmos w=0.28u l=2u $ 1 LSB, about 7 ps with 1 kohm
-XMa1p bp s1 bp vss sg13_lv_nmos w=0.55u l=2u $ 2 LSB
-XMa1m bm s1 bm vss sg13_lv_nmos w=0.55u l=2u $ 2 LSB
-XMa2p bp s2 bp vss sg13_lv_nmos w=1.1u l=2u $ 4 LSB
-XMa2m bm s2 bm vss sg13_lv_nmos w=1.1u l=2u $ 4 LSB
-XMa3p bp t1 bp vss sg13_lv_nmos w=2.2u l=2u ng=2 $ 8 LSB, thermometer segment 1
-XMa3m bm t1 bm vss sg13_lv_nmos w=2.2u l=2u ng=2 $ 8 LSB, thermometer segment 1
+* Stage A's loads sit on the input stage's own outputs, so the buffer has two CML stages after
+* the spine instead of three. Switching them in moves the input capacitance seen by the spine
+* by about 1 fF a line at 0.8 GHz (14 fF at code 0, 13 fF at code 31).
+XMa0p ap s0 ap vss sg13_lv_nmos w=0.28u l=2u $ 1 LSB, about 7 ps with 1 kohm
+XMa0m am s0 am vss sg13_lv_nmos w=0.28u l=2u $ 1 LSB, about 7 ps with 1 kohm
+XMa1p ap s1 ap vss sg13_lv_nmos w=0.56u l=2u $ 2 LSB
+XMa1m am s1 am vss sg13_lv_nmos w=0.56u l=2u $ 2 LSB
+XMa2p ap s2 ap vss sg13_lv_nmos w=1.12u l=2u $ 4 LSB
+XMa2m am s2 am vss sg13_lv_nmos w=1.12u l=2u $ 4 LSB
+XMa3p ap t1 ap vss sg13_lv_nmos w=2.23u l=2u ng=2 $ 8 LSB, thermometer segment 1
+XMa3m am t1 am vss sg13_lv_nmos w=2.23u l=2u ng=2 $ 8 LSB, thermometer segment 1
 
 * DESKEW STAGE B
-* Segments 2 and 3 are 5 % and 12 % wider than segment 1 to make up for the slower edge
-* they see from stage A and for the onset of saturation near the top codes.
-Xsb bp bm cp cm pb vdd vss bit_clkbuf_stage
-XMb1p cp t2 cp vss sg13_lv_nmos w=2.31u l=2u ng=2 $ 8 LSB, thermometer segment 2
-XMb1m cm t2 cm vss sg13_lv_nmos w=2.31u l=2u ng=2 $ 8 LSB, thermometer segment 2
-XMb2p cp t3 cp vss sg13_lv_nmos w=2.47u l=2u ng=2 $ 8 LSB, thermometer segment 3
-XMb2m cm t3 cm vss sg13_lv_nmos w=2.47u l=2u ng=2 $ 8 LSB, thermometer segment 3
+* Segments 2 and 3 are 11 % and 32 % wider than segment 1 to make up for the slower edge
+* they see from stage A, and because the coupled inverter adds less delay per femtofarad at the
+* top codes than at the bottom.
+* Stage B runs at twice the input stage's current on the same load resistors. Its pair does not
+* steer fully on stage A's swing, so cp and cm swing about 0.45 V instead of 0.33 V, which
+* brings the coupled inverters through their trip point sooner.
+Xsb ap am cp cm pb vdd vss bit_clkbuf_last
+XMb1p cp t2 cp vss sg13_lv_nmos w=2.47u l=2u ng=2 $ 8 LSB, thermometer segment 2
+XMb1m cm t2 cm vss sg13_lv_nmos w=2.47u l=2u ng=2 $ 8 LSB, thermometer segment 2
+XMb2p cp t3 cp vss sg13_lv_nmos w=2.94u l=2u ng=2 $ 8 LSB, thermometer segment 3
+XMb2m cm t3 cm vss sg13_lv_nmos w=2.94u l=2u ng=2 $ 8 LSB, thermometer segment 3
 
 * CMOS CONVERSION
 * The ground-referenced swing is AC coupled onto inverters biased at their trip point by a
-* replica, so the duty cycle does not depend on the CML common mode.
-XCcp cp xp cap_cmim w=8u l=8u $ about 100 fF, five times the inverter input
-XCcm cm xm cap_cmim w=8u l=8u $ about 100 fF, five times the inverter input
+* replica, so the duty cycle does not depend on the CML common mode. Each coupled inverter
+* drives its clock output directly (cm to ck, cp to ckb), because every further inverter
+* costs about 50 ps in this kit.
+XCcp cp xp cap_cmim w=10u l=10u $ about 150 fF, three times the inverter input
+XCcm cm xm cap_cmim w=10u l=10u $ about 150 fF, three times the inverter input
 * The replica PMOS is narrower than in the signal inverters. That bias offset makes up for the
-* CML edges, whose rise is slower than their fall at the trip point, and centres the duty cycle at
-* the far tap of the whole clock path.
-Xrep vm vm vdd vss bit_clkbuf_inv wn=3u wp=5.2u $ same NMOS as the signal inverters
+* CML edges, whose rise is slower than their fall at the trip point, and centres the duty cycle
+* of ck and ckb between codes 2 and 29 at every corner.
+Xrep vm vm vdd vss bit_clkbuf_inv wn=3u wp=4.9u $ sets the bias through its ratio alone
 XCvm vm vss cap_cmim w=6u l=6u $ about 55 fF, quiet trip-point reference
-XRbp vm xp vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1 ns with the coupling cap
-XRbm vm xm vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1 ns with the coupling cap
-Xsp xp yp vdd vss bit_clkbuf_inv wn=3u wp=6u $ input about a fifth of the coupling cap
-Xsm xm ym vdd vss bit_clkbuf_inv wn=3u wp=6u
-Xlp yp ym vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u $ weak, holds yp and ym complementary
-Xlm ym yp vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u
-Xop yp ck vdd vss bit_clkbuf_inv wn=2u wp=4u $ about 40 fF of sampler and deser clock pins
-Xom ym ckb vdd vss bit_clkbuf_inv wn=2u wp=4u
+XRbp vm xp vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1.5 ns with the coupling cap
+XRbm vm xm vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1.5 ns with the coupling cap
+Xsp xm ck vdd vss bit_clkbuf_inv wn=6u wp=12u $ about 60 fF of sampler and deser clock pins
+Xsm xp ckb vdd vss bit_clkbuf_inv wn=6u wp=12u
+Xlp ck ckb vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u $ weak, holds ck and ckb complementary
+Xlm ckb ck vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u
 
 * WIRE LOADS
 Cwx1 xp vss 1f
 Cwx2 xm vss 1f
-Cwy1 yp vss 1f
-Cwy2 ym vss 1f
 Cwck ck vss 5f
 Cwckb ckb vss 5f
 .ends bit_clkbuf

@@ -14,17 +14,16 @@ XMt2p mf clkb ma vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk i
 
 * SLAVES
 * Two slaves, one from mb and one from mf, give q and qn one gate delay each after clk.
-* An inverter between q and qn would put a gate of skew on every crossing.
+* An inverter between q and qn would put a gate of skew on every crossing. Each slave is held
+* from the other's output, so a runt clock cannot leave q and qn equal.
 XMt3n mb clk sa vss sg13_lv_nmos w=0.8u l=0.13u $ transfer gate, open while clk is high
 XMt3p mb clkb sa vdd sg13_lv_pmos w=1.6u l=0.13u $ transfer gate, wide PMOS so sa rises as fast as it falls
 XMo1n q sa vss vss sg13_lv_nmos w=1.5u l=0.13u $ NOR with rst, fall equal to the NAND below
 XMo2n q rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset pull-down, static
 XMo1p q sa x2 vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ stacked pair, rise equal to the NAND's stacked pull-down
 XMo2p x2 rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ stacked pair, rise equal to the NAND's stacked pull-down
-XMf2n sf q vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
-XMf2p sf q vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
-XMt4n sf clkb sa vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while clk is low
-XMt4p sf clk sa vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk is low
+XMt4n qn clkb sa vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate from qn, open while clk is low
+XMt4p qn clk sa vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate from qn, open while clk is low
 
 XMt5n mf clk sb vss sg13_lv_nmos w=0.8u l=0.13u $ copy of the true transfer gate
 XMt5p mf clkb sb vdd sg13_lv_pmos w=1.6u l=0.13u $ copy of the true transfer gate
@@ -32,10 +31,8 @@ XMn1n qn sb x3 vss sg13_lv_nmos w=2u l=0.13u $ NAND with rstb, stacked pair, fal
 XMn2n x3 rstb vss vss sg13_lv_nmos w=2u l=0.13u $ NAND with rstb, stacked pair, fall equal to the NOR's stacked pull-up
 XMn1p qn sb vdd vdd sg13_lv_pmos w=2.2u l=0.13u $ rise equal to the NOR's 1.5u pull-down
 XMn2p qn rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ reset pull-up, static
-XMf3n sbf qn vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
-XMf3p sbf qn vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
-XMt6n sbf clkb sb vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while clk is low
-XMt6p sbf clk sb vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while clk is low
+XMt6n q clkb sb vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate from q, open while clk is low
+XMt6p q clk sb vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate from q, open while clk is low
 
 Cma ma vss 0.5f
 Csa sa vss 0.5f
@@ -43,27 +40,26 @@ Csb sb vss 0.5f
 .ends tx_clkgen_dff
 
 .subckt tx_clkgen_latch d dn en enb rstb rst q qn vdd vss
+* Each half is held from the other half's output, so q = qn is never stable. The ring inverts
+* inside the Q latch, whose NOR half is fed by the I latch's NAND output and the other way
+* round, so the NOR and the NAND have the same drive in each direction.
 XMtan dn en sa vss sg13_lv_nmos w=0.8u l=0.13u $ transfer gate, open while en is high
 XMtap dn enb sa vdd sg13_lv_pmos w=1.6u l=0.13u $ wide PMOS so sa rises as fast as it falls
-XMo1n q sa vss vss sg13_lv_nmos w=1.5u l=0.13u $ NOR with rst, fall equal to the NAND below
+XMo1n q sa vss vss sg13_lv_nmos w=1.5u l=0.13u $ NOR with rst, as strong as the NAND's stacked pull-down
 XMo2n q rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset pull-down, static
-XMo1p q sa x2 vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ stacked pair, rise equal to the NAND's stacked pull-down
-XMo2p x2 rst vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ stacked pair, rise equal to the NAND's stacked pull-down
-XMf2n sf q vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
-XMf2p sf q vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
-XMkan sf enb sa vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while en is low
-XMkap sf en sa vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while en is low
+XMo1p q sa x2 vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 $ stacked pair, as strong as the NAND's 1.5u pull-up
+XMo2p x2 rst vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 $ stacked pair, as strong as the NAND's 1.5u pull-up
+XMkan qn enb sa vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate from qn, open while en is low
+XMkap qn en sa vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate from qn, open while en is low
 
 XMtbn d en sb vss sg13_lv_nmos w=0.8u l=0.13u $ copy of the true transfer gate
 XMtbp d enb sb vdd sg13_lv_pmos w=1.6u l=0.13u $ copy of the true transfer gate
-XMn1n qn sb x3 vss sg13_lv_nmos w=2u l=0.13u $ NAND with rstb, stacked pair, fall equal to the NOR's stacked pull-up
-XMn2n x3 rstb vss vss sg13_lv_nmos w=2u l=0.13u $ NAND with rstb, stacked pair, fall equal to the NOR's stacked pull-up
-XMn1p qn sb vdd vdd sg13_lv_pmos w=2.2u l=0.13u $ rise equal to the NOR's 1.5u pull-down
+XMn1n qn sb x3 vss sg13_lv_nmos w=2.8u l=0.13u ng=2 $ NAND with rstb, stacked pair as strong as the NOR's 1.5u pull-down
+XMn2n x3 rstb vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 $ NAND with rstb, stacked pair as strong as the NOR's 1.5u pull-down
+XMn1p qn sb vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as strong as the NOR's stacked pull-up
 XMn2p qn rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ reset pull-up, static
-XMf3n sbf qn vss vss sg13_lv_nmos w=0.4u l=0.13u $ keeper inverter, minimum drive
-XMf3p sbf qn vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper inverter, minimum drive
-XMkbn sbf enb sb vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate, open while en is low
-XMkbp sbf en sb vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate, open while en is low
+XMkbn q enb sb vss sg13_lv_nmos w=0.4u l=0.13u $ keeper gate from q, open while en is low
+XMkbp q en sb vdd sg13_lv_pmos w=0.6u l=0.13u $ keeper gate from q, open while en is low
 
 Csa sa vss 0.5f
 Csb sb vss 0.5f
@@ -115,9 +111,15 @@ XMib1p ckbn ckb vdd vdd sg13_lv_pmos w=2u l=0.13u $ copy of the ck buffer
 XMib2n ckbbuf ckbn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ copy of the ck buffer
 XMib2p ckbbuf ckbn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ copy of the ck buffer
 
-* RESET AND SELECT
-XMrn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u $ static, four NOR gates
-XMrp rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, four NOR gates
+* RESET SYNCHRONISER
+* rstb is asserted at once and released on the second falling edge of ck after it rises, so
+* every latch and flop leaves reset while the I latch is closed and the first I phase is whole.
+XMrn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u $ static, the two synchroniser flops
+XMrp rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, the two synchroniser flops
+Xsync1 vdd ckbbuf ckbuf rstb rst rsync rsyncn vdd vss tx_clkgen_dff
+Xsync2 rsync ckbbuf ckbuf rstb rst rstbs rsts vdd vss tx_clkgen_dff
+
+* SELECT
 XMsn seln qsel vss vss sg13_lv_nmos w=1u l=0.13u $ static, mux gates only
 XMsp seln qsel vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
 XMs2n sel seln vss vss sg13_lv_nmos w=1u l=0.13u $ static, mux gates only
@@ -127,10 +129,8 @@ XMs2p sel seln vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
 * Two equal latches in a ring: the one open while ck is high gives I, the one open while ckb
 * is high gives Q. Each input has been still for half a period when its latch opens, so the
 * spacing is one latch delay on each side and no setup time is spent.
-* Release rstb while ck is low. Released while ck is high, I rises at once and its first high
-* phase is short.
-Xlati qphasen qphase ckbuf ckbbuf rstb rst iphase iphasen vdd vss tx_clkgen_latch
-Xlatq iphase iphasen ckbbuf ckbuf rstb rst qphase qphasen vdd vss tx_clkgen_latch
+Xlati qphasen qphase ckbuf ckbbuf rstbs rsts iphase iphasen vdd vss tx_clkgen_latch
+Xlatq iphase iphasen ckbbuf ckbuf rstbs rsts qphase qphasen vdd vss tx_clkgen_latch
 Xsplitfi iphase iphasen itrue icomp vdd vss tx_clkgen_split k=1.5
 Xsplitfq qphase qphasen qtrue qcomp vdd vss tx_clkgen_split k=1.5
 Xsplitci iphase iphasen itrue2 icomp2 vdd vss tx_clkgen_split k=1.5
@@ -147,12 +147,12 @@ Xdrvf cfm cfbm cf cfb vdd vss tx_clkgen_drive k=1.6
 Xdrvi cim cibm ci cib vdd vss tx_clkgen_drive k=1
 
 * DIVIDE BY 4 AND 8
-Xdiv4 div4n ci cib rstb rst div4 div4n vdd vss tx_clkgen_dff
+Xdiv4 div4n ci cib rstbs rsts div4 div4n vdd vss tx_clkgen_dff
 XMx1n div8 div4n div8d vss sg13_lv_nmos w=0.8u l=0.13u $ div8 xor div4, held during the 1.25 ns cycle
 XMx1p div8 div4 div8d vdd sg13_lv_pmos w=1.2u l=0.13u $ div8 xor div4, held during the 1.25 ns cycle
 XMx2n div8n div4 div8d vss sg13_lv_nmos w=0.8u l=0.13u $ div8 xor div4, held during the 1.25 ns cycle
 XMx2p div8n div4n div8d vdd sg13_lv_pmos w=1.2u l=0.13u $ div8 xor div4, held during the 1.25 ns cycle
-Xdiv8 div8d ci cib rstb rst div8 div8n vdd vss tx_clkgen_dff
+Xdiv8 div8d ci cib rstbs rsts div8 div8n vdd vss tx_clkgen_dff
 Xsplit4 div4 div4n c4m c4bm vdd vss tx_clkgen_split k=1
 Xdrv4 c4m c4bm c4 c4b vdd vss tx_clkgen_split k=3
 XMc8an c8m div8n vss vss sg13_lv_nmos w=1u l=0.13u $ inverts qn, equal in delay to the c4 splitter

@@ -47,7 +47,7 @@ XMn3 x4 q vss vss sg13_lv_nmos w=0.5u l=0.13u $ weak keeper
 Xout x q vdd vss tx_drv_inv wn=2u wp=4u
 .ends tx_drv_latch
 
-.subckt tx_drv_phase drive charge d en out vs vdd vss
+.subckt tx_drv_phase drive charge d idle out vs vdd vss
 
 * DATA LATCH
 * The bit is held while this phase drives. The latch closes on a delayed copy of drive, so a bit
@@ -60,7 +60,7 @@ Xdinv dl dlb vdd vss tx_drv_inv wn=2u wp=4u
 * GATE LOGIC
 Xn1 drive dl n1 vdd vss tx_drv_nand wn=6u wp=6u
 Xn2 drive dlb n2 vdd vss tx_drv_nand wn=6u wp=6u
-Xn3 charge en n3 vdd vss tx_drv_nand wn=6u wp=6u
+Xn3 idle charge n3 vdd vss tx_drv_nor wn=6u wp=12u $ idle on the outer pair, so charge switches through the inner one
 Xn4 n1 n3 n4 vdd vss tx_drv_nand wn=6u wp=6u
 
 * GATE DRIVERS
@@ -93,19 +93,42 @@ Cwdl dl vss 3f
 Xnor_e ckb p_odd_raw p_even_raw vdd vss tx_drv_nor wn=4u wp=16u
 Xnor_o ck p_even_raw p_odd_raw vdd vss tx_drv_nor wn=4u wp=16u
 
-* ENABLE AND PHASE BUFFERS
-Xbe1 p_even_raw en p_even_n vdd vss tx_drv_nand wn=4u wp=4u
+* ENABLE
+* The phases start six inverters after en rises and stop at once when it falls, while idle does
+* the opposite. So the charge switches, the release and the dummy load are off before the first
+* drive switch closes, and come back only after the last one has opened.
+Xen1 en en1 vdd vss tx_drv_inv wn=0.5u wp=1u
+Xen2 en1 en2 vdd vss tx_drv_inv wn=0.5u wp=1u
+Xen3 en2 en3 vdd vss tx_drv_inv wn=0.5u wp=1u
+Xen4 en3 en4 vdd vss tx_drv_inv wn=0.5u wp=1u
+Xen5 en4 en5 vdd vss tx_drv_inv wn=0.5u wp=1u
+Xen6 en5 en_late vdd vss tx_drv_inv wn=0.5u wp=1u
+Xdrive_n en en_late drive_n vdd vss tx_drv_nand wn=2u wp=2u
+Xdrive drive_n drive vdd vss tx_drv_inv wn=2u wp=4u
+Xidle0 en en_late idle_raw vdd vss tx_drv_nor wn=1u wp=4u
+Xidle1 idle_raw idle_b vdd vss tx_drv_inv wn=2u wp=4u
+Xidle2 idle_b idle vdd vss tx_drv_inv wn=6u wp=12u
+
+* PHASE BUFFERS
+Xbe1 p_even_raw drive p_even_n vdd vss tx_drv_nand wn=4u wp=4u
 Xbe2 p_even_n p_even vdd vss tx_drv_inv wn=8u wp=16u
-Xbo1 p_odd_raw en p_odd_n vdd vss tx_drv_nand wn=4u wp=4u
+Xbo1 p_odd_raw drive p_odd_n vdd vss tx_drv_nand wn=4u wp=4u
 Xbo2 p_odd_n p_odd vdd vss tx_drv_inv wn=8u wp=16u
 
 * PHASES
-Xeven p_even p_odd de en out vs vdd vss tx_drv_phase
-Xodd p_odd p_even do en out vs vdd vss tx_drv_phase
+* While idle, both flying caps sit on their charge switches, so the first bit after en rises
+* leaves at full swing.
+Xeven p_even p_odd de idle out vs vdd vss tx_drv_phase
+Xodd p_odd p_even do idle out vs vdd vss tx_drv_phase
 
 * RELEASE
-Xen_inv en enb vdd vss tx_drv_inv wn=1u wp=2u
-XMrel out enb vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ ties the pad to vss through the match when disabled, 6 ohm
+XMrel out idle vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ ties the pad to vss through the match when disabled, 6 ohm
+
+* IDLE LOAD
+* Draws from vs what the running driver draws, so vs stays at its loaded level through an idle
+* spell and the first bits after it keep the settled swing.
+XMdummy vs idle dummy vss sg13_lv_nmos w=60u l=0.13u ng=12 $ about 10 ohm at full gate drive
+XRdummy dummy vss vss rppd w=10u l=3.3u b=0 $ about 100 ohm with the switch, the running load on vs
 
 * SOURCE MATCH
 XRm out pad vss rppd w=40u l=6.5u b=0 $ 44 ohm plus about 6 ohm of switches makes 50 ohm
@@ -115,5 +138,6 @@ Cwpe p_even vss 15f
 Cwpo p_odd vss 15f
 Cwre p_even_raw vss 3f
 Cwro p_odd_raw vss 3f
+Cwidle idle vss 20f
 Cwout out vss 60f
 .ends tx_drv

@@ -139,3 +139,107 @@ held for the plan is kept here with its status.
        step at 49.2, 50 and 50.8 % duty.
      - ``iq_spacing`` at typical: 315.4, 320.4 and 325.4 ps at 49.2, 50 and 50.8 % duty, so the
        duty moves the step by ±5 ps as planned, on top of the 8 ps offset of the divider.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a whole: cell netlists, decks, measurement code, notes,
+pending list and sign-off configuration. Each finding below names the repair and the run that
+covers it. Figures are schematic, at typical, slow and fast in that order, from ``signoff sim``
+runs of the named bench unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - L1
+     - D_clk(0) about 360, 480 and 280 ps, so the eye centre needs a negative deskew delay at
+       typical and slow, and training in Q mode finds no flip.
+     - blocks training and model_margin
+     - bit_clkbuf lost one CML stage and one inverter, its last CML stage swings 0.45 V, and
+       spine_drv's switches shrank (``doc/notes/bit_clkbuf-clock-phase.md``).
+     - The lane bench's model block runs print D_clk(0) at every tap: 232/237/243 ps at taps
+       1/8/16 at typical, 314/318/324 at slow, 174/179/186 at fast. Fast meets its floor;
+       typical and slow miss after three recorded attempts (``dclk0`` in ``signoff/pending``).
+       The model prints each tap's centring code; at slow all sixteen fall below code 0.
+   * - L2
+     - Neighbours launched ±50 mV against the victim's ±vs/2.
+     - eye and model rows optimistic
+     - Neighbours follow the victim's regulator as ±vs behind 50 Ω, with io_pad at their TX
+       end and their own PRBS7 on the victim's UI grid (``doc/notes/lane-neighbours.md``).
+     - ``lane`` prints aggressor_swing_mv: 141.3, 141.0 and 138.9 mV against the victim's 131.6,
+       123.9 and 138.1 mV at the TX pads.
+   * - L3
+     - One deskew bus for all sixteen buffers.
+     - blocks per-bit training
+     - clock_path carries a code per bit; the lane runs taps 16 and 8 on their own codes.
+     - ``lane`` prints code16 and code8: 9 and 10 at typical, 0 and 0 at slow, 20 and 21 at fast
+       (the model's centring codes).
+   * - L4
+     - No idle 0 V data line with the clock running.
+     - blocks offset calibration
+     - tx_lane has a driver enable (den) apart from its regulator enable (ren); idle tx_drv keeps
+       its flying caps charged and its regulator loaded (``doc/notes/tx_drv-idle-resume.md``).
+     - ``idle``, rows ``idle_level`` and ``idle_resume``: pad 1 µV while idle, lowest of the
+       first eight bits 100.5, 102.0 and 97.4 % of the settled swing.
+   * - L5
+     - The lane took 40 CPU-minutes a corner and CI 218.
+     - risks every landing
+     - Fourteen taps carry bit_clkbuf_front, shown equal to whole buffers within 0.11 ps and
+       0.011 % (``doc/notes/spine-front-load.md``); the lane starts its driver from idle and
+       runs 95 ns; the sampler bench takes one decision a transient.
+     - ``doc/ci_time.md``, from the whole sign-off run. The lane bench alone still exceeds 25
+       CPU-minutes at fast (``lane-run-time`` in ``signoff/pending``).
+   * - L6
+     - Deskew range and steps read at ck's crossing, not at the aperture.
+     - risks deskew_range and deskew_step
+     - The deskew bench bisects the aperture at six codes and reads range and steps from the
+       table to the aperture (``doc/notes/bit_clkbuf-aperture-table.md``). The old code-31
+       aperture at slow came from an unsettled first cycle of the old bench.
+     - ``deskew``: range 218.6, 241.8 and 191.2 ps; steps 6.41 to 7.96, 6.68 to 9.53 and 4.72
+       to 6.97 ps.
+   * - L7
+     - Spine duty from one cycle, ck only, code 0 only.
+     - risks duty_far
+     - The spine bench reads eight settled cycles of ck and ckb; the deskew bench reads them at
+       every code from 2 to 29 (row ``deskew_duty``).
+     - ``spine``: duty 50.98 and 51.33 % at typical and slow. ``deskew``: worst 50.86, 51.41 and
+       51.06 %, each at code 24.
+   * - L8
+     - A 1 Tohm rshunt hid a missing operating point at fast.
+     - risks start-up at fast
+     - No node without a DC path was found in the flattened fast deck. The operating point
+       failed at the balanced trip points of the old converter; the spine deck now runs
+       without rshunt.
+     - ``spine`` at fast without rshunt (SPINE_FAST).
+   * - L9
+     - tx_clkgen reset released in ck's high phase could start I, Q, c4 or c8 wrongly.
+     - risks training
+     - A two-flop synchroniser releases reset on a falling edge of ck, and each latch half's
+       keeper takes the other half's output (``doc/notes/tx_clkgen-reset-release.md``).
+     - ``tx_clocks``, rows ``tx_reset_order``, ``tx_iq_reset`` and ``tx_first_phase``: no order
+       error over eight release phases, I-to-Q error at most 0.66, 0.70 and 0.24 ps.
+   * - L10
+     - Energy 10.6 pJ/bit against the stretch 6.
+     - stretch row
+     - Not repaired in this round.
+     - ``lane`` at typical: 10.9 pJ/bit (``energy`` in ``signoff/pending``).
+   * - L11
+     - The sampler is an integrating pre-amplifier and a latch, not a single-stage StrongARM.
+     - deviation
+     - To be stated in the datasheet.
+     - Not written yet (``datasheet`` in ``signoff/pending``).
+   * - L12
+     - ``make lane`` failed on a fresh clone.
+     - usability
+     - The Makefile builds ``.venv`` on first use.
+     - ``make lane`` in a fresh clone with an empty HOME (FRESH_LANE).
+
+The model's agreement with the transistor lane is held by ``model_height`` and ``model_width``:
+at typical the model reads 130.3 mV and 0.931 UI against the lane's 131.1 mV and 0.922 UI, and at
+slow 136.0 mV and 0.922 UI against 135.1 mV and 0.904 UI (lane bench, schematic).

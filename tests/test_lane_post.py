@@ -1,11 +1,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from lane_post import deck_parameters  # noqa: E402
+from lane_post import deck_parameters, launched_swing  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -20,3 +21,31 @@ def test_deck_parameters_refuses_an_expression_or_a_missing_name():
         deck_parameters(".param tword={tfirst+0.3n}\n", ["tword"])
     with pytest.raises(MeasureError):
         deck_parameters(".param code=8\n", ["code", "trim_even"])
+
+
+def square(high, low, bits=40, unit=625e-12, edge=60e-12, step=5e-12):
+    time = np.arange(0, bits * unit, step)
+    levels = np.where(np.arange(bits) % 3 == 0, high, low)
+    index = np.minimum((time // unit).astype(int), bits - 1)
+    value = levels[index].astype(float)
+    ramp = (time % unit) < edge
+    previous = levels[np.maximum(index - 1, 0)]
+    value[ramp] = previous[ramp] + (levels[index][ramp] - previous[ramp]) * (time[ramp] % unit) / edge
+    return time, value
+
+
+def test_launched_swing_is_half_the_distance_between_the_levels():
+    time, value = square(0.1, -0.1)
+    assert launched_swing(time, value, 2e-9) == pytest.approx(0.1, rel=0.02)
+    time, value = square(0.13, -0.07)
+    assert launched_swing(time, value, 2e-9) == pytest.approx(0.1, rel=0.02)
+    time, value = square(0.05, -0.05)
+    assert launched_swing(time, value, 2e-9) == pytest.approx(0.05, rel=0.02)
+
+
+def test_launched_swing_refuses_a_line_that_stays_on_one_side():
+    time, value = square(0.2, 0.01)
+    with pytest.raises(MeasureError):
+        launched_swing(time, value, 2e-9)
+    with pytest.raises(MeasureError):
+        launched_swing(time, value, time[-1] + 1e-9)

@@ -1,0 +1,152 @@
+"""The lane at one corner, run at the codes that the model of this lane finds, and the model's eye against its own."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lane_post import SENT_BITS, UNIT, WAVES, deck_parameters, run_values, victim_eye  # noqa: E402
+from lane_words import sent_bits  # noqa: E402
+from measure import MeasureError, eye_scan  # noqa: E402
+from model import channel, slice as slice_model  # noqa: E402
+from model.eye import STEP, crosstalk, waveform  # noqa: E402
+from model.ngspice import SimulationError, Setup, read_wrdata, simulate  # noqa: E402
+
+LANE_DECK = ROOT / "benches" / "lane.sp"
+VICTIM_TAP, DIVIDER_TAP = 16, 8
+NEIGHBOURS = ("aggressor1", "aggressor3")  # first and third line of pkg_trace
+STARTED = 2e-9  # after the data driver's enable, its flying caps run at full swing
+SETTLED = 50e-12  # after a crossing, a TX pad holds its new level
+
+
+# LANE DECK
+
+def run_lane(setup, codes):
+    source = LANE_DECK.read_text()
+    for name in codes:
+        if not re.search(rf"(?im)^\.param\b.*\b{name}\s*=", source):
+            raise SimulationError(f"{LANE_DECK.name} sets no .param {name}, so the model's code would not reach the lane")
+    return simulate("run", LANE_DECK, setup, codes, folder=setup.folder, minutes=45)
+
+
+def lane_figures(folder):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "lane_post.py"), str(folder)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"lane_post: {done.stderr.strip() or done.stdout.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise SimulationError(f"lane_post printed an unreadable line: {line!r}")
+        figures[match[1]] = float(match[2])
+    return figures
+
+
+# COMPARISON
+
+def line_bits(time, value, start, stop):
+    """Slot times and bits that a TX pad carries between start and stop: the grid is where the pad
+    crosses its middle level, and each bit is the level half a slot later."""
+    inside = (time >= start) & (time <= stop)
+    middle = (value[inside].max() + value[inside].min()) / 2
+    sign = np.sign(value[inside] - middle)
+    moments = (time[inside][:-1] + time[inside][1:])[sign[:-1] != sign[1:]] / 2
+    if len(moments) < 4:
+        raise MeasureError(f"the TX pad crosses its middle level {len(moments)} times")
+    phase = float(np.angle(np.mean(np.exp(2j * np.pi * moments / UNIT))) / (2 * np.pi) * UNIT) % UNIT
+    # The last slot may be cut short by the run's end; its level is read once its edge is past.
+    grid = phase + UNIT * np.arange(np.ceil((start - phase) / UNIT), np.floor((stop - SETTLED - phase) / UNIT) + 1)
+    bits = (np.interp(np.minimum(grid + UNIT / 2, stop), time, value) > middle).astype(int)
+    return grid, bits
+
+
+def victim_parity(bits, sent, first=0):
+    """Parity of slot 0, from the bits of slot first on, which must be sent bits in order: tx_ser
+    puts the sent bits of even index on the even drive phase."""
+    for offset in range(len(sent) - len(bits[first:]) + 1):
+        if np.array_equal(bits[first:], sent[offset:offset + len(bits) - first]):
+            return (offset - first) % 2
+    raise MeasureError("the victim's TX pad does not carry the sent bits")
+
+
+def compare(model, folder):
+    """Eyes of the lane and of the model at the sampler input, folded alike, the model's built from
+    the bits that the lane's TX pads carried."""
+    values = run_values(folder) | deck_parameters((folder / "run.sp").read_text(errors="replace"), ["tden"])
+    lane_eye = victim_eye(folder, values)
+    names = ["time", "v(txpad)"] + [f"v({name}_tx)" for name in NEIGHBOURS]
+    waves = read_wrdata(folder / WAVES, names)
+    time = waves["time"]
+    sent = np.array(sent_bits(SENT_BITS))
+
+    responses = model.blocks.responses
+    link = slice_model.link_of(responses)
+    # Bits from well before the settling time carry their tails into the folded eye; those before
+    # the first PRBS bit are whatever the pad held then.
+    start = max(values["tsettle"] - (channel.AFTER + 2) * UNIT, values["tden"] + STARTED)
+    stop = time[-1]
+    grid = np.arange(0.0, stop, STEP)
+    slots, bits = line_bits(time, waves["v(txpad)"], start, stop)
+    parity = victim_parity(bits, sent, int(np.searchsorted(slots, values["tsettle"])))
+    value = waveform(link, bits, grid, slots[0] - responses.launch, parity=parity)
+    for line, name in enumerate(NEIGHBOURS):
+        slots, pattern = line_bits(time, waves[f"v({name}_tx)"], start, stop)
+        value += crosstalk(link, line, pattern, grid, slots[0] - responses.launch)
+    skip = int((values["tsettle"] - values["tword"]) // UNIT)
+    model_eye = eye_scan(grid, value, sent, values["tword"], UNIT, skip=skip)
+    return lane_eye, model_eye
+
+
+def error_pct(model_value, lane_value):
+    if lane_value <= 0:
+        raise MeasureError(f"the transistor eye is closed ({lane_value:.4g}), so no relative error exists")
+    return abs(model_value - lane_value) / lane_value * 100
+
+
+# MAIN
+
+def main():
+    # blocks and the model of this lane
+    setup = Setup.from_environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    blocks = slice_model.simulate_blocks(setup, vdd)
+    model = slice_model.Model(blocks)
+    for name, seconds in blocks.cpu_seconds.items():
+        print(f"{name} block run: {seconds:.0f} CPU seconds", file=sys.stderr)
+
+    found = slice_model.figures(model)
+    codes = {"code16": found[f"tap_{VICTIM_TAP}_code"], "code8": found[f"tap_{DIVIDER_TAP}_code"],
+             "trim_even": blocks.trim.code, "trim_odd": blocks.trim.code}
+
+    # transistor lane at the model's codes
+    lane_run = run_lane(setup, codes)
+    print(f"lane run: {lane_run.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
+    lane = lane_figures(setup.folder)
+
+    # model against transistors
+    lane_eye, model_eye = compare(model, setup.folder)
+    for name, value, scale in (("eye_height_mv", lane_eye["height"], 1e3), ("eye_width_ui", lane_eye["width"], 1)):
+        if abs(lane[name] - value * scale) > 1e-3 * max(abs(lane[name]), 1e-3):
+            raise MeasureError(f"lane_post reads {name} = {lane[name]:.6g}, the comparison's fold {value * scale:.6g}")
+    found |= {"model_eye_height_mv": model_eye["height"] * 1e3, "model_eye_width_ui": model_eye["width"],
+              "model_height_error_pct": error_pct(model_eye["height"], lane_eye["height"]),
+              "model_width_error_pct": error_pct(model_eye["width"], lane_eye["width"])}
+
+    clash = sorted(set(found) & set(lane))
+    if clash:
+        raise SimulationError(f"lane_post and the model both print {', '.join(clash)}")
+    for name, value in (lane | found).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasureError, OSError, KeyError) as error:
+        sys.exit(f"lane_bench: {error}")

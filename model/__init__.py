@@ -1,0 +1,1 @@
+"""Statistical model of the slice, parametrised per corner by block simulations."""

@@ -1,0 +1,148 @@
+"""Clock arrival at the sixteen spine taps, the deskew delay table and the sampler's trim, from block simulations."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .ngspice import DECKS, ROOT, SimulationError, simulate
+
+TAPS = 16
+CODES = 32
+PERIOD = 1250e-12
+SLOT_START = 2e-9
+SETTLE = 11.5e-9  # TX regulators, flying caps and bit_clkbuf's coupling caps; ckb settles last, at slow
+CYCLES = 8
+
+
+@dataclass
+class Spine:
+    """Times after the cf edge that launches a clock cycle (the start of an even slot)."""
+
+    pad: float  # differential crossing at the RX clock pads, s
+    taps: np.ndarray  # differential crossing at each tap, s
+    buffer: float  # far tap crossing to ck at code 0, s
+    odd: float  # ck rising to ckb rising at the far tap, s
+    duty: float  # ck high time over its period at the far tap
+
+
+@dataclass
+class Deskew:
+    aperture: np.ndarray  # buffer input crossing to the sampler aperture, each code, s
+    clock: float  # buffer input crossing to ck at code 0, s
+
+
+@dataclass
+class Trim:
+    code: int  # nominal trim code, no mismatch
+    lsb: float  # V
+    low: float  # offset at code 0, V
+    high: float  # offset at code 63, V
+    decision: float  # s, for 5 mV
+
+
+def crossings(time, value, level=0.0, rising=True):
+    sign = 1 if rising else -1
+    index = np.nonzero((sign * (value[:-1] - level) < 0) & (sign * (value[1:] - level) >= 0))[0]
+    return time[index] + (level - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
+
+
+def following(triggers, targets, limit):
+    """Delay from each trigger to the first target after it, for every trigger that has one within limit."""
+    delays = []
+    for moment in triggers:
+        later = targets[targets > moment]
+        if len(later) and later[0] - moment < limit:
+            delays.append(later[0] - moment)
+    return np.array(delays)
+
+
+def steady(delays, what, spread=5e-12):
+    """The mean of the last CYCLES delays, which must agree within spread."""
+    if len(delays) < CYCLES:
+        raise SimulationError(f"{what}: {len(delays)} settled cycles, {CYCLES} needed")
+    delays = delays[-CYCLES:]
+    if np.ptp(delays) > spread:
+        raise SimulationError(f"{what}: cycles differ by {np.ptp(delays) * 1e12:.1f} ps, so the run has not settled")
+    return float(np.mean(delays))
+
+
+# SPINE
+
+def simulate_spine(setup, vdd, data_edge):
+    stop = SETTLE + (CYCLES + 2) * PERIOD
+    run = simulate("spine", DECKS / "spine.sp", setup, {"tslot": SLOT_START, "tstop": stop})
+    names = ["v(rxclkp)", "v(rxclkn)", "v(ck16)", "v(ckb16)"] + [f"v({side}{tap})" for side in "pn" for tap in range(1, TAPS + 1)]
+    waves = run.waves("spine_wave.txt", ["time"] + names)
+    return spine_arrivals(waves, vdd, data_edge), run
+
+
+def spine_arrivals(waves, vdd, data_edge):
+    """Arrivals, each counted from the launching cf edge: the pad's crossing is taken as the cycle whose
+    delay lies nearest the data edge's, since the data and clock lanes share driver and trace."""
+    time = waves["time"]
+    late = time >= SETTLE
+    time = time[late]
+
+    def wave(name):
+        return waves[name][late]
+
+    pad = crossings(time, wave("v(rxclkp)") - wave("v(rxclkn)"))[:-1]
+    launch = SLOT_START + PERIOD * np.round((pad - SLOT_START - data_edge) / PERIOD)
+    pad_delay = steady(pad - launch, "clock pad")
+    taps = []
+    for tap in range(1, TAPS + 1):
+        arrivals = crossings(time, wave(f"v(p{tap})") - wave(f"v(n{tap})"))
+        taps.append(pad_delay + steady(following(pad, arrivals, PERIOD), f"tap {tap}"))
+    far = crossings(time, wave(f"v(p{TAPS})") - wave(f"v(n{TAPS})"))
+    rise = crossings(time, wave("v(ck16)"), vdd / 2)
+    fall = crossings(time, wave("v(ck16)"), vdd / 2, rising=False)
+    odd_rise = crossings(time, wave("v(ckb16)"), vdd / 2)
+    buffer = steady(following(far, rise, PERIOD), "far tap buffer")
+    odd = steady(following(rise, odd_rise, PERIOD), "far tap ckb")
+    high = steady(following(rise, fall, PERIOD), "far tap high time")
+    return Spine(pad_delay, np.array(taps), buffer, odd, high / PERIOD)
+
+
+# DESKEW
+
+SWEEP_START, HOLD, HELD = 1.325e-9, 6.25e-9, 5  # as in the deskew deck: start, hold and cycles a code
+
+
+def simulate_deskew(setup, vdd):
+    run = simulate("deskew", DECKS / "deskew.sp", setup)
+    waves = run.waves("deskew_wave.txt", ["time", "v(ip)", "v(an)", "v(ck)"])
+    offsets = run.values(["aperture_offset_0", "aperture_offset_31"])  # ps
+    return deskew_table(waves, vdd, offsets["aperture_offset_0"] * 1e-12, offsets["aperture_offset_31"] * 1e-12), run
+
+
+def deskew_table(waves, vdd, offset_first, offset_last):
+    """Delay from the last rising input crossing of each code to ck's next rising crossing, plus
+    the ck-to-aperture offset, which is taken linear in code between its ends."""
+    time = waves["time"]
+    inputs = crossings(time, waves["v(ip)"] - waves["v(an)"])
+    clocks = crossings(time, waves["v(ck)"], vdd / 2)
+    delay = []
+    for code in range(CODES):
+        start = SWEEP_START + code * HOLD
+        inside = inputs[(inputs > start) & (inputs < start + HOLD)]
+        if len(inside) != HELD:
+            raise SimulationError(f"deskew code {code}: {len(inside)} rising input crossings, {HELD} expected")
+        later = clocks[(clocks > inside[-1]) & (clocks < start + HOLD)]
+        if len(later) == 0:
+            raise SimulationError(f"deskew code {code}: ck does not follow the input within the code's hold")
+        delay.append(later[0] - inside[-1])
+    delay = np.array(delay)
+    aperture = delay + offset_first + (offset_last - offset_first) * np.arange(CODES) / (CODES - 1)
+    return Deskew(aperture, float(delay[0]))
+
+
+# SAMPLER
+
+def simulate_sampler(setup):
+    run = simulate("sampler", ROOT / "benches" / "sampler.sp", setup)
+    values = run.values(["trim_code", "lsb_mv", "trim_low_mv", "trim_high_mv", "decision_ps"])
+    code = values["trim_code"]
+    if code != round(code) or not 0 <= code <= 63:
+        raise SimulationError(f"the sampler bench found trim code {code}")
+    return Trim(int(code), values["lsb_mv"] * 1e-3, values["trim_low_mv"] * 1e-3, values["trim_high_mv"] * 1e-3,
+                values["decision_ps"] * 1e-12), run
