@@ -4,8 +4,12 @@ SIGNOFF := signoff
 CONFIG := signoff/slice.toml
 REVIEW_BENCHES := bias_op tx_clocks iq_spacing tx_ser drv_droop vreg channel deser_timing clk_rx
 REVIEW_CORNERS := typical slow fast
+CROSSED := signoff/crossed.toml
+CROSSED_CORNERS := slow_cold fast_hot_low ss_passives_fast ff_passives_slow
+CROSSED_BENCHES := bias_op channel vreg drv_droop deskew clk_rx
+CROSSED_DEVICE_BENCHES := tx_ser deser_timing tx_clocks iq_spacing
 
-.PHONY: all venv check test words lane plots review clean
+.PHONY: all venv check test words lane plots review crossed clean
 
 all: check
 
@@ -52,6 +56,31 @@ review: $(VENV)
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# CROSSED CORNERS
+# By hand, never in CI. Blocks with no rppd or cap_cmim run at the two device crossings only, the
+# sampler takes its samples from its row in the main configuration, and the spine, the longest
+# run, goes last. Every run is made, and the target fails at the end if any run failed.
+crossed:
+	@status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    $(SIGNOFF) sim $(CROSSED) $$bench --corner $$corner -j 1 --out build/crossed/$$bench-$$corner || status=1; \
+	  done; \
+	done; \
+	for bench in $(CROSSED_DEVICE_BENCHES); do \
+	  for corner in slow_cold fast_hot_low; do \
+	    $(SIGNOFF) sim $(CROSSED) $$bench --corner $$corner -j 1 --out build/crossed/$$bench-$$corner || status=1; \
+	  done; \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) sampler --corner slow --at temp=-20 --samples 3 -j 1 \
+	  --out build/crossed/sampler-slow_cold || status=1; \
+	$(SIGNOFF) sim $(CONFIG) sampler --corner fast --at vdd=1.14 --at temp=105 --samples 3 -j 1 \
+	  --out build/crossed/sampler-fast_hot_low || status=1; \
+	for corner in $(CROSSED_CORNERS); do \
+	  $(SIGNOFF) sim $(CROSSED) spine --corner $$corner -j 1 --out build/crossed/spine-$$corner || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

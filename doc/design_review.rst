@@ -216,7 +216,7 @@ runs of the named bench unless the row names another run.
      - No node without a DC path was found in the flattened fast deck. The operating point
        failed at the balanced trip points of the old converter; the spine deck now runs
        without rshunt.
-     - ``spine`` at fast without rshunt (SPINE_FAST).
+     - ``spine`` at fast without rshunt: spread 16.77 ps, duty 50.72 %.
    * - L9
      - tx_clkgen reset released in ck's high phase could start I, Q, c4 or c8 wrongly.
      - risks training

@@ -4,8 +4,9 @@ Usage: ci_time.py BUILD_FOLDER
 
 BUILD_FOLDER is build/signoff/slice after `signoff run signoff/slice.toml`. report.json gives only
 the wall time of each check, so the time of each run is taken from its own files: from the
-command line that signoff writes when it starts ngspice to the last log of the run. Each run is
-one single-threaded ngspice, so this is close to its CPU time on an unloaded core.
+command line that signoff writes when it starts a deck or a command bench to the newest file of
+the run's folder. Each run is one single-threaded ngspice at a time, so this is close to its CPU
+time on an unloaded core.
 """
 
 import json
@@ -20,12 +21,13 @@ def main(argv):
     folder = Path(argv[1])
     report = json.loads((folder / "report.json").read_text())
     benches = defaultdict(list)
-    for start in sorted(folder.glob("spec/*/*/run.log.cmd")):
+    starts = sorted(folder.glob("spec/*/*/run.log.cmd")) + sorted(folder.glob("spec/*/*/command.log.cmd"))
+    for start in starts:
         run = start.parent
-        logs = [path for path in (run / "run.log", run / "post.log") if path.exists()]
+        logs = [path for path in run.rglob("*.log") if path.is_file()]
         if not logs:
             sys.exit(f"ci_time: {run} has no log")
-        seconds = max(path.stat().st_mtime for path in logs) - start.stat().st_mtime
+        seconds = max(path.stat().st_mtime for path in run.rglob("*") if path.is_file()) - start.stat().st_mtime
         benches[run.parent.name].append((run.name, seconds))
     if not benches:
         sys.exit(f"ci_time: no run logs under {folder}/spec")

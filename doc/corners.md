@@ -77,11 +77,15 @@ commit 9ac22ef.
 | bit_clkbuf | deskew | ff_passives_slow | 214.4 ps, 4.6 to 8.1 ps, 50.7 % | same | pass | cell 19:55, bench 20:12 |
 | spine, spine_drv, clk_rx, bit_clkbuf | spine | ss_passives_fast | spread 22.7 ps, far-tap duty 52.2 %, pad to ck at tap 8 285 ps | 25 ps, 47 to 53 % (rows) | pass | bit_clkbuf 19:55, bench 20:25 |
 | spine, spine_drv, clk_rx, bit_clkbuf | spine | fast_hot_low | 19.9 ps, 51.5 %, 200 ps | same | pass | bit_clkbuf 19:55, bench 20:25 |
+| spine, spine_drv, clk_rx, bit_clkbuf | spine | slow_cold | no operating point, so no figure | a run | miss | bit_clkbuf 19:55, bench 20:25 |
 
 ## Misses
 
 These fail at a crossing and pass at the locked corners:
 
+- The spine bench at slow_cold finds no operating point. gmin and source stepping fail, and the
+  transient operating point stops with a time step too small at the ESD diode of tx_clock's pad.
+  See `notes/corners-spine.md`.
 - bit_clkbuf at slow_cold. The largest deskew step is 15.1 ps against the specification's 10 ps
   (9.5 ps at slow), at the carry where stage B's third segment replaces stage A's binary loads.
   See `notes/corners-bit_clkbuf.md`.
@@ -125,11 +129,11 @@ document and are run by hand.
 - iq_spacing. tx_clocks reads the I/Q spacing at both device crossings, and the input duty sweep
   was not repeated there.
 - clk_rx at ff_passives_slow, where ff devices and the wcs termination should give more swing
-  than at fast, and the spine at slow_cold and ff_passives_slow, for lack of time. clk_rx gave
+  than at fast, and the spine at ff_passives_slow, for lack of time. clk_rx gave
   369 mV at slow_cold.
 - vreg and drv_droop at slow_cold, fast_hot_low and ff_passives_slow on tx_drv of 19:41. They ran
   on the version of 18:27, which differs in the enable and idle logic.
 - deskew at ss_passives_fast on the bench of 20:12.
 
-The runs took 148 CPU-minutes, one ngspice at a time, including the reference runs at the
+The runs took 152 CPU-minutes, one ngspice at a time, including the reference runs at the
 locked corners and the diagnostic operating points in the notes.
