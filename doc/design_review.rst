@@ -25,25 +25,25 @@ First review
      - blocks lane_errors and model_margin at fast
      - D_clk(0) measured to the sampler aperture, 200 ± 10 ps at typical and within ±30 ps over
        corners; range at least 200 ps at typical and 190 ps at fast.
-     - ``spine`` prints the pad-to-ck delay at taps 1, 8 and 16: 329/336/344, 449/457/466 and
-       261/268/276 ps (whole sign-off run). ``deskew`` prints the delay at codes 0 and 31, 223/450,
-       314/550 and 170/373 ps, and ck to aperture at code 0, 16, 13 and 6 ps.
-       D_clk(0) is over its target, see ``dclk0`` in ``signoff/pending``. The model run with
-       every skew at its limit is not built.
+     - ``spine`` prints the pad-to-ck delay at taps 1, 8 and 16 at code 0, and ``deskew`` the
+       delay to the aperture at every code (range 218.6, 241.8 and 191.2 ps, whole sign-off run).
+       D_clk(0) is over its target at typical and slow, see L1 and ``dclk0`` in
+       ``signoff/pending``. The model run with every skew at its limit is not built.
    * - R2
      - Training on the vertical opening centres on the eye top, up to 75 ps from the timing
        centre, which costs 0.20 UI.
      - blocks model_margin
      - Train on data edges with the clock lane in quadrature, then switch to I; tx_clkgen has a
        matched I/Q mux.
-     - ``tx_clocks`` prints the I-to-Q step of cf: 320.4, 325.9 and 318.2 ps, against
-       312.5 ± 5 ps (``iq-offset`` in ``signoff/pending``). The model bench that checks the
-       trained point is not built.
+     - ``tx_clocks`` prints the I-to-Q step error over eight reset phases: at most 0.66, 0.70 and
+       0.24 ps against 312.5 ps (row ``tx_iq_reset``). The model bench that checks the trained
+       point is not built.
    * - R3
      - Centring errors were charged once, but the margin is twice the smaller side.
      - risks model_margin
      - Budget rebuilt with 2δ and the noise-induced jitter.
-     - Not built: the model's unit test on a synthetic eye.
+     - ``tests/test_model.py``: 53 % duty costs 0.06 UI and a 15 ps centring error 0.048 UI on a
+       synthetic eye, inputs in both orders.
    * - R4
      - rx_deser's load window cannot exist when the even and odd streams shift on opposite edges.
      - risks lane_errors
@@ -85,9 +85,9 @@ First review
      - D_clk was defined up to the decision, but the sample is taken at the aperture.
      - blocks the phase plan
      - D_clk(0) is defined to the aperture.
-     - ``deskew``: input crossing to aperture at codes 0 and 31 of 239/466, 327/491 and
-       176/380 ps. At slow the code-31 aperture reads 59 ps before the ck crossing, which is not
-       explained yet (``aperture-slow`` in ``signoff/pending``).
+     - ``deskew``: input crossing to aperture at codes 0 and 31 of 164/383, 222/464 and 117/308 ps
+       (sign-off runs by ``signoff sim``). The old code-31 aperture at slow, 59 ps before ck, came
+       from an unsettled first cycle of the old bench (``doc/notes/bit_clkbuf-aperture-table.md``).
    * - R11
      - CI time was undercounted.
      - risks the 30-minute aim
@@ -193,8 +193,9 @@ runs of the named bench unless the row names another run.
      - Fourteen taps carry bit_clkbuf_front, shown equal to whole buffers within 0.11 ps and
        0.011 % (``doc/notes/spine-front-load.md``); the lane starts its driver from idle and
        runs 95 ns; the sampler bench takes one decision a transient.
-     - ``doc/ci_time.md``, from the whole sign-off run. The lane bench alone still exceeds 25
-       CPU-minutes at fast (``lane-run-time`` in ``signoff/pending``).
+     - ``doc/ci_time.md``, from the whole sign-off run. The whole run and the lane bench at fast
+       still exceed 150 and 25 CPU-minutes (``ci-time`` and ``lane-run-time`` in
+       ``signoff/pending``).
    * - L6
      - Deskew range and steps read at ck's crossing, not at the aperture.
      - risks deskew_range and deskew_step
@@ -208,8 +209,8 @@ runs of the named bench unless the row names another run.
      - risks duty_far
      - The spine bench reads eight settled cycles of ck and ckb; the deskew bench reads them at
        every code from 2 to 29 (row ``deskew_duty``).
-     - ``spine``: duty 50.98 and 51.33 % at typical and slow. ``deskew``: worst 50.86, 51.41 and
-       51.06 %, each at code 24.
+     - ``spine``: duty 50.75, 51.08 and 50.72 %. ``deskew``: worst 50.86, 51.41 and 51.06 %, each
+       at code 24.
    * - L8
      - A 1 Tohm rshunt hid a missing operating point at fast.
      - risks start-up at fast
@@ -238,8 +239,10 @@ runs of the named bench unless the row names another run.
      - ``make lane`` failed on a fresh clone.
      - usability
      - The Makefile builds ``.venv`` on first use.
-     - ``make lane`` in a fresh clone with an empty HOME (FRESH_LANE).
+     - ``make lane`` in a fresh clone with an empty HOME (commit da13661) built ``.venv`` and ran
+       the lane bench at typical; its plot step then failed on a stale import in
+       ``tools/plot_eye.py``, which was mended, and the eye plot was drawn from that run.
 
-The model's agreement with the transistor lane is held by ``model_height`` and ``model_width``:
-at typical the model reads 130.3 mV and 0.931 UI against the lane's 131.1 mV and 0.922 UI, and at
-slow 136.0 mV and 0.922 UI against 135.1 mV and 0.904 UI (lane bench, schematic).
+The model's agreement with the transistor lane is held by ``model_height`` and ``model_width``.
+In the whole sign-off run the model's eye height was within 0.7, 1.5 and 0.2 % of the lane's and
+its width within 0.7, 1.1 and 1.4 % (lane bench, schematic, typical, slow and fast).

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lane_post import SETTLE, UNIT, WAVES  # noqa: E402
+from lane_post import UNIT, WAVES, run_values  # noqa: E402
 from measure import read_wrdata, uniform  # noqa: E402
 
 
@@ -23,9 +23,10 @@ def main(argv):
     folder, output = Path(argv[1]), Path(argv[2])
     columns = read_wrdata(folder / WAVES, ["time", "v(rxpad)"])
     time, value = columns["time"], columns["v(rxpad)"]
+    settle = run_values(folder)["tsettle"]
     step = 1e-12
-    count = int((time[-1] - SETTLE) // UNIT) - 1
-    flat = uniform(time, value, SETTLE, SETTLE + count * UNIT, step)
+    count = int((time[-1] - settle) // UNIT) - 1
+    flat = uniform(time, value, settle, settle + count * UNIT, step)
     points = int(round(UNIT / step))
     phase = np.arange(2 * points) / points
 

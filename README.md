@@ -22,35 +22,66 @@ hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors
 
 ## Results
 
-Figures are from the whole sign-off run (`bash .ci/run` in a fresh clone) on the schematic
-netlists, with estimated wire loads and the kit's junction areas. No layout is extracted yet. The
-spine figures at fast come from `signoff sim ... spine --corner fast` after its operating-point
-fix. The lane carries PRBS7 for 115 ns, of which 136 bits are compared after 28 ns of settling.
-That is a short run: it shows no low error rate, and ngspice adds no device noise in a transient.
-The rows and their limits are the specification's.
+Figures are from the whole sign-off run (`bash .ci/run` in a fresh clone with an empty HOME, commit
+da13661) on the schematic netlists, with estimated wire loads and the kit's junction areas. No
+layout is extracted yet. Each row's limit is the specification's, or the project's where the row
+is the project's own. Where a bench has mismatch samples, the worst sample is given. That run
+failed on one row, idle_level, whose microvolt figure signoff took for a unit error; the bench
+now declares it as printed in mV, and the figures here are that run's.
 
-| row | limit | typical | slow | fast | bench |
-| --- | --- | --- | --- | --- | --- |
-| lane_errors (136 bits compared) | 0 | 0 | 0 | 0 | lane |
-| eye_height at the sampler input | >= 70 mV | 133.1 | 135.3 | 128.0 | lane |
-| eye_width at the sampler input | >= 0.55 UI | 0.918 | 0.901 | 0.926 | lane |
-| clock_spread along the spine | <= 25 ps | 14.9 | 21.4 | 14.9 | spine |
-| duty_far at the far tap | 47..53 % | 49.2 | 48.6 | 49.4 | spine |
-| deskew_range | >= 100 ps | 226.4 | 235.9 | 203.2 | deskew |
-| deskew_step, largest | <= 10 ps | 8.3 | 9.2 | 7.8 | deskew |
-| deskew_monotonic, smallest step | >= 0 ps | 6.4 | 5.0 | 5.8 | deskew |
-| sampler_offset after trim, worst of 20 mismatch samples | <= 10 mV | 1.03 | 2.20 | 1.32 | sampler |
-| duty_far_mismatch (project row), worst of 3 samples at codes 2 and 29 | 47..53 % | 49.1 | | | duty_mismatch |
-| energy (stretch, typical only), with 1/16 of the clock path | <= 6 pJ/bit | 10.6 | 9.1 | 12.5 | lane |
+| row | limit | unit | typical | slow | fast | bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| lane_errors | 0 | bits | 0 | 0 | 0 | lane |
+| lane_bits | >= 127 | bits | 128 | 128 | 128 | lane |
+| eye_height | >= 70 | mV | 131.7 | 133.8 | 128.1 | lane |
+| eye_width | >= 0.55 | UI | 0.930 | 0.912 | 0.934 | lane |
+| model_height | <= 20 | % | 0.7 | 1.5 | 0.2 | lane (model against lane) |
+| model_width | <= 20 | % | 0.7 | 1.1 | 1.4 | lane (model against lane) |
+| clock_spread | <= 25 | ps | 14.1 | 19.0 | 16.8 | spine |
+| duty_far | 47..53 | % | 50.75 | 51.08 | 50.72 | spine |
+| deskew_range | >= 100 | ps | 218.6 | 241.8 | 191.2 | deskew |
+| deskew_step | <= 10 | ps | 7.96 | 9.53 | 6.97 | deskew |
+| deskew_monotonic | >= 0 | ps | 6.41 | 6.68 | 4.72 | deskew |
+| deskew_duty | 47..53 | % | 50.86 | 51.41 | 51.06 | deskew |
+| sampler_offset | <= 10 | mV | 1.09 | 1.41 | 1.41 | sampler, worst of 20 samples |
+| tx_reset_order | 0 | releases | 0 | 0 | 0 | tx_clocks |
+| tx_iq_reset | <= 5 | ps | 0.66 | 0.70 | 0.24 | tx_clocks |
+| tx_first_phase | >= 560 | ps | 627.5 | 631.7 | 626.7 | tx_clocks |
+| idle_level | <= 5 | mV | 0.001 | 0.001 | 0.001 | idle |
+| idle_resume | >= 90 | % | 100.5 | 102.0 | 97.4 | idle |
+| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 51.84 | | | duty_mismatch |
+| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 15.07, missed, pending | | deskew |
+| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 260.6, missed, pending | clk_rx |
+| energy | <= 6 (stretch) | pJ/bit | 10.8 |  |  | lane |
 
-Every other row of the specification (model agreement, model margin, IBIS, the logic and its
-flow) is not built yet and stands in `signoff/pending`, as do the plan figures that are missed:
-D_clk(0) is about 360 ps at typical against 200 ± 10 ps, the I-to-Q step is 320 ps against
-312.5 ± 5 ps, and the flying-cap droop is 14.2 % at fast against 12 %.
+The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
+two neighbours at full strength, the samplers and rx_deser, with the whole forwarded-clock path
+in front of the victim's bit clock buffer. It runs 95 ns, of which 128 bits are compared after
+the pipeline has filled. That is a short run: it shows no low error rate, and ngspice adds no
+device noise in a transient.
+
+Every other row of the specification (the model's margin, IBIS, the logic and its flow) is not
+built yet and stands in `signoff/pending`, as do the plan figures that are missed. D_clk(0), from
+the RX clock pad to the sampler aperture at deskew code 0, is about 243 ps at typical and 324 ps at
+slow against 200 ± 10 ps and at most 270 ps. At slow every bit's centring code then falls below
+code 0, so the lane runs at code 0 there and samples late. The crossed-corner runs, which the
+locked corners do not cover, are in `doc/corners.md`.
 
 ![Eye at the sampler input, typical corner, schematic](doc/plots/eye_typical.png)
 
 ![Package trace insertion loss, channel bench at typical](doc/plots/channel_loss.png)
+
+## Model
+
+The Python model (`model/`) estimates the eye and the timing margin of all sixteen bits at a
+corner. Its parameters come from block simulations that the lane bench runs at the same corner:
+the data pulse response of an isolated 1 and 0 in both driver phases, the neighbours' coupling,
+the spine's sixteen tap arrivals and far-tap duty, the deskew table to the sampler aperture and
+the sampler's trim. The lane bench then lets the model pick the deskew codes of taps 16 and 8 and
+the trim codes, runs the transistor lane on them, and compares the model's eye at the sampler
+input with the lane's on the same bits. Until the logic exists, the lane's codes are the ones
+that the model finds centre this lane. The model's equations are in
+`doc/notes/model-lane-codes.md`.
 
 ## Inputs
 
@@ -70,18 +101,22 @@ and fast corners and holds each figure to the specification. Only a run whose la
 
 | command | what it does |
 | --- | --- |
-| `bash .ci/run` | installs the Python packages into `.venv`, then runs `make check` |
+| `bash .ci/run` | installs what the project uses, then runs `make check` |
 | `make check` | regenerates the test inputs, runs the unit tests, runs `signoff run signoff/slice.toml` whole and prints `signoff/pending` |
-| `make lane` | runs the lane at the typical corner and draws its eye into `doc/plots/eye_typical.png` |
+| `make lane` | runs the lane bench (block simulations, model, transistor lane) at the typical corner and draws its eye into `doc/plots/eye_typical.png` |
 | `make review` | runs the block and design-review benches at every corner |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `signoff/crossed.toml`, outside CI |
+
+Every target that runs the project's Python builds `.venv` first when it is missing.
 
 ## Layout of the tree
 
 | folder | contents |
 | --- | --- |
-| `cells/` | one block a file; `cells/top/` holds the levels above (tx_lane, tx_clock, rx_bit, clock_path) |
-| `benches/` | ngspice decks, the lane's post-processing and the stimulus generator |
-| `signoff/` | `slice.toml`, the locked `slice.limits.toml`, and `pending` |
-| `doc/` | design review table, design notes and plots |
-| `tests/` | unit tests of the measurement code; `tests/cases/` holds generated stimulus |
+| `cells/` | one block a file; `cells/top/` holds the levels above (tx_lane, tx_clock, rx_bit, clock_front, clock_path, bit_clkbuf_front) |
+| `benches/` | ngspice decks, the lane bench's entry script, its post-processing and the stimulus generator |
+| `model/` | the Python model and the decks of its block simulations |
+| `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `pending`, and `crossed.toml` for the crossed corners |
+| `doc/` | design review table, crossed corners, CI time, design notes and plots |
+| `tests/` | unit tests of the measurement code and the model; `tests/cases/` holds generated stimulus, `tests/faults/` the planted faults |
 | `tools/` | plot scripts |
