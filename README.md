@@ -22,12 +22,12 @@ hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors
 
 ## Results
 
-Figures are from the whole sign-off run (`bash .ci/run` in a fresh clone with an empty HOME, commit
-da13661) on the schematic netlists, with estimated wire loads and the kit's junction areas. No
+Figures are from the whole sign-off runs (`bash .ci/run` in a fresh clone with an empty HOME, commits
+da13661 and a286aac, which gave the same figures) on the schematic netlists, with estimated wire loads and the kit's junction areas. No
 layout is extracted yet. Each row's limit is the specification's, or the project's where the row
-is the project's own. Where a bench has mismatch samples, the worst sample is given. That run
-failed on one row, idle_level, whose microvolt figure signoff took for a unit error; the bench
-now declares it as printed in mV, and the figures here are that run's.
+is the project's own. Where a bench has mismatch samples, the worst sample is given. The first
+run failed on one row, idle_level, whose microvolt figure signoff took for a unit error; the bench
+now declares it as printed in mV, and the second run's verdict was SIGNOFF OPEN.
 
 | row | limit | unit | typical | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- | --- |
