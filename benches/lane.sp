@@ -52,14 +52,16 @@ Vqsel qsel 0 0
 Xclkgen ck ckb rstb_tx qsel ci cib cf cfb c4 c4b c8 vdd_tx_clock 0 tx_clkgen
 
 * ENABLES
-* The data driver leaves idle once the clocks run, as after offset calibration. Its regulator and
-* the clock lanes are up from the start.
+* The clock lanes leave idle first and the data driver once the clocks run, as after offset
+* calibration. All regulators are up from the start, and idle holds the flying caps charged, so
+* each driver starts at its running level.
 Vren ren 0 {vdd}
+Vden_clock den_clock_src 0 PWL(0 0 1.5n 0 1.55n {vdd})
+Rden_clock den_clock_src den_clock 200
 Vden den_src 0 PWL(0 0 {tden} 0 {tden+50p} {vdd})
 Rden den_src den 200
-Ven_clock en_clock 0 {vdd}
 Xtx d0 d1 d2 d3 d4 d5 d6 d7 ci cib c4 c4b c8 den ren vbn_tx txpad vdd_tx_lane 0 tx_lane
-Xtxclock cf cfb en_clock vbn_tx txclkp txclkn vdd_tx_clock 0 tx_clock
+Xtxclock cf cfb den_clock ren vbn_tx txclkp txclkn vdd_tx_clock 0 tx_clock
 
 * NEIGHBOURS
 * Each neighbour stands for a tx_drv charged to the victim's vs, so it is +-vs behind 50 ohm and

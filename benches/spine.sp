@@ -18,7 +18,12 @@ Rckb ckb_src ckb 50
 Vrstb rstb_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb rstb_src rstb 200
 Xclkgen ck ckb rstb 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
-Xtxclock cf cfb vdd_tx vbn_tx txclkp txclkn vdd_tx 0 tx_clock
+* The clock lanes leave idle at 2 ns, as after offset calibration. Idle holds their flying caps
+* charged and their regulators at the loaded level, so the clock at the taps is settled within
+* 0.4 ps and its duty within 0.1 % by 6 ns; a start with the drivers running took over 20 ns.
+Vden den_src 0 PWL(0 0 2n 0 2.05n {vdd})
+Rden den_src den 200
+Xtxclock cf cfb den vdd_tx vbn_tx txclkp txclkn vdd_tx 0 tx_clock
 
 * PACKAGE
 Xpkg txclkp txclkn spare_tx rxclkp rxclkn spare_rx 0 pkg_trace
@@ -125,14 +130,14 @@ save v(vdd_clock) v(rxclkp) v(rxclkn) v(ckb16)
 + v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(p16)
 + v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 + v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15) v(ck16)
-tran 10p 25.4n 0 40p
+tran 10p 19.4n 0 40p
 meas tran vdd_rx find v(vdd_clock) at=1n
 let vhalf = 0.5*vdd_rx
 
 * SETTLING
-* Readings start at the first pad edge after 12.9 ns, once bit_clkbuf's AC-coupled conversion
+* Readings start at the first pad edge after 6.9 ns, once bit_clkbuf's AC-coupled conversion
 * has settled. It settles slowest at slow, and duty_settle_pct shows what is left.
-meas tran tpad when v(rxclkp)=v(rxclkn) rise=1 td=12.9n
+meas tran tpad when v(rxclkp)=v(rxclkn) rise=1 td=6.9n
 
 * ARRIVAL AT EACH TAP
 * tap_<i>_ps runs from the pad crossing to the tap's differential crossing, and dclk_tap<i>_ps

@@ -19,7 +19,10 @@ Rckb ckb_src ckb 50
 Vrstb rstb_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb rstb_src rstb 200
 Xclkgen ck ckb rstb 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
-Xtxclock cf cfb vdd_tx vbn_tx txclkp txclkn vdd_tx 0 tx_clock
+* The clock lanes leave idle at 2 ns, as in the spine bench.
+Vden den_src 0 PWL(0 0 2n 0 2.05n {vdd})
+Rden den_src den 200
+Xtxclock cf cfb den vdd_tx vbn_tx txclkp txclkn vdd_tx 0 tx_clock
 
 * PACKAGE
 Xpkg txclkp txclkn spare_tx rxclkp rxclkn spare_rx 0 pkg_trace
@@ -105,9 +108,9 @@ Xbit8 pad8 ck8 ckb8 0 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits
 Xbit16 pad16 ck16 ckb16 0 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits
 + r16_0 r16_1 r16_2 r16_3 r16_4 r16_5 r16_6 r16_7 vdd_bits 0 rx_bit
 
-* A 1 Tohm shunt on every node lets the operating point converge at fast, where gmin and source
-* stepping otherwise fail and ngspice falls back to a transient operating point that stalls.
-.option method=gear rshunt=1e12
+* No node shunt, as in the spine bench: with the clock lanes starting idle, the old 1 Tohm shunt
+* made every stepping method fail at fast, and without it dynamic gmin stepping converges.
+.option method=gear
 
 .control
 * Only the measured nodes are saved.
@@ -115,14 +118,13 @@ save v(vdd_clock) v(rxclkp) v(rxclkn) v(ckb16)
 + v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(p16)
 + v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 + v(ck8) v(ck16)
-tran 10p 25.4n 0 40p
+tran 10p 19.4n 0 40p
 meas tran vdd_rx find v(vdd_clock) at=1n
 let vhalf = 0.5*vdd_rx
 
 * SETTLING
-* Readings start at the first pad edge after 12.9 ns, once bit_clkbuf's AC-coupled conversion
-* has settled. It settles slowest at slow, and duty_settle_pct shows what is left.
-meas tran tpad when v(rxclkp)=v(rxclkn) rise=1 td=12.9n
+* Readings start at the first pad edge after 6.9 ns, as in the spine bench.
+meas tran tpad when v(rxclkp)=v(rxclkn) rise=1 td=6.9n
 
 * ARRIVAL AT EACH TAP
 * tap_<i>_ps runs from the pad crossing to the tap's differential crossing, and dclk_tap<i>_ps

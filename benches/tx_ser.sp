@@ -46,7 +46,7 @@ Xreg vbn vdd vs vdd 0 tx_vreg
 Xdrv de do ci cib vdd vs pad vdd 0 tx_drv
 Xpad pad vdd 0 io_pad
 Xterm pad 0 rx_term
-Xclock cf cfb vdd vbn padp padn vdd 0 tx_clock
+Xclock cf cfb vdd vdd vbn padp padn vdd 0 tx_clock
 Xtermp padp 0 rx_term
 Xtermn padn 0 rx_term
 

@@ -14,12 +14,14 @@ NEIGHBOUR_EDGE = 60e-12
 BEFORE, AFTER = 2, 16  # pulse window in unit intervals about its slot
 CROSSTALK_AFTER = 8
 
-# Slots of the isolated bits. tx_vreg settles for about 20 ns after the driver starts, and each
-# event's baseline, two slots ahead of it, lies past the tail of the one before.
-ONE_EVEN, ONE_ODD = 36, 57
-ONES_FROM = 74
-ZERO_EVEN, ZERO_ODD = 98, 119
-SLOTS = 136
+# Slots of the isolated bits. The driver leaves idle at IDLE_EXIT with its flying caps charged and
+# tx_vreg at its loaded level, so the first baseline starts 6.75 ns later, and each event's
+# baseline, two slots ahead of it, lies past the tail of the one before.
+IDLE_EXIT = 1.5e-9
+ONE_EVEN, ONE_ODD = 14, 35
+ONES_FROM = 52
+ZERO_EVEN, ZERO_ODD = 76, 97
+SLOTS = 114
 
 
 @dataclass
@@ -87,7 +89,7 @@ def stimulus(volts):
 
 
 def simulate_channel(setup, vdd):
-    run = simulate("pulse", DECKS / "pulse.sp", setup, {"tslot": SLOT_START, "tstop": slot_time(SLOTS)},
+    run = simulate("pulse", DECKS / "pulse.sp", setup, {"tslot": SLOT_START, "tstop": slot_time(SLOTS), "tden": IDLE_EXIT},
                    files={"stimulus.sp": stimulus(vdd)})
     waves = run.waves("pulse_wave.txt", ["time", "v(rxpad)", "v(txpad)", "v(vs)"])
     couplings = [run.waves(f"coupling_{line}.txt", ["frequency", "coupling_re", "coupling_im", "launch_re", "launch_im"])

@@ -10,7 +10,9 @@ TAPS = 16
 CODES = 32
 PERIOD = 1250e-12
 SLOT_START = 2e-9
-SETTLE = 11.5e-9  # TX regulators, flying caps and bit_clkbuf's coupling caps; ckb settles last, at slow
+# The clock lanes leave idle at 1.5 ns at their running level, but bit_clkbuf's AC-coupled
+# conversion settles for about 10 ns at slow (ck to ckb moves by 8 ps from 7 to 16 ns).
+SETTLE = 11.5e-9
 CYCLES = 8
 
 
@@ -68,12 +70,15 @@ def steady(delays, what, spread=5e-12):
 
 # SPINE
 
-def simulate_spine(setup, vdd, data_edge):
+def run_spine(setup):
+    """The spine deck's run; its arrivals need the data edge (spine_of), so the two runs can go side by side."""
     stop = SETTLE + (CYCLES + 2) * PERIOD
-    run = simulate("spine", DECKS / "spine.sp", setup, {"tslot": SLOT_START, "tstop": stop})
+    return simulate("spine", DECKS / "spine.sp", setup, {"tslot": SLOT_START, "tstop": stop})
+
+
+def spine_of(run, vdd, data_edge):
     names = ["v(rxclkp)", "v(rxclkn)", "v(ck16)", "v(ckb16)"] + [f"v({side}{tap})" for side in "pn" for tap in range(1, TAPS + 1)]
-    waves = run.waves("spine_wave.txt", ["time"] + names)
-    return spine_arrivals(waves, vdd, data_edge), run
+    return spine_arrivals(run.waves("spine_wave.txt", ["time"] + names), vdd, data_edge)
 
 
 def spine_arrivals(waves, vdd, data_edge):
@@ -105,7 +110,7 @@ def spine_arrivals(waves, vdd, data_edge):
 
 # DESKEW
 
-SWEEP_START, HOLD, HELD = 1.325e-9, 6.25e-9, 5  # as in the deskew deck: start, hold and cycles a code
+SWEEP_START, HOLD, HELD = 1.325e-9, 5e-9, 4  # as in the deskew deck: start, hold and cycles a code
 
 
 def simulate_deskew(setup, vdd):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,29 +75,37 @@ def deck_text(source, setup, parameters=None):
 
 
 def simulate(name, source, setup, parameters=None, files=None, minutes=25, folder=None):
-    """Run one deck, by default in its own folder under setup.folder; any ngspice error raises."""
+    """Run one deck, by default in its own folder under setup.folder; any ngspice error raises.
+    The CPU time is the ngspice process's own, so runs may go side by side in threads."""
     folder = Path(folder or setup.folder / name)
     folder.mkdir(parents=True, exist_ok=True)
     for file, text in (files or {}).items():
         (folder / file).write_text(text)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(source, setup, parameters))
-    start = os.times()
+    log_path = folder / f"{name}.log"
     try:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+        with open(log_path, "w") as log_file:
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                                       stderr=subprocess.STDOUT)
     except FileNotFoundError as error:
         raise SimulationError(f"{name}: {error}") from None
-    finish = os.times()
-    cpu = finish.children_user + finish.children_system - start.children_user - start.children_system
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FATAL.search(log):
+    deadline = time.monotonic() + minutes * 60
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0 or FATAL.search(log):
         found = FATAL.search(log)
-        raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit code {done.returncode}'}); see {folder / name}.log")
-    return Run(name, folder, log, cpu)
+        raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit code {process.returncode}'}); see {log_path}")
+    return Run(name, folder, log, usage.ru_utime + usage.ru_stime)
 
 
 def echoed(text, names, where):

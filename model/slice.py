@@ -1,5 +1,6 @@
 """The slice at one corner: every tap's sampling phase, its centring code and the timing margin."""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -24,12 +25,19 @@ class Blocks:
 
 
 def simulate_blocks(setup, vdd):
-    responses, pulse_run = channel.simulate_channel(setup, vdd)
-    spine, spine_run = clock.simulate_spine(setup, vdd, responses.edge)
-    deskew, deskew_run = clock.simulate_deskew(setup, vdd)
-    trim, sampler_run = clock.simulate_sampler(setup)
+    """The four block runs go side by side, one single-threaded ngspice each, so that the lane's
+    longest run is its block runs' longest plus the lane deck, not their sum."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        pulse = pool.submit(channel.simulate_channel, setup, vdd)
+        spine = pool.submit(clock.run_spine, setup)
+        deskew = pool.submit(clock.simulate_deskew, setup, vdd)
+        trim = pool.submit(clock.simulate_sampler, setup)
+        responses, pulse_run = pulse.result()
+        spine_run = spine.result()
+        deskew_table, deskew_run = deskew.result()
+        trim_figures, sampler_run = trim.result()
     cpu = {run.name: run.cpu_seconds for run in (pulse_run, spine_run, deskew_run, sampler_run)}
-    return Blocks(responses, spine, deskew, trim, cpu)
+    return Blocks(responses, clock.spine_of(spine_run, vdd, responses.edge), deskew_table, trim_figures, cpu)
 
 
 def link_of(responses):

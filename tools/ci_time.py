@@ -5,11 +5,14 @@ Usage: ci_time.py BUILD_FOLDER
 BUILD_FOLDER is build/signoff/slice after `signoff run signoff/slice.toml`. report.json gives only
 the wall time of each check, so the time of each run is taken from its own files: from the
 command line that signoff writes when it starts a deck or a command bench to the newest file of
-the run's folder. Each run is one single-threaded ngspice at a time, so this is close to its CPU
-time on an unloaded core.
+the run's folder. A deck run is one single-threaded ngspice, so its wall time is close to its CPU
+time. The lane command bench runs its four block simulations side by side and prints each
+ngspice's CPU seconds in command.log; for it the CPU column sums those lines, and a command run
+that prints none fails the tabulation.
 """
 
 import json
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -28,19 +31,27 @@ def main(argv):
         if not logs:
             sys.exit(f"ci_time: {run} has no log")
         seconds = max(path.stat().st_mtime for path in run.rglob("*") if path.is_file()) - start.stat().st_mtime
-        benches[run.parent.name].append((run.name, seconds))
+        cpu = seconds
+        if start.name == "command.log.cmd":
+            printed = re.findall(r"(?m)^.*: (\d+) CPU seconds$", (run / "command.log").read_text(errors="replace"))
+            if not printed:
+                sys.exit(f"ci_time: {run}/command.log prints no CPU seconds")
+            cpu = sum(map(float, printed))
+        benches[run.parent.name].append((run.name, seconds, cpu))
     if not benches:
         sys.exit(f"ci_time: no run logs under {folder}/spec")
 
-    print("| bench | runs | minutes, all runs | longest run, minutes |")
-    print("| --- | --- | --- | --- |")
-    total = 0.0
+    print("| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes |")
+    print("| --- | --- | --- | --- | --- |")
+    total = total_cpu = 0.0
     for name, runs in sorted(benches.items()):
-        seconds = sum(time for _, time in runs)
+        seconds = sum(run[1] for run in runs)
+        cpu = sum(run[2] for run in runs)
         total += seconds
-        point, longest = max(runs, key=lambda run: run[1])
-        print(f"| {name} | {len(runs)} | {seconds / 60:.1f} | {longest / 60:.1f} ({point}) |")
-    print(f"| all | {sum(map(len, benches.values()))} | {total / 60:.1f} | |")
+        total_cpu += cpu
+        point, longest, _ = max(runs, key=lambda run: run[1])
+        print(f"| {name} | {len(runs)} | {seconds / 60:.1f} | {cpu / 60:.1f} | {longest / 60:.1f} ({point}) |")
+    print(f"| all | {sum(map(len, benches.values()))} | {total / 60:.1f} | {total_cpu / 60:.1f} | |")
     print()
     print(f"Wall time of the spec check in report.json: {report['checks']['spec']['seconds'] / 60:.1f} minutes; verdict {report['verdict']}.")
 

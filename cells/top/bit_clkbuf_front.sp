@@ -1,5 +1,6 @@
-* Stands for bit_clkbuf at a spine tap: its local bias and input stage, loaded as inside the
-* buffer by the stage A deskew loads at code 0 and a copy of stage B.
+* Stands for bit_clkbuf at a spine tap: its local bias and input stage, with the stage's real
+* output load at code 0 as a capacitor on each output. The spine sees the input pair's gates and
+* their Miller capacitance at the real gain, and the tap's bias draw.
 .subckt bit_clkbuf_front ip an vbn vdd vss
 
 * BIAS
@@ -10,20 +11,11 @@ XCpb pb vdd cap_cmim w=8u l=8u $ about 100 fF, holds the tail gates against kick
 * INPUT STAGE
 Xin ip an ap am pb vdd vss bit_clkbuf_stage
 
-* STAGE A LOADS AT CODE 0
-XMa0p ap vss ap vss sg13_lv_nmos w=0.28u l=2u
-XMa0m am vss am vss sg13_lv_nmos w=0.28u l=2u
-XMa1p ap vss ap vss sg13_lv_nmos w=0.56u l=2u
-XMa1m am vss am vss sg13_lv_nmos w=0.56u l=2u
-XMa2p ap vss ap vss sg13_lv_nmos w=1.12u l=2u
-XMa2m am vss am vss sg13_lv_nmos w=1.12u l=2u
-XMa3p ap vss ap vss sg13_lv_nmos w=2.23u l=2u ng=2
-XMa3m am vss am vss sg13_lv_nmos w=2.23u l=2u ng=2
-
-* STAGE B
-* The copy keeps its tail and resistors, so the input stage sees the pair's Miller capacitance
-* at the real gain and the bias node the same kickback.
-Xsb ap am cp cm pb vdd vss bit_clkbuf_last
-Ccp cp vss 40f $ coupling caps into the inverters and the off deskew loads
-Ccm cm vss 40f
+* OUTPUT LOAD
+* Stage A's four deskew loads at code 0 (off, junction and overlap) and stage B's pair with its
+* own loads take 22.6 to 20.9 fF per output, driven differentially at 0.8 to 1.6 GHz between 0.2
+* and 0.4 V (typical, ngspice ac at the operating point). A MIM cap of 21.5 fF stands for them,
+* so the copy costs five transistors instead of sixteen.
+XCap ap vss cap_cmim w=3.73u l=3.73u $ 21.5 fF at typical
+XCam am vss cap_cmim w=3.73u l=3.73u $ 21.5 fF at typical
 .ends bit_clkbuf_front

@@ -1,7 +1,7 @@
-deskew table: bit_clkbuf delay over its 32 codes, five clock cycles a code, and the sampler aperture at codes 0 and 31
+deskew table: bit_clkbuf delay over its 32 codes, four clock cycles a code, and the sampler aperture at codes 0 and 31
 
 .param tstep=20n dlo=-0.05 dhi=0.05 code=0
-.param hold=6.25n start=1.325n
+.param hold=5n start=1.325n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -18,9 +18,10 @@ Rsn sn an 31
 
 * DESKEW CODE
 * The code counts up by one every hold from start, 1.1 ns after a rising input crossing, so each
-* code has five rising crossings and the last one's ck edge lands 0.5 ns before the next code.
+* code has four rising crossings and the last one's ck edge lands 0.5 ns before the next code.
 * A major carry kicks the common mode of the coupled inverters, which settles with their 1 ns
-* bias time constant, so the first cycles after a change are not used.
+* bias time constant, so only the fourth cycle after a change is used: at fast it lies within
+* 0.75 ps of the fifth at code 24, the worst code, and within less elsewhere.
 Vk0 k0s 0 PULSE({vdd*(code - 2*floor(code/2))} {vdd*(1 - code + 2*floor(code/2))} {start + hold} 20p 20p {hold - 20p} {2*hold})
 Vk1 k1s 0 PULSE({vdd*(floor(code/2) - 2*floor(code/4))} {vdd*(1 - floor(code/2) + 2*floor(code/4))} {start + 2*hold} 20p 20p {2*hold - 20p} {4*hold})
 Vk2 k2s 0 PULSE({vdd*(floor(code/4) - 2*floor(code/8))} {vdd*(1 - floor(code/4) + 2*floor(code/8))} {start + 4*hold} 20p 20p {4*hold - 20p} {8*hold})
@@ -55,7 +56,9 @@ destroy all
 
 * CODE SWEEP
 save v(ip) v(an) v(ck)
-tran 10p 202.6n
+* A 20 ps step limit moves the table by at most 0.65 ps against 10 ps (fast), at four fifths of
+* the CPU time, as the deskew bench found for its own sweep.
+tran 20p 162.6n
 wrdata deskew_wave.txt v(ip) v(an) v(ck)
 destroy all
 

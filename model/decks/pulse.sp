@@ -20,8 +20,11 @@ Cde de 0 4f $ 40 um from serialiser to driver
 Cdo do 0 4f
 
 * VICTIM DRIVER
+* The driver leaves idle at tden, before the first clock edge, with its regulator up throughout.
+Vden den_src 0 PWL(0 0 {tden} 0 {tden+50p} {vdd})
+Rden den_src den 200
 Xvreg vbn vdd vs vdd 0 tx_vreg
-Xdrv de do ck ckb vdd vs txpad vdd 0 tx_drv
+Xdrv de do ck ckb den vs txpad vdd 0 tx_drv
 Cvs vs 0 10f $ regulator output strap
 Xpad_tx txpad vdd 0 io_pad
 
@@ -53,7 +56,9 @@ Xodd rxpad 0 0 0 0 0 0 0 vdd qo qob vdd 0 rx_sampler
 Cqe qe 0 3f
 Cqo qo 0 3f
 
-.tran 10p {tstop}
+* A 20 ps step limit, near the lane's 25 ps: against 10 ps it shifts the pulses by about 2 ps
+* (up to 5 mV on their edges) at five sixths of the CPU time.
+.tran 20p {tstop}
 .control
 set wr_singlescale
 set wr_vecnames

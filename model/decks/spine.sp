@@ -20,7 +20,10 @@ Vcf cf_src 0 PULSE(0 {vdd} {tslot-18.75p} 37.5p 37.5p 587.5p 1250p)
 Vcfb cfb_src 0 PULSE({vdd} 0 {tslot-18.75p} 37.5p 37.5p 587.5p 1250p)
 Rcf cf_src cf 50
 Rcfb cfb_src cfb 50
-Xtxclock cf cfb vdd vbn_tx txclkp txclkn vdd 0 tx_clock
+* The lanes leave idle at 1.5 ns, before the first cf edge, with their regulators up throughout.
+Vden den_src 0 PWL(0 0 1.5n 0 1.55n {vdd})
+Rden den_src den 200
+Xtxclock cf cfb den vdd vbn_tx txclkp txclkn vdd 0 tx_clock
 
 * PACKAGE
 Xpkg txclkp txclkn spare_tx rxclkp rxclkn spare_rx 0 pkg_trace
