@@ -39,7 +39,7 @@ Xbit14 ck14 ckb14 0 bit_load
 Xbit15 ck15 ckb15 0 bit_load
 Xbit16 ck16 ckb16 0 bit_load
 
-.option method=gear
+.option method=gear klu
 
 .control
 * clk_rx and spine_drv share one supply, so each block's draw is read from its two vdd-side PMOS.

@@ -41,6 +41,8 @@ Xterm rxpad 0 rx_term
 * RTL CLOCK LOAD
 Cc8 c8 0 30f
 
+.option klu
+
 .control
 tran 10p 30n
 meas tran vdd_tx find v(vdd_tx) at=1n

@@ -159,6 +159,9 @@ Cr7 r7 0 3f
 .meas tran i_rx_clock avg i(vrx_clock) from={tsettle} to={tstop}
 .meas tran i_rx_buffers avg i(vrx_buffers) from={tsettle} to={tstop}
 
+* KLU solves the lane's large matrix about a fifth faster than the default solver.
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

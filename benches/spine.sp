@@ -122,7 +122,7 @@ Xbit15 ck15 ckb15 0 bit_load
 Xbit16 pad16 ck16 ckb16 0 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits
 + r16_0 r16_1 r16_2 r16_3 r16_4 r16_5 r16_6 r16_7 vdd_bits 0 rx_bit
 
-.option method=gear
+.option method=gear klu
 
 .control
 * Only the measured nodes are saved.

@@ -110,7 +110,7 @@ Xbit16 pad16 ck16 ckb16 0 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits
 
 * No node shunt, as in the spine bench: with the clock lanes starting idle, the old 1 Tohm shunt
 * made every stepping method fail at fast, and without it dynamic gmin stepping converges.
-.option method=gear
+.option method=gear klu
 
 .control
 * Only the measured nodes are saved.

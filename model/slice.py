@@ -25,12 +25,12 @@ class Blocks:
 
 
 def simulate_blocks(setup, vdd):
-    """The four block runs go side by side, one single-threaded ngspice each, so that the lane's
-    longest run is its block runs' longest plus the lane deck, not their sum."""
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    """The block runs go two side by side, one single-threaded ngspice each, so that the lane waits
+    for about the longest of them rather than their sum without crowding the other checks."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        deskew = pool.submit(clock.simulate_deskew, setup, vdd)  # the longest first
         pulse = pool.submit(channel.simulate_channel, setup, vdd)
         spine = pool.submit(clock.run_spine, setup)
-        deskew = pool.submit(clock.simulate_deskew, setup, vdd)
         trim = pool.submit(clock.simulate_sampler, setup)
         responses, pulse_run = pulse.result()
         spine_run = spine.result()

@@ -59,6 +59,7 @@ Cqo qo 0 3f
 * A 20 ps step limit, near the lane's 25 ps: against 10 ps it shifts the pulses by about 2 ps
 * (up to 5 mV on their edges) at five sixths of the CPU time.
 .tran 20p {tstop}
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

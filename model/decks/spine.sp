@@ -56,6 +56,7 @@ Xbuf16 p16 n16 0 0 0 0 0 vbn_rx ck16 ckb16 vdd 0 bit_clkbuf
 Xload16 ck16 ckb16 0 bit_load
 
 .tran 10p {tstop}
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

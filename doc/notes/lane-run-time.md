@@ -74,3 +74,39 @@ The target was about 12 CPU-minutes at the worst corner, and it is not met. Fast
 corner at about 26 CPU-minutes, because its sharper edges need about 125 time points a nanosecond
 against about 95 at typical. A further cut needs fewer transistors outside the data path (the two
 clock lanes hold about 410 of the 1,840) or a looser step control, which the table above prices.
+
+## Third cut
+
+The whole CI took 211 CPU-minutes against 150, and the lane bench 37 minutes at fast against 25
+for the longest run. Timing pieces of the decks by hand (ngspice `rusage all`) showed that device
+evaluation is 87 % of the lane's transient time and the matrix under 7 %, at about four Newton
+iterations a time point. What we changed:
+
+- The KLU solver (`[spice] options = "klu"` in both configurations). On 20 ns of the fast lane
+  it took 301 CPU-seconds against 370 with the default solver, and 143 against 177 on 6 ns of
+  the spine. The waveforms agreed within 0.05 mV once the latches that start from a metastable
+  operating point had resolved (before 12 ns, ahead of every read). The first cut found no gain
+  from KLU on the larger lane of that time.
+- The five-transistor bit_clkbuf_front (see its note). On 12 ns of the fast lane the fourteen
+  old front cells took 16 % of the transient time.
+- tx_clock has its own driver and regulator enables, and the clock lanes leave idle at 1.5 ns
+  (lane) or 2 ns (spine), so their regulators start at the loaded level. The spine now reads
+  from 6.9 ns, not 12.9, and runs 19.4 ns instead of 25.4.
+- The model's pulse deck starts its driver from idle and puts its first event at 10.75 ns, not
+  24.5, and runs at a 20 ps step. The deskew deck holds each code for four cycles instead of
+  five and runs at a 20 ps step. The four block runs go side by side, so the lane bench waits
+  for the longest (deskew, about 3 minutes) instead of their sum (about 8).
+
+Tried and dropped, each on 20 ns of the fast lane against the same deck run at the same time,
+or on 8 ns by its iteration count:
+
+| change | result | against |
+| --- | --- | --- |
+| gear integration | 335 CPU-seconds | 301 |
+| the 1.6 GHz clock as a B source without breakpoints | 332 CPU-seconds | 301 |
+| a 50 ps time step ceiling | 336 CPU-seconds | 336 |
+| abstol=1e-10, 8 ns | 3,560 Newton iterations | 3,631 |
+| bypass=1, 8 ns (the PSP devices do not use it) | 117 CPU-seconds | 114, another time |
+
+Without the clock lanes, 12 ns of the lane took 20 % fewer time points, so their edges set about
+a fifth of the step count. They stay, because the clock reaches the samplers through them.

@@ -37,3 +37,26 @@ by about 10 %.
 
 The spine_front bench, which keeps whole buffers only at taps 8 and 16, took 367 CPU-seconds at
 typical, 255 at slow and 486 at fast on the same cells.
+
+## Idle start of the clock lanes
+
+Read cycle by cycle (ngspice by hand on the spine deck at typical, schematic), the ck arrival at
+tap 16 was still moving at 12.9 ns: 224.7 ps then, 221.0 ps at 23 ns. The clock lanes' regulators
+started unloaded and took about 20 ns to reach their running level. With tx_clock's driver enable
+held low until 2 ns, idle holds the flying caps charged and the regulators loaded, and the same
+arrival is within 0.3 ps of 221.2 ps from 4.5 ns on, with the duty within 0.1 % from 6 ns. The
+readings now start at the first pad edge after 6.9 ns and the run ends at 19.4 ns.
+
+At slow, bit_clkbuf's AC-coupled conversion still settles for about 10 ns (its 10 kohm and
+150 fF, at the slow passives). The bench's own check of that, duty_settle_pct, reads 0.11 % at
+slow. The model's spine deck reads ck to ckb with a 5 ps bound, which failed from 6 ns at slow
+(5.4 ps), so that deck keeps its 11.5 ns of settling.
+
+| corner | spread_ps | duty_pct | duty_settle_pct | wall minutes |
+| --- | --- | --- | --- | --- |
+| typical | 13.85 | 50.76 | 0.02 | 7.2 |
+| slow | 19.07 | 51.18 | 0.11 | 7.0 |
+| fast | 16.65 | 50.72 | 0.01 | 8.4 |
+
+These are `signoff sim signoff/slice.toml spine --corner C -j 1` runs on the cells of commit a47545b,
+schematic, each with about seven other simulations on the machine.
