@@ -1,9 +1,6 @@
 PYTHON := .venv/bin/python
 VENV := .venv/installed
 SIGNOFF := signoff
-# Eight simulations at once on this 8-core machine ran each about 70 % slower than with one other
-# beside it (the deskew deck: 7.6 against 4.4 minutes), so sign-off runs at most four at a time.
-JOBS := $(shell n=$$(nproc); echo $$((n < 4 ? n : 4)))
 CONFIG := signoff/slice.toml
 REVIEW_BENCHES := bias_op tx_clocks iq_spacing tx_ser drv_droop vreg channel deser_timing clk_rx
 REVIEW_CORNERS := typical slow fast
@@ -40,7 +37,7 @@ test: $(VENV)
 # SIGN-OFF
 check: words test
 	mkdir -p build
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS) | tee build/signoff.log
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }

@@ -163,8 +163,8 @@ runs of the named bench unless the row names another run.
      - blocks training and model_margin
      - bit_clkbuf lost one CML stage and one inverter, its last CML stage swings 0.45 V, and
        spine_drv's switches shrank (``doc/notes/bit_clkbuf-clock-phase.md``).
-     - The lane bench's model block runs print D_clk(0) at every tap: 232/237/243 ps at taps
-       1/8/16 at typical, 314/318/324 at slow, 174/179/186 at fast. Fast meets its floor;
+     - The lane bench's model block runs print D_clk(0) at every tap: 232/237/242 ps at taps
+       1/8/16 at typical, 312/316/322 at slow, 174/180/186 at fast. Fast meets its floor;
        typical and slow miss after three recorded attempts (``dclk0`` in ``signoff/pending``).
        The model prints each tap's centring code; at slow all sixteen fall below code 0.
    * - L2
@@ -178,7 +178,7 @@ runs of the named bench unless the row names another run.
      - One deskew bus for all sixteen buffers.
      - blocks per-bit training
      - clock_path carries a code per bit; the lane runs taps 16 and 8 on their own codes.
-     - ``lane`` prints code16 and code8: 9 and 10 at typical, 0 and 0 at slow, 20 and 21 at fast
+     - ``lane`` prints code16 and code8: 10 and 10 at typical, 0 and 0 at slow, 20 and 22 at fast
        (the model's centring codes).
    * - L4
      - No idle 0 V data line with the clock running.
@@ -190,12 +190,14 @@ runs of the named bench unless the row names another run.
    * - L5
      - The lane took 40 CPU-minutes a corner and CI 218.
      - risks every landing
-     - Fourteen taps carry bit_clkbuf_front, shown equal to whole buffers within 0.11 ps and
-       0.011 % (``doc/notes/spine-front-load.md``); the lane starts its driver from idle and
-       runs 95 ns; the sampler bench takes one decision a transient.
-     - ``doc/ci_time.md``, from the whole sign-off run. The whole run and the lane bench at fast
-       still exceed 150 and 25 CPU-minutes (``ci-time`` and ``lane-run-time`` in
-       ``signoff/pending``).
+     - Fourteen taps carry bit_clkbuf_front, now five transistors, shown equal to whole buffers
+       within 0.05 ps and 0.0004 % (``doc/notes/spine-front-load.md``); the lane starts its
+       drivers from idle and runs 95 ns; the sampler bench takes one decision a transient; KLU in
+       the large decks; the model's block runs are cheaper and go two at a time
+       (``doc/notes/lane-run-time.md``, three cuts).
+     - ``doc/ci_time.md``, from the whole sign-off runs. The whole run (195 CPU-minutes) and the
+       lane bench at fast (28.3 minutes) still exceed 150 and 25 (``ci-time`` and
+       ``lane-run-time`` in ``signoff/pending``).
    * - L6
      - Deskew range and steps read at ck's crossing, not at the aperture.
      - risks deskew_range and deskew_step
@@ -209,7 +211,7 @@ runs of the named bench unless the row names another run.
      - risks duty_far
      - The spine bench reads eight settled cycles of ck and ckb; the deskew bench reads them at
        every code from 2 to 29 (row ``deskew_duty``).
-     - ``spine``: duty 50.75, 51.08 and 50.72 %. ``deskew``: worst 50.86, 51.41 and 51.06 %, each
+     - ``spine``: duty 50.76, 51.18 and 50.72 %. ``deskew``: worst 50.86, 51.41 and 51.06 %, each
        at code 24.
    * - L8
      - A 1 Tohm rshunt hid a missing operating point at fast.
@@ -217,7 +219,9 @@ runs of the named bench unless the row names another run.
      - No node without a DC path was found in the flattened fast deck. The operating point
        failed at the balanced trip points of the old converter; the spine deck now runs
        without rshunt.
-     - ``spine`` at fast without rshunt: spread 16.77 ps, duty 50.72 %.
+     - ``spine`` at fast without rshunt: spread 16.65 ps, duty 50.72 %. spine_front has dropped
+       its rshunt too, which made every stepping method fail at fast once the clock lanes
+       started idle.
    * - L9
      - tx_clkgen reset released in ck's high phase could start I, Q, c4 or c8 wrongly.
      - risks training

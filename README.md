@@ -22,23 +22,22 @@ hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors
 
 ## Results
 
-Figures are from the whole sign-off runs (`bash .ci/run` in a fresh clone with an empty HOME, commits
-da13661 and a286aac, which gave the same figures) on the schematic netlists, with estimated wire loads and the kit's junction areas. No
-layout is extracted yet. Each row's limit is the specification's, or the project's where the row
-is the project's own. Where a bench has mismatch samples, the worst sample is given. The first
-run failed on one row, idle_level, whose microvolt figure signoff took for a unit error; the bench
-now declares it as printed in mV, and the second run's verdict was SIGNOFF OPEN.
+Figures are from the whole sign-off run on commit b618aa3 (`bash .ci/run` in a fresh clone with an
+empty HOME, verdict SIGNOFF OPEN) on the schematic netlists, with estimated wire loads and the
+kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
+project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
+is given.
 
 | row | limit | unit | typical | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- | --- |
 | lane_errors | 0 | bits | 0 | 0 | 0 | lane |
 | lane_bits | >= 127 | bits | 128 | 128 | 128 | lane |
-| eye_height | >= 70 | mV | 131.7 | 133.8 | 128.1 | lane |
-| eye_width | >= 0.55 | UI | 0.930 | 0.912 | 0.934 | lane |
-| model_height | <= 20 | % | 0.7 | 1.5 | 0.2 | lane (model against lane) |
-| model_width | <= 20 | % | 0.7 | 1.1 | 1.4 | lane (model against lane) |
-| clock_spread | <= 25 | ps | 14.1 | 19.0 | 16.8 | spine |
-| duty_far | 47..53 | % | 50.75 | 51.08 | 50.72 | spine |
+| eye_height | >= 70 | mV | 132.0 | 134.0 | 128.2 | lane |
+| eye_width | >= 0.55 | UI | 0.928 | 0.912 | 0.934 | lane |
+| model_height | <= 20 | % | 0.5 | 2.0 | 0.1 | lane (model against lane) |
+| model_width | <= 20 | % | 0.5 | 0.9 | 1.2 | lane (model against lane) |
+| clock_spread | <= 25 | ps | 13.9 | 19.1 | 16.7 | spine |
+| duty_far | 47..53 | % | 50.76 | 51.18 | 50.72 | spine |
 | deskew_range | >= 100 | ps | 218.6 | 241.8 | 191.2 | deskew |
 | deskew_step | <= 10 | ps | 7.96 | 9.53 | 6.97 | deskew |
 | deskew_monotonic | >= 0 | ps | 6.41 | 6.68 | 4.72 | deskew |
@@ -62,7 +61,7 @@ device noise in a transient.
 
 Every other row of the specification (the model's margin, IBIS, the logic and its flow) is not
 built yet and stands in `signoff/pending`, as do the plan figures that are missed. D_clk(0), from
-the RX clock pad to the sampler aperture at deskew code 0, is about 243 ps at typical and 324 ps at
+the RX clock pad to the sampler aperture at deskew code 0, is about 242 ps at typical and 322 ps at
 slow against 200 ± 10 ps and at most 270 ps. At slow every bit's centring code then falls below
 code 0, so the lane runs at code 0 there and samples late. The crossed-corner runs, which the
 locked corners do not cover, are in `doc/corners.md`.

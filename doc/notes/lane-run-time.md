@@ -82,11 +82,14 @@ for the longest run. Timing pieces of the decks by hand (ngspice `rusage all`) s
 evaluation is 87 % of the lane's transient time and the matrix under 7 %, at about four Newton
 iterations a time point. What we changed:
 
-- The KLU solver (`[spice] options = "klu"` in both configurations). On 20 ns of the fast lane
-  it took 301 CPU-seconds against 370 with the default solver, and 143 against 177 on 6 ns of
-  the spine. The waveforms agreed within 0.05 mV once the latches that start from a metastable
-  operating point had resolved (before 12 ns, ahead of every read). The first cut found no gain
-  from KLU on the larger lane of that time.
+- The KLU solver (`.option klu`) in the decks with a large matrix: the lane, spine, spine_front,
+  clk_rx, duty_mismatch and idle benches and the model's pulse and spine decks. On 20 ns of the
+  fast lane it took 301 CPU-seconds against 370 with the default solver, and 143 against 177 on
+  6 ns of the spine. The waveforms agreed within 0.05 mV once the latches that start from a
+  metastable operating point had resolved (before 12 ns, ahead of every read). On the small
+  deskew deck it was slower (263 against 247 CPU-seconds), and on the sampler deck equal, so
+  those decks keep the default solver. The first cut found no gain from KLU on the larger lane
+  of that time.
 - The five-transistor bit_clkbuf_front (see its note). On 12 ns of the fast lane the fourteen
   old front cells took 16 % of the transient time.
 - tx_clock has its own driver and regulator enables, and the clock lanes leave idle at 1.5 ns
@@ -94,8 +97,16 @@ iterations a time point. What we changed:
   from 6.9 ns, not 12.9, and runs 19.4 ns instead of 25.4.
 - The model's pulse deck starts its driver from idle and puts its first event at 10.75 ns, not
   24.5, and runs at a 20 ps step. The deskew deck holds each code for four cycles instead of
-  five and runs at a 20 ps step. The four block runs go side by side, so the lane bench waits
-  for the longest (deskew, about 3 minutes) instead of their sum (about 8).
+  five and runs at a 20 ps step. The four block runs go two at a time, longest first, so the
+  lane bench waits about 4 minutes for them instead of their sum (about 7).
+
+We also ran the whole CI with at most four checks at a time (commit b618aa3), because the deskew
+run at typical had taken 7.6 minutes in the eight-at-a-time run of a47545b and 4.4 minutes by hand
+with one other simulation beside it. Four at a time took 195 CPU-minutes against 199 and 51
+minutes of wall time against 36, so the Makefile went back to signoff's default (one check a
+core). The two runs and the one on a286aac also show that this machine's speed drifts: decks
+that did not change at all took 11 to 20 % longer in b618aa3's run than in a286aac's (deskew
+19.3 against 21.4 minutes over four runs, tx_clocks 8.0 against 9.6, sampler 16.7 against 18.7).
 
 Tried and dropped, each on 20 ns of the fast lane against the same deck run at the same time,
 or on 8 ns by its iteration count:
@@ -110,3 +121,20 @@ or on 8 ns by its iteration count:
 
 Without the clock lanes, 12 ns of the lane took 20 % fewer time points, so their edges set about
 a fifth of the step count. They stay, because the clock reaches the samplers through them.
+
+## Where the third cut left it
+
+The whole CI took 195 CPU-minutes on b618aa3 against 211 on a286aac, on a machine that ran the
+unchanged decks 11 to 20 % slower, and 150 is the bound. The lane bench took 28.3 minutes at
+fast (about 4 for its block runs, 23.3 for the lane deck, whose 1,400 CPU-seconds barely moved
+between the runs), against 25 for the longest run. The
+lane deck at fast alone is within two minutes of that bound, so the next step must split the
+transistor lane itself, for instance into two decks of 64 compared bits each that start together
+from their own settling (about 16 % more CPU time and about 58 % of the wall time), or take
+transistors out of the lane deck.
+
+The other large shares are the spine bench (23.6 CPU-minutes, with three whole bits of 430
+transistors each beside its sixteen buffers), the deskew bench with its fault rerun (21.4 and
+about 17), and the sampler bench (18.7, twenty samples a corner, each bisecting the trim range
+ends and the LSB as well as the trimmed offset that its row reads). None of them alone closes
+the 45 CPU-minutes.
