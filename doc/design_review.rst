@@ -195,9 +195,9 @@ runs of the named bench unless the row names another run.
        drivers from idle and runs 95 ns; the sampler bench takes one decision a transient; KLU in
        the large decks; the model's block runs are cheaper and go two at a time
        (``doc/notes/lane-run-time.md``, three cuts).
-     - ``doc/ci_time.md``, from the whole sign-off runs. The whole run (195 CPU-minutes) and the
-       lane bench at fast (28.3 minutes) still exceed 150 and 25 (``ci-time`` and
-       ``lane-run-time`` in ``signoff/pending``).
+     - ``doc/ci_time.md``, from the whole sign-off runs. The whole run (191 CPU-minutes on
+       aed0339) and the lane bench at fast (28.8 minutes) still exceed 150 and 25 (``ci-time``
+       and ``lane-run-time`` in ``signoff/pending``).
    * - L6
      - Deskew range and steps read at ck's crossing, not at the aperture.
      - risks deskew_range and deskew_step

@@ -22,8 +22,8 @@ hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors
 
 ## Results
 
-Figures are from the whole sign-off run on commit b618aa3 (`bash .ci/run` in a fresh clone with an
-empty HOME, verdict SIGNOFF OPEN) on the schematic netlists, with estimated wire loads and the
+Figures are from the whole sign-off runs on commits b618aa3 and aed0339 (`bash .ci/run` in a fresh
+clone with an empty HOME, verdict SIGNOFF OPEN), which gave the same figures, on the schematic netlists, with estimated wire loads and the
 kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
 is given.

@@ -77,15 +77,12 @@ commit 9ac22ef.
 | bit_clkbuf | deskew | ff_passives_slow | 214.4 ps, 4.6 to 8.1 ps, 50.7 % | same | pass | cell 19:55, bench 20:12 |
 | spine, spine_drv, clk_rx, bit_clkbuf | spine | ss_passives_fast | spread 22.7 ps, far-tap duty 52.2 %, pad to ck at tap 8 285 ps | 25 ps, 47 to 53 % (rows) | pass | bit_clkbuf 19:55, bench 20:25 |
 | spine, spine_drv, clk_rx, bit_clkbuf | spine | fast_hot_low | 19.9 ps, 51.5 %, 200 ps | same | pass | bit_clkbuf 19:55, bench 20:25 |
-| spine, spine_drv, clk_rx, bit_clkbuf | spine | slow_cold | no operating point, so no figure | a run | miss | bit_clkbuf 19:55, bench 20:25 |
+| spine, spine_drv, clk_rx, bit_clkbuf | spine | slow_cold | spread 20.5 ps, far-tap duty 51.1 %, pad to ck at tap 8 274 ps | 25 ps, 47 to 53 % (rows) | pass (no operating point on the bench of 20:25) | bench and tx_clock of commit aed0339 |
 
 ## Misses
 
 These fail at a crossing and pass at the locked corners:
 
-- The spine bench at slow_cold finds no operating point. gmin and source stepping fail, and the
-  transient operating point stops with a time step too small at the ESD diode of tx_clock's pad.
-  See `notes/corners-spine.md`.
 - bit_clkbuf at slow_cold. The largest deskew step is 15.1 ps against the specification's 10 ps
   (9.5 ps at slow), at the carry where stage B's third segment replaces stage A's binary loads.
   See `notes/corners-bit_clkbuf.md`.
@@ -110,6 +107,10 @@ fast_hot_low (5 to 7 mV short, -96.6 mV at slow).
 
 tx_ser's 18 wrong bits at fast_hot_low come from its bench, whose words are timed for tx_clkgen
 before the reset synchroniser. See `notes/corners-tx_ser.md`.
+
+The spine bench at slow_cold first found no operating point. Run again on commit aed0339, with
+the clock lanes starting idle and no node shunt, source stepping converges and both rows are met
+(see `notes/corners-spine.md`).
 
 ## Keeping the crossings
 

@@ -124,17 +124,18 @@ a fifth of the step count. They stay, because the clock reaches the samplers thr
 
 ## Where the third cut left it
 
-The whole CI took 195 CPU-minutes on b618aa3 against 211 on a286aac, on a machine that ran the
-unchanged decks 11 to 20 % slower, and 150 is the bound. The lane bench took 28.3 minutes at
-fast (about 4 for its block runs, 23.3 for the lane deck, whose 1,400 CPU-seconds barely moved
-between the runs), against 25 for the longest run. The
-lane deck at fast alone is within two minutes of that bound, so the next step must split the
+The whole CI took 195 CPU-minutes on b618aa3 and 191.1 on aed0339 (back at eight checks at a
+time) against 211 on a286aac, on a machine whose speed drifts by 10 to 20 % between runs, and
+150 is the bound. The lane bench took 28.3 and 28.8 minutes at fast (its lane deck 1,400 and
+1,310 CPU-seconds, the rest mostly its block runs), against 25 for the longest run. The
+lane deck at fast alone is within four minutes of that bound, so the next step must split the
 transistor lane itself, for instance into two decks of 64 compared bits each that start together
 from their own settling (about 16 % more CPU time and about 58 % of the wall time), or take
 transistors out of the lane deck.
 
-The other large shares are the spine bench (23.6 CPU-minutes, with three whole bits of 430
-transistors each beside its sixteen buffers), the deskew bench with its fault rerun (21.4 and
-about 17), and the sampler bench (18.7, twenty samples a corner, each bisecting the trim range
+The other large shares in b618aa3's run, with four checks at a time, were the spine bench (23.6
+minutes, with three whole bits of 430 transistors each beside its sixteen buffers), the deskew
+bench with its fault rerun (21.4 and about 17), and the sampler bench (18.7, twenty samples a
+corner, each bisecting the trim range
 ends and the LSB as well as the trimmed offset that its row reads). None of them alone closes
-the 45 CPU-minutes.
+the 41 CPU-minutes that remain.

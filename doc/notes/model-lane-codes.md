@@ -9,9 +9,9 @@ nothing of the logic.
 
 | deck | what it simulates | what the model takes |
 |---|---|---|
-| model/decks/pulse.sp | tx_vreg and tx_drv from bench de, do, ck and ckb sources through 50 ohm, io_pad, pkg_trace, io_pad, rx_term and two rx_sampler instances at rest; neighbours as 50 ohm sources with io_pad | an isolated 1 and an isolated 0 in an even and an odd slot; the 0 and 1 levels; vs; the TX pad crossing; the coupling from each neighbour (ac) |
-| model/decks/spine.sp | two tx_drv clock lanes from bench cf and cfb, pkg_trace, the clock front, bit_clkbuf_front at taps 1 to 15, a whole bit_clkbuf and bit_load at tap 16 | crossing at the clock pads and at all sixteen taps; tap 16 to ck at code 0; ck to ckb; duty of ck |
-| model/decks/deskew.sp | bit_clkbuf with both samplers and 20 fF of deser load, 32 codes in one sweep | delay from the input crossing to ck for each code; ck to the aperture at codes 0 and 31 |
+| model/decks/pulse.sp | tx_vreg and tx_drv (leaving idle before the first edge) from bench de, do, ck and ckb sources through 50 ohm, io_pad, pkg_trace, io_pad, rx_term and two rx_sampler instances at rest; neighbours as 50 ohm sources with io_pad | an isolated 1 and an isolated 0 in an even and an odd slot; the 0 and 1 levels; vs; the TX pad crossing; the coupling from each neighbour (ac) |
+| model/decks/spine.sp | two tx_drv clock lanes (leaving idle at 1.5 ns) from bench cf and cfb, pkg_trace, the clock front, bit_clkbuf_front at taps 1 to 15, a whole bit_clkbuf and bit_load at tap 16 | crossing at the clock pads and at all sixteen taps; tap 16 to ck at code 0; ck to ckb; duty of ck |
+| model/decks/deskew.sp | bit_clkbuf with both samplers and 20 fF of deser load, 32 codes of four cycles each in one sweep | delay from the input crossing to ck for each code; ck to the aperture at codes 0 and 31 |
 | benches/sampler.sp | one rx_sampler, trim search and input bisection | nominal trim code, LSB, both ends of the trim range, decision time |
 
 Times in the pulse and spine decks share one axis. The data driver's ck and the clock lanes' cf
@@ -86,6 +86,12 @@ Its model figures were computed afterwards from that run's own block outputs by 
 | margin_ideal_ui (10 ps early, late) | 0.792 (0.760, 0.760) | 0.709 (0.741, 0.677) | 0.812 (0.780, 0.780) |
 | block runs, CPU-seconds | 505 | 452 | 481 |
 | lane deck, CPU-seconds | 1,148 | 1,027 | over 1,400, stopped |
+
+In the whole CI runs on b618aa3 and aed0339 (schematic, same figures), after the model's decks
+were cut (doc/notes/lane-run-time.md, third cut), the lane ran at codes 10 and 10 (typical), 0
+and 0 (slow) and 20 and 22 (fast). D_clk(0) at taps 1, 8 and 16 read 232/237/242, 312/316/322 and
+174/180/186 ps, margin_ideal_ui 0.800, 0.723 and 0.813, and the model's eye height and width
+were within 2.0 % and 1.2 % of the lane's at every corner.
 
 At slow every tap needs a code below 0, because D_clk(0) exceeds half a unit interval, so the
 model leaves each bit at code 0, sampling late. The lane put ck16's rising edge 21 ps (typical)
