@@ -22,6 +22,9 @@ of its ngspice runs, and its CPU column sums them.
 | tx_clocks | 3 | 8.9 | 8.9 | 3.2 (fast) |
 | all | 80 | 179.0 | 183.3 | |
 
+The run on e88cc40, whose only change since aed0339 is documentation and the docstring of
+`tools/ci_time.py`, gave the same figures, verdict SIGNOFF OPEN and the fault caught.
+
 The fault check reran the deskew bench at the three corners on the patched copy in 323 s of wall
 time. The spec check took 28.8 minutes of wall time.
 
@@ -31,6 +34,7 @@ time. The spec check took 28.8 minutes of wall time.
 | KLU in every deck | a47545b | 8 | 199 | 35.7 | 29.2 |
 | KLU in the large decks | b618aa3 | 4 | 195 | 51.0 | 28.3 |
 | final | aed0339 | 8 | 191.1 | 35.2 | 28.8 |
+| final, repeated | e88cc40 | 8 | 192.7 | 36.1 | 29.2 |
 
 We note the following:
 
