@@ -5,7 +5,7 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 .include cells/top/clock_front.sp
 .include cells/top/bit_clkbuf_front.sp
 .include cells/top/bit_load.sp
-.include tests/cases/lane_words.sp
+.include lane_words.sp
 
 * CODES
 .param code16=0
@@ -24,8 +24,11 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 .param tgrid=0.39n
 
 * The first PRBS bit reaches the pad at about 8.2 ns, and the first word clock edge after tsettle
-* (15.7 ns at typical) loads a word of PRBS bits only. Sixteen words follow by tstop.
-.param tstop=95n
+* (15.7 ns at typical, 17.4 at slow) loads a word of PRBS bits only. Eight words follow by tstop,
+* read half a word clock period after their edges. The bench runs the deck twice side by side,
+* on the first and the second half of the PRBS7 period (lane_words.sp, written into each run's
+* folder), so one run takes a little over half the time of the whole period.
+.param tstop=56n
 .param tsettle=12.5n
 
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
@@ -167,7 +170,7 @@ set wr_singlescale
 set wr_vecnames
 * A 25 ps print step lets the time step grow between edges. Against a 10 ps step the pad
 * waveforms move by under 3 mV and the clock edges by about 2 ps.
-tran 25p 95n
+tran 25p 56n
 wrdata lane_wave.txt v(rxpad) v(txpad) v(aggressor1_tx) v(aggressor3_tx) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(ck16) v(rxclkp)
 .endc
 .end

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,14 +12,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane_post import SENT_BITS, UNIT, WAVES, deck_parameters, run_values, victim_eye  # noqa: E402
-from lane_words import sent_bits  # noqa: E402
-from measure import MeasureError, eye_scan  # noqa: E402
+from lane_post import HALVES, LATENCIES, SENT_BITS, UNIT, WAVES, deck_parameters, run_values, skip_of, victim_eye  # noqa: E402
+from lane_words import deck_text, sent_bits  # noqa: E402
+from measure import MeasureError, eye_fold  # noqa: E402
 from model import channel, slice as slice_model  # noqa: E402
 from model.eye import STEP, crosstalk, waveform  # noqa: E402
 from model.ngspice import SimulationError, Setup, read_wrdata, simulate  # noqa: E402
 
 LANE_DECK = ROOT / "benches" / "lane.sp"
+LANE_WORDS = 12  # each half's deck runs 56 ns, 52 ns of words from tword
 VICTIM_TAP, DIVIDER_TAP = 16, 8
 NEIGHBOURS = ("aggressor1", "aggressor3")  # first and third line of pkg_trace
 STARTED = 2e-9  # after the data driver's enable, its flying caps run at full swing
@@ -28,11 +30,15 @@ SETTLED = 50e-12  # after a crossing, a TX pad holds its new level
 # LANE DECK
 
 def run_lane(setup, codes):
+    """Both halves of the PRBS7 period at once, each an ngspice run in its own folder."""
     source = LANE_DECK.read_text()
     for name in codes:
         if not re.search(rf"(?im)^\.param\b.*\b{name}\s*=", source):
             raise SimulationError(f"{LANE_DECK.name} sets no .param {name}, so the model's code would not reach the lane")
-    return simulate("run", LANE_DECK, setup, codes, folder=setup.folder, minutes=45)
+    with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
+        runs = [pool.submit(simulate, "run", LANE_DECK, setup, codes, files={"lane_words.sp": deck_text(LANE_WORDS, first)},
+                            folder=setup.folder / name, minutes=30) for name, first in HALVES]
+        return [run.result() for run in runs]
 
 
 def lane_figures(folder):
@@ -76,31 +82,35 @@ def victim_parity(bits, sent, first=0):
 
 
 def compare(model, folder):
-    """Eyes of the lane and of the model at the sampler input, folded alike, the model's built from
-    the bits that the lane's TX pads carried."""
-    values = run_values(folder) | deck_parameters((folder / "run.sp").read_text(errors="replace"), ["tden"])
-    lane_eye = victim_eye(folder, values)
+    """Eyes of the lane and of the model at the sampler input, folded alike over both halves, the
+    model's built from the bits that the lane's TX pads carried."""
+    responses = model.blocks.responses
+    link = slice_model.link_of(responses)
+    values, segments = {}, []
+    for name, first in HALVES:
+        half = folder / name
+        values[name] = run_values(half) | deck_parameters((half / "run.sp").read_text(errors="replace"), ["tden"])
+        segments.append(model_segment(link, responses, half, values[name], sent_bits(SENT_BITS, first)))
+    return victim_eye(folder, values), eye_fold(segments, UNIT, latencies=LATENCIES)
+
+
+def model_segment(link, responses, folder, values, sent):
+    """The model's waveform at the sampler input for the bits that one run's TX pads carried."""
     names = ["time", "v(txpad)"] + [f"v({name}_tx)" for name in NEIGHBOURS]
     waves = read_wrdata(folder / WAVES, names)
     time = waves["time"]
-    sent = np.array(sent_bits(SENT_BITS))
-
-    responses = model.blocks.responses
-    link = slice_model.link_of(responses)
     # Bits from well before the settling time carry their tails into the folded eye; those before
     # the first PRBS bit are whatever the pad held then.
     start = max(values["tsettle"] - (channel.AFTER + 2) * UNIT, values["tden"] + STARTED)
     stop = time[-1]
     grid = np.arange(0.0, stop, STEP)
     slots, bits = line_bits(time, waves["v(txpad)"], start, stop)
-    parity = victim_parity(bits, sent, int(np.searchsorted(slots, values["tsettle"])))
+    parity = victim_parity(bits, np.array(sent), int(np.searchsorted(slots, values["tsettle"])))
     value = waveform(link, bits, grid, slots[0] - responses.launch, parity=parity)
     for line, name in enumerate(NEIGHBOURS):
         slots, pattern = line_bits(time, waves[f"v({name}_tx)"], start, stop)
         value += crosstalk(link, line, pattern, grid, slots[0] - responses.launch)
-    skip = int((values["tsettle"] - values["tword"]) // UNIT)
-    model_eye = eye_scan(grid, value, sent, values["tword"], UNIT, skip=skip)
-    return lane_eye, model_eye
+    return grid, value, sent, values["tword"], skip_of(values)
 
 
 def error_pct(model_value, lane_value):
@@ -125,8 +135,8 @@ def main():
              "trim_even": blocks.trim.code, "trim_odd": blocks.trim.code}
 
     # transistor lane at the model's codes
-    lane_run = run_lane(setup, codes)
-    print(f"lane run: {lane_run.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
+    for (name, _), run in zip(HALVES, run_lane(setup, codes)):
+        print(f"lane run, {name} half: {run.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
     lane = lane_figures(setup.folder)
 
     # model against transistors

@@ -1,4 +1,4 @@
-"""Figures of the transistor lane from the files its deck wrote in $SIGNOFF_DIR."""
+"""Figures of the transistor lane from the files its two deck runs wrote under $SIGNOFF_DIR."""
 
 import os
 import re
@@ -9,13 +9,17 @@ import numpy as np
 
 from lane_words import sent_bits
 from measure import (
-    MeasureError, compare, crossings, delay_after, energy_pj_per_bit, eye_scan, log_values, phase_offset, read_wrdata, sample_words,
+    MeasureError, alignment, crossings, delay_after, energy_pj_per_bit, eye_fold, log_values, phase_offset, read_wrdata, sample_words,
     uniform)
 
 UNIT = 625e-12
 RATE = 1 / UNIT
 WAVES = "lane_wave.txt"
 SENT_BITS = 200
+# The deck runs on each half of the PRBS7 period: the run's folder and the first bit it sends.
+HALVES = (("first", 0), ("second", 64))
+WORDS = 8  # compared in each half, so the two cover the period once
+LATENCIES = 16  # the victim's bits reach the sampler input about 7 UI after tword
 OUTPUTS = [f"v(r{bit})" for bit in range(8)]
 NEIGHBOURS = ["v(aggressor1_tx)", "v(aggressor3_tx)"]
 SUPPLIES = ["i_tx_lane", "i_rx_lane", "i_tx_clock", "i_rx_clock", "i_rx_buffers"]
@@ -52,43 +56,77 @@ def run_values(folder):
     return log_values(log, SUPPLIES) | deck_parameters((folder / "run.sp").read_text(errors="replace"), PARAMETERS)
 
 
+def skip_of(values):
+    return int((values["tsettle"] - values["tword"]) // UNIT)
+
+
 def victim_eye(folder, values=None):
-    """Eye at the victim's sampler input (v(rxpad)) over the sent PRBS7 bits after settling, as eye_scan gives it."""
-    if values is None:
-        values = run_values(folder)
-    waves = read_wrdata(folder / WAVES, ["time", "v(rxpad)"])
-    skip = int((values["tsettle"] - values["tword"]) // UNIT)
-    return eye_scan(waves["time"], waves["v(rxpad)"], sent_bits(SENT_BITS), values["tword"], UNIT, skip=skip)
+    """Eye at the victim's sampler input (v(rxpad)) over the sent PRBS7 bits of both halves after
+    settling, as eye_fold gives it."""
+    segments = []
+    for name, first in HALVES:
+        half = values[name] if values else run_values(folder / name)
+        waves = read_wrdata(folder / name / WAVES, ["time", "v(rxpad)"])
+        segments.append((waves["time"], waves["v(rxpad)"], sent_bits(SENT_BITS, first), half["tword"], skip_of(half)))
+    return eye_fold(segments, UNIT, latencies=LATENCIES)
 
 
-def figures(folder):
+def half_figures(folder, first):
+    """Bits, supplies and clock timing of one half's run."""
     waves = read_wrdata(folder / WAVES, ["time", "v(txpad)", "v(q4)", "v(vdd_tx_lane)", "v(rxclkp)", "v(ck16)", *NEIGHBOURS, *OUTPUTS])
     values = run_values(folder)
     settle = values["tsettle"]
     volts = float(waves["v(vdd_tx_lane)"].mean())
-    time, sent = waves["time"], sent_bits(SENT_BITS)
+    time = waves["time"]
 
     words, _ = sample_words(time, [waves[name] for name in OUTPUTS], waves["v(q4)"], volts, settle)
-    bits, errors = compare([bit for word in words for bit in word], sent)
-    found = victim_eye(folder, values)
-
-    # Two of the sixteen bit clock buffers are whole, and their supply stands for all sixteen.
-    lane_amps = -(values["i_tx_lane"] + values["i_rx_lane"])
-    clock_amps = -(values["i_tx_clock"] + values["i_rx_clock"])
-    buffer_amps = -values["i_rx_buffers"] * 16 / WHOLE_BUFFERS
-    energy = energy_pj_per_bit(lane_amps, clock_amps, buffer_amps, volts, RATE)
+    if len(words) < WORDS:
+        raise MeasureError(f"{folder.name}: {len(words)} words after the settling time, {WORDS} needed")
+    received = [bit for word in words[:WORDS] for bit in word]
+    errors, offset = alignment(received, sent_bits(SENT_BITS, first))
 
     rising, falling = (crossings(time, waves["v(ck16)"], volts / 2, rising=edge) for edge in (True, False))
-    delay = delay_after(crossings(time, waves["v(rxclkp)"], 0.0), rising, settle)
-    aggressor = min(launched_swing(time, waves[name], settle) for name in NEIGHBOURS)
-    result = {"bits": bits, "errors": errors, "eye_height_mv": found["height"] * 1e3, "eye_width_ui": found["width"],
-              "energy_pj_per_bit": energy, "dclk_ck_ps": delay * 1e12, "code16": values["code16"], "code8": values["code8"],
+    return {"values": values, "volts": volts, "bits": len(received), "errors": errors, "offset": offset,
+            "delay": delay_after(crossings(time, waves["v(rxclkp)"], 0.0), rising, settle),
+            "rising": rising[rising >= settle], "falling": falling[falling >= settle],
+            "victim": launched_swing(time, waves["v(txpad)"], settle),
+            "aggressor": min(launched_swing(time, waves[name], settle) for name in NEIGHBOURS)}
+
+
+def figures(folder):
+    halves = [half_figures(folder / name, first) for name, first in HALVES]
+    values = halves[0]["values"]
+    if any(half["values"][name] != values[name] for half in halves[1:] for name in PARAMETERS):
+        raise MeasureError("the two halves ran with different parameters")
+    # Each half starts its sequences at its own first bit, so with no errors both find the same
+    # alignment, and together they compare the whole period.
+    if all(half["errors"] == 0 for half in halves) and len({half["offset"] for half in halves}) != 1:
+        raise MeasureError("the second half does not continue the first half's sequence")
+    found = victim_eye(folder, {name: half["values"] for (name, _), half in zip(HALVES, halves)})
+
+    # Two of the sixteen bit clock buffers are whole, and their supply stands for all sixteen. Both
+    # halves run alike after settling, so their currents are averaged.
+    def mean(name):
+        return float(np.mean([half["values"][name] for half in halves]))
+
+    volts = float(np.mean([half["volts"] for half in halves]))
+    lane_amps = -(mean("i_tx_lane") + mean("i_rx_lane"))
+    clock_amps = -(mean("i_tx_clock") + mean("i_rx_clock"))
+    buffer_amps = -mean("i_rx_buffers") * 16 / WHOLE_BUFFERS
+    energy = energy_pj_per_bit(lane_amps, clock_amps, buffer_amps, volts, RATE)
+
+    result = {"bits": sum(half["bits"] for half in halves), "errors": sum(half["errors"] for half in halves),
+              "eye_height_mv": found["height"] * 1e3, "eye_width_ui": found["width"], "energy_pj_per_bit": energy,
+              "dclk_ck_ps": float(np.mean([half["delay"] for half in halves])) * 1e12,
+              "code16": values["code16"], "code8": values["code8"],
               "trim_even_code": values["trim_even"], "trim_odd_code": values["trim_odd"],
-              "victim_swing_mv": launched_swing(time, waves["v(txpad)"], settle) * 1e3, "aggressor_swing_mv": aggressor * 1e3}
+              "victim_swing_mv": float(np.mean([half["victim"] for half in halves])) * 1e3,
+              "aggressor_swing_mv": min(half["aggressor"] for half in halves) * 1e3}
     if found["centre"] is not None:
-        for name, edges in (("even", rising), ("odd", falling)):
-            offset = phase_offset(edges[edges >= settle], values["tword"], found["centre"], UNIT)
-            result[f"ck_{name}_offset_ps"] = offset * 1e12
+        for name in ("rising", "falling"):
+            edges = np.concatenate([half[name] for half in halves])
+            offset = phase_offset(edges, values["tword"], found["centre"], UNIT)
+            result[f"ck_{'even' if name == 'rising' else 'odd'}_offset_ps"] = offset * 1e12
     return result
 
 

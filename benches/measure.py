@@ -52,23 +52,35 @@ def eye_scan(time, value, bits, first, unit, threshold=0.0, step=1e-12, latencie
     largest opening anywhere, which is negative for a closed eye. The centre is the middle of that
     run, as a time after first modulo the unit interval (None for a closed eye).
     """
-    bits = np.asarray(bits)
+    return eye_fold([(time, value, bits, first, skip)], unit, threshold, step, latencies)
+
+
+def eye_fold(segments, unit, threshold=0.0, step=1e-12, latencies=64):
+    """The eye of eye_scan over several runs of one circuit, each a (time, value, bits, first, skip)
+    segment with its own bits, folded together at every latency."""
     points = int(round(unit / step))
     if abs(points * step - unit) > 1e-3 * step:
         raise MeasureError("the unit interval is not a whole number of grid steps")
-    count = int((time[-1] - first) // unit)
-    if count - max(latencies, skip) < 32:
-        raise MeasureError(f"{count} unit intervals leave fewer than 32 to fold after {max(latencies, skip)}")
-    folded = uniform(time, value, first, first + count * unit, step).reshape(count, points)
+    folds = []
+    for time, value, bits, first, skip in segments:
+        count = int((time[-1] - first) // unit)
+        if count - max(latencies, skip) < 32:
+            raise MeasureError(f"{count} unit intervals leave fewer than 32 to fold after {max(latencies, skip)}")
+        folds.append((uniform(time, value, first, first + count * unit, step).reshape(count, points), np.asarray(bits), count, skip))
 
     upper, lower = [], []
     for latency in range(latencies):
-        rows = np.arange(max(latency, skip), min(count, latency + len(bits)))
-        sent = bits[rows - latency]
-        if sent.min() == sent.max():
+        ones, zeros = [], []
+        for folded, bits, count, skip in folds:
+            rows = np.arange(max(latency, skip), min(count, latency + len(bits)))
+            sent = bits[rows - latency]
+            ones.append(folded[rows[sent == 1]])
+            zeros.append(folded[rows[sent == 0]])
+        ones, zeros = np.concatenate(ones), np.concatenate(zeros)
+        if len(ones) == 0 or len(zeros) == 0:
             raise MeasureError("the bits are all equal, so no eye can be formed")
-        upper.append(folded[rows[sent == 1]].min(axis=0))
-        lower.append(folded[rows[sent == 0]].max(axis=0))
+        upper.append(ones.min(axis=0))
+        lower.append(zeros.max(axis=0))
     upper, lower = np.concatenate(upper), np.concatenate(lower)
     opening = upper - lower
     inside = (upper > threshold) & (lower < threshold)
@@ -123,12 +135,18 @@ def sample_words(time, outputs, clock, level, settle):
 
 def compare(received, sent):
     """(bits compared, errors) at the alignment of received within sent that has the fewest errors."""
+    errors, _ = alignment(received, sent)
+    return len(received), errors
+
+
+def alignment(received, sent):
+    """(errors, offset) of the first alignment of received within sent with the fewest errors."""
     received, sent = np.asarray(received), np.asarray(sent)
     if len(received) == 0 or len(sent) < len(received):
         raise MeasureError(f"{len(received)} received bits against {len(sent)} sent")
-    errors = min(int(np.count_nonzero(received != sent[offset:offset + len(received)]))
-                 for offset in range(len(sent) - len(received) + 1))
-    return len(received), errors
+    found = [(int(np.count_nonzero(received != sent[offset:offset + len(received)])), offset)
+             for offset in range(len(sent) - len(received) + 1)]
+    return min(found)
 
 
 def crossings(time, value, level, rising=True):

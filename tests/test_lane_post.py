@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from lane_post import deck_parameters, launched_swing  # noqa: E402
+from lane_post import HALVES, WORDS, deck_parameters, launched_swing  # noqa: E402
+from lane_words import neighbour_bits, sent_bits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -49,3 +50,11 @@ def test_launched_swing_refuses_a_line_that_stays_on_one_side():
         launched_swing(time, value, 2e-9)
     with pytest.raises(MeasureError):
         launched_swing(time, value, time[-1] + 1e-9)
+
+
+def test_the_two_halves_continue_one_prbs7_period():
+    (_, first), (_, second) = HALVES
+    assert second - first == 8 * WORDS
+    assert 2 * 8 * WORDS >= 127
+    assert sent_bits(100, second) == sent_bits(second + 100)[second:]
+    assert neighbour_bits(1, 100, second) == neighbour_bits(1, second + 100)[second:]

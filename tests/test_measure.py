@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import (  # noqa: E402
-    MeasureError, compare, crossings, delay_after, energy_pj_per_bit, eye_scan, log_values, phase_offset, read_wrdata, sample_words)
+    MeasureError, alignment, compare, crossings, delay_after, energy_pj_per_bit, eye_fold, eye_scan, log_values, phase_offset,
+    read_wrdata, sample_words)
 from prbs import prbs  # noqa: E402
 
 UNIT = 625e-12
@@ -85,6 +86,21 @@ def test_eye_needs_enough_intervals_and_mixed_bits():
         eye(*nrz(flat, 0.1, -0.1, 100e-12, 0.0), flat, 0.0, UNIT)
 
 
+def test_eye_of_two_runs_equals_the_eye_of_the_whole_sequence():
+    bits = prbs(7, 254)
+    time, value = nrz(bits, 0.12, -0.08, 150e-12, 200e-12)
+    whole = eye_scan(time, value, bits, 0.0, UNIT, latencies=16, skip=10)
+    # The second run starts 120 bits later, with its own first bit at time 0.
+    shift = 120 * UNIT
+    late = time >= shift
+    second = (time[late] - shift, value[late], bits[120:], 0.0, 10)
+    first = (time[time < 140 * UNIT], value[time < 140 * UNIT], bits, 0.0, 10)
+    split = eye_fold([first, second], UNIT, latencies=16)
+    assert split["height"] == pytest.approx(whole["height"], abs=1e-6)
+    assert split["width"] == pytest.approx(whole["width"], abs=2e-3)
+    assert split["centre"] == pytest.approx(whole["centre"], abs=2e-12)
+
+
 # BITS
 
 def test_compare_counts_flipped_bits_at_any_alignment():
@@ -102,6 +118,12 @@ def test_compare_takes_the_alignment_with_fewest_errors_in_either_order():
     assert compare([1, 0, 1, 1], sent) == (4, 0)
     assert compare([1, 1, 1, 1], sent) == (4, 1)
     assert compare([0, 0, 0, 1], sent) == (4, 0)
+
+
+def test_alignment_gives_the_offset_of_the_received_bits():
+    sent = prbs(7, 300)
+    assert alignment(sent[64:128], sent) == (0, 64)
+    assert alignment(sent[64:128], sent[64:]) == (0, 0)
 
 
 def test_compare_counts_a_garbled_sample_as_an_error_and_refuses_too_little():

@@ -1,4 +1,4 @@
-"""Draw the lane's eye at the sampler input from a lane bench run folder.
+"""Draw the lane's eye at the sampler input from a lane bench run folder, both halves of its run.
 
 Usage: plot_eye.py RUN_FOLDER OUTPUT.png
 """
@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lane_post import UNIT, WAVES, run_values  # noqa: E402
+from lane_post import HALVES, UNIT, WAVES, run_values  # noqa: E402
 from measure import read_wrdata, uniform  # noqa: E402
 
 
@@ -21,18 +21,21 @@ def main(argv):
     if len(argv) != 3:
         sys.exit(__doc__)
     folder, output = Path(argv[1]), Path(argv[2])
-    columns = read_wrdata(folder / WAVES, ["time", "v(rxpad)"])
-    time, value = columns["time"], columns["v(rxpad)"]
-    settle = run_values(folder)["tsettle"]
     step = 1e-12
-    count = int((time[-1] - settle) // UNIT) - 1
-    flat = uniform(time, value, settle, settle + count * UNIT, step)
     points = int(round(UNIT / step))
     phase = np.arange(2 * points) / points
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for index in range(count - 1):
-        axes.plot(phase, flat[index * points:(index + 2) * points] * 1e3, color="tab:blue", alpha=0.15, lw=0.8)
+    count = 0
+    for name, _ in HALVES:
+        columns = read_wrdata(folder / name / WAVES, ["time", "v(rxpad)"])
+        time, value = columns["time"], columns["v(rxpad)"]
+        settle = run_values(folder / name)["tsettle"]
+        intervals = int((time[-1] - settle) // UNIT) - 1
+        flat = uniform(time, value, settle, settle + intervals * UNIT, step)
+        for index in range(intervals - 1):
+            axes.plot(phase, flat[index * points:(index + 2) * points] * 1e3, color="tab:blue", alpha=0.15, lw=0.8)
+        count += intervals
     axes.axhline(0, color="k", lw=0.6)
     axes.set_xlabel("time (UI, folded)")
     axes.set_ylabel("sampler input (mV)")
