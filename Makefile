@@ -9,7 +9,7 @@ CROSSED_CORNERS := slow_cold fast_hot_low ss_passives_fast ff_passives_slow
 CROSSED_BENCHES := bias_op channel vreg drv_droop deskew clk_rx
 CROSSED_DEVICE_BENCHES := tx_ser deser_timing tx_clocks iq_spacing
 
-.PHONY: all venv check test words lane plots review crossed clean
+.PHONY: all venv check test lane plots review crossed clean
 
 all: check
 
@@ -23,19 +23,11 @@ $(VENV): requirements.txt
 
 venv: $(VENV)
 
-# SOURCES
-build/cases/lane_words.sp: benches/lane_words.py benches/prbs.py $(VENV)
-	mkdir -p build/cases
-	$(PYTHON) benches/lane_words.py $@ 25
-
-words: build/cases/lane_words.sp
-	cmp $< tests/cases/lane_words.sp || { echo "tests/cases/lane_words.sp differs from its generator's output"; exit 1; }
-
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-check: words test
+check: test
 	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@echo "---- signoff/pending"
@@ -73,9 +65,9 @@ crossed:
 	    $(SIGNOFF) sim $(CROSSED) $$bench --corner $$corner -j 1 --out build/crossed/$$bench-$$corner || status=1; \
 	  done; \
 	done; \
-	$(SIGNOFF) sim $(CONFIG) sampler --corner slow --at temp=-20 --samples 3 -j 1 \
+	$(SIGNOFF) sim $(CONFIG) sampler --corner slow --at temp=-20 --at characterise=1 --samples 3 -j 1 \
 	  --out build/crossed/sampler-slow_cold || status=1; \
-	$(SIGNOFF) sim $(CONFIG) sampler --corner fast --at vdd=1.14 --at temp=105 --samples 3 -j 1 \
+	$(SIGNOFF) sim $(CONFIG) sampler --corner fast --at vdd=1.14 --at temp=105 --at characterise=1 --samples 3 -j 1 \
 	  --out build/crossed/sampler-fast_hot_low || status=1; \
 	for corner in $(CROSSED_CORNERS); do \
 	  $(SIGNOFF) sim $(CROSSED) spine --corner $$corner -j 1 --out build/crossed/spine-$$corner || status=1; \

@@ -1,5 +1,12 @@
 rx_sampler offset trim and decision time
 
+* CHARACTERISATION SWITCH
+* The offset row needs only the trim search and the bisections at the trimmed code and its
+* neighbour. characterise=1 adds the trim range, LSB, decision time and clock load, which the
+* model of the slice reads. .csparam makes the value readable in .control.
+.param characterise=0
+.csparam characterise={characterise}
+
 Vdd vdd 0 {vdd}
 
 * CLOCK
@@ -40,6 +47,13 @@ Cqb qb 0 2f
 
 .control
 set num_threads=1
+save v(q) v(ck) i(vckm)
+
+* Every operating point of this deck fails 100 plain Newton iterations before gmin stepping
+* converges, so the search runs start with gmin stepping. Their waveforms differ from those of
+* the default start by nanovolts.
+option noopiter
+
 let vsup = @vdd[dc]
 let vhalf = vsup/2
 
@@ -70,7 +84,8 @@ while bit >= 0
 end
 
 * OFFSET BY INPUT BISECTION
-* Jobs: the search result and its neighbour, both ends, and the two codes around mid-scale.
+* Jobs: the search result and its neighbour, and with characterise=1 also both ends and the two
+* codes around mid-scale. search_clipped counts the windows of the jobs that ran.
 * Each job bisects the input over its own window. The trimmed codes get +-20 mV in 7 steps
 * (0.31 mV), the ends and code 31 get +-150 mV, and code 33 gets 4 mV below to 16 mV above
 * code 31's offset. A result at a window edge means the offset lies outside it, and is
@@ -99,8 +114,12 @@ let steps[2] = 7
 let steps[3] = 7
 let steps[4] = 9
 let steps[5] = 7
+let jobs = 2
+if characterise
+  let jobs = 6
+end
 let job = 0
-while job < 6
+while job < jobs
   if job eq 5
     let centres[5] = offsets[4] + 0.006
   end
@@ -149,44 +168,51 @@ let residual = offsets[0] + pick*(offsets[1] - offsets[0])
 let offset_mv = 1000*abs(residual)
 let resolution_mv = 1000*2*spans[0]/2^steps[0]
 let step_mv = 1000*abs(offsets[1] - offsets[0])
-let lsb_mv = 1000*(offsets[5] - offsets[4])/2
-let lsb_avg_mv = 1000*(offsets[3] - offsets[2])/63
-let trim_low_mv = 1000*offsets[2]
-let trim_high_mv = 1000*offsets[3]
 let search_clipped = clipped[0] + clipped[1] + clipped[2] + clipped[3] + clipped[4] + clipped[5]
-
-* DECISION TIME AND CLOCK LOAD
-* The input alternates 5 mV either side of the residual offset, so every decision toggles q.
-let k = 0
-while k < 6
-  let level = vsup*(floor(trim_code/2^k) - 2*floor(trim_code/2^(k+1)))
-  set idx = "$&k"
-  alter vt$idx dc = $&level
-  let k = k + 1
-end
-alter @vinp[dc] = $&residual
-alter @vstep[pulse] = [ -5m 5m 1n 20p 20p 1.23n 2.5n ]
-tran 1p 4.6n 0 4p
-meas tran t_fall trig v(ck) val=$&vhalf rise=1 from=2.6n targ v(q) val=$&vhalf fall=1 from=2.6n
-meas tran t_rise trig v(ck) val=$&vhalf rise=1 from=3.85n targ v(q) val=$&vhalf rise=1 from=3.85n
-meas tran q_ck integ i(vckm) from=3.85n to=4.15n
-let decision_ps = 1e12*t_rise
-if t_fall > t_rise
-  let decision_ps = 1e12*t_fall
-end
-let ck_cap_ff = 1e15*q_ck/vsup
 
 echo "offset_mv = $&offset_mv"
 echo "offset_resolution_mv = $&resolution_mv"
 echo "trim_code = $&trim_code"
 echo "trim_step_mv = $&step_mv"
-echo "lsb_mv = $&lsb_mv"
-echo "lsb_avg_mv = $&lsb_avg_mv"
-echo "trim_low_mv = $&trim_low_mv"
-echo "trim_high_mv = $&trim_high_mv"
 echo "search_clipped = $&search_clipped"
-echo "decision_ps = $&decision_ps"
-echo "ck_cap_ff = $&ck_cap_ff"
+
+if characterise
+  let lsb_mv = 1000*(offsets[5] - offsets[4])/2
+  let lsb_avg_mv = 1000*(offsets[3] - offsets[2])/63
+  let trim_low_mv = 1000*offsets[2]
+  let trim_high_mv = 1000*offsets[3]
+
+  * DECISION TIME AND CLOCK LOAD
+  * The input alternates 5 mV either side of the residual offset, so every decision toggles q.
+  * This run keeps ngspice's default operating point, because its figures are read to the last
+  * digit rather than as a decision. noopiter=0 restores it (unset noopiter crashes ngspice 45).
+  option noopiter=0
+  let k = 0
+  while k < 6
+    let level = vsup*(floor(trim_code/2^k) - 2*floor(trim_code/2^(k+1)))
+    set idx = "$&k"
+    alter vt$idx dc = $&level
+    let k = k + 1
+  end
+  alter @vinp[dc] = $&residual
+  alter @vstep[pulse] = [ -5m 5m 1n 20p 20p 1.23n 2.5n ]
+  tran 1p 4.6n 0 4p
+  meas tran t_fall trig v(ck) val=$&vhalf rise=1 from=2.6n targ v(q) val=$&vhalf fall=1 from=2.6n
+  meas tran t_rise trig v(ck) val=$&vhalf rise=1 from=3.85n targ v(q) val=$&vhalf rise=1 from=3.85n
+  meas tran q_ck integ i(vckm) from=3.85n to=4.15n
+  let decision_ps = 1e12*t_rise
+  if t_fall > t_rise
+    let decision_ps = 1e12*t_fall
+  end
+  let ck_cap_ff = 1e15*q_ck/vsup
+
+  echo "lsb_mv = $&lsb_mv"
+  echo "lsb_avg_mv = $&lsb_avg_mv"
+  echo "trim_low_mv = $&trim_low_mv"
+  echo "trim_high_mv = $&trim_high_mv"
+  echo "decision_ps = $&decision_ps"
+  echo "ck_cap_ff = $&ck_cap_ff"
+end
 .endc
 
 .end

@@ -13,7 +13,9 @@ SLOT_START = 2e-9
 # The clock lanes leave idle at 1.5 ns at their running level, but bit_clkbuf's AC-coupled
 # conversion settles for about 10 ns at slow (ck to ckb moves by 8 ps from 7 to 16 ns).
 SETTLE = 11.5e-9
-CYCLES = 8
+# Four cycles, so the run stops at 19 ns. At slow the far tap still creeps by about 0.1 ps a
+# cycle there, and four cycles read within 0.2 ps of eight that ended at 24 ns.
+CYCLES = 4
 
 
 @dataclass
@@ -110,19 +112,23 @@ def spine_arrivals(waves, vdd, data_edge):
 
 # DESKEW
 
-SWEEP_START, HOLD, HELD = 1.325e-9, 5e-9, 4  # as in the deskew deck: start, hold and cycles a code
+SWEEP_START, HOLD, HELD = 1.025e-9, 11.25e-9, 9  # as in the deskew deck: start, hold and cycles a code
 
 
 def simulate_deskew(setup, vdd):
     run = simulate("deskew", DECKS / "deskew.sp", setup)
     waves = run.waves("deskew_wave.txt", ["time", "v(ip)", "v(an)", "v(ck)"])
-    offsets = run.values(["aperture_offset_0", "aperture_offset_31"])  # ps
-    return deskew_table(waves, vdd, offsets["aperture_offset_0"] * 1e-12, offsets["aperture_offset_31"] * 1e-12), run
+    probes = (0, 15, 16, 23, 24, 31)
+    values = run.values([f"aperture_offset_{code}" for code in probes])  # ps
+    offsets = {code: values[f"aperture_offset_{code}"] * 1e-12 for code in probes}
+    first, last = offsets.pop(0), offsets.pop(CODES - 1)
+    return deskew_table(waves, vdd, first, last, offsets), run
 
 
-def deskew_table(waves, vdd, offset_first, offset_last):
+def deskew_table(waves, vdd, offset_first, offset_last, between=None):
     """Delay from the last rising input crossing of each code to ck's next rising crossing, plus
-    the ck-to-aperture offset, which is taken linear in code between its ends."""
+    the ck-to-aperture offset, which is taken linear in code between the codes where it was found:
+    the ends and any in between (code to offset)."""
     time = waves["time"]
     inputs = crossings(time, waves["v(ip)"] - waves["v(an)"])
     clocks = crossings(time, waves["v(ck)"], vdd / 2)
@@ -137,14 +143,16 @@ def deskew_table(waves, vdd, offset_first, offset_last):
             raise SimulationError(f"deskew code {code}: ck does not follow the input within the code's hold")
         delay.append(later[0] - inside[-1])
     delay = np.array(delay)
-    aperture = delay + offset_first + (offset_last - offset_first) * np.arange(CODES) / (CODES - 1)
+    found = {0: offset_first, CODES - 1: offset_last, **(between or {})}
+    codes = sorted(found)
+    aperture = delay + np.interp(np.arange(CODES), codes, [found[code] for code in codes])
     return Deskew(aperture, float(delay[0]))
 
 
 # SAMPLER
 
 def simulate_sampler(setup):
-    run = simulate("sampler", ROOT / "benches" / "sampler.sp", setup)
+    run = simulate("sampler", ROOT / "benches" / "sampler.sp", setup, {"characterise": 1})
     values = run.values(["trim_code", "lsb_mv", "trim_low_mv", "trim_high_mv", "decision_ps"])
     code = values["trim_code"]
     if code != round(code) or not 0 <= code <= 63:

@@ -51,3 +51,54 @@ Three samples at each corner (sampler bench, schematic):
 | trim range, low end, weakest sample, mV | -50.4 | -41.0 | -64.5 |
 | trim range, high end, weakest sample, mV | +52.7 | +38.7 | +73.8 |
 | decision time, slowest, ps | 152.4 | 223.9 | 109.9 |
+
+## Row runs without the characterisation
+
+The sampler_offset row reads only offset_mv, which needs the trim search and the bisections at
+the trimmed code and its neighbour. The deck parameter characterise (0 unless set) now leaves out
+everything else. The model of the slice sets characterise=1 and gets every figure it had before.
+
+| characterise | transients a run | figures printed |
+| --- | --- | --- |
+| 0, the offset row | 6 search, 14 bisection | offset_mv, offset_resolution_mv, trim_code, trim_step_mv, search_clipped |
+| 1, the model | 6 search, 44 bisection, 1 decision time | the five above, and lsb_mv, lsb_avg_mv, trim_low_mv, trim_high_mv, decision_ps, ck_cap_ff |
+
+With characterise=0, search_clipped counts only the two windows at the trimmed code and its
+neighbour.
+
+Two further changes make each search transient cheaper without moving a decision:
+
+- Every operating point of this deck fails the 100 plain Newton iterations that ngspice tries
+  first and then converges by dynamic gmin stepping (all 3060 of the last CI run did). The search
+  runs set noopiter, which skips the doomed attempt and cuts an operating point from 177 to 76
+  iterations. The matrix is then ordered at a different first step, so the waveforms differ by up
+  to about 5 nV. The decision-time run goes back to the default, and its waveform was identical to
+  the last bit in a binary dump (typical, sample 1).
+- Only v(q), v(ck) and i(vckm) are stored.
+
+We kept the 0.85 ns run, the 0.2 ns clock delay and the 20 ps step. Each of them sets the time
+points of every transient. Note that ngspice limits the step to tstop/50 (17 ps) when no limit is
+given, so a shorter run would also change the step.
+
+## Check and cost of the row runs
+
+All runs are of the schematic. Every row run (20 samples at each corner, characterise=0) printed
+offset_mv, offset_resolution_mv, trim_code, trim_step_mv and search_clipped exactly as in the last
+CI run, and all 1200 search and bisection decisions came out the same. With characterise=1, all
+eleven printed figures, the decision-time measures and the 50 decisions matched the last CI run
+in samples 1 to 5 at typical, samples 1 to 3 at slow and fast, and in the model's runs without
+mismatch at all three corners.
+
+CPU seconds of one ngspice run, samples 1 to 3, the CI run's deck against the new one on the same
+machine:
+
+| corner | before, per sample | now, per sample |
+| --- | --- | --- |
+| typical | 18.9 to 20.8 | 5.4 to 5.9 |
+| slow | 17.7 to 20.5 | 5.0 to 5.7 |
+| fast | 21.7 to 22.2 | 6.1 to 6.9 |
+
+The row's 20 samples took 113.5 CPU seconds at typical, 107.7 at slow and 129.6 at fast through
+signoff, about 5.8 CPU minutes for all 60. Leaving out the 31 transients saves about two thirds of
+a sample, and noopiter about a fifth of what is left. The model's run with characterise=1 takes
+about 16 to 20 CPU seconds a corner.
