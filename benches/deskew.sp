@@ -128,13 +128,19 @@ end
 * The aperture is the data-step time at which the even sampler's decision flips. Bisection at
 * every code would cost about nine transients a code. The offset from ck's crossing to the
 * aperture moves slowly within a thermometer segment and jumps by up to 1.4 ps where a stage B
-* segment switches in, so it is found by bisection at codes 0, 15, 16, 23, 24 and 31 and taken
-* linearly in code in between. Each run starts from the balanced operating point and uses the
-* ck edge after the rising input crossing near 2.725 ns. Every run measures that edge itself, so
-* the offset does not depend on how far the coupling caps have settled. The window runs from
-* 200 ps ahead of the crossing to 150 ps after it, both ends are simulated first, and a window
-* that does not flip fails the bench. The 20 ps step limit moves every offset alike, by about
-* 0.3 ps against 10 ps.
+* segment switches in, so it is found at codes 0, 15, 16, 23, 24 and 31 and taken linearly in
+* code in between. Each run starts from the balanced operating point and uses the ck edge after
+* the rising input crossing near 2.725 ns. Every run measures that edge itself, so the offset
+* does not depend on how far the coupling caps have settled. The 20 ps step limit moves every
+* offset alike, by about 0.3 ps against 10 ps.
+* The flip is found on the grid of 128 cells that a seven-step bisection of a window from 200 ps
+* ahead of the crossing to 150 ps after it lands on. The search starts at the previous probe's
+* cell (code 0 at 25 ps after the crossing), widens by doubling until it brackets the flip and
+* then halves, so it ends on the cell that bisection finds, in two to four runs where the start
+* is within two cells. A flip outside the window fails the bench.
+* Each run stops 50 ps after the decision is read. Every run keeps its own reset: with only the
+* data source altered between runs, a step next to the flip was decided the other way (code 23
+* at typical).
 alterparam hold = 1u
 let probes = vector(6)
 let probes[0] = 0
@@ -144,29 +150,29 @@ let probes[3] = 23
 let probes[4] = 24
 let probes[5] = 31
 let offset = vector(6)
+let searches = vector(6)
+let cell = 350e-12/128
+let next = 82
 let which = 0
 repeat 6
   let code = probes[which]
   alterparam code = $&code
   let guess = 2.725e-9 + delay[code]*1e-12
   let early = guess - 200e-12
-  let late = guess + 150e-12
   let sense = guess + 700e-12
+  let stop = sense + 50e-12
   let failed = failed + (sense gt 3.95e-9)
+  let below = -1
+  let above = 129
+  let stride = 1
   let edges = 0
   let runs = 0
-  repeat 9
-    let middle = 0.5*(early + late)
-    if runs eq 0
-      let middle = early
-    end
-    if runs eq 1
-      let middle = late
-    end
+  while above - below gt 1
+    let middle = early + next*cell
     alterparam tstep = $&middle
     reset
     save v(ip) v(an) v(ck) v(qe)
-    tran 20p 4n
+    tran 20p $&stop
     let tin = -1
     let tck = -1
     let qnow = -10
@@ -175,23 +181,44 @@ repeat 6
     meas tran qnow find v(qe) at=$&sense > /dev/null
     let failed = failed + (tin lt 0) + (tck lt tin) + (qnow lt -1)
     let edges = edges + tck
-    if runs eq 0
-      let failed = failed + (qnow lt half)
-    end
-    if runs eq 1
-      let failed = failed + (qnow gt half)
-    end
-    if runs gt 1
-      if qnow gt half
-        let early = middle
-      else
-        let late = middle
-      end
+    let runs = runs + 1
+    if qnow gt half
+      let below = next
+    else
+      let above = next
     end
     destroy all
-    let runs = runs + 1
+
+    * next grid point
+    if below ge 0
+      if above le 128
+        let next = floor((below + above)/2)
+      else
+        let next = below + stride
+        let stride = 2*stride
+      end
+    else
+      let next = above - stride
+      let stride = 2*stride
+    end
+    if next lt 0
+      let next = 0
+    end
+    if next gt 128
+      let next = 128
+    end
+    if below eq 128
+      let failed = failed + 1
+      break
+    end
+    if above eq 0
+      let failed = failed + 1
+      break
+    end
   end
-  let offset[which] = (0.5*(early + late) - edges/9)*1e12
+  let offset[which] = (early + (below + 0.5)*cell - edges/runs)*1e12
+  let searches[which] = runs
+  let next = below
   let which = which + 1
 end
 
@@ -239,7 +266,7 @@ if failed eq 0
 else
   echo "deskew: $&failed measurements failed"
 end
-print delay aperture duty_ck duty_ckb probes offset > delay_table.txt
+print delay aperture duty_ck duty_ckb probes offset searches > delay_table.txt
 .endc
 
 .end

@@ -1,7 +1,7 @@
-deskew table: bit_clkbuf delay over its 32 codes, four clock cycles a code, and the sampler aperture at codes 0 and 31
+deskew table: bit_clkbuf delay and aperture offset over its 32 codes, as in the deskew bench
 
 .param tstep=20n dlo=-0.05 dhi=0.05 code=0
-.param hold=5n start=1.325n
+.param hold=11.25n start=1.025n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -10,18 +10,16 @@ Xbias iref vbn vbp vdd 0 bias
 
 * SPINE TAP
 * The pair starts balanced at mid swing, so the operating point leaves the coupling caps in
-* bit_clkbuf near their running charge. Rising input crossings fall at 0.225 ns + n*1.25 ns.
+* bit_clkbuf near their running charge. After the first half cycle the rising input crossings
+* fall at 1.475 ns + n*1.25 ns.
 Vsp sp 0 PWL(0 0.155 0.2n 0.155 0.25n 0.31 0.825n 0.31 0.875n 0 1.45n 0 1.5n 0.31) r=0.25n
 Vsn sn 0 PWL(0 0.155 0.2n 0.155 0.25n 0 0.825n 0 0.875n 0.31 1.45n 0.31 1.5n 0) r=0.25n
 Rsp sp ip 31
 Rsn sn an 31
 
 * DESKEW CODE
-* The code counts up by one every hold from start, 1.1 ns after a rising input crossing, so each
-* code has four rising crossings and the last one's ck edge lands 0.5 ns before the next code.
-* A major carry kicks the common mode of the coupled inverters, which settles with their 1 ns
-* bias time constant, so only the fourth cycle after a change is used: at fast it lies within
-* 0.75 ps of the fifth at code 24, the worst code, and within less elsewhere.
+* In the sweep the code counts up by one every hold (nine clock cycles) from start, 0.45 ns ahead
+* of a rising input crossing. The aperture runs make hold long and hold the code's own bits.
 Vk0 k0s 0 PULSE({vdd*(code - 2*floor(code/2))} {vdd*(1 - code + 2*floor(code/2))} {start + hold} 20p 20p {hold - 20p} {2*hold})
 Vk1 k1s 0 PULSE({vdd*(floor(code/2) - 2*floor(code/4))} {vdd*(1 - floor(code/2) + 2*floor(code/4))} {start + 2*hold} 20p 20p {2*hold - 20p} {4*hold})
 Vk2 k2s 0 PULSE({vdd*(floor(code/4) - 2*floor(code/8))} {vdd*(1 - floor(code/4) + 2*floor(code/8))} {start + 4*hold} 20p 20p {4*hold - 20p} {8*hold})
@@ -36,7 +34,8 @@ Rk4 k4s k4 1k
 Xdut ip an k0 k1 k2 k3 k4 vbn ck ckb vdd 0 bit_clkbuf
 
 * SAMPLERS AND DESER LOAD
-* The even sampler gets the data step of the aperture search, the odd one a small DC level.
+* Both samplers sit at trim code 32. The even one gets the data step of the aperture search,
+* the odd one a small DC level. rx_deser's clock pins are taken as 20 fF on each phase.
 Vt5 t5 0 {vdd}
 Vdata dsrc 0 PWL(0 {dlo} {tstep-15p} {dlo} {tstep+15p} {dhi})
 Rdata dsrc din 25
@@ -49,64 +48,135 @@ Cdckb ckb 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* SUPPLY LEVEL
 op
-let level = v(vdd)/2
-set half = "$&level"
+setplot const
+let half = op1.v(vdd)/2
+let failed = 0
 destroy all
 
 * CODE SWEEP
+* The sweep, the aperture search and their step limits are the deskew bench's, so the table
+* agrees with the bench's within the rounding of its measurements. Any change to the sweep moves
+* the delays that anchor the search's grid of 2.7 ps cells, and an offset can then land one
+* cell away from the bench's.
+let delay = vector(32)
 save v(ip) v(an) v(ck)
-* A 20 ps step limit moves the table by at most 0.65 ps against 10 ps (fast), at four fifths of
-* the CPU time, as the deskew bench found for its own sweep.
-tran 20p 162.6n
+tran 20p 361.1n
+* Full precision for the wave file, because the steps just after each code change are too
+* short to tell apart at the usual ten digits.
+set digits = $numdgt
+set numdgt = 16
 wrdata deskew_wave.txt v(ip) v(an) v(ck)
+set numdgt = $digits
+
+* DELAY AT THE PROBE CODES
+foreach code 0 15 16 23 24 31
+  let begin = 1.025e-9 + 11.25e-9*$code
+  let cross = begin + 10.3e-9
+  let tin = -1
+  meas tran tin when v(ip)=v(an) rise=1 td=$&cross > /dev/null
+  let tck = -1
+  meas tran tck when v(ck)=$&half rise=1 td=$&tin > /dev/null
+  let failed = failed + (tin lt 0) + (tck lt tin)
+  let delay[$code] = (tck - tin)*1e12
+end
 destroy all
 
-* APERTURE AT CODES 0 AND 31
-* The aperture is the data-step time at which the even sampler's decision flips, found by
-* bisection in a window about ck's crossing after the second rising input crossing. Values that
-* must outlive a run's vectors are kept in variables. A search that ends at either end of the
-* window found no flip there and leaves its figure unprinted.
+* APERTURE SEARCH
+* The grid search of the deskew bench, from the previous probe's cell.
 alterparam hold = 1u
-foreach code 0 31
-  alterparam code = $code
-  alterparam tstep = 20n
-  reset
-  save v(ip) v(an) v(ck)
-  tran 5p 4.2n
-  meas tran tin when v(ip)=v(an) rise=2 td=0.3n
-  meas tran tck when v(ck)=$half rise=1 td=$&tin
-  let value = tck
-  set edge = "$&value"
-  let value = tck - 80e-12
-  set early = "$&value"
-  let value = tck + 80e-12
-  set late = "$&value"
-  let value = tck + 700e-12
-  set sense = "$&value"
-  destroy all
-
-  repeat 7
-    let value = ($early + $late)/2
-    set middle = "$&value"
-    alterparam tstep = $middle
+let probes = vector(6)
+let probes[0] = 0
+let probes[1] = 15
+let probes[2] = 16
+let probes[3] = 23
+let probes[4] = 24
+let probes[5] = 31
+let offset = vector(6)
+let cell = 350e-12/128
+let next = 82
+let which = 0
+repeat 6
+  let code = probes[which]
+  alterparam code = $&code
+  let guess = 2.725e-9 + delay[code]*1e-12
+  let early = guess - 200e-12
+  let sense = guess + 700e-12
+  let stop = sense + 50e-12
+  let failed = failed + (sense gt 3.95e-9)
+  let below = -1
+  let above = 129
+  let stride = 1
+  let edges = 0
+  let runs = 0
+  while above - below gt 1
+    let middle = early + next*cell
+    alterparam tstep = $&middle
     reset
-    save v(qe)
-    tran 5p 4.4n
-    meas tran qnow find v(qe) at=$sense
-    if qnow gt $half
-      set early = "$middle"
+    save v(ip) v(an) v(ck) v(qe)
+    tran 20p $&stop
+    let tin = -1
+    let tck = -1
+    let qnow = -10
+    meas tran tin when v(ip)=v(an) rise=2 td=0.3n > /dev/null
+    meas tran tck when v(ck)=$&half rise=1 td=tin > /dev/null
+    meas tran qnow find v(qe) at=$&sense > /dev/null
+    let failed = failed + (tin lt 0) + (tck lt tin) + (qnow lt -1)
+    let edges = edges + tck
+    let runs = runs + 1
+    if qnow gt half
+      let below = next
     else
-      set late = "$middle"
+      let above = next
     end
     destroy all
+
+    * next grid point
+    if below ge 0
+      if above le 128
+        let next = floor((below + above)/2)
+      else
+        let next = below + stride
+        let stride = 2*stride
+      end
+    else
+      let next = above - stride
+      let stride = 2*stride
+    end
+    if next lt 0
+      let next = 0
+    end
+    if next gt 128
+      let next = 128
+    end
+    if below eq 128
+      let failed = failed + 1
+      break
+    end
+    if above eq 0
+      let failed = failed + 1
+      break
+    end
   end
-  let value = (($early + $late)/2 - $edge)*1e12
-  if abs(value) lt 77
-    echo "aperture_offset_$code = $&value"
-  else
-    echo "deskew table: no flip within 80 ps of ck at code $code"
+  let offset[which] = (early + (below + 0.5)*cell - edges/runs)*1e12
+  let next = below
+  let which = which + 1
+end
+
+* RESULTS
+if failed eq 0
+  let which = 0
+  repeat 6
+    let code = probes[which]
+    let value = offset[which]
+    echo "aperture_offset_$&code = $&value"
+    let which = which + 1
   end
+else
+  echo "deskew table: $&failed measurements failed"
 end
 .endc
+
 .end
