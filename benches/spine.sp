@@ -101,7 +101,8 @@ Cn16 n16 0 2f
 
 * BIT LOADS
 * Taps 1, 8 and 16 carry a whole bit on a quiet pad, with trim code 33 (one LSB off centre) so
-* both samplers stay out of metastability. The other taps carry bit_load.
+* both samplers stay out of metastability. The other taps carry bit_load. The whole bits stay
+* because bit_load in their place reads dclk 1.4 ps early and the duty 0.2 points low at typical.
 Xbit1 pad1 ck1 ckb1 0 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits
 + r1_0 r1_1 r1_2 r1_3 r1_4 r1_5 r1_6 r1_7 vdd_bits 0 rx_bit
 Xbit2 ck2 ckb2 0 bit_load
@@ -130,7 +131,8 @@ save v(vdd_clock) v(rxclkp) v(rxclkn) v(ckb16)
 + v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(p16)
 + v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 + v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15) v(ck16)
-tran 10p 19.4n 0 40p
+* The last edge read is ckb16's ninth rise, at 18.8 ns at fast.
+tran 10p 19n 0 40p
 meas tran vdd_rx find v(vdd_clock) at=1n
 let vhalf = 0.5*vdd_rx
 

@@ -13,8 +13,8 @@ SLOT_START = 2e-9
 # The clock lanes leave idle at 1.5 ns at their running level, but bit_clkbuf's AC-coupled
 # conversion settles for about 10 ns at slow (ck to ckb moves by 8 ps from 7 to 16 ns).
 SETTLE = 11.5e-9
-# Four cycles, so the run stops at 19 ns. At slow the far tap still creeps by about 0.1 ps a
-# cycle there, and four cycles read within 0.2 ps of eight that ended at 24 ns.
+# Four cycles, so the run stops at 19 ns. The far tap still creeps by about 0.1 ps a cycle at
+# slow, and four cycles read within 0.2 ps of eight that end at 24 ns.
 CYCLES = 4
 
 

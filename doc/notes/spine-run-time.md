@@ -60,3 +60,63 @@ slow. The model's spine deck reads ck to ckb with a 5 ps bound, which failed fro
 
 These are `signoff sim signoff/slice.toml spine --corner C -j 1` runs on the cells of commit a47545b,
 schematic, each with about seven other simulations on the machine.
+
+## Step control and whole bits
+
+In this deck the edges set the time step, not the 40 ps ceiling. With a 100 ps ceiling the
+bench at typical read every figure within 0.01 ps of the 40 ps run and took 455 CPU-seconds,
+with 2,742 time points (465 of them rejected) and 3.7 Newton iterations a point. The other
+ways we tried to make the bench cheaper moved the figures beyond 0.5 ps in an arrival or
+0.1 points in duty, measured against the whole CI run on e88cc40:
+
+| change | corner | CPU seconds | largest change |
+| --- | --- | --- | --- |
+| bit_load at taps 1, 8 and 16 as well | typical | 249 | dclk_tap16_ps 1.53 ps early, duty_pct 0.20 points low |
+| trapezoidal integration in place of gear | typical | 358 | tap_15_ps 0.64 ps early |
+| trtol=20 | typical | 342 | dclk_tap1_ps 0.68 ps early |
+| trtol=12 and a 19 ns stop | typical | 386 | dclk_tap1_ps 0.26 ps early |
+| trtol=12 and a 19 ns stop | slow | 355 | dclk_tap8_ps 0.80 ps early |
+| itl4=40 | typical | stopped at 434, unfinished | |
+
+The rows for bit_load, trapezoidal integration and trtol=12 are `signoff sim signoff/slice.toml
+spine` runs, and the others ran ngspice by hand on the assembled deck. All are schematic, on a
+machine that carried other simulations.
+
+bit_load is sized for a whole bit's clock pins, but with bit_load in place of the whole bits,
+dclk at taps 1, 8 and 16 read 1.4 to 1.5 ps earlier at typical and the far tap's duty 0.2 points
+lower. The three whole bits therefore stay, and they account for about 40 % of the run. The bench
+now only stops at 19 ns instead of 19.4 ns, 0.2 ns after the last edge it reads at fast
+(ckb16's ninth rise). Every figure it prints was unchanged at typical, slow and fast, and the
+runs took 414, 351 and 516 CPU-seconds (`signoff sim`, schematic, with other simulations on
+the machine).
+
+## Model spine block
+
+The model's spine deck ran to 24 ns to read eight cycles after 11.5 ns. It now reads four, so
+the run stops at 19 ns. At slow the far tap still creeps (the buffer delay by about 0.1 ps a
+cycle), so the shorter read shifts the slow figures most. Each figure below is the model's own
+(model.clock.spine_of with a data edge of 0.55 ns), from run_spine on the header and cells of
+the lane bench in the whole CI run on e88cc40, schematic, run by hand one after another:
+
+| figure | corner | 8 cycles to 24 ns | 4 cycles to 19 ns |
+| --- | --- | --- | --- |
+| pad, ps | typical | 694.43 | 694.41 |
+| tap 16, ps | typical | 765.05 | 765.04 |
+| buffer, ps | typical | 148.59 | 148.66 |
+| odd, ps | typical | 625.00 | 624.99 |
+| duty, % | typical | 50.467 | 50.466 |
+| pad, ps | slow | 882.92 | 882.94 |
+| tap 16, ps | slow | 957.48 | 957.51 |
+| buffer, ps | slow | 215.20 | 215.39 |
+| odd, ps | slow | 624.78 | 624.62 |
+| duty, % | slow | 50.392 | 50.380 |
+| pad, ps | fast | 573.83 | 573.81 |
+| tap 16, ps | fast | 640.28 | 640.27 |
+| buffer, ps | fast | 110.03 | 110.04 |
+| odd, ps | fast | 625.02 | 625.02 |
+| duty, % | fast | 50.525 | 50.525 |
+
+Every tap moved by at most 0.023 ps. The runs took 91, 75 and 102 CPU-seconds before and 72, 66
+and 68 after (typical, slow, fast), and the time points fell by a fifth at each corner (2,739
+to 2,167 at typical). A 40 ps ceiling in the same deck moved the pad crossing by 2.3 ps at
+typical, so the deck keeps its 10 ps ceiling.
