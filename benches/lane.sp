@@ -168,6 +168,10 @@ Cr7 r7 0 3f
 .control
 set wr_singlescale
 set wr_vecnames
+* Only what the post-processing and the measures read is kept, which saves about 3 % of the run
+* and half its memory.
+save v(rxpad) v(txpad) v(aggressor1_tx) v(aggressor3_tx) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
++ v(ck16) v(rxclkp) i(vtx_lane) i(vrx_lane) i(vtx_clock) i(vrx_clock) i(vrx_buffers)
 * A 25 ps print step lets the time step grow between edges. Against a 10 ps step the pad
 * waveforms move by under 3 mV and the clock edges by about 2 ps.
 tran 25p 56n

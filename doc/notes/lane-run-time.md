@@ -139,3 +139,36 @@ bench with its fault rerun (21.4 and about 17), and the sampler bench (18.7, twe
 corner, each bisecting the trim range
 ends and the LSB as well as the trimmed offset that its row reads). None of them alone closes
 the 41 CPU-minutes that remain.
+
+## Fourth cut: two runs side by side
+
+The lane bench now runs its lane deck twice at once, each run on one half of the PRBS7 period.
+The first run sends every sequence from its first bit, the second from bit 64 (lane_words.py
+writes each run's stimulus into its folder). Each run settles for itself and compares the eight
+words after tsettle, so the two compare 128 bits, and with no errors the second run must find
+the same alignment as the first. The eye folds the sampler input of both runs together, and the
+model's eye is built from the bits that each run's TX pads carried. Each run lasts 56 ns instead
+of 95, and the eighth word at slow is read at 54.9 ns.
+
+| corner | whole deck, aed0339's CI run | two halves, lead runs on 73207d0 |
+| --- | --- | --- |
+| typical | 1,120 CPU-seconds | 649 + 669 |
+| slow | 912 | 489 + 496 |
+| fast | 1,376 | 811 + 789 |
+
+Both runs were made by hand (`signoff sim signoff/slice.toml lane --corner C -j 1`), on a
+machine with five other simulations running, schematic. The halves cost 8 to 18 % more CPU time
+than the whole deck, as their settling is simulated twice, and the lane bench took 15.7, 11.9
+and 18.1 minutes of wall time at typical, slow and fast against about 24, 20 and 29 before. Its figures at typical
+were 128 bits with no error, eye 131.98 mV and 0.930 UI (132.0 and 0.928 before), model errors
+0.49 % and 0.34 %, codes 10 and 10; at slow and fast 128 bits with no error, eye 134.0 mV and
+0.912 UI and 128.2 mV and 0.934 UI (the same as before), codes 0 and 0 and 20 and 22.
+
+After these runs the deck keeps only the vectors that the post-processing and its measures read.
+On 25 ns of the typical lane that took 279 CPU-seconds against 288 with every vector kept, with
+the same time points and identical waveforms, and half the memory.
+
+The first attempt ended with a neighbour pad at 6 V near the end of the run. Its stimulus then
+held only as many words as the run needed, and a B source's pwl() carries its last segment on
+past its last point. That segment was a 60 ps edge wherever the last change of a pattern fell,
+so lane_words.py now closes every pattern with a point at the end of its last period.
