@@ -1,7 +1,7 @@
 idle: data driver idle with its regulator up, then 1010 from the first resumed bit
 .include cells/top/tx_lane.sp
 
-.param tresume=12.5n
+.param tresume=7.925n
 
 * SUPPLIES
 Vtx vdd_tx 0 {vdd}
@@ -10,17 +10,21 @@ Vrx vdd_rx 0 {vdd}
 * TX DIE
 Iref vdd_tx iref 50u
 Xbias iref vbn vbp vdd_tx 0 bias
-Vck ck_src 0 PULSE(0 {vdd} 0.2n 37.5p 37.5p 275p 625p)
-Vckb ckb_src 0 PULSE({vdd} 0 0.2n 37.5p 37.5p 275p 625p)
+Vck ck_src 0 PULSE(0 {vdd} 0 37.5p 37.5p 275p 625p)
+Vckb ckb_src 0 PULSE({vdd} 0 0 37.5p 37.5p 275p 625p)
 Rck ck_src ck 50
 Rckb ckb_src ckb 50
-Vrstb rstb_src 0 PWL(0 0 1n 0 1.05n {vdd})
+Vrstb rstb_src 0 PWL(0 0 0.175n 0 0.225n {vdd})
 Rrstb rstb_src rstb 200
 Xclkgen ck ckb rstb 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
 
 * ENABLES
 * The regulator is up from the start. The driver is released at tresume, which falls in the
-* middle of a drive phase, as the sideband's enable would at any moment.
+* middle of a drive phase, as the sideband's enable would at any moment. Reset is released in
+* ck's first high phase and the driver 7.75 ns later. The regulator holds its loaded level from
+* the operating point on, so the wait is set by the serializer, whose first word reaches de
+* 0.5 ns before tresume and 1.1 ns before the first drive phase (typical). An earlier resume
+* would launch what its flops held at power-up.
 Vren ren 0 {vdd}
 Vden den_src 0 PWL(0 0 {tresume} 0 {tresume+50p} {vdd})
 Rden den_src den 200
@@ -41,20 +45,25 @@ Xterm rxpad 0 rx_term
 * RTL CLOCK LOAD
 Cc8 c8 0 30f
 
-.option klu
+* The time step is left to truncation error (trtol = 10) under a 40 ps limit. Against the
+* default trtol and a 10 ps limit each launch level moves by less than 0.3 % and each drive
+* edge by less than 17 ps, for about half the steps.
+.option klu trtol=10
 
 .control
-tran 10p 30n
+* The run ends 0.35 ns after the last drive edge read (slow).
+tran 10p 24.75n 0 40p
 meas tran vdd_tx find v(vdd_tx) at=1n
 let half = vdd_tx/2
 meas tran tresume when v(den)=$&half rise=1
 
 * IDLE LINE
-meas tran vs_idle avg v(xtx.vs) from=8n to=$&tresume
-meas tran pad_idle_max max v(txpad) from=8n to=$&tresume
-meas tran pad_idle_min min v(txpad) from=8n to=$&tresume
-meas tran vs_min min v(xtx.vs) from=$&tresume to=30n
-meas tran vs_max max v(xtx.vs) from=$&tresume to=30n
+* The last 4.5 ns of the idle spell, with the serializer running
+meas tran vs_idle avg v(xtx.vs) from=3.425n to=$&tresume
+meas tran pad_idle_max max v(txpad) from=3.425n to=$&tresume
+meas tran pad_idle_min min v(txpad) from=3.425n to=$&tresume
+meas tran vs_min min v(xtx.vs) from=$&tresume to=24.75n
+meas tran vs_max max v(xtx.vs) from=$&tresume to=24.75n
 let idle_pad_mv = 1000*max(abs(pad_idle_max), abs(pad_idle_min))
 let vs_idle_mv = 1000*vs_idle
 let vs_step_mv = 1000*max(vs_idle - vs_min, vs_max - vs_idle)

@@ -1,6 +1,6 @@
 tx_clkgen reset released at eight phases of ck: I/Q order and spacing, c4 and c8 start
 
-.param period=625p edge=37.5p start=0.2n release=1.5n
+.param period=625p edge=37.5p start=0 release=0.05n
 
 Vdd vdd 0 {vdd}
 
@@ -29,6 +29,10 @@ Cc8 c8 0 59f
 Ccf cf 0 87f
 Ccfb cfb 0 93f
 
+* Plain Newton failed on this deck's operating points at all three corners, so the runs start
+* with gmin stepping, where they ended up anyway. The log is the same to the last digit.
+.option noopiter
+
 .control
 set num_threads=1
 let vsup = @vdd[dc]
@@ -47,8 +51,10 @@ let order_errors = 0
 let skew = 0
 
 * CI TO CF SKEW AND DUTY WITH CF ON I
+* Every run has a 5.5 ps step limit. Against a 4 ps limit it moves each time read by at most
+* 0.17 ps, for about a quarter fewer steps. This run ends 0.28 ns after ci's fourth rise (slow).
 alter vqsel dc = 0
-tran 1p 7.6n 0 4p
+tran 1p 5.9n 0 5.5p
 meas tran t_ci3 when v(ci)=$&vhalf rise=3
 meas tran t_ci3f when v(ci)=$&vhalf fall=3
 meas tran t_ci4 when v(ci)=$&vhalf rise=4
@@ -65,16 +71,20 @@ echo "ci_cross_pct = $&ci_cross_pct"
 destroy all
 
 * RELEASE PHASES
-* rstb is released at 1.5 ns plus k/8 of a period. ck crosses vdd/2 rising at 0.219 ns plus
-* whole periods, and the printed phase is that of rstb's own crossing.
+* rstb is released at 0.05 ns plus k/8 of a period, all within ck's first period. ck crosses
+* vdd/2 rising at 0.019 ns plus whole periods, and the printed phase is that of rstb's own
+* crossing. Each run ends 5.1 ns after its release, because cf's third rise comes up to 4.96 ns
+* after a release that just misses a falling edge of ck (slow). The release moves by altering
+* rstb's source, not its parameter, because a parameter needs a reset, and every reset parses
+* the deck again (about 2 CPU-seconds).
+alter vqsel dc = $&vsup
 let k = 0
 while k < releases
-  let trel = 1.5n + k*tper/8
-  let tstop = trel + 5.4n
-  alterparam release = $&trel
-  reset
-  alter vqsel dc = $&vsup
-  tran 1p $&tstop 0 4p
+  let trel = 0.05n + k*tper/8
+  let tstop = trel + 5.1n
+  let trel_end = trel + 50p
+  alter @vrstb[pwl] = [ 0 0 $&trel 0 $&trel_end $&vsup ]
+  tran 1p $&tstop 0 5.5p
   meas tran t_rel when v(rstb)=$&vhalf rise=1
   meas tran t_ci1 when v(ci)=$&vhalf rise=1
   meas tran t_ci1f when v(ci)=$&vhalf fall=1
@@ -105,7 +115,7 @@ while k < releases
   let start = t_c8 - t_rel
   let start_max = start_max + (start gt start_max)*(start - start_max)
 
-  let phase_deg = 360*(t_rel - 0.219n)/tper - 360*floor((t_rel - 0.219n)/tper)
+  let phase_deg = 360*(t_rel - 0.019n)/tper - 360*floor((t_rel - 0.019n)/tper)
   let p1 = floor(phase_deg + 0.5)
   let p2 = floor(1e12*first_high + 0.5)
   let p3 = floor(1e12*first_iq + 0.5)

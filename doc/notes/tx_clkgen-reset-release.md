@@ -65,3 +65,41 @@ After the fix all eight releases give the same edges to within 0.01 ps at every 
 The I/Q spacing here is cf with qsel = 1 against ci, less the ci-to-cf skew of a run with
 qsel = 0 (6.2, 8.6 and 4.8 ps). The loads are lumped, so the spacing with the real blocks
 attached is taken from iq_spacing (see `tx_clkgen-iq-offset.md`).
+
+## Run time of the bench
+
+The bench runs nine transients from the operating point, one with qsel = 0 for the ci-to-cf
+skew and one for each release. Their steps are now:
+
+- ck starts at 0 and every release falls in ck's first period (0.05 ns plus k/8 of a period).
+  Before rstb rises the synchroniser repeats the same state every period, so the edges do not
+  depend on how long the clock has run. Releases 0 and 4 at 1.3 ns and at 0.05 ns of running
+  clock gave the same figures within 0.003 ps (ngspice by hand, typical).
+- Each release run ends 5.1 ns after its release. cf's third rise, the last edge read, comes at
+  most 4.96 ns after a release (slow). The qsel = 0 run ends at 5.9 ns, 0.28 ns after ci's
+  fourth rise at slow.
+- The step limit is 5.5 ps.
+- The release is moved by altering rstb's source between runs. A parameter change needs a
+  reset, and each reset parses the deck again.
+- Plain Newton failed on all nine operating points at every corner before each fell back to
+  gmin stepping, so the deck now starts with gmin stepping (`.option noopiter`). Every edge
+  time in the log came out the same to the last digit.
+
+The old figures are from the logs of the last whole CI run (4 ps limit, releases from 1.5 ns),
+the new ones from `signoff sim signoff/slice.toml tx_clocks --corner C -j 1` on the same cells
+(schematic):
+
+| figure | typical, old / new | slow, old / new | fast, old / new |
+| --- | --- | --- | --- |
+| order_errors | 0 / 0 | 0 / 0 | 0 / 0 |
+| I-to-Q error, worst, ps | 0.663 / 0.665 | 0.702 / 0.690 | 0.240 / 0.246 |
+| ci first high phase, shortest, ps | 627.516 / 627.522 | 631.700 / 631.695 | 626.748 / 626.735 |
+| ci-to-cf skew, ps | 6.223 / 6.210 | 8.647 / 8.636 | 4.782 / 4.795 |
+| c8 after its ci rise, ps | 238.143 / 238.239 | 336.702 / 336.811 | 172.284 / 172.361 |
+| rstb to first c8 rise, ns | 3.42739 / 3.42753 | 3.69456 / 3.69466 | 3.24632 / 3.24649 |
+| CPU seconds | 210 / 85 | 173 / 99 | 172 / 107 |
+
+No printed time moved by more than 0.17 ps, and the eight release lines are the same at every
+corner. The old CPU times are ngspice by hand on the CI run's decks, the new ones the signoff
+runs. Each run had five to ten other simulations beside it on the machine. Run back to back by
+hand at fast, the old deck took 182 CPU-seconds and the new one 107.

@@ -44,3 +44,39 @@ The launch swing is read at the TX pad, where the line's impedance above 1 GHz l
 vs/2. The vs step includes the ripple of the running driver. At slow the first bits leave a few
 percent high, because a flying cap charged through a whole idle spell holds more than one charged
 for half a period. The dummy draws about 2 mA only while the driver is idle.
+
+## Run time of the bench
+
+The operating point already holds the regulator at its loaded level with the dummy on. The
+average of vs over each nanosecond from 2 ns to the resume stayed at 228.368 mV (typical, by
+hand). The idle spell before the resume is therefore set by the serializer, not the regulator.
+Its first word reaches de about 4.2 ns after c8 first rises, and the driver must not start
+before that. The bench now runs:
+
+- ck from 0, with reset released in its first high phase (0.175 ns) and den 7.75 ns later. This
+  is a whole number of ci periods earlier than before, so the resume falls at the same point of
+  the drive phase. The serializer loads the same word every c8 cycle, so c8's phase at the resume
+  does not matter. de is valid 0.5 ns before den rises and 1.1 ns before the first drive phase
+  (typical).
+- The idle readings over the last 4.5 ns before the resume, as before.
+- 24.75 ns in all, 0.35 ns past the last drive edge read at slow.
+- trtol = 10 under a 40 ps step limit, in place of the 10 ps limit that the print step set.
+
+The old figures are from the logs of the last whole CI run (30 ns, resume at 12.5 ns), the new
+ones from `signoff sim signoff/slice.toml idle --corner C -j 1` on the same cells (schematic):
+
+| figure | typical, old / new | slow, old / new | fast, old / new |
+| --- | --- | --- | --- |
+| pad while idle, uV | 1.08 / 0.84 | 1.41 / 1.16 | 0.80 / 0.65 |
+| vs while idle, mV | 228.368 / 228.368 | 229.188 / 229.188 | 231.036 / 231.036 |
+| settled launch swing, mV | 140.757 / 140.609 | 129.735 / 129.570 | 151.267 / 151.391 |
+| lowest of the first eight, % | 100.544 / 100.529 | 102.014 / 102.105 | 97.420 / 97.363 |
+| largest vs step after resume, mV | 7.764 / 7.768 | 7.862 / 7.862 | 8.268 / 8.240 |
+| den to first drive edge, ns | 0.627 / 0.643 | 0.877 / 0.884 | 0.465 / 0.469 |
+| CPU seconds | 162 / 87 | 137 / 74 | 146 / 106 |
+
+Each launch level moved by less than 0.3 % and each drive edge by less than 17 ps. Most of the
+edge shift comes from trtol, because the 40 ps limit alone moved the first drive edge by 3.4 ps
+(typical, by hand). The old CPU times are ngspice by hand on the CI run's decks, the new
+ones the signoff runs. Each run had about five other simulations beside it on the machine, and
+a second run of the new fast deck by hand took 87 s, so these times can move by 20 %.
