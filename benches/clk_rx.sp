@@ -45,15 +45,18 @@ Xbit16 ck16 ckb16 0 bit_load
 * clk_rx and spine_drv share one supply, so each block's draw is read from its two vdd-side PMOS.
 save all @n.xclock.xfront.xrx.xmp1.nsg13_lv_pmos[ids] @n.xclock.xfront.xrx.xmp2.nsg13_lv_pmos[ids]
 + @n.xclock.xfront.xdrv.xmp1.nsg13_lv_pmos[ids] @n.xclock.xfront.xdrv.xmp2.nsg13_lv_pmos[ids]
-tran 1p 8n
+* The spine settles by its second cycle, so readings start at 1.5 ns. A 2 ps step limit resolves
+* the short peak ahead of each far-tap edge less finely, and the swings read up to 0.32 mV below
+* those of a 1 ps limit from 5.5 ns. At 5 ps they read 1.7 mV low.
+tran 2p 4n
 
 * SWING ALONG THE SPINE
-meas tran p1_max max v(xclock.p1) from=5.5n to=8n
-meas tran p1_min min v(xclock.p1) from=5.5n to=8n
-meas tran p8_max max v(xclock.p8) from=5.5n to=8n
-meas tran p8_min min v(xclock.p8) from=5.5n to=8n
-meas tran p16_max max v(xclock.p16) from=5.5n to=8n
-meas tran p16_min min v(xclock.p16) from=5.5n to=8n
+meas tran p1_max max v(xclock.p1) from=1.5n to=4n
+meas tran p1_min min v(xclock.p1) from=1.5n to=4n
+meas tran p8_max max v(xclock.p8) from=1.5n to=4n
+meas tran p8_min min v(xclock.p8) from=1.5n to=4n
+meas tran p16_max max v(xclock.p16) from=1.5n to=4n
+meas tran p16_min min v(xclock.p16) from=1.5n to=4n
 let swing_tap1_mv = 1000*(p1_max - p1_min)
 let swing_tap8_mv = 1000*(p8_max - p8_min)
 let swing_far_mv = 1000*(p16_max - p16_min)
@@ -61,10 +64,10 @@ let far_low_mv = 1000*p16_min
 let far_high_mv = 1000*p16_max
 
 * DELAYS FROM THE PAD CROSSING
-meas tran t_pad when v(padp)=v(padn) rise=5
-meas tran t_out when v(xclock.xfront.op)=v(xclock.xfront.on) rise=5
-meas tran t_sp when v(xclock.xfront.sp)=v(xclock.xfront.sn) rise=5
-meas tran t_far when v(xclock.p16)=v(xclock.n16) rise=5
+meas tran t_pad when v(padp)=v(padn) rise=3
+meas tran t_out when v(xclock.xfront.op)=v(xclock.xfront.on) rise=3
+meas tran t_sp when v(xclock.xfront.sp)=v(xclock.xfront.sn) rise=3
+meas tran t_far when v(xclock.p16)=v(xclock.n16) rise=3
 let clk_rx_ps = 1e12*(t_out - t_pad)
 let pad_to_sp_ps = 1e12*(t_sp - t_pad)
 let spine_ps = 1e12*(t_far - t_sp)
@@ -72,8 +75,8 @@ let spine_ps = 1e12*(t_far - t_sp)
 * POWER
 let i_clk_rx = @n.xclock.xfront.xrx.xmp1.nsg13_lv_pmos[ids] + @n.xclock.xfront.xrx.xmp2.nsg13_lv_pmos[ids]
 let i_spine_drv = @n.xclock.xfront.xdrv.xmp1.nsg13_lv_pmos[ids] + @n.xclock.xfront.xdrv.xmp2.nsg13_lv_pmos[ids]
-meas tran i_rx_avg avg i_clk_rx from=3n to=8n
-meas tran i_drv_avg avg i_spine_drv from=3n to=8n
+meas tran i_rx_avg avg i_clk_rx from=1.5n to=4n
+meas tran i_drv_avg avg i_spine_drv from=1.5n to=4n
 meas tran vdd_now find v(vdd_clock) at=3n
 let clk_rx_mw = 1000*vdd_now*i_rx_avg
 let spine_drv_mw = 1000*vdd_now*i_drv_avg

@@ -63,8 +63,9 @@ Xbit16 pad16 ck16 ckb16 0 vdd_rx 0 0 0 0 vdd_rx vdd_rx 0 0 0 0 vdd_rx
 set num_threads=1
 
 * CODE STEP
-* alterparam and reset rebuild the circuit and draw the mismatch again from the seed that
-* signoff set. The draw order is unchanged, so both codes see the same sample.
+* Code 2 runs on the circuit as loaded. For code 29, alterparam and reset rebuild the circuit and
+* draw the mismatch again from the seed that signoff set. The draw order is unchanged, so both
+* codes see the same sample.
 let codes = vector(2)
 let codes[0] = 2
 let codes[1] = 29
@@ -73,18 +74,24 @@ let failed = 0
 let which = 0
 repeat 2
   let code = codes[which]
-  alterparam code = $&code
-  reset
-  tran 10p 11.3n
+  if which gt 0
+    alterparam code = $&code
+    reset
+  end
+  * The 20 ps step limit takes about half the transient time of 10 ps and moved the duty by up
+  * to 0.05 %.
+  save v(vdd_rx) v(padp) v(padn) v(ck16)
+  tran 20p 7.35n
 
   * DUTY OVER THREE CYCLES
-  * The cycles start at the rising pad crossing near 6.5 ns, once the supply and bias are
-  * steady. The bit_clkbuf coupling caps are still settling there (about half the error is
-  * left after each cycle at slow), so the settled duty is extrapolated from the three cycles.
+  * The cycles start at the rising pad crossing near 2.7 ns. The bit_clkbuf coupling caps settle
+  * geometrically from there (0.5 to 0.7 of the error is left after each cycle), so the settled
+  * duty is extrapolated from the three cycles. One cycle earlier the approach is not yet
+  * geometric at slow, and sample 2 came out 0.17 % high at code 29.
   meas tran vsup find v(vdd_rx) at=1n > /dev/null
   let vhalf = 0.5*vsup
   let tpad = -1
-  meas tran tpad when v(padp)=v(padn) rise=1 td=6.3n > /dev/null
+  meas tran tpad when v(padp)=v(padn) rise=1 td=2.5n > /dev/null
   let rise = vector(4)
   let fall = vector(3)
   let edge = 0
