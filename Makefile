@@ -42,10 +42,17 @@ plots: lane
 	$(SIGNOFF) sim $(CONFIG) channel --corner typical
 	$(PYTHON) tools/channel_plot.py
 
+# Each run gets its corner's own supply and temperature, because a row's 'at' applies to every
+# corner of its bench (spine_swing_hot_low puts clk_rx at 1.14 V and 105 C).
 review: $(VENV)
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in $(REVIEW_CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    case $$corner in \
+	      typical) at="--at vdd=1.2 --at temp=27" ;; \
+	      slow) at="--at vdd=1.14 --at temp=105" ;; \
+	      fast) at="--at vdd=1.26 --at temp=-20" ;; \
+	    esac; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$at || exit 1; \
 	  done; \
 	done
 

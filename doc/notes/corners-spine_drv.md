@@ -9,8 +9,8 @@ at 1.14 V (fast_hot_low) and 236 mV with ss devices (ss_passives_fast).
 
 | corner | far tap low, mV | far tap high, mV | far swing, mV | run |
 | --- | --- | --- | --- | --- |
-| typical | 37 | 389 | 352 | `signoff sim signoff/slice.toml clk_rx --corner typical` |
-| slow | 36 | 353 | 317 | same, slow |
+| typical | 37 | 389 | 352 | `signoff sim signoff/slice.toml clk_rx --corner typical --at vdd=1.2 --at temp=27` |
+| slow | 36 | 353 | 317 | same, slow (its own 1.14 V and 105 C) |
 | slow_cold | 6 | 375 | 369 | `signoff sim signoff/crossed.toml clk_rx --corner slow_cold` |
 | fast_hot_low | 78 | 338 | 261 | same, fast_hot_low |
 | ss_passives_fast | 49 | 286 | 236 | same, ss_passives_fast |
@@ -18,6 +18,10 @@ at 1.14 V (fast_hot_low) and 236 mV with ss devices (ss_passives_fast).
 The runs used the spine_drv circuit of 18:41 UTC (2026-12-20; the file of 20:09 differs only in a
 comment) and cells/top/clock_path.sp of 19:22, with cells/bit_clkbuf.sp of 19:11, except
 fast_hot_low, which had the bit_clkbuf of 19:55.
+
+Since the row spine_swing_hot_low puts clk_rx at 1.14 V and 105 C, that supply and temperature
+apply at every corner of the bench unless `--at` gives the corner's own, so the typical command
+above carries them (the row did not exist when the figures were made).
 
 ## Cause
 
