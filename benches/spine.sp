@@ -1,6 +1,6 @@
 spine: forwarded clock from the TX clock lanes through the package, receiver, spine and sixteen bit clock buffers
 .include cells/top/tx_clock.sp
-.include cells/top/rx_bit.sp
+.include cells/top/bit_clock_pins.sp
 .include cells/top/bit_load.sp
 
 * SUPPLIES
@@ -100,19 +100,17 @@ Cn15 n15 0 2f
 Cn16 n16 0 2f
 
 * BIT LOADS
-* Taps 1, 8 and 16 carry a whole bit on a quiet pad, with trim code 33 (one LSB off centre) so
-* both samplers stay out of metastability. The other taps carry bit_load. The whole bits stay
-* because bit_load in their place reads dclk 1.4 ps early and the duty 0.2 points low at typical.
-Xbit1 pad1 ck1 ckb1 0 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits
-+ r1_0 r1_1 r1_2 r1_3 r1_4 r1_5 r1_6 r1_7 vdd_bits 0 rx_bit
+* Taps 1, 8 and 16 carry the clock pins of a bit on a quiet pad, with trim code 33 (one LSB off
+* centre) so both samplers stay out of metastability. The other taps carry bit_load, which in
+* their place reads dclk 1.4 ps early and the duty 0.2 points low at typical.
+Xbit1 pad1 ck1 ckb1 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 bit_clock_pins
 Xbit2 ck2 ckb2 0 bit_load
 Xbit3 ck3 ckb3 0 bit_load
 Xbit4 ck4 ckb4 0 bit_load
 Xbit5 ck5 ckb5 0 bit_load
 Xbit6 ck6 ckb6 0 bit_load
 Xbit7 ck7 ckb7 0 bit_load
-Xbit8 pad8 ck8 ckb8 0 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits
-+ r8_0 r8_1 r8_2 r8_3 r8_4 r8_5 r8_6 r8_7 vdd_bits 0 rx_bit
+Xbit8 pad8 ck8 ckb8 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 bit_clock_pins
 Xbit9 ck9 ckb9 0 bit_load
 Xbit10 ck10 ckb10 0 bit_load
 Xbit11 ck11 ckb11 0 bit_load
@@ -120,8 +118,7 @@ Xbit12 ck12 ckb12 0 bit_load
 Xbit13 ck13 ckb13 0 bit_load
 Xbit14 ck14 ckb14 0 bit_load
 Xbit15 ck15 ckb15 0 bit_load
-Xbit16 pad16 ck16 ckb16 0 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits
-+ r16_0 r16_1 r16_2 r16_3 r16_4 r16_5 r16_6 r16_7 vdd_bits 0 rx_bit
+Xbit16 pad16 ck16 ckb16 vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 0 0 0 vdd_bits vdd_bits 0 bit_clock_pins
 
 .option method=gear klu
 

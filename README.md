@@ -112,7 +112,7 @@ Every target that runs the project's Python builds `.venv` first when it is miss
 
 | folder | contents |
 | --- | --- |
-| `cells/` | one block a file; `cells/top/` holds the levels above (tx_lane, tx_clock, rx_bit, clock_front, clock_path, bit_clkbuf_front) |
+| `cells/` | one block a file; `cells/top/` holds the levels above (tx_lane, tx_clock, rx_bit, clock_front, clock_path, bit_clkbuf_front, bit_load, bit_clock_pins) |
 | `benches/` | ngspice decks, the lane bench's entry script, its post-processing and the stimulus generator |
 | `model/` | the Python model and the decks of its block simulations |
 | `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `pending`, and `crossed.toml` for the crossed corners |

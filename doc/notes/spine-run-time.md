@@ -82,13 +82,45 @@ The rows for bit_load, trapezoidal integration and trtol=12 are `signoff sim sig
 spine` runs, and the others ran ngspice by hand on the assembled deck. All are schematic, on a
 machine that carried other simulations.
 
-bit_load is sized for a whole bit's clock pins, but with bit_load in place of the whole bits,
-dclk at taps 1, 8 and 16 read 1.4 to 1.5 ps earlier at typical and the far tap's duty 0.2 points
-lower. The three whole bits therefore stay, and they account for about 40 % of the run. The bench
+bit_load was meant to stand for a whole bit's clock pins, but with bit_load in place of the whole
+bits, dclk at taps 1, 8 and 16 read 1.4 to 1.5 ps earlier at typical and the far tap's duty 0.2
+points lower. The three whole bits then accounted for about 40 % of the run, and the next section
+replaces them with their clock pins instead. The bench
 now only stops at 19 ns instead of 19.4 ns, 0.2 ns after the last edge it reads at fast
 (ckb16's ninth rise). Every figure it prints was unchanged at typical, slow and fast, and the
 runs took 414, 351 and 516 CPU-seconds (`signoff sim`, schematic, with other simulations on
 the machine).
+
+## Clock pins in place of the whole bits
+
+Of a whole bit, ck and ckb reach only the clock inputs of the two samplers and the first inverter
+of each of rx_deser's two shift-clock chains. Taps 1, 8 and 16 now carry bit_clock_pins instead
+of rx_bit. It holds the bit's pad (io_pad, rx_term and the 5 fF pad wire), both rx_sampler at
+trim code 33 with their 3 fF output loads, and the first two inverters of each shift-clock chain
+at the deser's own sizes, written out as transistors. The second stage stays because its gate loads the
+first, whose Miller charge lands on ck. The deser's 17 flops and its later inverters are left
+out, which takes each of these bits from about 430 transistors to 136.
+
+Against the whole-bit runs above (19 ns stop), every figure the bench prints moved by at most
+0.003 ps or 0.003 points:
+
+| corner | largest change in a time | largest change in duty | CPU seconds, whole bits | CPU seconds, clock pins |
+| --- | --- | --- | --- | --- |
+| typical | 0.003 ps (dclk_tap8_ps) | 0.003 points (duty_settle_pct) | 414 | 270 |
+| slow | 0.002 ps (tap_9_ps) | below 0.001 points | 351 | 221 |
+| fast | 0.002 ps (dclk_tap1_ps) | below 0.001 points | 516 | 328 |
+
+Both sets are `signoff sim signoff/slice.toml spine --corner C -j 1` runs, schematic, on the same
+cells, with other simulations on the machine.
+
+The runs above took rx_deser_inv from the deser's file. The subcircuit now writes those four
+inverters out as transistors of the same sizes, so no bench includes a library cell's file
+itself; one spine run at typical on it read every figure as in the table.
+
+Among the single edges that the duty sums are built from, ckfall3 and ckbrise3 at typical moved
+by 0.12 and 0.13 ps. That is where the time steps fall. With the ceiling at 10 ps (ngspice by
+hand on both assembled decks at typical) the two versions agreed within 0.002 ps in every edge
+and crossing the deck measures, and within 0.001 points in duty.
 
 ## Model spine block
 
