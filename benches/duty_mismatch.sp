@@ -1,6 +1,6 @@
 duty_mismatch: sampler clock duty at the far tap with mismatch, deskew codes 2 and 29
 .include cells/top/clock_path.sp
-.include cells/top/rx_bit.sp
+.include cells/top/bit_clock_pins.sp
 .include cells/top/bit_load.sp
 
 .param code=2
@@ -37,8 +37,8 @@ Xclock padp padn vbn k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4 k0 k1 k2 k3 k4
 + ck13 ckb13 ck14 ckb14 ck15 ckb15 ck16 ckb16 vdd_rx vdd_rx 0 clock_path
 
 * BIT LOADS
-* The far tap carries a whole bit on a quiet pad at trim code 33, one LSB off centre, so both
-* samplers stay out of metastability.
+* The far tap carries the clock pins of a bit on a quiet pad at trim code 33, one LSB off
+* centre, so both samplers stay out of metastability.
 Xbit1 ck1 ckb1 0 bit_load
 Xbit2 ck2 ckb2 0 bit_load
 Xbit3 ck3 ckb3 0 bit_load
@@ -54,8 +54,7 @@ Xbit12 ck12 ckb12 0 bit_load
 Xbit13 ck13 ckb13 0 bit_load
 Xbit14 ck14 ckb14 0 bit_load
 Xbit15 ck15 ckb15 0 bit_load
-Xbit16 pad16 ck16 ckb16 0 vdd_rx 0 0 0 0 vdd_rx vdd_rx 0 0 0 0 vdd_rx
-+ r16_0 r16_1 r16_2 r16_3 r16_4 r16_5 r16_6 r16_7 vdd_rx 0 rx_bit
+Xbit16 pad16 ck16 ckb16 vdd_rx 0 0 0 0 vdd_rx vdd_rx 0 0 0 0 vdd_rx vdd_rx 0 bit_clock_pins
 
 .option method=gear klu
 

@@ -122,6 +122,12 @@ by 0.12 and 0.13 ps. That is where the time steps fall. With the ceiling at 10 p
 hand on both assembled decks at typical) the two versions agreed within 0.002 ps in every edge
 and crossing the deck measures, and within 0.001 points in duty.
 
+The duty_mismatch bench's far tap carried a whole bit too and now carries bit_clock_pins. Its
+three mismatch samples at typical read 50.590, 51.055 and 51.825 % against 50.589, 51.055 and
+51.825 % with the whole bit (code 29, the row's figure; code 2 moved by at most 0.0004 points),
+and took 160 CPU-seconds in all against 364 (`signoff sim signoff/slice.toml duty_mismatch
+--corner typical -j 3`, schematic).
+
 ## Model spine block
 
 The model's spine deck ran to 24 ns to read eight cycles after 11.5 ns. It now reads four, so
