@@ -35,8 +35,8 @@ First review
      - blocks model_margin
      - Train on data edges with the clock lane in quadrature, then switch to I; tx_clkgen has a
        matched I/Q mux.
-     - ``tx_clocks`` prints the I-to-Q step error over eight reset phases: at most 0.66, 0.70 and
-       0.24 ps against 312.5 ps (row ``tx_iq_reset``). The model bench that checks the trained
+     - ``tx_clocks`` prints the I-to-Q step error over eight reset phases: at most 0.67, 0.69 and
+       0.25 ps against 312.5 ps (row ``tx_iq_reset``). The model bench that checks the trained
        point is not built.
    * - R3
      - Centring errors were charged once, but the margin is twice the smaller side.
@@ -92,8 +92,9 @@ First review
      - CI time was undercounted.
      - risks the 30-minute aim
      - Lane at most 200 bits a corner, faults on short benches.
-     - ``doc/ci_time.md`` records each bench's time from ``report.json`` of a whole run on this
-       machine's 8 cores. The 2-core run has not been made.
+     - ``doc/ci_time.md`` records each bench's time from a whole run on this machine's 8 cores:
+       104 CPU-minutes on 4ffd312. The fault reruns ``deskew_decode``, an operating-point check of
+       bit_clkbuf's decode, in seconds. The 2-core run has not been made.
 
 Second review
 -------------
@@ -163,8 +164,8 @@ runs of the named bench unless the row names another run.
      - blocks training and model_margin
      - bit_clkbuf lost one CML stage and one inverter, its last CML stage swings 0.45 V, and
        spine_drv's switches shrank (``doc/notes/bit_clkbuf-clock-phase.md``).
-     - The lane bench's model block runs print D_clk(0) at every tap: 232/237/242 ps at taps
-       1/8/16 at typical, 312/316/322 at slow, 174/180/186 at fast. Fast meets its floor;
+     - The lane bench's model block runs print D_clk(0) at every tap: 232/237/243 ps at taps
+       1/8/16 at typical, 312/316/321 at slow, 174/179/186 at fast. Fast meets its floor;
        typical and slow miss after three recorded attempts (``dclk0`` in ``signoff/pending``).
        The model prints each tap's centring code; at slow all sixteen fall below code 0.
    * - L2
@@ -178,7 +179,7 @@ runs of the named bench unless the row names another run.
      - One deskew bus for all sixteen buffers.
      - blocks per-bit training
      - clock_path carries a code per bit; the lane runs taps 16 and 8 on their own codes.
-     - ``lane`` prints code16 and code8: 10 and 10 at typical, 0 and 0 at slow, 20 and 22 at fast
+     - ``lane`` prints code16 and code8: 9 and 10 at typical, 0 and 0 at slow, 20 and 21 at fast
        (the model's centring codes).
    * - L4
      - No idle 0 V data line with the clock running.
@@ -186,26 +187,28 @@ runs of the named bench unless the row names another run.
      - tx_lane has a driver enable (den) apart from its regulator enable (ren); idle tx_drv keeps
        its flying caps charged and its regulator loaded (``doc/notes/tx_drv-idle-resume.md``).
      - ``idle``, rows ``idle_level`` and ``idle_resume``: pad 1 µV while idle, lowest of the
-       first eight bits 100.5, 102.0 and 97.4 % of the settled swing.
+       first eight bits 100.5, 102.1 and 97.4 % of the settled swing.
    * - L5
      - The lane took 40 CPU-minutes a corner and CI 218.
      - risks every landing
      - Fourteen taps carry bit_clkbuf_front, now five transistors, shown equal to whole buffers
        within 0.05 ps and 0.0004 % (``doc/notes/spine-front-load.md``); the lane starts its
-       drivers from idle and runs 95 ns; the sampler bench takes one decision a transient; KLU in
-       the large decks; the model's block runs are cheaper and go two at a time
-       (``doc/notes/lane-run-time.md``, three cuts).
-     - ``doc/ci_time.md``, from the whole sign-off runs. The whole run (191 CPU-minutes on
-       aed0339) and the lane bench at fast (28.8 minutes) still exceed 150 and 25 (``ci-time``
-       and ``lane-run-time`` in ``signoff/pending``).
+       drivers from idle and runs its deck twice side by side, 56 ns each, on the two halves of the
+       PRBS7 period; KLU in the large decks; the model's block runs go two at a time; the spine and
+       duty_mismatch benches carry a bit's clock pins in place of whole bits; the sampler's row runs
+       skip the characterisation that only the model reads; shorter settled reads in tx_clocks,
+       idle, clk_rx and duty_mismatch (``doc/notes/lane-run-time.md``, four cuts).
+     - ``doc/ci_time.md``: the whole run on 4ffd312 took 104 CPU-minutes and 16.6 minutes on 8
+       cores, the lane bench at fast 15.8 minutes. An earlier run on 7b00f20, beside other
+       simulations on the machine, took 149 CPU-minutes.
    * - L6
      - Deskew range and steps read at ck's crossing, not at the aperture.
      - risks deskew_range and deskew_step
      - The deskew bench bisects the aperture at six codes and reads range and steps from the
        table to the aperture (``doc/notes/bit_clkbuf-aperture-table.md``). The old code-31
        aperture at slow came from an unsettled first cycle of the old bench.
-     - ``deskew``: range 218.6, 241.8 and 191.2 ps; steps 6.41 to 7.96, 6.68 to 9.53 and 4.72
-       to 6.97 ps.
+     - ``deskew``: range 218.6, 241.8 and 191.2 ps; steps 6.42 to 7.97, 6.68 to 9.53 and 4.70
+       to 6.96 ps.
    * - L7
      - Spine duty from one cycle, ck only, code 0 only.
      - risks duty_far
@@ -228,7 +231,7 @@ runs of the named bench unless the row names another run.
      - A two-flop synchroniser releases reset on a falling edge of ck, and each latch half's
        keeper takes the other half's output (``doc/notes/tx_clkgen-reset-release.md``).
      - ``tx_clocks``, rows ``tx_reset_order``, ``tx_iq_reset`` and ``tx_first_phase``: no order
-       error over eight release phases, I-to-Q error at most 0.66, 0.70 and 0.24 ps.
+       error over eight release phases, I-to-Q error at most 0.67, 0.69 and 0.25 ps.
    * - L10
      - Energy 10.6 pJ/bit against the stretch 6.
      - stretch row

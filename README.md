@@ -22,8 +22,8 @@ hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors
 
 ## Results
 
-Figures are from the whole sign-off runs on commits b618aa3 and aed0339 (`bash .ci/run` in a fresh
-clone with an empty HOME, verdict SIGNOFF OPEN), which gave the same figures, on the schematic netlists, with estimated wire loads and the
+Figures are from the whole sign-off run on commit 4ffd312 (`bash .ci/run` in a fresh clone with an
+empty HOME, verdict SIGNOFF OPEN), on the schematic netlists, with estimated wire loads and the
 kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
 is given.
@@ -33,35 +33,36 @@ is given.
 | lane_errors | 0 | bits | 0 | 0 | 0 | lane |
 | lane_bits | >= 127 | bits | 128 | 128 | 128 | lane |
 | eye_height | >= 70 | mV | 132.0 | 134.0 | 128.2 | lane |
-| eye_width | >= 0.55 | UI | 0.928 | 0.912 | 0.934 | lane |
+| eye_width | >= 0.55 | UI | 0.930 | 0.912 | 0.934 | lane |
 | model_height | <= 20 | % | 0.5 | 2.0 | 0.1 | lane (model against lane) |
-| model_width | <= 20 | % | 0.5 | 0.9 | 1.2 | lane (model against lane) |
+| model_width | <= 20 | % | 0.3 | 0.7 | 1.0 | lane (model against lane) |
 | clock_spread | <= 25 | ps | 13.9 | 19.1 | 16.7 | spine |
 | duty_far | 47..53 | % | 50.76 | 51.18 | 50.72 | spine |
 | deskew_range | >= 100 | ps | 218.6 | 241.8 | 191.2 | deskew |
-| deskew_step | <= 10 | ps | 7.96 | 9.53 | 6.97 | deskew |
-| deskew_monotonic | >= 0 | ps | 6.41 | 6.68 | 4.72 | deskew |
+| deskew_step | <= 10 | ps | 7.97 | 9.53 | 6.96 | deskew |
+| deskew_monotonic | >= 0 | ps | 6.42 | 6.68 | 4.70 | deskew |
+| deskew_decode | 0 | gates | 0 | 0 | 0 | deskew_decode |
 | deskew_duty | 47..53 | % | 50.86 | 51.41 | 51.06 | deskew |
 | sampler_offset | <= 10 | mV | 1.09 | 1.41 | 1.41 | sampler, worst of 20 samples |
 | tx_reset_order | 0 | releases | 0 | 0 | 0 | tx_clocks |
-| tx_iq_reset | <= 5 | ps | 0.66 | 0.70 | 0.24 | tx_clocks |
+| tx_iq_reset | <= 5 | ps | 0.67 | 0.69 | 0.25 | tx_clocks |
 | tx_first_phase | >= 560 | ps | 627.5 | 631.7 | 626.7 | tx_clocks |
 | idle_level | <= 5 | mV | 0.001 | 0.001 | 0.001 | idle |
-| idle_resume | >= 90 | % | 100.5 | 102.0 | 97.4 | idle |
-| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 51.84 | | | duty_mismatch |
-| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 15.07, missed, pending | | deskew |
-| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 260.6, missed, pending | clk_rx |
+| idle_resume | >= 90 | % | 100.5 | 102.1 | 97.4 | idle |
+| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 51.83 | | | duty_mismatch |
+| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 15.06, missed, pending | | deskew |
+| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 260.4, missed, pending | clk_rx |
 | energy | <= 6 (stretch) | pJ/bit | 10.8 |  |  | lane |
 
 The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
 two neighbours at full strength, the samplers and rx_deser, with the whole forwarded-clock path
-in front of the victim's bit clock buffer. It runs 95 ns, of which 128 bits are compared after
-the pipeline has filled. That is a short run: it shows no low error rate, and ngspice adds no
-device noise in a transient.
+in front of the victim's bit clock buffer. The deck runs twice side by side, 56 ns each, on the two
+halves of the PRBS7 period, and each run compares 64 bits after the pipeline has filled. That is a
+short run: it shows no low error rate, and ngspice adds no device noise in a transient.
 
 Every other row of the specification (the model's margin, IBIS, the logic and its flow) is not
 built yet and stands in `signoff/pending`, as do the plan figures that are missed. D_clk(0), from
-the RX clock pad to the sampler aperture at deskew code 0, is about 242 ps at typical and 322 ps at
+the RX clock pad to the sampler aperture at deskew code 0, is about 243 ps at typical and 321 ps at
 slow against 200 ± 10 ps and at most 270 ps. At slow every bit's centring code then falls below
 code 0, so the lane runs at code 0 there and samples late. The crossed-corner runs, which the
 locked corners do not cover, are in `doc/corners.md`.
@@ -101,7 +102,7 @@ and fast corners and holds each figure to the specification. Only a run whose la
 | command | what it does |
 | --- | --- |
 | `bash .ci/run` | installs what the project uses, then runs `make check` |
-| `make check` | regenerates the test inputs, runs the unit tests, runs `signoff run signoff/slice.toml` whole and prints `signoff/pending` |
+| `make check` | runs the unit tests, runs `signoff run signoff/slice.toml` whole and prints `signoff/pending` |
 | `make lane` | runs the lane bench (block simulations, model, transistor lane) at the typical corner and draws its eye into `doc/plots/eye_typical.png` |
 | `make review` | runs the block and design-review benches at every corner |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `signoff/crossed.toml`, outside CI |
@@ -113,9 +114,9 @@ Every target that runs the project's Python builds `.venv` first when it is miss
 | folder | contents |
 | --- | --- |
 | `cells/` | one block a file; `cells/top/` holds the levels above (tx_lane, tx_clock, rx_bit, clock_front, clock_path, bit_clkbuf_front, bit_load, bit_clock_pins) |
-| `benches/` | ngspice decks, the lane bench's entry script, its post-processing and the stimulus generator |
+| `benches/` | ngspice decks, the lane bench's entry script, its post-processing and the stimulus generator, which writes each lane run's stimulus into its folder |
 | `model/` | the Python model and the decks of its block simulations |
 | `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `pending`, and `crossed.toml` for the crossed corners |
 | `doc/` | design review table, crossed corners, CI time, design notes and plots |
-| `tests/` | unit tests of the measurement code and the model; `tests/cases/` holds generated stimulus, `tests/faults/` the planted faults |
-| `tools/` | plot scripts |
+| `tests/` | unit tests of the measurement code and the model; `tests/faults/` holds the planted faults |
+| `tools/` | plot scripts and the CI time table |

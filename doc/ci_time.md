@@ -1,54 +1,49 @@
 # CI time
 
-The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit aed0339, on this
-machine's 8 cores with nothing else running) took 35.2 minutes of wall time and 191.1
+The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit 4ffd312, on this
+machine's 8 cores with nothing else running) took 16.6 minutes of wall time and 103.8
 CPU-minutes (user and system time of the whole process tree, from `/usr/bin/time`). Its verdict
-was SIGNOFF OPEN, and the fault check caught its fault. The table comes from `tools/ci_time.py`
-on that run's folder. report.json gives only the wall time of each check, so each run's time is
-taken from its own files, from the command line that signoff writes when it starts a deck or a
-command bench to the newest file of the run. For a deck run that is wall time, which equals its
-CPU time only while every run has a core to itself. The lane bench prints the CPU seconds of each
-of its ngspice runs, and its CPU column sums them.
+was SIGNOFF OPEN, and the fault check caught its fault in 3 s. The table comes from
+`tools/ci_time.py` on that run's folder. report.json gives only the wall time of each check, so
+each run's time is taken from its own files, from the command line that signoff writes when it
+starts a deck or a command bench to the newest file of the run. For a deck run that is wall time,
+which equals its CPU time only while every run has a core to itself. The lane bench prints the
+CPU seconds of each of its ngspice runs, and its CPU column sums them.
 
 | bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes |
 | --- | --- | --- | --- | --- |
-| clk_rx | 1 | 3.6 | 3.6 | 3.6 (fast, 105 °C, 1.14 V) |
-| deskew | 4 | 26.2 | 26.2 | 7.9 (typical) |
-| duty_mismatch | 3 | 10.4 | 10.4 | 3.6 (typical, sample 1) |
-| idle | 3 | 8.1 | 8.1 | 2.9 (fast) |
-| lane | 3 | 73.9 | 78.2 | 28.8 (fast) |
-| sampler | 60 | 18.5 | 18.5 | 0.4 (fast, sample 10) |
-| spine | 3 | 29.4 | 29.4 | 11.1 (fast) |
-| tx_clocks | 3 | 8.9 | 8.9 | 3.2 (fast) |
-| all | 80 | 179.0 | 183.3 | |
+| clk_rx | 1 | 1.0 | 1.0 | 1.0 (fast, 105 °C, 1.14 V) |
+| deskew | 4 | 14.0 | 14.0 | 3.8 (fast) |
+| deskew_decode | 3 | 0.0 | 0.0 | 0.0 (typical) |
+| duty_mismatch | 3 | 3.3 | 3.3 | 1.1 (typical, sample 2) |
+| idle | 3 | 4.4 | 4.4 | 1.7 (fast) |
+| lane | 3 | 41.5 | 66.0 | 15.8 (fast) |
+| sampler | 60 | 5.6 | 5.6 | 0.2 (fast, sample 10) |
+| spine | 3 | 14.0 | 14.0 | 5.3 (fast) |
+| tx_clocks | 3 | 5.9 | 5.9 | 2.0 (fast) |
+| all | 83 | 89.8 | 114.2 | |
 
-The run on e88cc40, whose only change since aed0339 is documentation and the docstring of
-`tools/ci_time.py`, gave the same figures, verdict SIGNOFF OPEN and the fault caught.
+The table's sum exceeds the measured total because the lane bench runs two ngspice at once and
+its deck runs' wall time stands in for their CPU time. The spec check took 15.8 minutes of wall
+time.
 
-The fault check reran the deskew bench at the three corners on the patched copy in 323 s of wall
-time. The spec check took 28.8 minutes of wall time.
-
-| run | commit | checks at a time | CPU-minutes | wall minutes | lane at fast, minutes |
-| --- | --- | --- | --- | --- | --- |
-| before the third cut | a286aac | 8 | 211 | 42.9 | 37.2 |
-| KLU in every deck | a47545b | 8 | 199 | 35.7 | 29.2 |
-| KLU in the large decks | b618aa3 | 4 | 195 | 51.0 | 28.3 |
-| final | aed0339 | 8 | 191.1 | 35.2 | 28.8 |
-| final, repeated | e88cc40 | 8 | 192.7 | 36.1 | 29.2 |
+| run | commit | CPU-minutes | wall minutes | lane at fast, minutes |
+| --- | --- | --- | --- | --- |
+| before the third cut | a286aac | 211 | 42.9 | 37.2 |
+| third cut | aed0339 | 191.1 | 35.2 | 28.8 |
+| lane in two halves, cheaper deskew search, sampler rows and short benches | 7b00f20 | 149.1 | 24.0 | 23.2 |
+| clock pins in the spine and duty_mismatch benches | 4ffd312 | 103.8 | 16.6 | 15.8 |
 
 We note the following:
 
-- The whole run is over the 150 CPU-minutes it must fit, and the lane bench at fast is over the
-  25 minutes of the longest run. Both stand in `signoff/pending` (ci-time, lane-run-time), and
-  the three cuts are in `doc/notes/lane-run-time.md`.
-- The lane bench is 78 of the 183 minutes in the table. Its lane deck alone took 1,077, 880 and
-  1,310 CPU-seconds at typical, slow and fast, and its block runs 4 to 5 CPU-minutes a corner.
-  While its block runs go two at a time, up to fourteen simulations share the eight cores, which
-  stretches the wall time of the deck runs beside them (deskew at typical 7.9 minutes here
-  against 4.4 by hand with one other simulation).
-- The machine's speed drifts between runs. Decks that did not change took 11 to 20 % longer in
-  the run of b618aa3 than in that of a286aac, and the lane deck at fast took 1,400 CPU-seconds in
-  the runs of a47545b and b618aa3 against 1,310 in the final one.
-- The run on 2 cores has not been made. At 191 CPU-minutes it would take about 100 minutes there.
+- The run on 7b00f20 was made while two other simulations (a spine bench and a duty_mismatch
+  bench with three samples) ran beside it, so its figures are high. The lane's block runs took
+  219 to 229 CPU-seconds for the deskew block there against 144 to 148 on 4ffd312, with the same
+  deck. This machine's speed drifts between runs by 10 to 35 %.
+- The lane bench is 66 of the 104 minutes. Its two deck runs took 495 + 498, 423 + 406 and
+  623 + 620 CPU-seconds at typical, slow and fast, and its block runs 4 to 5 CPU-minutes a corner.
+- The run on 2 cores has not been made. At 104 CPU-minutes it would take about 55 minutes there
+  if its checks kept both cores busy. The lane bench at fast, whose block runs go two at a time
+  and whose two deck runs go side by side, would take about 13 minutes with both cores to itself.
 - The block and review benches (`make review`) and the crossed corners (`make crossed`) are not
   part of CI.

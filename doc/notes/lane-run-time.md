@@ -172,3 +172,20 @@ The first attempt ended with a neighbour pad at 6 V near the end of the run. Its
 held only as many words as the run needed, and a B source's pwl() carries its last segment on
 past its last point. That segment was a 60 ps edge wherever the last change of a pattern fell,
 so lane_words.py now closes every pattern with a point at the end of its last period.
+
+## Where the fourth cut left it
+
+The whole CI on 4ffd312 took 103.8 CPU-minutes and 16.6 minutes of wall time on 8 cores, and the
+lane bench 15.8 minutes at fast (doc/ci_time.md). Besides the two halves, the other benches got
+cheaper without moving their figures beyond a few hundredths of a picosecond or a tenth of a
+point: the deskew bench finds each aperture cell in 22 to 32 runs instead of 54
+(doc/notes/deskew-run-time.md); the fault aims at deskew_decode, an operating-point check of
+bit_clkbuf's decode, instead of rerunning the deskew sweep at three corners; the sampler's row
+runs leave out the characterisation that only the model reads (doc/notes/rx_sampler-bench-cost.md);
+the spine and duty_mismatch benches carry a bit's clock pins instead of whole bits
+(doc/notes/spine-run-time.md); and tx_clocks, idle, clk_rx and duty_mismatch read settled cycles
+from shorter runs. The model's deskew block costs a little more than before, because its old
+four-cycle table missed the bench's by up to 6.5 ps at slow.
+
+The lane bench is now about two thirds of the whole run, and the next issue adds the model bench
+at every corner and a 2.0 Gb/s lane at typical, each with its own block runs.
