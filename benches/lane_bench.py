@@ -20,7 +20,7 @@ from model.eye import STEP, crosstalk, waveform  # noqa: E402
 from model.ngspice import SimulationError, Setup, read_wrdata, simulate  # noqa: E402
 
 LANE_DECK = ROOT / "benches" / "lane.sp"
-LANE_WORDS = 12  # each half's deck runs 56 ns, 52 ns of words from tword
+LANE_WORDS = 12  # 60 ns of words from tword, past the end of each 56 ns run
 VICTIM_TAP, DIVIDER_TAP = 16, 8
 NEIGHBOURS = ("aggressor1", "aggressor3")  # first and third line of pkg_trace
 STARTED = 2e-9  # after the data driver's enable, its flying caps run at full swing

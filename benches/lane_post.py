@@ -123,10 +123,9 @@ def figures(folder):
               "victim_swing_mv": float(np.mean([half["victim"] for half in halves])) * 1e3,
               "aggressor_swing_mv": min(half["aggressor"] for half in halves) * 1e3}
     if found["centre"] is not None:
-        for name in ("rising", "falling"):
-            edges = np.concatenate([half[name] for half in halves])
-            offset = phase_offset(edges, values["tword"], found["centre"], UNIT)
-            result[f"ck_{'even' if name == 'rising' else 'odd'}_offset_ps"] = offset * 1e12
+        for name, edge in (("even", "rising"), ("odd", "falling")):
+            edges = np.concatenate([half[edge] for half in halves])
+            result[f"ck_{name}_offset_ps"] = phase_offset(edges, values["tword"], found["centre"], UNIT) * 1e12
     return result
 
 
