@@ -23,6 +23,9 @@ CPU seconds of each of its ngspice runs, and its CPU column sums them.
 | tx_clocks | 3 | 5.9 | 5.9 | 2.0 (fast) |
 | all | 83 | 89.8 | 114.2 | |
 
+The run on c9f0fd3, whose changes since 4ffd312 are documentation, pending and the eye plot, gave
+the same figures, verdict SIGNOFF OPEN and the fault caught.
+
 The table's sum exceeds the measured total because the lane bench runs two ngspice at once and
 its deck runs' wall time stands in for their CPU time. The spec check took 15.8 minutes of wall
 time.
@@ -33,6 +36,7 @@ time.
 | third cut | aed0339 | 191.1 | 35.2 | 28.8 |
 | lane in two halves, cheaper deskew search, sampler rows and short benches | 7b00f20 | 149.1 | 24.0 | 23.2 |
 | clock pins in the spine and duty_mismatch benches | 4ffd312 | 103.8 | 16.6 | 15.8 |
+| the same code, after the docs | c9f0fd3 | 104.2 | 16.4 | 15.7 |
 
 We note the following:
 
