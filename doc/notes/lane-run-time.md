@@ -176,7 +176,8 @@ so lane_words.py now closes every pattern with a point at the end of its last pe
 ## Where the fourth cut left it
 
 The whole CI on 4ffd312 took 103.8 CPU-minutes and 16.6 minutes of wall time on 8 cores, and the
-lane bench 15.8 minutes at fast (doc/ci_time.md). Besides the two halves, the other benches got
+lane bench 15.8 minutes at fast (doc/ci_time.md). The same code took 135.5 CPU-minutes and 20.5
+minutes at fast in a later run, when every simulation on the machine ran about 30 % slower. Besides the two halves, the other benches got
 cheaper without moving their figures beyond a few hundredths of a picosecond or a tenth of a
 point: the deskew bench finds each aperture cell in 22 to 32 runs instead of 54
 (doc/notes/deskew-run-time.md); the fault aims at deskew_decode, an operating-point check of
