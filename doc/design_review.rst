@@ -93,7 +93,7 @@ First review
      - risks the 30-minute aim
      - Lane at most 200 bits a corner, faults on short benches.
      - ``doc/ci_time.md`` records each bench's time from a whole run on this machine's 8 cores:
-       104 to 136 CPU-minutes on the same code (4ffd312 and after). The fault reruns ``deskew_decode``, an operating-point check of
+       104 to 140 CPU-minutes on the same code (4ffd312 and after). The fault reruns ``deskew_decode``, an operating-point check of
        bit_clkbuf's decode, in seconds. The 2-core run has not been made.
 
 Second review
@@ -198,9 +198,9 @@ runs of the named bench unless the row names another run.
        duty_mismatch benches carry a bit's clock pins in place of whole bits; the sampler's row runs
        skip the characterisation that only the model reads; shorter settled reads in tx_clocks,
        idle, clk_rx and duty_mismatch (``doc/notes/lane-run-time.md``, four cuts).
-     - ``doc/ci_time.md``: three whole runs of the same code (4ffd312 and two docs commits after it)
-       took 103.8 to 135.5 CPU-minutes and 16.4 to 21.2 minutes on 8 cores, the lane bench at fast
-       15.7 to 20.5 minutes, as this machine's speed drifted. An earlier run on 7b00f20, beside
+     - ``doc/ci_time.md``: four whole runs of the same code (4ffd312 and three docs commits after
+       it) took 103.8 to 139.8 CPU-minutes and 16.4 to 21.9 minutes on 8 cores, the lane bench at
+       fast 15.7 to 20.9 minutes, as this machine's speed drifted. An earlier run on 7b00f20, beside
        other simulations, took 149 CPU-minutes.
    * - L6
      - Deskew range and steps read at ck's crossing, not at the aperture.

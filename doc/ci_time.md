@@ -23,9 +23,9 @@ CPU seconds of each of its ngspice runs, and its CPU column sums them.
 | tx_clocks | 3 | 5.9 | 5.9 | 2.0 (fast) |
 | all | 83 | 89.8 | 114.2 | |
 
-The runs on c9f0fd3 and 528d611, whose changes since 4ffd312 are documentation, pending, the eye
-plot and a renamed loop in lane_post.py, gave the same figures, verdict SIGNOFF OPEN and the fault
-caught. The last of them took 135.5 CPU-minutes and 21.2 minutes of wall time, with the lane
+The runs on c9f0fd3, 528d611 and 300b5f3, whose changes since 4ffd312 are documentation,
+pending, the eye plot and a renamed loop in lane_post.py, gave the same figures, verdict SIGNOFF
+OPEN and the fault caught. The last of them took 135.5 CPU-minutes and 21.2 minutes of wall time, with the lane
 bench at fast 20.5 minutes, on the same code and with nothing else running: every run of it took
 about 30 % longer (the lane deck at fast 793 + 793 CPU-seconds against 623 + 620).
 
@@ -41,14 +41,15 @@ time.
 | clock pins in the spine and duty_mismatch benches | 4ffd312 | 103.8 | 16.6 | 15.8 |
 | the same code, after the docs | c9f0fd3 | 104.2 | 16.4 | 15.7 |
 | the same code, final docs and pending | 528d611 | 135.5 | 21.2 | 20.5 |
+| the same code, CI time docs | 300b5f3 | 139.8 | 21.9 | 20.9 |
 
 We note the following:
 
 - The run on 7b00f20 was made while two other simulations (a spine bench and a duty_mismatch
   bench with three samples) ran beside it, so its figures are high. The lane's block runs took
   219 to 229 CPU-seconds for the deskew block there against 144 to 148 on 4ffd312, with the same
-  deck. This machine's speed drifts between runs by 10 to 35 %, and the whole run on the same code
-  took from 103.8 to 135.5 CPU-minutes, so its margin under 150 is between 10 and 30 %.
+  deck. This machine's speed drifts between runs by 10 to 35 %, and four whole runs of the same
+  code took from 103.8 to 139.8 CPU-minutes, so its margin under 150 is between 7 and 30 %.
 - The lane bench is 66 of the 104 minutes. Its two deck runs took 495 + 498, 423 + 406 and
   623 + 620 CPU-seconds at typical, slow and fast, and its block runs 4 to 5 CPU-minutes a corner.
 - The run on 2 cores has not been made. At 104 CPU-minutes it would take about 55 minutes there
