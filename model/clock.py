@@ -112,41 +112,18 @@ def spine_arrivals(waves, vdd, data_edge):
 
 # DESKEW
 
-SWEEP_START, HOLD, HELD = 1.025e-9, 11.25e-9, 9  # as in the deskew deck: start, hold and cycles a code
+def simulate_deskew(setup):
+    """The deskew bench itself, whose table to the aperture the deskew rows judge."""
+    run = simulate("deskew", ROOT / "benches" / "deskew.sp", setup)
+    names = [f"aperture_ps_{code}" for code in range(CODES)] + ["aperture_offset_0_ps"]
+    return deskew_of(run.values(names)), run
 
 
-def simulate_deskew(setup, vdd):
-    run = simulate("deskew", DECKS / "deskew.sp", setup)
-    waves = run.waves("deskew_wave.txt", ["time", "v(ip)", "v(an)", "v(ck)"])
-    probes = (0, 15, 16, 23, 24, 31)
-    values = run.values([f"aperture_offset_{code}" for code in probes])  # ps
-    offsets = {code: values[f"aperture_offset_{code}"] * 1e-12 for code in probes}
-    first, last = offsets.pop(0), offsets.pop(CODES - 1)
-    return deskew_table(waves, vdd, first, last, offsets), run
-
-
-def deskew_table(waves, vdd, offset_first, offset_last, between=None):
-    """Delay from the last rising input crossing of each code to ck's next rising crossing, plus
-    the ck-to-aperture offset, which is taken linear in code between the codes where it was found:
-    the ends and any in between (code to offset)."""
-    time = waves["time"]
-    inputs = crossings(time, waves["v(ip)"] - waves["v(an)"])
-    clocks = crossings(time, waves["v(ck)"], vdd / 2)
-    delay = []
-    for code in range(CODES):
-        start = SWEEP_START + code * HOLD
-        inside = inputs[(inputs > start) & (inputs < start + HOLD)]
-        if len(inside) != HELD:
-            raise SimulationError(f"deskew code {code}: {len(inside)} rising input crossings, {HELD} expected")
-        later = clocks[(clocks > inside[-1]) & (clocks < start + HOLD)]
-        if len(later) == 0:
-            raise SimulationError(f"deskew code {code}: ck does not follow the input within the code's hold")
-        delay.append(later[0] - inside[-1])
-    delay = np.array(delay)
-    found = {0: offset_first, CODES - 1: offset_last, **(between or {})}
-    codes = sorted(found)
-    aperture = delay + np.interp(np.arange(CODES), codes, [found[code] for code in codes])
-    return Deskew(aperture, float(delay[0]))
+def deskew_of(values):
+    """The table from the bench's printed figures (ps): the input crossing to ck at code 0 is the
+    aperture at code 0 less its own ck-to-aperture offset."""
+    aperture = np.array([values[f"aperture_ps_{code}"] for code in range(CODES)]) * 1e-12
+    return Deskew(aperture, float(aperture[0] - values["aperture_offset_0_ps"] * 1e-12))
 
 
 # SAMPLER

@@ -28,7 +28,7 @@ def simulate_blocks(setup, vdd):
     """The block runs go two side by side, one single-threaded ngspice each, so that the lane waits
     for about the longest of them rather than their sum without crowding the other checks."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        deskew = pool.submit(clock.simulate_deskew, setup, vdd)  # the longest first
+        deskew = pool.submit(clock.simulate_deskew, setup)  # the longest first
         pulse = pool.submit(channel.simulate_channel, setup, vdd)
         spine = pool.submit(clock.run_spine, setup)
         trim = pool.submit(clock.simulate_sampler, setup)

@@ -277,22 +277,14 @@ def test_spine_arrivals_read_every_delay():
     assert later.pad == pytest.approx(pad + clock.PERIOD, abs=0.1e-12)
 
 
-def test_deskew_table_reads_the_last_cycle_of_each_code():
-    time = np.arange(0, clock.SWEEP_START + 32 * clock.HOLD + clock.PERIOD, STEP)
-    value = np.sin(2 * np.pi * (time - 0.225e-9) / clock.PERIOD)
-    delays = 230e-12 + 7.5e-12 * np.arange(32)
-    ck = np.zeros(len(time))
-    for code, delay in enumerate(delays):
-        start = clock.SWEEP_START + code * clock.HOLD
-        inside = (time >= start) & (time < start + clock.HOLD)
-        settle = np.where(time[inside] < start + 2 * clock.PERIOD, 20e-12, 0.0)  # earlier cycles are off
-        ck[inside] = square(time[inside], 0.225e-9 + delay + settle, clock.PERIOD, 0.5, 1.2)
-    waves = {"time": time, "v(ip)": value / 2, "v(an)": -value / 2, "v(ck)": ck}
-    table = clock.deskew_table(waves, 1.2, 16e-12, -20e-12)
-    assert table.clock == pytest.approx(delays[0], abs=1.5e-12)
-    assert table.aperture[0] == pytest.approx(delays[0] + 16e-12, abs=1.5e-12)
-    assert table.aperture[31] == pytest.approx(delays[31] - 20e-12, abs=1.5e-12)
-    assert table.aperture[16] == pytest.approx(delays[16] + 16e-12 - 36e-12 * 16 / 31, abs=1.5e-12)
+def test_deskew_table_comes_from_the_bench_figures():
+    apertures = 250e-12 + 7.5e-12 * np.arange(32)
+    values = {f"aperture_ps_{code}": value * 1e12 for code, value in enumerate(apertures)}
+    table = clock.deskew_of(values | {"aperture_offset_0_ps": 20.0})
+    assert table.aperture == pytest.approx(apertures, abs=1e-15)
+    assert table.clock == pytest.approx(230e-12, abs=1e-15)
+    with pytest.raises(KeyError):
+        clock.deskew_of(values)
 
 
 # LANE COMPARISON

@@ -79,3 +79,9 @@ The new deck was run through the model with the header and cells of each corner'
 
 The differences stay within the 0.1 ps to which the bench's measurements round the delays late
 in the sweep.
+
+The model's deck had by then become the bench less its duty readings, about a hundred lines
+written twice that had to stay alike. The model now runs benches/deskew.sp itself, as it runs
+the sampler bench, and reads the bench's own aperture_ps_N and aperture_offset_0_ps, so the lane's
+codes come from the table that the deskew rows judge at the same corner. The duty readings add
+only measurements to the same sweep.

@@ -21,7 +21,7 @@ meant to stay near 8 CPU-minutes a corner. Two of them started far above that.
   model turns it into a time response by inverse transform, since the trace, pads and
   terminations are linear at these swings. The ac response of one neighbour bit agrees with
   the transient one of the first deck within 0.3 mV at its peaks (2.4 to 2.9 mV at typical).
-- The model has its own deskew deck (model/decks/deskew.sp). It holds each code for five
+- The model had its own deskew deck (model/decks/deskew.sp). It held each code for five
   cycles instead of ten and reads the last. A first version held three cycles and read 4.6 ps
   short of the sign-off bench at code 16 and 5.4 ps short at code 24 (typical). The first cycle
   after those major carries is about 30 ps off, and the error fades over a few nanoseconds, as
@@ -34,3 +34,8 @@ meant to stay near 8 CPU-minutes a corner. Two of them started far above that.
 In the lane bench's run at typical (schematic) the four block runs took 188 CPU-seconds (pulse),
 85 (spine), 215 (deskew) and 17 (sampler bench), 8.4 CPU-minutes in all, on a machine that was
 running other simulations at the time. At slow the model's own run took 178, 100, 216 and 16.
+
+The short deskew deck later proved up to 6.5 ps off the bench at slow after the carry into code 24
+(doc/notes/deskew-run-time.md). Once the bench's own aperture search got cheaper, the model's
+deck copied the bench's sweep and search, and then gave way to the bench itself: the model runs
+benches/deskew.sp, about 4 CPU-minutes a corner.

@@ -11,7 +11,7 @@ nothing of the logic.
 |---|---|---|
 | model/decks/pulse.sp | tx_vreg and tx_drv (leaving idle before the first edge) from bench de, do, ck and ckb sources through 50 ohm, io_pad, pkg_trace, io_pad, rx_term and two rx_sampler instances at rest; neighbours as 50 ohm sources with io_pad | an isolated 1 and an isolated 0 in an even and an odd slot; the 0 and 1 levels; vs; the TX pad crossing; the coupling from each neighbour (ac) |
 | model/decks/spine.sp | two tx_drv clock lanes (leaving idle at 1.5 ns) from bench cf and cfb, pkg_trace, the clock front, bit_clkbuf_front at taps 1 to 15, a whole bit_clkbuf and bit_load at tap 16, read over four cycles after 11.5 ns | crossing at the clock pads and at all sixteen taps; tap 16 to ck at code 0; ck to ckb; duty of ck |
-| model/decks/deskew.sp | bit_clkbuf with both samplers and 20 fF of deser load, the deskew bench's own sweep (nine cycles a code) and aperture search | delay from the input crossing to ck for each code; ck to the aperture at codes 0, 15, 16, 23, 24 and 31 |
+| benches/deskew.sp | the deskew bench: bit_clkbuf with both samplers and 20 fF of deser load, 32 codes of nine cycles each, aperture search at codes 0, 15, 16, 23, 24 and 31 | the table from the input crossing to the aperture at every code; ck to the aperture at code 0 |
 | benches/sampler.sp | one rx_sampler, trim search and input bisection | nominal trim code, LSB, both ends of the trim range, decision time |
 
 Times in the pulse and spine decks share one axis. The data driver's ck and the clock lanes' cf
@@ -94,8 +94,8 @@ and 0 (slow) and 20 and 22 (fast). D_clk(0) at taps 1, 8 and 16 read 232/237/242
 were within 2.0 % and 1.2 % of the lane's at every corner.
 
 The model's old four-cycle deskew table missed the deskew bench's by up to 6.5 ps at slow after
-the carry into code 24 (doc/notes/deskew-run-time.md), so its deck now runs the bench's own sweep
-and aperture search. In the whole CI run on 4ffd312 (schematic) the lane ran at codes 9 and 10
+the carry into code 24 (doc/notes/deskew-run-time.md), so the model now runs the deskew bench
+itself and reads its table. In the whole CI run on 4ffd312 (schematic) the lane ran at codes 9 and 10
 (typical), 0 and 0 (slow) and 20 and 21 (fast), D_clk(0) at taps 1, 8 and 16 read 232/237/243,
 312/316/321 and 174/179/186 ps, margin_ideal_ui 0.800, 0.724 and 0.813, and the model's eye
 height and width were within 2.1 % and 1.1 % of the lane's at every corner.
