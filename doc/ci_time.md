@@ -25,7 +25,8 @@ CPU seconds of each of its ngspice runs, and its CPU column sums them.
 
 The runs on c9f0fd3, 528d611 and 300b5f3, whose changes since 4ffd312 are documentation,
 pending, the eye plot and a renamed loop in lane_post.py, gave the same figures, verdict SIGNOFF
-OPEN and the fault caught. The last of them took 135.5 CPU-minutes and 21.2 minutes of wall time, with the lane
+OPEN and the fault caught. On c3c9713 the model takes its deskew table from benches/deskew.sp instead of its own copy
+of that deck, and the run gave the same figures again. The run on 528d611 took 135.5 CPU-minutes and 21.2 minutes of wall time, with the lane
 bench at fast 20.5 minutes, on the same code and with nothing else running: every run of it took
 about 30 % longer (the lane deck at fast 793 + 793 CPU-seconds against 623 + 620).
 
@@ -42,6 +43,7 @@ time.
 | the same code, after the docs | c9f0fd3 | 104.2 | 16.4 | 15.7 |
 | the same code, final docs and pending | 528d611 | 135.5 | 21.2 | 20.5 |
 | the same code, CI time docs | 300b5f3 | 139.8 | 21.9 | 20.9 |
+| the model reads the deskew bench itself | c3c9713 | 106.1 | 16.5 | 15.7 |
 
 We note the following:
 
