@@ -25,9 +25,9 @@ CPU seconds of each of its ngspice runs, and its CPU column sums them.
 
 The runs on c9f0fd3, 528d611 and 300b5f3, whose changes since 4ffd312 are documentation,
 pending, the eye plot and a renamed loop in lane_post.py, gave the same figures, verdict SIGNOFF
-OPEN and the fault caught. On c3c9713 the model takes its deskew table from benches/deskew.sp instead of its own copy
-of that deck, and the run gave the same figures again. The run on 528d611 took 135.5 CPU-minutes and 21.2 minutes of wall time, with the lane
-bench at fast 20.5 minutes, on the same code and with nothing else running: every run of it took
+OPEN and the fault caught. On c3c9713 the model takes its deskew table from benches/deskew.sp instead of its own
+copy of that deck, and the run gave the same figures again. The run on 528d611 took 135.5
+CPU-minutes and 21.2 minutes of wall time, with the lane bench at fast 20.5 minutes, on the same code and with nothing else running: every run of it took
 about 30 % longer (the lane deck at fast 793 + 793 CPU-seconds against 623 + 620).
 
 The table's sum exceeds the measured total because the lane bench runs two ngspice at once and
