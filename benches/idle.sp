@@ -16,7 +16,7 @@ Rck ck_src ck 50
 Rckb ckb_src ckb 50
 Vrstb rstb_src 0 PWL(0 0 0.175n 0 0.225n {vdd})
 Rrstb rstb_src rstb 200
-Xclkgen ck ckb rstb 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
+Xclkgen ck ckb rstb 0 0 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
 
 * ENABLES
 * The regulator is up from the start. The driver is released at tresume, which falls in the

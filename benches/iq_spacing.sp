@@ -7,7 +7,7 @@ tx_clkgen I/Q spacing against the duty cycle of the 1.6 GHz input clock
 
 * ONE TX_CLKGEN WITH ITS LOADS
 .subckt clkgen_loaded ck ckb rstb qsel vbn cf vdd vss
-Xgen ck ckb rstb qsel ci cib cf cfb c4 c4b c8 vdd vss tx_clkgen
+Xgen ck ckb rstb qsel 0 0 ci cib cf cfb c4 c4b c8 vdd vss tx_clkgen
 Xlane vss vss vss vss vss vss vss vss ci cib c4 c4b c8 vdd vdd vbn pad vdd vss tx_lane
 Xclock cf cfb vdd vdd vbn padp padn vdd vss tx_clock
 Xterm pad vss rx_term

@@ -52,7 +52,7 @@ Rckb ckb_src ckb 50
 Vrstb_tx rstb_tx_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb_tx rstb_tx_src rstb_tx 200
 Vqsel qsel 0 0
-Xclkgen ck ckb rstb_tx qsel ci cib cf cfb c4 c4b c8 vdd_tx_clock 0 tx_clkgen
+Xclkgen ck ckb rstb_tx qsel 0 0 ci cib cf cfb c4 c4b c8 vdd_tx_clock 0 tx_clkgen
 
 * ENABLES
 * The clock lanes leave idle first and the data driver once the clocks run, as after offset

@@ -17,7 +17,7 @@ Rck ck_src ck 50
 Rckb ckb_src ckb 50
 Vrstb rstb_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb rstb_src rstb 200
-Xclkgen ck ckb rstb 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
+Xclkgen ck ckb rstb 0 0 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
 * The clock lanes leave idle at 2 ns, as after offset calibration. Idle holds their flying caps
 * charged and their regulators at the loaded level, so the clock at the taps is settled within
 * 0.4 ps and its duty within 0.1 % by 6 ns; a start with the drivers running took over 20 ns.

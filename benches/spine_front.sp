@@ -18,7 +18,7 @@ Rck ck_src ck 50
 Rckb ckb_src ckb 50
 Vrstb rstb_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb rstb_src rstb 200
-Xclkgen ck ckb rstb 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
+Xclkgen ck ckb rstb 0 0 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
 * The clock lanes leave idle at 2 ns, as in the spine bench.
 Vden den_src 0 PWL(0 0 2n 0 2.05n {vdd})
 Rden den_src den 200

@@ -15,7 +15,7 @@ Vrstb rstb_src 0 PWL(0 0 {release} 0 {release+50p} {vdd})
 Rrstb rstb_src rstb 200
 Vqsel qsel 0 {vdd}
 
-Xgen ck ckb rstb qsel ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
+Xgen ck ckb rstb qsel 0 0 ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
 
 * LOADS
 * Each pin carries the charge that tx_lane and tx_clock draw on a rising edge at typical (58 to

@@ -38,7 +38,7 @@ Rd6 d6_src d6 100
 Rd7 d7_src d7 100
 
 * DEVICES UNDER TEST
-Xgen ck ckb rstb qsel ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
+Xgen ck ckb rstb qsel 0 0 ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
 Xser d0 d1 d2 d3 d4 d5 d6 d7 ci cib c4 c4b c8 de do vdd 0 tx_ser
 
 * DATA AND CLOCK LANES

@@ -99,7 +99,7 @@ Cc c vss 2f
 Ccn cn vss 2f
 .ends tx_clkgen_drive
 
-.subckt tx_clkgen ck ckb rstb qsel ci cib cf cfb c4 c4b c8 vdd vss
+.subckt tx_clkgen ck ckb rstb qsel cd0 cd1 ci cib cf cfb c4 c4b c8 vdd vss
 
 * INPUT BUFFERS
 XMin1n ckn ck vss vss sg13_lv_nmos w=1u l=0.13u $ about 5 fF on the 50 ohm source
