@@ -50,7 +50,9 @@ def eye_scan(time, value, bits, first, unit, threshold=0.0, step=1e-12, latencie
     run of delays where every one lies above the threshold and every zero below it, and the height
     the largest opening inside that run. With no such run the width is 0 and the height is the
     largest opening anywhere, which is negative for a closed eye. The centre is the middle of that
-    run, as a time after first modulo the unit interval (None for a closed eye).
+    run, as a time after first modulo the unit interval (None for a closed eye). The latency is the
+    whole UIs from a bit's launch to the folded interval that holds the centre, and rows counts the
+    intervals folded at that latency.
     """
     return eye_fold([(time, value, bits, first, skip)], unit, threshold, step, latencies)
 
@@ -94,9 +96,12 @@ def eye_fold(segments, unit, threshold=0.0, step=1e-12, latencies=64):
                 best, best_start = index - start, start
             start = None
     if best == 0:
-        return {"height": float(opening.max()), "width": 0.0, "centre": None}
+        return {"height": float(opening.max()), "width": 0.0, "centre": None, "latency": None, "rows": 0}
     centre = ((best_start + best / 2) % points) * step
-    return {"height": float(opening[best_start:best_start + best].max()), "width": best / points, "centre": centre}
+    latency = int((best_start + best / 2) // points)
+    rows = sum(max(0, min(count, latency + len(bits)) - max(latency, skip)) for _, bits, count, skip in folds)
+    return {"height": float(opening[best_start:best_start + best].max()), "width": best / points, "centre": centre,
+            "latency": latency, "rows": rows}
 
 
 def phase_offset(moments, first, centre, unit):

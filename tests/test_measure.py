@@ -42,6 +42,16 @@ def test_eye_of_an_offset_nrz_has_its_known_height_and_width():
     assert width == pytest.approx((UNIT - 100e-12) / UNIT, abs=0.01)
 
 
+def test_eye_gives_the_latency_and_the_intervals_folded_at_its_centre():
+    bits = prbs(7, 254)
+    time, value = nrz(bits, 0.1, -0.1, 100e-12, 1000e-12)
+    found = eye_scan(time, value, bits, 0.0, UNIT, latencies=8, skip=5)
+    # Bit n is centred at 1312.5 ps + n UI, which is 62.5 ps into interval n + 2.
+    assert found["latency"] == 2
+    assert found["centre"] == pytest.approx(62.5e-12, abs=2e-12)
+    assert found["rows"] == len(bits) - 5 + 2
+
+
 def test_eye_scales_with_swing_and_narrows_with_slower_edges():
     bits = prbs(7, 254)
     height_one, width_one = eye(*nrz(bits, 0.1, -0.1, 100e-12, 0.0), bits, 0.0, UNIT)

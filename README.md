@@ -6,8 +6,14 @@ over a 25 mm organic package trace. Each pin is driven by a half-rate flying-cap
 swings ±100 mV around ground, so the line idles at 0 V and the supply current does not depend on the
 data. On the receiving die the clock pair drives a distributed-loaded spine, on which sixteen per-bit
 clock buffers with 5-bit deskew sit at the pitch that keeps the loaded line matched to its
-termination. Each bit has two trimmed StrongARM samplers and a 2:8 deserialiser. Every block is a
+termination. Each bit has two trimmed PMOS-input samplers and a 2:8 deserialiser. Every block is a
 hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors.
+
+The samplers deviate from the specification, which names a StrongARM. Each is an integrating PMOS
+pre-amplifier whose tail never switches off, followed by a separate NMOS latch clocked one inverter
+earlier, and an SR latch. A single-stage PMOS StrongARM decided a 5 mV input in 402 ps at typical
+against the plan's 150 ps, because its pair sat in triode after about 30 ps
+(`doc/notes/rx_sampler-decision-time.md`). The split sampler costs about 470 µA of static current.
 
 ## Block diagram
 
