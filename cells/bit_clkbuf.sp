@@ -74,28 +74,34 @@ Xin ip an ap am pb vdd vss bit_clkbuf_stage
 * code 0, is half of what the same gate area costs at l=1u.
 * Stage A's loads sit on the input stage's own outputs, so the buffer has two CML stages after
 * the spine instead of three. Switching them in moves the input capacitance seen by the spine
-* by about 1 fF a line at 0.8 GHz (14 fF at code 0, 13 fF at code 31).
-XMa0p ap s0 ap vss sg13_lv_nmos w=0.28u l=2u $ 1 LSB, about 7 ps with 1 kohm
-XMa0m am s0 am vss sg13_lv_nmos w=0.28u l=2u $ 1 LSB, about 7 ps with 1 kohm
-XMa1p ap s1 ap vss sg13_lv_nmos w=0.56u l=2u $ 2 LSB
-XMa1m am s1 am vss sg13_lv_nmos w=0.56u l=2u $ 2 LSB
-XMa2p ap s2 ap vss sg13_lv_nmos w=1.12u l=2u $ 4 LSB
-XMa2m am s2 am vss sg13_lv_nmos w=1.12u l=2u $ 4 LSB
-XMa3p ap t1 ap vss sg13_lv_nmos w=2.23u l=2u ng=2 $ 8 LSB, thermometer segment 1
-XMa3m am t1 am vss sg13_lv_nmos w=2.23u l=2u ng=2 $ 8 LSB, thermometer segment 1
+* by about 1.5 fF a line at 0.8 GHz (13.9 fF at code 0, 12.4 fF at code 31, typical).
+* The LSB is drawn 9 % narrower than half the 2 LSB load. The step out of code 0 sees the
+* lightest load and is the largest of the sweep, close to 10 ps with slow devices at -20 C.
+XMa0p ap s0 ap vss sg13_lv_nmos w=0.2425u l=2u $ 1 LSB
+XMa0m am s0 am vss sg13_lv_nmos w=0.2425u l=2u $ 1 LSB
+XMa1p ap s1 ap vss sg13_lv_nmos w=0.531u l=2u $ 2 LSB
+XMa1m am s1 am vss sg13_lv_nmos w=0.531u l=2u $ 2 LSB
+XMa2p ap s2 ap vss sg13_lv_nmos w=1.0625u l=2u $ 4 LSB
+XMa2m am s2 am vss sg13_lv_nmos w=1.0625u l=2u $ 4 LSB
+XMa3p ap t1 ap vss sg13_lv_nmos w=2.13u l=2u ng=2 $ thermometer segment 1
+XMa3m am t1 am vss sg13_lv_nmos w=2.13u l=2u ng=2 $ thermometer segment 1
+XMa4p ap t3 ap vss sg13_lv_nmos w=1.545u l=2u ng=2 $ segment 3, stage A part
+XMa4m am t3 am vss sg13_lv_nmos w=1.545u l=2u ng=2 $ segment 3, stage A part
 
 * DESKEW STAGE B
-* Segments 2 and 3 are 11 % and 32 % wider than segment 1 to make up for the slower edge
-* they see from stage A, and because the coupled inverter adds less delay per femtofarad at the
-* top codes than at the bottom.
 * Stage B runs at twice the input stage's current on the same load resistors. Its pair does not
 * steer fully on stage A's swing, so cp and cm swing about 0.45 V instead of 0.33 V, which
 * brings the coupled inverters through their trip point sooner.
+* Only segment 2 sits on cp and cm in full. Load on cp slows the edge into the coupled
+* inverters, whose delay grows with that edge far more with slow devices at -20 C than at the
+* locked corners. With segments 2 and 3 both here the carry into code 24 read 15.1 ps at slow
+* and -20 C against 4.7 ps at fast. Segment 3 is therefore split, about three quarters of its
+* worth on ap and am and the rest on cp and cm, which keeps stage A lighter at the top codes.
 Xsb ap am cp cm pb vdd vss bit_clkbuf_last
-XMb1p cp t2 cp vss sg13_lv_nmos w=2.47u l=2u ng=2 $ 8 LSB, thermometer segment 2
-XMb1m cm t2 cm vss sg13_lv_nmos w=2.47u l=2u ng=2 $ 8 LSB, thermometer segment 2
-XMb2p cp t3 cp vss sg13_lv_nmos w=2.94u l=2u ng=2 $ 8 LSB, thermometer segment 3
-XMb2m cm t3 cm vss sg13_lv_nmos w=2.94u l=2u ng=2 $ 8 LSB, thermometer segment 3
+XMb1p cp t2 cp vss sg13_lv_nmos w=2.34u l=2u ng=2 $ thermometer segment 2
+XMb1m cm t2 cm vss sg13_lv_nmos w=2.34u l=2u ng=2 $ thermometer segment 2
+XMb2p cp t3 cp vss sg13_lv_nmos w=0.643u l=2u $ segment 3, stage B part
+XMb2m cm t3 cm vss sg13_lv_nmos w=0.643u l=2u $ segment 3, stage B part
 
 * CMOS CONVERSION
 * The ground-referenced swing is AC coupled onto inverters biased at their trip point by a

@@ -12,10 +12,10 @@ XCpb pb vdd cap_cmim w=8u l=8u $ about 100 fF, holds the tail gates against kick
 Xin ip an ap am pb vdd vss bit_clkbuf_stage
 
 * OUTPUT LOAD
-* Stage A's four deskew loads at code 0 (off, junction and overlap) and stage B's pair with its
-* own loads take 22.6 to 20.9 fF per output, driven differentially at 0.8 to 1.6 GHz between 0.2
-* and 0.4 V (typical, ngspice ac at the operating point). A MIM cap of 21.5 fF stands for them,
-* so the copy costs five transistors instead of sixteen.
-XCap ap vss cap_cmim w=3.73u l=3.73u $ 21.5 fF at typical
-XCam am vss cap_cmim w=3.73u l=3.73u $ 21.5 fF at typical
+* Stage A's deskew loads at code 0 (off, junction and overlap) and stage B's pair with its own
+* loads take 24.8 to 23.1 fF per output, driven differentially at 1 GHz between 0.2 and 0.4 V
+* (typical, ngspice ac at the operating point). A MIM cap of 23.5 fF stands for them, so the copy
+* costs five transistors instead of eighteen.
+XCap ap vss cap_cmim w=3.9u l=3.9u $ 23.5 fF at typical
+XCam am vss cap_cmim w=3.9u l=3.9u $ 23.5 fF at typical
 .ends bit_clkbuf_front
