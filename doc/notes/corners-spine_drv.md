@@ -63,3 +63,10 @@ The bit buffers still work on this swing. The spine bench at ss_passives_fast (b
 bit_clkbuf of 19:55) met clock_spread with 22.7 ps and duty_far with 52.2 %, so 2.3 ps and
 0.8 % were left. At fast_hot_low, on 261 mV, it gave 19.9 ps and
 51.5 %.
+
+## Mended
+
+The fast_hot_low miss came mostly from clk_rx, whose on side went into triode with fast devices at
+105 C. The fix (clk_rx pair well on vdd, wider pair, 5 mA into 103 ohm, 200 um switches) and its
+runs are in the note on spine_drv steering at 105 C. The far tap now swings 307 mV there and
+264 mV at ss_passives_fast, which still misses.
