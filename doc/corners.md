@@ -69,9 +69,9 @@ commit 9ac22ef.
 | rx_sampler | sampler, 3 samples | slow_cold | offset at most 0.78 mV, decision 204.5 to 207.1 ps, trim ends -45.7 and +50.4 mV at worst, mean LSB 1.71 to 1.86 mV | 10 mV (row), 150 ps, ±35 mV, 3 mV | miss, decision (slow: 215.9) | bench 19:29 |
 | rx_sampler | sampler, 3 samples | fast_hot_low | 1.09 mV, 141.7 to 143.2 ps, -52.7 and +52.7 mV, 1.86 to 2.08 mV | same | pass | bench 19:29 |
 | clk_rx, spine_drv | clk_rx | slow_cold | far-tap swing 369 mV | at least 300 mV | pass | spine_drv 18:41, bit_clkbuf 19:11 |
-| clk_rx, spine_drv | clk_rx | fast_hot_low | 261 mV | same | miss | spine_drv 18:41 circuit, bit_clkbuf 19:55 |
-| clk_rx, spine_drv | clk_rx | ss_passives_fast | 236 mV | same | miss | spine_drv 18:41, bit_clkbuf 19:11 |
-| bit_clkbuf | deskew | slow_cold | range 279.1 ps, steps 7.6 to 15.1 ps, duty 51.4 % at worst | range 100 ps (row; plan 190 at fast), steps 0 to 10 ps (rows), duty 50 ± 1.5 % | miss, step (slow: 9.5 ps) | cell 19:55, bench 20:12 |
+| clk_rx, spine_drv | clk_rx | fast_hot_low | 261 mV, then 307 mV after the mend | same | miss, then pass (row spine_swing_hot_low) | spine_drv 18:41 circuit, bit_clkbuf 19:55; mend in commit 25b56f6 |
+| clk_rx, spine_drv | clk_rx | ss_passives_fast | 236 mV, then 264 mV after the mend | same | miss | spine_drv 18:41, bit_clkbuf 19:11; mend in commit 25b56f6 |
+| bit_clkbuf | deskew | slow_cold | range 279.1 ps, steps 7.6 to 15.1 ps, duty 51.4 % at worst; after the mend 259.8 ps, 6.67 to 9.78 ps, 51.43 % | range 100 ps (row; plan 190 at fast), steps 0 to 10 ps (rows), duty 50 ± 1.5 % | miss, step (slow: 9.5 ps), then pass (row deskew_step_cold) | cell 19:55, bench 20:12; mend in commit 83d7cf0 |
 | bit_clkbuf | deskew | fast_hot_low | range 189.2 ps, steps 5.4 to 7.2 ps, duty 51.7 % at worst | range 100 ps (row; plan 190 at fast), steps 0 to 10 ps (rows), duty 50 ± 1.5 % | miss, duty and plan range (fast: 191.2 ps, 51.1 %) | cell 19:55, bench 20:12 |
 | bit_clkbuf | deskew | ss_passives_fast | 206.9 ps, 5.6 to 8.6 ps, 51.9 % | same | miss, duty (plan only) | cell 19:55, bench 19:34 |
 | bit_clkbuf | deskew | ff_passives_slow | 214.4 ps, 4.6 to 8.1 ps, 50.7 % | same | pass | cell 19:55, bench 20:12 |
@@ -83,14 +83,19 @@ commit 9ac22ef.
 
 These fail at a crossing and pass at the locked corners:
 
-- bit_clkbuf at slow_cold. The largest deskew step is 15.1 ps against the specification's 10 ps
+- bit_clkbuf at slow_cold. The largest deskew step was 15.1 ps against the specification's 10 ps
   (9.5 ps at slow), at the carry where stage B's third segment replaces stage A's binary loads.
-  See `notes/corners-bit_clkbuf.md`.
-- clk_rx and spine_drv at fast_hot_low and ss_passives_fast. The far tap swings 261 and 236 mV
-  against 0.3 V (317 mV at slow). spine_drv's narrowed pair does not steer fully at 105 °C with
-  bcs loads in clk_rx, and at ss_passives_fast the bcs termination lowers the high level as well.
-  The spine bench still met clock_spread and duty_far at both (22.7 ps and 52.2 % at
-  ss_passives_fast, 19.9 ps and 51.5 % at fast_hot_low). See `notes/corners-spine_drv.md`.
+  Segment 3 now sits mostly on stage A, and the step reads 9.78 ps there (deskew bench with
+  `--at temp=-20`, schematic). See `notes/corners-bit_clkbuf.md` and
+  `notes/bit_clkbuf-carry-cold.md`.
+- clk_rx and spine_drv at fast_hot_low and ss_passives_fast. The far tap swung 261 and 236 mV
+  against 0.3 V (317 mV at slow). clk_rx's tail ran out of headroom at 105 °C, so spine_drv's
+  pair did not steer fully, and at ss_passives_fast the bcs termination lowers the high level as
+  well. After the mend to clk_rx and spine_drv the far tap swings 307 mV at fast_hot_low (met)
+  and 264 mV at ss_passives_fast (still missed, a current times the bcs termination). The spine
+  bench met clock_spread and duty_far at both before the mend (22.7 ps and 52.2 % at
+  ss_passives_fast, 19.9 ps and 51.5 % at fast_hot_low). See `notes/corners-spine_drv.md` and
+  `notes/spine_drv-steering-hot.md`.
 - tx_vreg and tx_drv at ss_passives_fast. vs is 178 mV and the pad reaches +83 and -74 mV,
   because the reference copies lose 8 % with ss devices at 1.14 V while the rppd is bcs. At the
   locked corners the two errors cancel. The lane was not run there, so the effect on eye_height

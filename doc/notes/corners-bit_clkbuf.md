@@ -49,7 +49,8 @@ inverters was tuned at the locked corners.
 
 ## Proposed mend
 
-Not tried here.
+Not tried here. The mend that was made later is in `bit_clkbuf-carry-cold.md`: the cause lay in
+the coupled inverter, not in stage B, so the first proposal below was not the one taken.
 
 - Make stage B's delay per femtofarad follow stage A's over temperature, by giving stage B the
   same swing and current density as stage A. Resizing segment 3 alone cannot serve both slow and
