@@ -1,8 +1,11 @@
-tx_clkgen reset released at eight phases of ck: I/Q order and spacing, c4 and c8 start
+tx_clkgen: reset at eight phases of ck, the eight (qsel, cd) settings, select changes at eight phases, coarse tap supply sensitivity
 
 .param period=625p edge=37.5p start=0 release=0.05n
 
-Vdd vdd 0 {vdd}
+* SUPPLY
+* Vstep is 0 V except in the settings run, which moves the supply by 30 mV each way at the end.
+Vdd vsupply 0 {vdd}
+Vstep vdd vsupply PWL(0 0 1 0)
 
 * 1.6 GHZ CLOCK
 Vck ck_src 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
@@ -10,12 +13,17 @@ Vckb ckb_src 0 PULSE({vdd} 0 {start} {edge} {edge} {period/2-edge} {period})
 Rck ck_src ck 50
 Rckb ckb_src ckb 50
 
-* RESET AND SELECT
+* RESET AND SELECTS
 Vrstb rstb_src 0 PWL(0 0 {release} 0 {release+50p} {vdd})
 Rrstb rstb_src rstb 200
-Vqsel qsel 0 {vdd}
+Vqsel qsel_src 0 PWL(0 0 1 0)
+Vcd0 cd0_src 0 PWL(0 0 1 0)
+Vcd1 cd1_src 0 PWL(0 0 1 0)
+Rqsel qsel_src qsel 200
+Rcd0 cd0_src cd0 200
+Rcd1 cd1_src cd1 200
 
-Xgen ck ckb rstb qsel 0 0 ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
+Xgen ck ckb rstb qsel cd0 cd1 ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
 
 * LOADS
 * Each pin carries the charge that tx_lane and tx_clock draw on a rising edge at typical (58 to
@@ -50,11 +58,19 @@ let start_max = 0
 let order_errors = 0
 let skew = 0
 
-* CI TO CF SKEW AND DUTY WITH CF ON I
-* Every run has a 5.5 ps step limit. Against a 4 ps limit it moves each time read by at most
-* 0.17 ps, for about a quarter fewer steps. This run ends 0.28 ns after ci's fourth rise (slow).
-alter vqsel dc = 0
-tran 1p 5.9n 0 5.5p
+* SETTINGS RUN
+* qsel and cd start at I and tap 0 and step through the other seven settings, one every 5 ns.
+* Each change lands mid-cycle, so it is taken on the next fall of Q, cf parks one cycle and
+* resumes 3.125 ns after the change. Each setting is read on the whole period after that.
+* The run ends with 3 ns at vdd - 30 mV and 3 ns at vdd + 30 mV for the tap sensitivity.
+* This run and the change run take a 15 ps step limit, the reset runs keep 5.5 ps.
+alter @vcd0[pwl] = [ 0 0 5.625n 0 5.675n $&vsup 10.625n $&vsup 10.675n 0 15.625n 0 15.675n $&vsup 20.625n $&vsup 20.675n 0 25.625n 0 25.675n $&vsup 30.625n $&vsup 30.675n 0 35.625n 0 35.675n $&vsup ]
+alter @vcd1[pwl] = [ 0 0 10.625n 0 10.675n $&vsup 20.625n $&vsup 20.675n 0 30.625n 0 30.675n $&vsup ]
+alter @vqsel[pwl] = [ 0 0 20.625n 0 20.675n $&vsup ]
+alter @vstep[pwl] = [ 0 0 43n 0 43.05n -30m 46n -30m 46.05n 30m ]
+tran 1p 49n 0 15p
+
+* (qsel, cd) = (I, 0) from reset, with the skew and duty of the original bench
 meas tran t_ci3 when v(ci)=$&vhalf rise=3
 meas tran t_ci3f when v(ci)=$&vhalf fall=3
 meas tran t_ci4 when v(ci)=$&vhalf rise=4
@@ -68,20 +84,99 @@ let ci_cross_pct = 100*ci_cross_v/vsup
 echo "ci_duty_pct = $&ci_duty_pct"
 echo "cf_duty_pct = $&cf_duty_pct"
 echo "ci_cross_pct = $&ci_cross_pct"
+
+let delays = vector(8)
+let duties = vector(8)
+let delays[0] = 1e12*skew
+let duties[0] = cf_duty_pct
+let j = 1
+while j < 8
+  let tread = 5.625n + (j - 1)*5n + 3.125n
+  meas tran t_set_ci when v(ci)=$&vhalf rise=1 td=$&tread
+  meas tran t_set_rise when v(cf)=$&vhalf rise=1 td=$&t_set_ci
+  meas tran t_set_fall when v(cf)=$&vhalf fall=1 td=$&t_set_rise
+  meas tran t_set_next when v(cf)=$&vhalf rise=1 td=$&t_set_fall
+  let delays[j] = 1e12*(t_set_rise - t_set_ci)
+  let duties[j] = 100*(t_set_fall - t_set_rise)/(t_set_next - t_set_rise)
+  let j = j + 1
+end
+let cf_delay_q0_c0_ps = delays[0]
+let cf_delay_q0_c1_ps = delays[1]
+let cf_delay_q0_c2_ps = delays[2]
+let cf_delay_q0_c3_ps = delays[3]
+let cf_delay_q1_c0_ps = delays[4]
+let cf_delay_q1_c1_ps = delays[5]
+let cf_delay_q1_c2_ps = delays[6]
+let cf_delay_q1_c3_ps = delays[7]
+let cf_duty_q0_c0_pct = duties[0]
+let cf_duty_q0_c1_pct = duties[1]
+let cf_duty_q0_c2_pct = duties[2]
+let cf_duty_q0_c3_pct = duties[3]
+let cf_duty_q1_c0_pct = duties[4]
+let cf_duty_q1_c1_pct = duties[5]
+let cf_duty_q1_c2_pct = duties[6]
+let cf_duty_q1_c3_pct = duties[7]
+let coarse_step_ps = (delays[3] - delays[0])/3
+let cf_duty_worst_pct = duties[0]
+let j = 1
+while j < 8
+  let here = duties[j]
+  let farther = abs(here - 50) gt abs(cf_duty_worst_pct - 50)
+  let cf_duty_worst_pct = cf_duty_worst_pct + farther*(here - cf_duty_worst_pct)
+  let j = j + 1
+end
+echo "cf_delay_q0_c0_ps = $&cf_delay_q0_c0_ps"
+echo "cf_delay_q0_c1_ps = $&cf_delay_q0_c1_ps"
+echo "cf_delay_q0_c2_ps = $&cf_delay_q0_c2_ps"
+echo "cf_delay_q0_c3_ps = $&cf_delay_q0_c3_ps"
+echo "cf_delay_q1_c0_ps = $&cf_delay_q1_c0_ps"
+echo "cf_delay_q1_c1_ps = $&cf_delay_q1_c1_ps"
+echo "cf_delay_q1_c2_ps = $&cf_delay_q1_c2_ps"
+echo "cf_delay_q1_c3_ps = $&cf_delay_q1_c3_ps"
+echo "coarse_step_ps = $&coarse_step_ps"
+echo "cf_duty_q0_c0_pct = $&cf_duty_q0_c0_pct"
+echo "cf_duty_q0_c1_pct = $&cf_duty_q0_c1_pct"
+echo "cf_duty_q0_c2_pct = $&cf_duty_q0_c2_pct"
+echo "cf_duty_q0_c3_pct = $&cf_duty_q0_c3_pct"
+echo "cf_duty_q1_c0_pct = $&cf_duty_q1_c0_pct"
+echo "cf_duty_q1_c1_pct = $&cf_duty_q1_c1_pct"
+echo "cf_duty_q1_c2_pct = $&cf_duty_q1_c2_pct"
+echo "cf_duty_q1_c3_pct = $&cf_duty_q1_c3_pct"
+echo "cf_duty_worst_pct = $&cf_duty_worst_pct"
+
+* TAP SUPPLY SENSITIVITY
+* Each tap is read against tap 0 at the crossings of its own true and complement nodes.
+meas tran t_low0 when v(xgen.cfg)=v(xgen.cfgn) rise=1 td=44.5n
+meas tran t_low1 when v(xgen.cft1)=v(xgen.cft1n) rise=1 td=$&t_low0
+meas tran t_low2 when v(xgen.cft2)=v(xgen.cft2n) rise=1 td=$&t_low0
+meas tran t_low3 when v(xgen.cft3)=v(xgen.cft3n) rise=1 td=$&t_low0
+meas tran t_high0 when v(xgen.cfg)=v(xgen.cfgn) rise=1 td=47.5n
+meas tran t_high1 when v(xgen.cft1)=v(xgen.cft1n) rise=1 td=$&t_high0
+meas tran t_high2 when v(xgen.cft2)=v(xgen.cft2n) rise=1 td=$&t_high0
+meas tran t_high3 when v(xgen.cft3)=v(xgen.cft3n) rise=1 td=$&t_high0
+let tap1_supply_ps = 1e12*((t_low1 - t_low0) - (t_high1 - t_high0))
+let tap2_supply_ps = 1e12*((t_low2 - t_low0) - (t_high2 - t_high0))
+let tap3_supply_ps = 1e12*((t_low3 - t_low0) - (t_high3 - t_high0))
+echo "tap1_supply_ps = $&tap1_supply_ps"
+echo "tap2_supply_ps = $&tap2_supply_ps"
+echo "tap3_supply_ps = $&tap3_supply_ps"
 destroy all
 
 * RELEASE PHASES
 * rstb is released at 0.05 ns plus k/8 of a period, all within ck's first period. ck crosses
 * vdd/2 rising at 0.019 ns plus whole periods, and the printed phase is that of rstb's own
-* crossing. Each run ends 5.1 ns after its release, because cf's third rise comes up to 4.96 ns
+* crossing. Each run ends 5.4 ns after its release, because cf's third rise comes up to 5.15 ns
 * after a release that just misses a falling edge of ck (slow). The release moves by altering
 * rstb's source, not its parameter, because a parameter needs a reset, and every reset parses
-* the deck again (about 2 CPU-seconds).
-alter vqsel dc = $&vsup
+* the deck again (about 2 CPU-seconds). qsel is held at Q from the start, as in the mission.
+alter @vstep[pwl] = [ 0 0 1 0 ]
+alter @vcd0[pwl] = [ 0 0 1 0 ]
+alter @vcd1[pwl] = [ 0 0 1 0 ]
+alter @vqsel[pwl] = [ 0 $&vsup 1 $&vsup ]
 let k = 0
 while k < releases
   let trel = 0.05n + k*tper/8
-  let tstop = trel + 5.1n
+  let tstop = trel + 5.4n
   let trel_end = trel + 50p
   alter @vrstb[pwl] = [ 0 0 $&trel 0 $&trel_end $&vsup ]
   tran 1p $&tstop 0 5.5p
@@ -120,10 +215,106 @@ while k < releases
   let p2 = floor(1e12*first_high + 0.5)
   let p3 = floor(1e12*first_iq + 0.5)
   let p4 = floor(1e12*iq + 0.5)
-  echo "release $&k at $&p1 deg of ck: ci first high $&p2 ps, first I to Q $&p3 ps, settled I to Q $&p4 ps, c4 on ci rise $&c4_edge, c8 on ci rise $&c8_edge"
+  let p5 = floor(1e12*(t_cf1 - t_rel) + 0.5)
+  echo "release $&k at $&p1 deg of ck: ci first high $&p2 ps, first I to Q $&p3 ps, settled I to Q $&p4 ps, cf first rise $&p5 ps after release, c4 on ci rise $&c4_edge, c8 on ci rise $&c8_edge"
   destroy all
   let k = k + 1
 end
+
+* SELECT CHANGES
+* A round is ten changes, one every two cycles of ci: cd 0-1, 1-2, 2-3, 3-2, 2-1, 1-0, 0-3 and
+* 3-0 with qsel at I, then qsel I to Q and Q to I with cd at 0. Each round is 78.125 ps (an
+* eighth of ck's period) later against ck than the one before, so the eight rounds put every
+* change at eight phases of ck. The phases lie 352 to 898 ps after a fall of Q, inside I's high
+* phase, so each change is taken on a known edge and parks cf for exactly one cycle.
+compose q_after values 0 0 0 0 0 0 0 0 1 0
+compose cd0_after values 1 0 1 0 1 0 1 0 0 0
+compose cd1_after values 0 1 1 1 0 0 1 0 0 0
+let changes = 80
+let slot = 2.5n
+let tround = 10*slot + tper/8
+let points = 2 + 4*changes
+let pwl_q = vector(points)
+let pwl_cd0 = vector(points)
+let pwl_cd1 = vector(points)
+let pwl_q[0] = 0
+let pwl_q[1] = 0
+let pwl_cd0[0] = 0
+let pwl_cd0[1] = 0
+let pwl_cd1[0] = 0
+let pwl_cd1[1] = 0
+let q_before = 0
+let cd0_before = 0
+let cd1_before = 0
+let m = 0
+while m < changes
+  let round = floor(m/10)
+  let step = m - 10*round
+  let tchange = 5n + 351.5625p + round*tround + step*slot
+  let tdone = tchange + 50p
+  let q_new = q_after[step]
+  let cd0_new = cd0_after[step]
+  let cd1_new = cd1_after[step]
+  let i0 = 2 + 4*m
+  let i1 = i0 + 1
+  let i2 = i0 + 2
+  let i3 = i0 + 3
+  let pwl_q[i0] = tchange
+  let pwl_q[i1] = q_before*vsup
+  let pwl_q[i2] = tdone
+  let pwl_q[i3] = q_new*vsup
+  let pwl_cd0[i0] = tchange
+  let pwl_cd0[i1] = cd0_before*vsup
+  let pwl_cd0[i2] = tdone
+  let pwl_cd0[i3] = cd0_new*vsup
+  let pwl_cd1[i0] = tchange
+  let pwl_cd1[i1] = cd1_before*vsup
+  let pwl_cd1[i2] = tdone
+  let pwl_cd1[i3] = cd1_new*vsup
+  let q_before = q_new
+  let cd0_before = cd0_new
+  let cd1_before = cd1_new
+  let m = m + 1
+end
+alter @vrstb[pwl] = [ 0 0 0.05n 0 0.1n $&vsup ]
+alter @vqsel[pwl] = pwl_q
+alter @vcd0[pwl] = pwl_cd0
+alter @vcd1[pwl] = pwl_cd1
+let tstop = 5n + 8*tround + 3n
+tran 1p $&tstop 0 40p
+
+* Every high and low time of cf from 4.5 ns on, between its mid-supply crossings. A low of more
+* than 1 ns is a park, and there must be one for each change, or a change was merged into the
+* next one and the check fails. This run reads phase widths only, so it takes a 40 ps step limit.
+* The last crossing is left out, because the count from the samples can differ from the measure's
+* by one at the 4.5 ns boundary.
+let tv = time
+let n = length(tv)
+let nm1 = n - 1
+let nm2 = n - 2
+let above = v(cf) gt vhalf
+let late = tv gt 4.5n
+let flips = (above[1,nm1] ne above[0,nm2])*late[1,nm1]
+let crossings = floor(mean(flips)*length(flips) + 0.5)
+meas tran t_last when v(cf)=$&vhalf cross=1 td=4.5n
+meas tran t_rise1 when v(cf)=$&vhalf rise=1 td=4.5n
+let rising = abs(t_rise1 - t_last) lt 1p
+let phase_min = 1
+let parks = 0
+let k = 2
+while k < crossings
+  meas tran t_cross when v(cf)=$&vhalf cross=$&k td=4.5n
+  let rising = 1 - rising
+  let width = t_cross - t_last
+  let phase_min = phase_min + (width lt phase_min)*(width - phase_min)
+  let parks = parks + ((width gt 1n) and rising)
+  let t_last = t_cross
+  let k = k + 1
+end
+let cf_parks = parks
+let cf_change_phase_min_ps = 1e12*phase_min*(parks eq changes)
+echo "cf_parks = $&cf_parks"
+echo "cf_change_phase_min_ps = $&cf_change_phase_min_ps"
 
 * RESULTS
 let iq_spacing_min_ps = 1e12*iq_low

@@ -65,6 +65,43 @@ Csa sa vss 0.5f
 Csb sb vss 0.5f
 .ends tx_clkgen_latch
 
+.subckt tx_clkgen_hold d en enb x y vdd vss k=1
+XMtn d en x vss sg13_lv_nmos w={k*0.8u} l=0.13u $ transfer gate, overrides the keeper at every corner
+XMtp d enb x vdd sg13_lv_pmos w={k*1.2u} l=0.13u $ transfer gate, overrides the keeper at every corner
+XMin y x vss vss sg13_lv_nmos w={k*1u} l=0.13u $ k=2 where y drives the mux gates
+XMip y x vdd vdd sg13_lv_pmos w={k*2u} l=0.13u $ twice the NMOS, trip point near vdd/2
+XMkn x y vss vss sg13_lv_nmos w=0.2u l=0.5u $ keeper, about fifteen times weaker than the transfer gate
+XMkp x y vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ keeper, about fifteen times weaker than the transfer gate
+.ends tx_clkgen_hold
+
+.subckt tx_clkgen_reg d cm cmb cs csb q qn vdd vss k=1
+* The master stays at k=1 even where the slave is larger. A k=2 master held its input NOR at
+* 0.77 V through the setup window at slow, and the flop missed a resume.
+Xmaster d cm cmb dm dmn vdd vss tx_clkgen_hold
+Xslave dmn cs csb qn q vdd vss tx_clkgen_hold k={k}
+.ends tx_clkgen_reg
+
+.subckt tx_clkgen_xnor a an b bn y vdd vss
+XMt1n b a y vss sg13_lv_nmos w=0.5u l=0.13u $ passes b while a is high, one NAND input to drive
+XMt1p b an y vdd sg13_lv_pmos w=0.7u l=0.13u $ passes b while a is high, one NAND input to drive
+XMt2n bn an y vss sg13_lv_nmos w=0.5u l=0.13u $ passes bn while a is low
+XMt2p bn a y vdd sg13_lv_pmos w=0.7u l=0.13u $ passes bn while a is low
+.ends tx_clkgen_xnor
+
+.subckt tx_clkgen_nand3 a b c y vdd vss
+XMn1 y a x1 vss sg13_lv_nmos w=0.5u l=0.13u $ static control logic, minimum size
+XMn2 x1 b x2 vss sg13_lv_nmos w=0.5u l=0.13u $ static control logic, minimum size
+XMn3 x2 c vss vss sg13_lv_nmos w=0.5u l=0.13u $ static control logic, minimum size
+XMp1 y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static control logic, minimum size
+XMp2 y b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static control logic, minimum size
+XMp3 y c vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ static control logic, minimum size
+.ends tx_clkgen_nand3
+
+.subckt tx_clkgen_inv a y vdd vss
+XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u $ control logic, minimum size
+XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the NMOS
+.ends tx_clkgen_inv
+
 .subckt tx_clkgen_split a an y yn vdd vss k=1
 XMyn y an vss vss sg13_lv_nmos w={k*1u} l=0.13u ng={max(1, floor(k/2+0.5))} $ k sets the load, 2 um fingers
 XMyp y an vdd vdd sg13_lv_pmos w={k*2u} l=0.13u ng={max(1, floor(k+0.5))} $ twice the NMOS for equal edges
@@ -78,16 +115,57 @@ XMczn yn y vss vss sg13_lv_nmos w={k*0.25u} l=0.13u ng={max(1, floor(k/8+0.5))} 
 XMczp yn y vdd vdd sg13_lv_pmos w={k*0.5u} l=0.13u ng={max(1, floor(k/4+0.5))} $ mirror of XMcyp
 .ends tx_clkgen_split
 
-.subckt tx_clkgen_mux it ic qt qc sel seln yt yc vdd vss
-XMitn it seln yt vss sg13_lv_nmos w=2u l=0.13u $ about 250 ohm into the 1u/2u driver input
-XMitp it sel yt vdd sg13_lv_pmos w=3u l=0.13u $ about 250 ohm into the 1u/2u driver input
-XMicn ic seln yc vss sg13_lv_nmos w=2u l=0.13u $ same as the true side
-XMicp ic sel yc vdd sg13_lv_pmos w=3u l=0.13u $ same as the true side
-XMqtn qt sel yt vss sg13_lv_nmos w=2u l=0.13u $ Q gates equal to I gates, so both settings see one path
-XMqtp qt seln yt vdd sg13_lv_pmos w=3u l=0.13u $ Q gates equal to I gates, so both settings see one path
-XMqcn qc sel yc vss sg13_lv_nmos w=2u l=0.13u $ same as the true side
-XMqcp qc seln yc vdd sg13_lv_pmos w=3u l=0.13u $ same as the true side
+.subckt tx_clkgen_mux it ic qt qc ion ionb qon qonb yt yc vdd vss
+XMitn it ion yt vss sg13_lv_nmos w=2u l=0.13u $ about 250 ohm into the buffer input
+XMitp it ionb yt vdd sg13_lv_pmos w=3u l=0.13u $ about 250 ohm into the buffer input
+XMicn ic ion yc vss sg13_lv_nmos w=2u l=0.13u $ same as the true side
+XMicp ic ionb yc vdd sg13_lv_pmos w=3u l=0.13u $ same as the true side
+XMqtn qt qon yt vss sg13_lv_nmos w=2u l=0.13u $ Q gates equal to I gates, so both settings see one path
+XMqtp qt qonb yt vdd sg13_lv_pmos w=3u l=0.13u $ Q gates equal to I gates, so both settings see one path
+XMqcn qc qon yc vss sg13_lv_nmos w=2u l=0.13u $ same as the true side
+XMqcp qc qonb yc vdd sg13_lv_pmos w=3u l=0.13u $ same as the true side
 .ends tx_clkgen_mux
+
+.subckt tx_clkgen_mux4 t0 t0n t1 t1n t2 t2n t3 t3n s0 s0n s1 s1n y yn vdd vss
+XMa0n t0 s0n u vss sg13_lv_nmos w=1u l=0.13u $ 1u/4u, so two gates in series pass rises as fast as falls
+XMa0p t0 s0 u vdd sg13_lv_pmos w=4u l=0.13u $ 1u/4u, so two gates in series pass rises as fast as falls
+XMa1n t1 s0 u vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMa1p t1 s0n u vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMa2n t2 s0n v vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMa2p t2 s0 v vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMa3n t3 s0 v vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMa3p t3 s0n v vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMb0n u s1n y vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMb0p u s1 y vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMb1n v s1 y vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMb1p v s1n y vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+
+XMc0n t0n s0n un vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMc0p t0n s0 un vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMc1n t1n s0 un vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMc1p t1n s0n un vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMc2n t2n s0n vn vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMc2p t2n s0 vn vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMc3n t3n s0 vn vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMc3p t3n s0n vn vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMd0n un s1n yn vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMd0p un s1 yn vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+XMd1n vn s1 yn vss sg13_lv_nmos w=1u l=0.13u $ same as tap 0
+XMd1p vn s1n yn vdd sg13_lv_pmos w=4u l=0.13u $ same as tap 0
+.ends tx_clkgen_mux4
+
+* A tap is two splitters with a MIM load on each node, at minimum channel length. A load that
+* does not move with vdd and short channels keep the tap's supply sensitivity near the plain
+* inverter's, where long channels or starved current would raise it. What is left is printed
+* by tx_clocks, the setting choice prefers the fewest taps, and the drift budget counts it.
+.subckt tx_clkgen_tap a an y yn vdd vss
+Xs1 a an b bn vdd vss tx_clkgen_split k=1
+XCb b vss cap_cmim w=1.2u l=1.2u $ about 2 fF, sets d near 110 ps at typical
+XCbn bn vss cap_cmim w=1.2u l=1.2u $ matched to XCb
+Xs2 b bn y yn vdd vss tx_clkgen_split k=1
+XCy y vss cap_cmim w=1.2u l=1.2u $ same as XCb
+XCyn yn vss cap_cmim w=1.2u l=1.2u $ matched to XCy
+.ends tx_clkgen_tap
 
 .subckt tx_clkgen_drive a an y yn vdd vss k=1
 Xs1 a an b bn vdd vss tx_clkgen_split k={k}
@@ -119,12 +197,6 @@ XMrp rst rstb vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, the two synchroniser f
 Xsync1 vdd ckbbuf ckbuf rstb rst rsync rsyncn vdd vss tx_clkgen_dff
 Xsync2 rsync ckbbuf ckbuf rstb rst rstbs rsts vdd vss tx_clkgen_dff
 
-* SELECT
-XMsn seln qsel vss vss sg13_lv_nmos w=1u l=0.13u $ static, mux gates only
-XMsp seln qsel vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
-XMs2n sel seln vss vss sg13_lv_nmos w=1u l=0.13u $ static, mux gates only
-XMs2p sel seln vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, mux gates only
-
 * I AND Q DIVIDERS
 * Two equal latches in a ring: the one open while ck is high gives I, the one open while ckb
 * is high gives Q. Each input has been still for half a period when its latch opens, so the
@@ -137,14 +209,126 @@ Xsplitci iphase iphasen itrue2 icomp2 vdd vss tx_clkgen_split k=1.5
 Xsplitcq qphase qphasen qtrue2 qcomp2 vdd vss tx_clkgen_split k=1.5
 
 * MUXES
-* ci passes a copy of the mux held on I, so it leaves with cf. Each mux has its own pair of
-* splitters, so the selected phase sees the same load whichever way qsel is set.
-Xmuxf itrue icomp qtrue qcomp sel seln cfm cfbm vdd vss tx_clkgen_mux
-Xmuxi itrue2 icomp2 qtrue2 qcomp2 vss vdd cim cibm vdd vss tx_clkgen_mux
+* ci passes a copy of the mux, clamps, buffer and tap selector, held on I and tap 0, so it
+* leaves with cf. Each mux has its own pair of splitters, so the selected phase sees the same
+* load whichever way qsel is set. Parking turns off both halves of cf's mux.
+Xmuxf itrue icomp qtrue qcomp ion ionb qon qonb cfm cfbm vdd vss tx_clkgen_mux
+Xmuxi itrue2 icomp2 qtrue2 qcomp2 vdd vss vss vdd cim cibm vdd vss tx_clkgen_mux
+
+* PARKING CLAMPS
+XMclt cfm enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds cfm low while both mux halves are off, small junction on the path
+XMclc cfbm en vdd vdd sg13_lv_pmos w=0.45u l=0.13u $ holds cfbm high, same drive as XMclt
+XMclti cim vss vss vss sg13_lv_nmos w=0.3u l=0.13u $ held off, matches the cf side
+XMclci cibm vdd vdd vdd sg13_lv_pmos w=0.45u l=0.13u $ held off, matches the cf side
+
+* COARSE DELAY
+* A split buffer gives the taps and the tap selector a strong edge from the mux output.
+Xbuff cfm cfbm cfg cfgn vdd vss tx_clkgen_split k=1.5
+Xtap1 cfg cfgn cft1 cft1n vdd vss tx_clkgen_tap
+Xtap2 cft1 cft1n cft2 cft2n vdd vss tx_clkgen_tap
+Xtap3 cft2 cft2n cft3 cft3n vdd vss tx_clkgen_tap
+XMdt1n cft3l cft3 vss vss sg13_lv_nmos w=1u l=0.13u $ input of a fourth tap, so tap 3 steps like the others
+XMdt1p cft3l cft3 vdd vdd sg13_lv_pmos w=2u l=0.13u $ input of a fourth tap, so tap 3 steps like the others
+XMdt2n cft3nl cft3n vss vss sg13_lv_nmos w=1u l=0.13u $ input of a fourth tap, so tap 3 steps like the others
+XMdt2p cft3nl cft3n vdd vdd sg13_lv_pmos w=2u l=0.13u $ input of a fourth tap, so tap 3 steps like the others
+Xself cfg cfgn cft1 cft1n cft2 cft2n cft3 cft3n cd0a cd0an cd1a cd1an cfd cfdn vdd vss tx_clkgen_mux4
+
+* ci copy
+Xbufi cim cibm cig cign vdd vss tx_clkgen_split k=1.5
+XMldi1n cigl cig vss vss sg13_lv_nmos w=1u l=0.13u $ input of the first tap on the cf side
+XMldi1p cigl cig vdd vdd sg13_lv_pmos w=2u l=0.13u $ input of the first tap on the cf side
+XMldi2n cignl cign vss vss sg13_lv_nmos w=1u l=0.13u $ input of the first tap on the cf side
+XMldi2p cignl cign vdd vdd sg13_lv_pmos w=2u l=0.13u $ input of the first tap on the cf side
+XMldi3n cidl cid vss vss sg13_lv_nmos w=0.6u l=0.13u $ makes up the larger first stage of the cf driver
+XMldi3p cidl cid vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ makes up the larger first stage of the cf driver
+XMldi4n cidnl cidn vss vss sg13_lv_nmos w=0.6u l=0.13u $ makes up the larger first stage of the cf driver
+XMldi4p cidnl cidn vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ makes up the larger first stage of the cf driver
+Xseli cig cign vss vdd vss vdd vss vdd vss vdd vss vdd cid cidn vdd vss tx_clkgen_mux4
 
 * OUTPUT DRIVERS
-Xdrvf cfm cfbm cf cfb vdd vss tx_clkgen_drive k=1.6
-Xdrvi cim cibm ci cib vdd vss tx_clkgen_drive k=1
+Xdrvf cfd cfdn cf cfb vdd vss tx_clkgen_drive k=1.6
+Xdrvi cid cidn ci cib vdd vss tx_clkgen_drive k=1
+
+* SELECT RETIMING
+* Every control flop takes its data on Q's falling edge, which opens a window of 312 ps in which
+* I and Q are both low. A new select taken into s parks cf: en falls on the next fall of Q, the
+* applied select follows s while Q is high, and en rises on the fall of Q after that. The line
+* has drained for a whole cycle by then, and the mux gates only switch while I and Q are low,
+* so cf keeps whole phases. Reset makes the flops and latches transparent, so a select held
+* through reset is applied at once and cf starts as it did before the coarse delay.
+
+* CONTROL CLOCK
+* Each phase comes in one gate from qtrue2 or qcomp2, so the masters close as the slaves open.
+* The ci-side Q splitter carries it, because its only other load is ci's unused Q gates.
+XMcm1n cm qcomp2 x1 vss sg13_lv_nmos w=1.5u l=0.13u $ master open while Q is high or in reset
+XMcm2n x1 rstbs vss vss sg13_lv_nmos w=1.5u l=0.13u $ master open while Q is high or in reset
+XMcm1p cm qcomp2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ master open while Q is high or in reset
+XMcm2p cm rstbs vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ master open while Q is high or in reset
+XMcmb1n cmb qtrue2 vss vss sg13_lv_nmos w=0.8u l=0.13u $ complement of cm, stacked PMOS at four times the NMOS
+XMcmb2n cmb rsts vss vss sg13_lv_nmos w=0.8u l=0.13u $ complement of cm, stacked PMOS at four times the NMOS
+XMcmb1p x2 qtrue2 vdd vdd sg13_lv_pmos w=3u l=0.13u $ complement of cm, stacked PMOS at four times the NMOS
+XMcmb2p cmb rsts x2 vdd sg13_lv_pmos w=3u l=0.13u $ complement of cm, stacked PMOS at four times the NMOS
+XMcs1n cs qtrue2 x3 vss sg13_lv_nmos w=1.5u l=0.13u $ slave open while Q is low or in reset
+XMcs2n x3 rstbs vss vss sg13_lv_nmos w=1.5u l=0.13u $ slave open while Q is low or in reset
+XMcs1p cs qtrue2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ slave open while Q is low or in reset
+XMcs2p cs rstbs vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ slave open while Q is low or in reset
+XMcsb1n csb qcomp2 vss vss sg13_lv_nmos w=0.8u l=0.13u $ complement of cs, sized as cmb
+XMcsb2n csb rsts vss vss sg13_lv_nmos w=0.8u l=0.13u $ complement of cs, sized as cmb
+XMcsb1p x4 qcomp2 vdd vdd sg13_lv_pmos w=3u l=0.13u $ complement of cs, sized as cmb
+XMcsb2p csb rsts x4 vdd sg13_lv_pmos w=3u l=0.13u $ complement of cs, sized as cmb
+
+* SELECT SYNCHRONISERS
+* One flop is enough: s is only compared, and its result is taken a whole cycle later.
+Xselsync0 cd0 cm cmb cs csb s0 s0n vdd vss tx_clkgen_reg
+Xselsync1 cd1 cm cmb cs csb s1 s1n vdd vss tx_clkgen_reg
+Xselsyncq qsel cm cmb cs csb s2 s2n vdd vss tx_clkgen_reg
+
+* CHANGE DETECT
+Xeq0 s0 s0n cd0a cd0an eq0 vdd vss tx_clkgen_xnor
+Xeq1 s1 s1n cd1a cd1an eq1 vdd vss tx_clkgen_xnor
+Xeq2 s2 s2n sel seln eq2 vdd vss tx_clkgen_xnor
+Xneq eq0 eq1 eq2 neq vdd vss tx_clkgen_nand3
+Xennext en neq rstbs ennext vdd vss tx_clkgen_nand3
+
+* APPLIED SELECT
+XMld1n ldb qtrue2 x5 vss sg13_lv_nmos w=1u l=0.13u $ applied select open while Q is high and cf is parked, or in reset
+XMld2n x5 enb vss vss sg13_lv_nmos w=1u l=0.13u $ applied select open while Q is high and cf is parked, or in reset
+XMld3n ldb rsts vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset leg
+XMld1p x6 qtrue2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the stacked NMOS
+XMld2p x6 enb vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the stacked NMOS
+XMld3p ldb rsts x6 vdd sg13_lv_pmos w=2u l=0.13u $ reset leg in series
+Xld ldb ld vdd vss tx_clkgen_inv
+
+Xapp0 s0 ld ldb cd0h cd0an vdd vss tx_clkgen_hold
+Xapp1 s1 ld ldb cd1h cd1an vdd vss tx_clkgen_hold
+Xappq s2 ld ldb selh seln vdd vss tx_clkgen_hold
+Xbuf0 cd0an cd0a vdd vss tx_clkgen_inv
+Xbuf1 cd1an cd1a vdd vss tx_clkgen_inv
+Xbufq seln sel vdd vss tx_clkgen_inv
+
+* MUX ENABLES
+* The two registers drive the mux gates directly, because they must settle within the 312 ps
+* window after Q falls, and a gate after en left about 60 ps of it at typical.
+Xennb ennext ennextb vdd vss tx_clkgen_inv
+XMio1n ionnext ennextb vss vss sg13_lv_nmos w=1u l=0.13u $ I half on at the next edge if cf runs and qsel is I
+XMio2n ionnext sel vss vss sg13_lv_nmos w=1u l=0.13u $ I half on at the next edge if cf runs and qsel is I
+XMio1p x7 ennextb vdd vdd sg13_lv_pmos w=3u l=0.13u $ wide stack, writes the register master well before Q falls at slow
+XMio2p ionnext sel x7 vdd sg13_lv_pmos w=3u l=0.13u $ wide stack, writes the register master well before Q falls at slow
+XMqn1n qonnext ennextb vss vss sg13_lv_nmos w=1u l=0.13u $ Q half, copy of the I half
+XMqn2n qonnext seln vss vss sg13_lv_nmos w=1u l=0.13u $ Q half, copy of the I half
+XMqn1p x8 ennextb vdd vdd sg13_lv_pmos w=3u l=0.13u $ Q half, copy of the I half
+XMqn2p qonnext seln x8 vdd sg13_lv_pmos w=3u l=0.13u $ Q half, copy of the I half
+Xionreg ionnext cm cmb cs csb ion ionq vdd vss tx_clkgen_reg k=2
+Xqonreg qonnext cm cmb cs csb qon qonq vdd vss tx_clkgen_reg k=2
+XMen1n enb ion vss vss sg13_lv_nmos w=0.5u l=0.13u $ en is high while either half of the mux is on
+XMen2n enb qon vss vss sg13_lv_nmos w=0.5u l=0.13u $ en is high while either half of the mux is on
+XMen1p x9 ion vdd vdd sg13_lv_pmos w=2u l=0.13u $ stacked PMOS at four times the NMOS
+XMen2p enb qon x9 vdd sg13_lv_pmos w=2u l=0.13u $ stacked PMOS at four times the NMOS
+Xen enb en vdd vss tx_clkgen_inv
+XMionbn ionb ion vss vss sg13_lv_nmos w=1.5u l=0.13u $ PMOS gates of the I half, 6 um
+XMionbp ionb ion vdd vdd sg13_lv_pmos w=3u l=0.13u $ twice the NMOS
+XMqonbn qonb qon vss vss sg13_lv_nmos w=1.5u l=0.13u $ PMOS gates of the Q half, 6 um
+XMqonbp qonb qon vdd vdd sg13_lv_pmos w=3u l=0.13u $ twice the NMOS
 
 * DIVIDE BY 4 AND 8
 Xdiv4 div4n ci cib rstbs rsts div4 div4n vdd vss tx_clkgen_dff
