@@ -5,6 +5,16 @@ duty_mismatch: sampler clock duty at the far tap with mismatch, deskew codes 2 a
 
 .param code=2
 
+* COARSE PHASE
+* No tx_clkgen here, so a (qsel, cd) setting delays the clock source by its nominal phase. The
+* duty read at the far tap does not depend on that phase, and the run only goes that much longer.
+.param qsel=0
+.param cd=0
+.param shift={qsel*312.5p + cd*100p}
+.csparam qsel={qsel}
+.csparam cd={cd}
+.csparam shift={shift}
+
 * SUPPLY AND BIAS
 * The supply net is not called vdd: passed by that name into clock_path and on into clock_front,
 * it left clk_rx, spine_drv and the buffers unpowered in ngspice 45.
@@ -16,8 +26,8 @@ Xbias iref vbn vbp vdd_rx 0 bias
 * 0.4 V pp behind 50 ohm gives +-100 mV across each pad's 50 ohm termination. The pair starts
 * balanced at 0 V, so the operating point leaves the bit_clkbuf coupling caps near their
 * running charge. From a full-swing start, ck16 took about 9 ns to settle within 0.1 % duty.
-Vclkp srcp 0 PWL(0 0 0.23n 0 0.26n 0.2 0.825n 0.2 0.885n -0.2 1.45n -0.2 1.51n 0.2) r=0.26n
-Vclkn srcn 0 PWL(0 0 0.23n 0 0.26n -0.2 0.825n -0.2 0.885n 0.2 1.45n 0.2 1.51n -0.2) r=0.26n
+Vclkp srcp 0 PWL(0 0 0.23n 0 0.26n 0.2 0.825n 0.2 0.885n -0.2 1.45n -0.2 1.51n 0.2) r=0.26n td={shift}
+Vclkn srcn 0 PWL(0 0 0.23n 0 0.26n -0.2 0.825n -0.2 0.885n 0.2 1.45n 0.2 1.51n -0.2) r=0.26n td={shift}
 Rsrcp srcp padp 50
 Rsrcn srcn padn 50
 
@@ -71,6 +81,7 @@ let codes[1] = 29
 let duty = vector(2)
 let failed = 0
 let which = 0
+let tstop = 7.35n + shift
 repeat 2
   let code = codes[which]
   if which gt 0
@@ -80,13 +91,13 @@ repeat 2
   * The 20 ps step limit takes about half the transient time of 10 ps and moved the duty by up
   * to 0.05 %.
   save v(vdd_rx) v(padp) v(padn) v(ck16)
-  tran 20p 7.35n
+  tran 20p $&tstop
 
   * DUTY OVER THREE CYCLES
-  * The cycles start at the rising pad crossing near 2.7 ns. The bit_clkbuf coupling caps settle
-  * geometrically from there (0.5 to 0.7 of the error is left after each cycle), so the settled
-  * duty is extrapolated from the three cycles. One cycle earlier the approach is not yet
-  * geometric at slow, and sample 2 came out 0.17 % high at code 29.
+  * The cycles start at the rising pad crossing near 2.7 ns plus the shift. The bit_clkbuf
+  * coupling caps settle geometrically from there (0.5 to 0.7 of the error is left after each
+  * cycle), so the settled duty is extrapolated from the three cycles. One cycle earlier the
+  * approach is not yet geometric at slow, and sample 2 came out 0.17 % high at code 29.
   meas tran vsup find v(vdd_rx) at=1n > /dev/null
   let vhalf = 0.5*vsup
   let tpad = -1
@@ -139,6 +150,8 @@ let duty_pct = duty[0]
 if abs(duty[1] - 50) gt abs(duty[0] - 50)
   let duty_pct = duty[1]
 end
+echo "qsel = $&qsel"
+echo "cd = $&cd"
 if failed eq 0
   echo "duty_pct = $&duty_pct"
   echo "duty_code2_pct = $&duty_code2_pct"

@@ -8,6 +8,8 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 .include lane_words.sp
 
 * CODES
+.param qsel=0
+.param cd=0
 .param code16=0
 .param code8=0
 .param trim_even=32
@@ -27,7 +29,8 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 * (15.7 ns at typical, 17.4 at slow) loads a word of PRBS bits only. Eight words follow by tstop,
 * read half a word clock period after their edges. The bench runs the deck twice side by side,
 * on the first and the second half of the PRBS7 period (lane_words.sp, written into each run's
-* folder), so one run takes a little over half the time of the whole period.
+* folder), so one run takes a little over half the time of the whole period. The word clock
+* moves with cf, so the bench adds cf's delay at the chosen setting to tsettle.
 .param tstop=56n
 .param tsettle=12.5n
 
@@ -51,8 +54,10 @@ Rck ck_src ck 50
 Rckb ckb_src ckb 50
 Vrstb_tx rstb_tx_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb_tx rstb_tx_src rstb_tx 200
-Vqsel qsel 0 0
-Xclkgen ck ckb rstb_tx qsel 0 0 ci cib cf cfb c4 c4b c8 vdd_tx_clock 0 tx_clkgen
+Vqsel qsel_tx 0 {vdd*qsel}
+Vcd0 cd0_tx 0 {vdd*bit(cd, 0)}
+Vcd1 cd1_tx 0 {vdd*bit(cd, 1)}
+Xclkgen ck ckb rstb_tx qsel_tx cd0_tx cd1_tx ci cib cf cfb c4 c4b c8 vdd_tx_clock 0 tx_clkgen
 
 * ENABLES
 * The clock lanes leave idle first and the data driver once the clocks run, as after offset
@@ -165,16 +170,26 @@ Cr7 r7 0 3f
 * KLU solves the lane's large matrix about a fifth faster than the default solver.
 .option klu
 
+* With the retimed tx_clkgen one half or the other finds no operating point at slow by Newton,
+* gmin or source stepping, and ngspice's own last resort, a transient of 10 us at 100 ns steps,
+* fails too. A 3 ns transient at 50 ps steps with the supplies ramped finds it.
+.option optran=1 1 1 50p 3n 1
+
+.csparam qsel={qsel}
+.csparam cd={cd}
+
 .control
+echo "qsel = $&qsel"
+echo "cd = $&cd"
 set wr_singlescale
 set wr_vecnames
 * Only what the post-processing and the measures read is kept, which saves about 3 % of the run
 * and half its memory.
 save v(rxpad) v(txpad) v(aggressor1_tx) v(aggressor3_tx) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
-+ v(ck16) v(rxclkp) i(vtx_lane) i(vrx_lane) i(vtx_clock) i(vrx_clock) i(vrx_buffers)
++ v(ck16) v(ckb16) v(rxclkp) i(vtx_lane) i(vrx_lane) i(vtx_clock) i(vrx_clock) i(vrx_buffers)
 * A 25 ps print step lets the time step grow between edges. Against a 10 ps step the pad
 * waveforms move by under 3 mV and the clock edges by about 2 ps.
 tran 25p 56n
-wrdata lane_wave.txt v(rxpad) v(txpad) v(aggressor1_tx) v(aggressor3_tx) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(ck16) v(rxclkp)
+wrdata lane_wave.txt v(rxpad) v(txpad) v(aggressor1_tx) v(aggressor3_tx) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(ck16) v(ckb16) v(rxclkp)
 .endc
 .end

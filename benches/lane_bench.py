@@ -1,4 +1,4 @@
-"""The lane at one corner, run at the codes that the model of this lane finds, and the model's eye against its own."""
+"""The lane at one corner, run at the coarse setting and codes that the model of this lane finds, and the model's eye against its own."""
 
 import os
 import re
@@ -25,24 +25,26 @@ VICTIM_TAP, DIVIDER_TAP = 16, 8
 NEIGHBOURS = ("aggressor1", "aggressor3")  # first and third line of pkg_trace
 STARTED = 2e-9  # after the data driver's enable, its flying caps run at full swing
 SETTLED = 50e-12  # after a crossing, a TX pad holds its new level
+SETTLE_MARGIN = 1e-9
 
 
 # LANE DECK
 
-def run_lane(setup, codes):
+def run_lane(setup, parameters):
     """Both halves of the PRBS7 period at once, each an ngspice run in its own folder."""
     source = LANE_DECK.read_text()
-    for name in codes:
+    for name in parameters:
         if not re.search(rf"(?im)^\.param\b.*\b{name}\s*=", source):
-            raise SimulationError(f"{LANE_DECK.name} sets no .param {name}, so the model's code would not reach the lane")
+            raise SimulationError(f"{LANE_DECK.name} sets no .param {name}, so the model's choice would not reach the lane")
     with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
-        runs = [pool.submit(simulate, "run", LANE_DECK, setup, codes, files={"lane_words.sp": deck_text(LANE_WORDS, first)},
+        runs = [pool.submit(simulate, "run", LANE_DECK, setup, parameters, files={"lane_words.sp": deck_text(LANE_WORDS, first)},
                             folder=setup.folder / name, minutes=30) for name, first in HALVES]
         return [run.result() for run in runs]
 
 
-def lane_figures(folder):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "lane_post.py"), str(folder)], capture_output=True, text=True)
+def lane_figures(folder, aperture):
+    command = [sys.executable, str(ROOT / "benches" / "lane_post.py"), str(folder), f"--aperture-ps={aperture * 1e12:.6g}"]
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationError(f"lane_post: {done.stderr.strip() or done.stdout.strip()}")
     figures = {}
@@ -130,14 +132,25 @@ def main():
     for name, seconds in blocks.cpu_seconds.items():
         print(f"{name} block run: {seconds:.0f} CPU seconds", file=sys.stderr)
 
-    found = slice_model.figures(model)
-    codes = {"code16": found[f"tap_{VICTIM_TAP}_code"], "code8": found[f"tap_{DIVIDER_TAP}_code"],
-             "trim_even": blocks.trim.code, "trim_odd": blocks.trim.code}
+    found = slice_model.figures(model, fast=os.environ.get("SIGNOFF_CORNER") == "typical")
+    setting = (found["qsel"], found["cd"])
+    # The word clock moves with cf and with tap 8's deskew code, so the settling time moves with
+    # both, plus 1 ns. At slow, (1, 1) and code 21 a word edge 0.31 ns after tsettle moved by cf
+    # alone still loaded bits from before the PRBS, and the lane counted 6 errors in that word.
+    code8 = found[f"tap_{DIVIDER_TAP}_code"]
+    shift = blocks.clkgen.delay[setting] + blocks.deskew.aperture[code8] - blocks.deskew.aperture[0]
+    settle = deck_parameters(LANE_DECK.read_text(), ["tsettle"])["tsettle"] + SETTLE_MARGIN + shift
+    parameters = {"qsel": setting[0], "cd": setting[1], "code16": found[f"tap_{VICTIM_TAP}_code"],
+                  "code8": code8, "trim_even": blocks.trim.code, "trim_odd": blocks.trim.code,
+                  "tsettle": f"{settle * 1e12:.0f}p"}
 
-    # transistor lane at the model's codes
-    for (name, _), run in zip(HALVES, run_lane(setup, codes)):
+    # transistor lane at the model's setting and codes
+    for (name, _), run in zip(HALVES, run_lane(setup, parameters)):
         print(f"lane run, {name} half: {run.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
-    lane = lane_figures(setup.folder)
+    lane = lane_figures(setup.folder, blocks.deskew.ck_to_aperture(parameters["code16"]))
+    for name in ("qsel", "cd"):
+        if lane[name] != found.pop(name):
+            raise SimulationError(f"the lane ran at {name} = {lane[name]:g}, not at the model's choice")
 
     # model against transistors
     lane_eye, model_eye = compare(model, setup.folder)

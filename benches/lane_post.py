@@ -1,5 +1,6 @@
 """Figures of the transistor lane from the files its two deck runs wrote under $SIGNOFF_DIR."""
 
+import argparse
 import os
 import re
 import sys
@@ -23,7 +24,7 @@ LATENCIES = 16  # the victim's bits reach the sampler input about 7 UI after two
 OUTPUTS = [f"v(r{bit})" for bit in range(8)]
 NEIGHBOURS = ["v(aggressor1_tx)", "v(aggressor3_tx)"]
 SUPPLIES = ["i_tx_lane", "i_rx_lane", "i_tx_clock", "i_rx_clock", "i_rx_buffers"]
-PARAMETERS = ["tword", "tsettle", "code16", "code8", "trim_even", "trim_odd"]
+PARAMETERS = ["tword", "tsettle", "qsel", "cd", "code16", "code8", "trim_even", "trim_odd"]
 WHOLE_BUFFERS = 2
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -71,9 +72,16 @@ def victim_eye(folder, values=None):
     return eye_fold(segments, UNIT, latencies=LATENCIES)
 
 
+def from_centre(moments, first, centre, aperture):
+    """Median sampling instant, a clock edge plus the sampler's ck-to-aperture offset, against the
+    eye centre, within half a unit interval either side."""
+    return phase_offset(np.asarray(moments) + aperture, first, centre, UNIT)
+
+
 def half_figures(folder, first):
     """Bits, supplies and clock timing of one half's run."""
-    waves = read_wrdata(folder / WAVES, ["time", "v(txpad)", "v(q4)", "v(vdd_tx_lane)", "v(rxclkp)", "v(ck16)", *NEIGHBOURS, *OUTPUTS])
+    waves = read_wrdata(folder / WAVES, ["time", "v(txpad)", "v(q4)", "v(vdd_tx_lane)", "v(rxclkp)", "v(ck16)", "v(ckb16)", *NEIGHBOURS,
+                                         *OUTPUTS])
     values = run_values(folder)
     settle = values["tsettle"]
     volts = float(waves["v(vdd_tx_lane)"].mean())
@@ -85,15 +93,17 @@ def half_figures(folder, first):
     received = [bit for word in words[:WORDS] for bit in word]
     errors, offset = alignment(received, sent_bits(SENT_BITS, first))
 
-    rising, falling = (crossings(time, waves["v(ck16)"], volts / 2, rising=edge) for edge in (True, False))
+    rising, odd = (crossings(time, waves[name], volts / 2) for name in ("v(ck16)", "v(ckb16)"))
     return {"values": values, "volts": volts, "bits": len(received), "errors": errors, "offset": offset,
             "delay": delay_after(crossings(time, waves["v(rxclkp)"], 0.0), rising, settle),
-            "rising": rising[rising >= settle], "falling": falling[falling >= settle],
+            "even": rising[rising >= settle], "odd": odd[odd >= settle],
             "victim": launched_swing(time, waves["v(txpad)"], settle),
             "aggressor": min(launched_swing(time, waves[name], settle) for name in NEIGHBOURS)}
 
 
-def figures(folder):
+def figures(folder, aperture=None):
+    """The lane's figures; with the sampler's ck-to-aperture offset at the code used (s), also
+    each sampler's sampling instant against the eye centre."""
     halves = [half_figures(folder / name, first) for name, first in HALVES]
     values = halves[0]["values"]
     if any(half["values"][name] != values[name] for half in halves[1:] for name in PARAMETERS):
@@ -118,23 +128,30 @@ def figures(folder):
     result = {"bits": sum(half["bits"] for half in halves), "errors": sum(half["errors"] for half in halves),
               "eye_height_mv": found["height"] * 1e3, "eye_width_ui": found["width"], "energy_pj_per_bit": energy,
               "dclk_ck_ps": float(np.mean([half["delay"] for half in halves])) * 1e12,
-              "code16": values["code16"], "code8": values["code8"],
+              "qsel": values["qsel"], "cd": values["cd"], "code16": values["code16"], "code8": values["code8"],
               "trim_even_code": values["trim_even"], "trim_odd_code": values["trim_odd"],
               "victim_swing_mv": float(np.mean([half["victim"] for half in halves])) * 1e3,
               "aggressor_swing_mv": min(half["aggressor"] for half in halves) * 1e3}
     if found["centre"] is not None:
-        for name, edge in (("even", "rising"), ("odd", "falling")):
-            edges = np.concatenate([half[edge] for half in halves])
+        for name in ("even", "odd"):
+            edges = np.concatenate([half[name] for half in halves])
             result[f"ck_{name}_offset_ps"] = phase_offset(edges, values["tword"], found["centre"], UNIT) * 1e12
+            if aperture is not None:
+                result[f"sample_{name}_from_centre_ps"] = from_centre(edges, values["tword"], found["centre"], aperture) * 1e12
     return result
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else ""))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default="")
+    parser.add_argument("--aperture-ps", type=float, help="the sampler's ck-to-aperture offset at the code used")
+    arguments = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", arguments.folder))
     if not folder.is_dir():
         sys.exit("lane_post: no run folder (SIGNOFF_DIR or an argument)")
+    aperture = None if arguments.aperture_ps is None else arguments.aperture_ps * 1e-12
     try:
-        found = figures(folder)
+        found = figures(folder, aperture)
     except (MeasureError, OSError) as error:
         sys.exit(f"lane_post: {error}")
     for name, value in found.items():

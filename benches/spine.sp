@@ -3,6 +3,12 @@ spine: forwarded clock from the TX clock lanes through the package, receiver, sp
 .include cells/top/bit_clock_pins.sp
 .include cells/top/bit_load.sp
 
+* COARSE PHASE
+.param qsel=0
+.param cd=0
+.csparam qsel={qsel}
+.csparam cd={cd}
+
 * SUPPLIES
 Vtx vdd_tx 0 {vdd}
 Vclock vdd_clock 0 {vdd}
@@ -17,7 +23,10 @@ Rck ck_src ck 50
 Rckb ckb_src ckb 50
 Vrstb rstb_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Rrstb rstb_src rstb 200
-Xclkgen ck ckb rstb 0 0 0 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
+Vqsel qsel_tx 0 {vdd*qsel}
+Vcd0 cd0_tx 0 {vdd*(cd - 2*floor(cd/2))}
+Vcd1 cd1_tx 0 {vdd*floor(cd/2)}
+Xclkgen ck ckb rstb qsel_tx cd0_tx cd1_tx ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
 * The clock lanes leave idle at 2 ns, as after offset calibration. Idle holds their flying caps
 * charged and their regulators at the loaded level, so the clock at the taps is settled within
 * 0.4 ps and its duty within 0.1 % by 6 ns; a start with the drivers running took over 20 ns.
@@ -128,8 +137,10 @@ save v(vdd_clock) v(rxclkp) v(rxclkn) v(ckb16)
 + v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(p16)
 + v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 + v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15) v(ck16)
-* The last edge read is ckb16's ninth rise, at 18.8 ns at fast.
-tran 10p 19n 0 40p
+* The last edge read is ckb16's ninth rise, at 18.8 ns at fast. Any setting but I and tap 0 can
+* move the first edge read by up to a clock period, so the run is then one period longer.
+let tstop = 19n + 1.25n*((qsel + cd) gt 0)
+tran 10p $&tstop 0 40p
 meas tran vdd_rx find v(vdd_clock) at=1n
 let vhalf = 0.5*vdd_rx
 
@@ -196,6 +207,8 @@ if abs(duty_ckb_pct - 50) > abs(duty_ck_pct - 50)
   let duty_pct = duty_ckb_pct
 end
 
+echo "qsel = $&qsel"
+echo "cd = $&cd"
 echo "spread_ps = $&spread_ps"
 echo "duty_pct = $&duty_pct"
 echo "duty_ck_pct = $&duty_ck_pct"

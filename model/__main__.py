@@ -12,7 +12,8 @@ def main():
     blocks = simulate_blocks(setup, float(os.environ["SIGNOFF_VDD"]))
     for name, seconds in blocks.cpu_seconds.items():
         print(f"{name} block run: {seconds:.0f} CPU seconds", file=sys.stderr)
-    for name, value in figures(Model(blocks)).items():
+    typical = os.environ.get("SIGNOFF_CORNER") == "typical"
+    for name, value in figures(Model(blocks), fast=typical).items():
         print(f"{name} = {value:.6g}")
 
 

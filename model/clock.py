@@ -29,10 +29,22 @@ class Spine:
     duty: float  # ck high time over its period at the far tap
 
 
+OFFSET_CODES = (0, 16, 31)  # codes at which the deskew bench prints ck's crossing to the aperture
+
+
 @dataclass
 class Deskew:
     aperture: np.ndarray  # buffer input crossing to the sampler aperture, each code, s
     clock: float  # buffer input crossing to ck at code 0, s
+    offsets: np.ndarray = None  # ck's crossing to the aperture at OFFSET_CODES, s
+
+    def ck_to_aperture(self, code):
+        """ck's crossing to the aperture at a code. The bench prints it at three codes only, so it is
+        taken linearly between them. That misses the jumps of up to 1.4 ps where a stage B segment
+        switches in (codes 15 to 16 and 23 to 24)."""
+        if self.offsets is None:
+            raise SimulationError("the deskew table carries no ck-to-aperture offsets")
+        return float(np.interp(code, OFFSET_CODES, self.offsets))
 
 
 @dataclass
@@ -115,7 +127,7 @@ def spine_arrivals(waves, vdd, data_edge):
 def simulate_deskew(setup):
     """The deskew bench itself, whose table to the aperture the deskew rows judge."""
     run = simulate("deskew", ROOT / "benches" / "deskew.sp", setup)
-    names = [f"aperture_ps_{code}" for code in range(CODES)] + ["aperture_offset_0_ps"]
+    names = [f"aperture_ps_{code}" for code in range(CODES)] + [f"aperture_offset_{code}_ps" for code in OFFSET_CODES]
     return deskew_of(run.values(names)), run
 
 
@@ -123,7 +135,8 @@ def deskew_of(values):
     """The table from the bench's printed figures (ps): the input crossing to ck at code 0 is the
     aperture at code 0 less its own ck-to-aperture offset."""
     aperture = np.array([values[f"aperture_ps_{code}"] for code in range(CODES)]) * 1e-12
-    return Deskew(aperture, float(aperture[0] - values["aperture_offset_0_ps"] * 1e-12))
+    offsets = np.array([values[f"aperture_offset_{code}_ps"] for code in OFFSET_CODES]) * 1e-12
+    return Deskew(aperture, float(aperture[0] - offsets[0]), offsets)
 
 
 # SAMPLER

@@ -1,16 +1,18 @@
 """The slice at one corner: every tap's sampling phase, its centring code and the timing margin."""
 
+import copy
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import channel, clock
+from . import channel, clock, coarse
 from .eye import UNIT, Eye, Link
 
 SKEW_SEED = 16  # per-bit skews of the margin run
 SKEW = 12.5e-12  # TX clock, package and aperture; the spine's share comes from the simulated taps
 DRIFT = 10e-12
+FAST_UNIT = 500e-12  # 2.0 Gb/s
 
 
 @dataclass
@@ -21,6 +23,7 @@ class Blocks:
     spine: clock.Spine
     deskew: clock.Deskew
     trim: clock.Trim
+    clkgen: coarse.ClockGenerator
     cpu_seconds: dict = field(default_factory=dict)
 
 
@@ -31,13 +34,15 @@ def simulate_blocks(setup, vdd):
         deskew = pool.submit(clock.simulate_deskew, setup)  # the longest first
         pulse = pool.submit(channel.simulate_channel, setup, vdd)
         spine = pool.submit(clock.run_spine, setup)
+        clkgen = pool.submit(coarse.simulate_clkgen, setup)
         trim = pool.submit(clock.simulate_sampler, setup)
         responses, pulse_run = pulse.result()
         spine_run = spine.result()
         deskew_table, deskew_run = deskew.result()
+        delays, clkgen_run = clkgen.result()
         trim_figures, sampler_run = trim.result()
-    cpu = {run.name: run.cpu_seconds for run in (pulse_run, spine_run, deskew_run, sampler_run)}
-    return Blocks(responses, clock.spine_of(spine_run, vdd, responses.edge), deskew_table, trim_figures, cpu)
+    cpu = {run.name: run.cpu_seconds for run in (pulse_run, spine_run, deskew_run, clkgen_run, sampler_run)}
+    return Blocks(responses, clock.spine_of(spine_run, vdd, responses.edge), deskew_table, trim_figures, delays, cpu)
 
 
 def link_of(responses):
@@ -46,18 +51,33 @@ def link_of(responses):
 
 class Model:
     """Sampling phases are counted from the start of an even slot at the driver, which is also the
-    cf edge that launches the clock cycle; the odd sampler fires on ckb, one measured odd delay later."""
+    ci edge that launches it. The spine deck drives cf on those edges, so cf's delay against ci at
+    the model's (qsel, cd) setting is added. The odd sampler fires on ckb, one measured odd delay
+    later, and a phase past a slot boundary samples the next slot (Eye.margin)."""
 
-    def __init__(self, blocks, threshold=0.0):
+    def __init__(self, blocks, threshold=0.0, setting=(0, 0)):
         self.blocks = blocks
+        self.setting = setting
         self.link = link_of(blocks.responses)
         spine, deskew = blocks.spine, blocks.deskew
         self.after_tap = spine.buffer + deskew.aperture - deskew.clock  # tap crossing to aperture, each code
         self.eye = Eye.of(self.link, blocks.responses.edge + UNIT / 2, threshold)
 
+    def at(self, setting):
+        """The same model with the clock at another (qsel, cd) setting."""
+        if setting not in self.blocks.clkgen.delay:
+            raise ValueError(f"no cf delay at setting {setting}")
+        moved = copy.copy(self)
+        moved.setting = setting
+        return moved
+
+    @property
+    def cf_delay(self):
+        return self.blocks.clkgen.delay[self.setting]
+
     def sample(self, tap, code, skew=0.0):
         """Even and odd sampling phases of the bit at a tap (1..16)."""
-        even = self.blocks.spine.taps[tap - 1] + self.after_tap[code] + skew
+        even = self.blocks.spine.taps[tap - 1] + self.after_tap[code] + self.cf_delay + skew
         return even, even + self.blocks.spine.odd
 
     def margins(self, tap, code, skew=0.0, shift=0.0):
@@ -69,8 +89,11 @@ class Model:
         best = np.flatnonzero(worst >= worst.max() - 1e-15)
         return int(best[len(best) // 2])
 
+    def centring_codes(self):
+        return [self.centring_code(tap) for tap in range(1, clock.TAPS + 1)]
+
     def dclk0(self, tap):
-        """Clock pad crossing to the aperture at code 0."""
+        """Clock pad crossing to the aperture at code 0, which the setting does not move."""
         return self.blocks.spine.taps[tap - 1] + self.after_tap[0] - self.blocks.spine.pad
 
     def skews(self, seed=SKEW_SEED):
@@ -87,19 +110,65 @@ class Model:
         return result, codes
 
 
-def figures(model):
-    """The model's printed figures at its corner, in the units of their names."""
-    spine, trim = model.blocks.spine, model.blocks.trim
-    found = {}
+def choice(model):
+    """The setting the logic keeps, the model at it and every tap's centring code there."""
+    table = {setting: model.at(setting).centring_codes() for setting in coarse.SETTINGS}
+    setting = coarse.choose(table)
+    return setting, model.at(setting), table[setting]
+
+
+# 2.0 GB/S
+
+def wrapped(phase, centre, unit):
+    """Offset of a phase from the nearest centre of a slot, within half a unit interval either side."""
+    return (phase - centre + unit / 2) % unit - unit / 2
+
+
+def fast_codes(model, setting):
+    """Centring codes at 2.0 Gb/s from the 1.6 Gb/s block runs. Q moves cf by half the faster unit
+    interval and the coarse taps keep their delay. No 2.0 Gb/s pulse response exists, so the middle
+    of the slot stands in for the eye centre: the even pulse's rising edge at the sampler input plus
+    half a unit interval. ckb follows ck by the measured odd delay less the shorter half period."""
+    blocks = model.blocks
+    qsel, _ = setting
+    shift = blocks.clkgen.delay[setting] - qsel * (UNIT - FAST_UNIT) / 2
+    odd = blocks.spine.odd - (UNIT - FAST_UNIT)
+    centre = blocks.responses.edge + FAST_UNIT / 2
     codes = []
     for tap in range(1, clock.TAPS + 1):
-        codes.append(model.centring_code(tap))
-        found[f"tap_{tap}_code"] = codes[-1]
+        even = blocks.spine.taps[tap - 1] + model.after_tap + shift
+        worst = np.maximum(np.abs(wrapped(even, centre, FAST_UNIT)), np.abs(wrapped(even + odd, centre, FAST_UNIT)))
+        best = np.flatnonzero(worst <= worst.min() + 1e-15)
+        codes.append(int(best[len(best) // 2]))
+    return codes
+
+
+def fast_figures(model):
+    table = {setting: fast_codes(model, setting) for setting in coarse.SETTINGS}
+    setting = coarse.choose(table)
+    found = {"rate2g0_qsel": setting[0], "rate2g0_cd": setting[1]}
+    found |= {f"rate2g0_tap_{tap}_code": code for tap, code in enumerate(table[setting], start=1)}
+    found["rate2g0_taps_outside_codes_2_29"] = coarse.outside(table[setting])
+    return found
+
+
+# FIGURES
+
+def figures(model, fast=False):
+    """The model's printed figures at its corner, in the units of their names, at the setting the
+    logic would keep; with fast, also that choice at 2.0 Gb/s."""
+    spine, trim = model.blocks.spine, model.blocks.trim
+    setting, chosen, codes = choice(model)
+    found = {"qsel": setting[0], "cd": setting[1]}
+    for tap, code in enumerate(codes, start=1):
+        found[f"tap_{tap}_code"] = code
         found[f"tap_{tap}_dclk0_ps"] = model.dclk0(tap) * 1e12
-    margin, _ = model.margin_ideal(model.skews())
+    for (qsel, cd), delay in model.blocks.clkgen.delay.items():
+        found[f"cf_delay_{qsel}_{cd}_ps"] = delay * 1e12
+    margin, _ = chosen.margin_ideal(chosen.skews())
     widths = [edges[1] - edges[0] if edges else 0.0 for edges in model.eye.openings]
     found |= {
-        "taps_outside_codes_2_29": sum(not 2 <= code <= 29 for code in codes),
+        "taps_outside_codes_2_29": coarse.outside(codes),
         "tap_spread_ps": float(np.ptp(spine.taps)) * 1e12,
         "far_tap_duty_pct": spine.duty * 100,
         "opening_even_ui": widths[0] / UNIT,
@@ -113,4 +182,6 @@ def figures(model):
         "trim_high_mv": trim.high * 1e3,
         "vs_mv": model.blocks.responses.vs * 1e3,
     }
+    if fast:
+        found |= fast_figures(model)
     return found

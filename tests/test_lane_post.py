@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from lane_post import HALVES, WORDS, deck_parameters, launched_swing  # noqa: E402
+from lane_post import HALVES, SUPPLIES, UNIT, WAVES, WORDS, deck_parameters, figures, from_centre, launched_swing  # noqa: E402
 from lane_words import neighbour_bits, sent_bits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -58,3 +58,80 @@ def test_the_two_halves_continue_one_prbs7_period():
     assert 2 * 8 * WORDS >= 127
     assert sent_bits(100, second) == sent_bits(second + 100)[second:]
     assert neighbour_bits(1, 100, second) == neighbour_bits(1, second + 100)[second:]
+
+
+def test_sampling_instant_adds_the_aperture_offset_and_wraps_across_a_slot():
+    """Edges 5 ps after the eye centre, a UI or more after tword, and 20 ps to the aperture: the
+    sampler sits 25 ps late. Edges 302.5 ps after the centre stay late, and 20 ps more to the
+    aperture wrap them to 302.5 ps early."""
+    first, centre = 3.81e-9, 400e-12
+    edges = first + centre + 5e-12 + UNIT * np.array([1, 2, 5, 9])
+    assert from_centre(edges, first, centre, 20e-12) == pytest.approx(25e-12, abs=1e-15)
+    assert from_centre(edges, first, centre, -20e-12) == pytest.approx(-15e-12, abs=1e-15)
+    late = first + centre + UNIT / 2 - 10e-12 + UNIT * np.arange(4)
+    assert from_centre(late, first, centre, 0.0) == pytest.approx(UNIT / 2 - 10e-12, abs=1e-15)
+    assert from_centre(late, first, centre, 20e-12) == pytest.approx(-UNIT / 2 + 10e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        from_centre([], first, centre, 20e-12)
+
+
+# CLOCK MOVED AGAINST THE DATA
+
+TWORD, TSETTLE, STOP, STEP = 3.81e-9, 12.5e-9, 56e-9, 5e-12
+LATENCY = 7  # UI from tword to the victim's first bit at the sampler input
+WORD_CLOCK = 0.5e-9  # first word clock edge with the clock at I and tap 0
+
+
+def ramp(time, edges, levels, rise=40e-12, fall=None):
+    """levels[k] from edges[k] on, with linear edges of the given rise and fall, levels[0] before the first."""
+    value = np.full(len(time), float(levels[0]))
+    for edge, before, after in zip(edges[1:], levels[:-1], levels[1:]):
+        value += (after - before) * np.clip((time - edge) / (rise if after > before else fall or rise), 0, 1)
+    return value
+
+
+def write_half(folder, first, shift, qsel, cd):
+    """One half's files as the lane deck writes them, the clock moved by shift against the data. The
+    sampling instants and the word clock move together, so each word keeps its bits. At the sampler
+    input a rise crosses 0 V 50 ps into its slot and a fall 150 ps, so the eye's centre lies 412.5 ps
+    into the slot, and ck16 crosses mid-supply 332.5 ps into it before the shift."""
+    folder.mkdir(parents=True)
+    time = np.arange(0, STOP + STEP / 2, STEP)
+    sent = np.array(sent_bits(200, first))
+    slots = TWORD + (LATENCY + np.arange(len(sent))) * UNIT
+    waves = {"v(rxpad)": ramp(time, slots, 0.2 * sent - 0.1, 100e-12, 300e-12), "v(txpad)": ramp(time, slots - 2e-9, 0.2 * sent - 0.1)}
+    for index, name in enumerate(("aggressor1", "aggressor3")):
+        bits = np.array(neighbour_bits(index, len(sent), first))
+        waves[f"v({name}_tx)"] = ramp(time, slots - 2e-9, 0.2 * bits - 0.1)
+    clock = TWORD + UNIT / 2 + shift + 2 * UNIT * np.arange(-4, 48)
+    waves["v(ck16)"] = ramp(time, np.sort(np.concatenate([clock, clock + UNIT])), 1.2 * (np.arange(2 * len(clock)) % 2 == 0))
+    waves["v(ckb16)"] = 1.2 - waves["v(ck16)"]
+    waves["v(rxclkp)"] = 0.1 * np.sin(2 * np.pi * (time - clock[0] + 250e-12) / (2 * UNIT))
+    edges = WORD_CLOCK + shift + 8 * UNIT * np.arange(-1, 12)
+    waves["v(q4)"] = ramp(time, np.sort(np.concatenate([edges, edges + 4 * UNIT])), 1.2 * (np.arange(2 * len(edges)) % 2 == 0))
+    words = [sent[8 * word:8 * word + 8] if word >= 0 else np.zeros(8) for word in range(-1, 12)]
+    for bit in range(8):
+        waves[f"v(r{bit})"] = ramp(time, edges, 1.2 * np.array([word[bit] for word in words]), 20e-12)
+    waves["v(vdd_tx_lane)"] = np.full(len(time), 1.2)
+    names = list(waves)
+    np.savetxt(folder / WAVES, np.column_stack([time] + [waves[name] for name in names]), header=" ".join(["time"] + names), comments="")
+    (folder / "run.log").write_text("".join(f"{name} = -2e-3\n" for name in SUPPLIES))
+    (folder / "run.sp").write_text(f".param qsel={qsel}\n.param cd={cd}\n.param code16=12 code8=13\n.param trim_even=32\n"
+                                   f".param trim_odd=32\n.param tword=3.81n\n.param tsettle=12.5n\n")
+
+
+@pytest.mark.parametrize("shift", [0.0, 418e-12, 1.3 * UNIT, 2.05 * UNIT])
+def test_figures_follow_a_clock_moved_by_up_to_two_unit_intervals(tmp_path, shift):
+    for name, first in HALVES:
+        write_half(tmp_path / name, first, shift, 1, 2)
+    found = figures(tmp_path, 20e-12)
+    assert found["errors"] == 0 and found["bits"] == 2 * 8 * WORDS
+    assert (found["qsel"], found["cd"]) == (1, 2)
+    assert found["eye_width_ui"] == pytest.approx(0.84, abs=0.01)
+
+    def wrapped(offset):
+        return ((offset + UNIT / 2) % UNIT - UNIT / 2) * 1e12
+
+    assert found["ck_even_offset_ps"] == pytest.approx(wrapped(shift - 80e-12), abs=1.5)
+    assert found["ck_odd_offset_ps"] == pytest.approx(found["ck_even_offset_ps"], abs=0.5)
+    assert found["sample_even_from_centre_ps"] == pytest.approx(wrapped(shift - 60e-12), abs=1.5)

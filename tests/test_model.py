@@ -7,10 +7,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import channel, clock  # noqa: E402
+from model import channel, clock, coarse  # noqa: E402
 from model.eye import STEP, UNIT, Eye, Link, crosstalk, error_ratio, opening, timing_margin, waveform  # noqa: E402
 from model.ngspice import SimulationError, Setup, echoed, read_wrdata, simulate  # noqa: E402
-from model.slice import Blocks, Model  # noqa: E402
+from model.slice import FAST_UNIT, Blocks, Model, choice, fast_codes, wrapped  # noqa: E402
 
 SAMPLES = round(UNIT / STEP)
 AMPLITUDE = 0.2
@@ -144,16 +144,18 @@ def test_neighbour_response_keeps_its_delay_and_launch():
 
 # CENTRING AND DUTY
 
-def blocks(duty=0.5, taps=None):
+def blocks(duty=0.5, taps=None, step=2e-12, delays=None, odd=None):
     """A rectangular channel whose even eye is centred 312.5 ps into its slot, a clock that reaches
-    the taps at 150 ps and a deskew table of 2 ps steps that spans the centre."""
-    responses = channel.Responses((rectangle(), rectangle()), (rectangle(), rectangle()), (), np.full(2 * SAMPLES, -0.1),
-                                  np.full(2 * SAMPLES, 0.1), 0.2, 400e-12, 0.0)
+    the taps at 150 ps and a deskew table of 2 ps steps that spans the centre. cf's delay is 0 at
+    every setting unless given, and odd gives the odd slot its own pulse."""
+    pulses = (rectangle(), rectangle() if odd is None else odd)
+    responses = channel.Responses(pulses, pulses, (), np.full(2 * SAMPLES, -0.1), np.full(2 * SAMPLES, 0.1), 0.2, 400e-12, 0.0)
     spine = clock.Spine(100e-12, np.full(16, 150e-12) if taps is None else np.asarray(taps), 120e-12,
                         duty * 2 * UNIT, duty)
-    deskew = clock.Deskew(20e-12 + 2e-12 * np.arange(32), 10e-12)
+    deskew = clock.Deskew(20e-12 + step * np.arange(32), 10e-12, np.array([12e-12, 15e-12, 18e-12]))
     trim = clock.Trim(32, 2e-3, -40e-3, 40e-3, 100e-12)
-    return Blocks(responses, spine, deskew, trim)
+    clkgen = coarse.ClockGenerator(delays or {setting: 0.0 for setting in coarse.SETTINGS}, 0.0)
+    return Blocks(responses, spine, deskew, trim, clkgen)
 
 
 def test_duty_of_53_percent_costs_six_hundredths():
@@ -180,6 +182,59 @@ def test_margin_takes_the_worst_bit_in_both_orders():
     last = Model(blocks(taps=taps[::-1])).margin_ideal(np.zeros(16))[0]["centre"]
     fair = Model(blocks()).margin_ideal(np.zeros(16))[0]["centre"]
     assert first == pytest.approx(last) and first < fair - 50e-12
+
+
+def test_phase_shift_by_cf_delay_crosses_into_the_next_slot():
+    """At code 0 the even sampler sits at 280 ps. A cf delay of 620 ps takes it to 900 ps, 275 ps
+    into the odd slot that follows, whose pulse is 50 ps late, so the odd opening holds it. The odd
+    sampler, one slot later, samples an even slot."""
+    odd = rectangle()
+    odd[2 * SAMPLES + 575:] = 0
+    odd = np.roll(odd, 50)
+    delays = {setting: 0.0 for setting in coarse.SETTINGS} | {(1, 1): 620e-12}
+    model = Model(blocks(odd=odd, delays=delays))
+    moved = model.at((1, 1))
+    assert model.sample(1, 0)[0] == pytest.approx(280e-12)
+    assert moved.sample(1, 0)[0] - model.sample(1, 0)[0] == pytest.approx(620e-12, abs=1e-18)
+    even_margin, odd_margin = moved.margins(1, 0)
+    assert even_margin == pytest.approx(timing_margin(model.eye.openings[1], 900e-12 - UNIT))
+    assert odd_margin == pytest.approx(timing_margin(model.eye.openings[0], 900e-12 + UNIT - 2 * UNIT))
+    assert even_margin != pytest.approx(odd_margin)
+    code = moved.centring_code(1)
+    left, right = model.eye.openings[1]
+    assert moved.sample(1, code)[0] - UNIT == pytest.approx((left + right) / 2, abs=1.5e-12)
+    with pytest.raises(ValueError):
+        model.at((2, 0))
+
+
+def test_choice_moves_the_clock_to_a_setting_that_centres_every_tap():
+    """Taps at 330 ps put code 0 at 460 ps, past the centre at 312.5 ps. Q at tap 0 puts code 0 at
+    777.5 ps, and code 23 reaches the next centre at 937.5 ps; (0, 3) also holds every tap, at
+    code 25, but takes three coarse taps."""
+    delays = {(qsel, cd): 312.5e-12 * qsel + 100e-12 * cd + 5e-12 for qsel, cd in coarse.SETTINGS}
+    model = Model(blocks(taps=np.full(16, 330e-12), step=7e-12, delays=delays))
+    assert model.centring_codes() == [0] * 16
+    setting, chosen, codes = choice(model)
+    assert setting == (1, 0)
+    assert codes == [23] * 16
+    assert model.at((0, 3)).centring_codes() == [25] * 16
+    assert chosen.sample(1, 23)[0] - UNIT == pytest.approx(UNIT / 2, abs=3.5e-12)
+
+
+def test_wrapped_offset_lies_within_half_a_unit_interval():
+    assert wrapped(780e-12, 312.5e-12, UNIT) == pytest.approx(-157.5e-12)
+    assert wrapped(-200e-12, 312.5e-12, UNIT) == pytest.approx(112.5e-12)
+    assert wrapped(312.5e-12 + 3 * FAST_UNIT + 10e-12, 312.5e-12, FAST_UNIT) == pytest.approx(10e-12)
+
+
+def test_fast_codes_centre_the_middle_of_the_shorter_slot():
+    """At 2.0 Gb/s the slot's middle lies 250 ps after the pulse's edge (0 here), and Q moves the
+    clock by 250 ps, not 312.5. Code 0 sits at 280 ps plus cf's delay."""
+    delays = {(qsel, cd): 312.5e-12 * qsel + 100e-12 * cd for qsel, cd in coarse.SETTINGS}
+    model = Model(blocks(step=7e-12, delays=delays))
+    assert fast_codes(model, (0, 0)) == [0] * 16  # 30 ps late at code 0
+    assert fast_codes(model, (1, 0)) == [31] * 16  # 530 ps, next middle at 750
+    assert fast_codes(model, (1, 1)) == [17] * 16  # 630 ps
 
 
 def test_drift_moves_every_sampler():
@@ -280,11 +335,14 @@ def test_spine_arrivals_read_every_delay():
 def test_deskew_table_comes_from_the_bench_figures():
     apertures = 250e-12 + 7.5e-12 * np.arange(32)
     values = {f"aperture_ps_{code}": value * 1e12 for code, value in enumerate(apertures)}
-    table = clock.deskew_of(values | {"aperture_offset_0_ps": 20.0})
+    offsets = {"aperture_offset_0_ps": 20.0, "aperture_offset_16_ps": 22.0, "aperture_offset_31_ps": 25.0}
+    table = clock.deskew_of(values | offsets)
     assert table.aperture == pytest.approx(apertures, abs=1e-15)
     assert table.clock == pytest.approx(230e-12, abs=1e-15)
+    assert table.ck_to_aperture(8) == pytest.approx(21e-12)
+    assert table.ck_to_aperture(31) == pytest.approx(25e-12)
     with pytest.raises(KeyError):
-        clock.deskew_of(values)
+        clock.deskew_of(values | {"aperture_offset_0_ps": 20.0})
 
 
 # LANE COMPARISON

@@ -1,0 +1,86 @@
+tx_clkgen: cf against ci at the eight (qsel, cd) settings, each static from reset
+
+Vdd vdd 0 {vdd}
+
+* 1.6 GHZ CLOCK
+Vck ck_src 0 PULSE(0 {vdd} 0 37.5p 37.5p 275p 625p)
+Vckb ckb_src 0 PULSE({vdd} 0 0 37.5p 37.5p 275p 625p)
+Rck ck_src ck 50
+Rckb ckb_src ckb 50
+
+* RESET AND SETTING
+Vrstb rstb_src 0 PWL(0 0 0.05n 0 0.1n {vdd})
+Rrstb rstb_src rstb 200
+Vqsel qsel 0 0
+Vcd0 cd0 0 0
+Vcd1 cd1 0 0
+
+Xgen ck ckb rstb qsel cd0 cd1 ci cib cf cfb c4 c4b c8 vdd 0 tx_clkgen
+
+* LOADS
+* As in benches/tx_clocks.sp: the charge that tx_lane and tx_clock draw on a rising edge plus
+* the route.
+Cci ci 0 68f
+Ccib cib 0 76f
+Cc4 c4 0 10f
+Cc4b c4b 0 8f
+Cc8 c8 0 59f
+Ccf cf 0 87f
+Ccfb cfb 0 93f
+
+* Plain Newton fails on this cell's operating point, as in tx_clocks.
+.option noopiter
+
+.control
+set num_threads=1
+let vsup = @vdd[dc]
+let vhalf = vsup/2
+let spread = 0
+let failed = 0
+
+* SETTINGS
+* Each setting is static from before reset, so cf never parks across a change. cf is read after
+* ci's second and third rises, from 100 ps before each, since cf may lead ci at I and tap 0. The
+* two reads agree within 0.2 ps at fast, and within 0.15 ps of reads on the third and fourth
+* rises. At slow and (1, 3) the last edge read comes about 0.45 ns before the run ends.
+let tstop = 5.8n
+foreach q 0 1
+  foreach c 0 1 2 3
+    let level_qsel = $q*vsup
+    let level_cd0 = ($c - 2*floor($c/2))*vsup
+    let level_cd1 = floor($c/2)*vsup
+    alter vqsel dc = $&level_qsel
+    alter vcd0 dc = $&level_cd0
+    alter vcd1 dc = $&level_cd1
+    tran 1p $&tstop 0 20p
+
+    let delay = vector(2)
+    let cycle = 0
+    repeat 2
+      let count = 2 + cycle
+      let tci = -1
+      meas tran tci when v(ci)=$&vhalf rise=$&count > /dev/null
+      let tfrom = tci - 100p
+      let tcf = -1
+      meas tran tcf when v(cf)=$&vhalf rise=1 td=$&tfrom > /dev/null
+      let failed = failed + (tci lt 0) + (tcf lt tfrom)
+      let delay[cycle] = tcf - tci
+      let cycle = cycle + 1
+    end
+
+    let delay_ps = 0.5e12*(delay[0] + delay[1])
+    let step = abs(delay[1] - delay[0])
+    let spread = spread + (step gt spread)*(step - spread)
+    echo "cf_delay_{$q}_{$c}_ps = $&delay_ps"
+    destroy all
+  end
+end
+
+let cf_delay_spread_ps = 1e12*spread
+if failed eq 0
+  echo "cf_delay_spread_ps = $&cf_delay_spread_ps"
+else
+  echo "tx_clkgen: $&failed edge measurements failed"
+end
+.endc
+.end
