@@ -27,8 +27,8 @@ First review
        corners; range at least 200 ps at typical and 190 ps at fast.
      - ``spine`` prints the pad-to-ck delay at taps 1, 8 and 16 at code 0, and ``deskew`` the
        delay to the aperture at every code (range 218.6, 241.8 and 191.2 ps, whole sign-off run).
-       D_clk(0) is over its target at typical and slow, see L1 and ``dclk0`` in
-       ``signoff/pending``. The model run with every skew at its limit is not built.
+       D_clk(0) no longer has a target of its own; the coarse phase of M1 takes up its spread.
+       The model run with every skew at its limit is not built.
    * - R2
      - Training on the vertical opening centres on the eye top, up to 75 ps from the timing
        centre, which costs 0.20 UI.
@@ -93,7 +93,8 @@ First review
      - risks the 30-minute aim
      - Lane at most 200 bits a corner, faults on short benches.
      - ``doc/ci_time.md`` records each bench's time from a whole run on this machine's 8 cores:
-       104 to 140 CPU-minutes on the same code (4ffd312 and after). The fault reruns ``deskew_decode``, an operating-point check of
+       104 to 140 CPU-minutes on the same code (4ffd312 and after), and 206 CPU-minutes and
+       29.7 minutes on 54c1bd6, with the coarse phase, over the 180 CPU-minutes of the budget. The fault reruns ``deskew_decode``, an operating-point check of
        bit_clkbuf's decode, in seconds. The 2-core run has not been made.
 
 Second review
@@ -165,9 +166,10 @@ runs of the named bench unless the row names another run.
      - bit_clkbuf lost one CML stage and one inverter, its last CML stage swings 0.45 V, and
        spine_drv's switches shrank (``doc/notes/bit_clkbuf-clock-phase.md``).
      - The lane bench's model block runs print D_clk(0) at every tap: 232/237/243 ps at taps
-       1/8/16 at typical, 312/316/321 at slow, 174/179/186 at fast. Fast meets its floor;
-       typical and slow miss after three recorded attempts (``dclk0`` in ``signoff/pending``).
-       The model prints each tap's centring code; at slow all sixteen fall below code 0.
+       1/8/16 at typical, 312/316/321 at slow, 174/179/186 at fast. Fast met its floor;
+       typical and slow missed after three recorded attempts. The coarse phase of M1 replaced
+       the target (``doc/notes/dclk0-coarse-phase.md``), and every tap now centres in codes 2 to
+       29 at every corner.
    * - L2
      - Neighbours launched ±50 mV against the victim's ±vs/2.
      - eye and model rows optimistic
@@ -241,8 +243,9 @@ runs of the named bench unless the row names another run.
    * - L11
      - The sampler is an integrating pre-amplifier and a latch, not a single-stage StrongARM.
      - deviation
-     - To be stated in the datasheet.
-     - Not written yet (``datasheet`` in ``signoff/pending``).
+     - Stated in the README, and to be stated in the datasheet.
+     - The README says what the sampler is and why. The datasheet is not written yet
+       (``datasheet`` in ``signoff/pending``).
    * - L12
      - ``make lane`` failed on a fresh clone.
      - usability
@@ -254,3 +257,76 @@ runs of the named bench unless the row names another run.
 The model's agreement with the transistor lane is held by ``model_height`` and ``model_width``.
 In the whole sign-off run the model's eye height was within 0.7, 1.5 and 0.2 % of the lane's and
 its width within 0.7, 1.1 and 1.4 % (lane bench, schematic, typical, slow and fast).
+
+Review of the model and corners
+-------------------------------
+
+The landed model, the repaired clock path and the crossed corners were read as a whole, with the
+coarse phase proposed for the forwarded clock. Figures are schematic, at typical, slow and fast in
+that order, from ``signoff sim`` runs of the named bench unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - M1
+     - D_clk(0) is UI/2 at slow, so every tap's centring code falls below code 0 there and no
+       fine deskew can also cover its 147 ps spread over corners.
+     - blocks training at slow, model_margin and lane_2g0
+     - tx_clkgen puts cf through the I/Q mux and a coarse delay of three taps (d = 112.5 ps at
+       typical), ci through a copy held at I and tap 0 (``doc/notes/tx_clkgen-coarse-taps.md``).
+       The target on D_clk(0) itself is dropped (``doc/notes/dclk0-coarse-phase.md``).
+     - ``lane`` prints the chosen setting, every tap's code and the row
+       ``taps_outside_codes_2_29``: setting I/0, Q/1 and I/0, codes 13 to 11, 22 to 20 and 24 to 22, no tap outside (whole sign-off run on 54c1bd6). The lane at slow samples 19 and 17 ps ahead of its own eye centre, against at most 3.6 ps at typical and fast.
+   * - M2
+     - A coarse search in Q alone reaches four phases whose largest gap is UI − 3d, so at
+       2.0 Gb/s no setting holds every tap.
+     - blocks the coarse phase
+     - The choice ranges over both qsel states at each coarse tap, eight phases in all.
+     - ``tests/test_coarse.py`` (the choice over the eight settings, ties in both orders);
+       ``lane`` at typical prints the 2.0 Gb/s choice: I and tap 0, codes 4 to 3, no tap outside (the middle of the slot stands in for the eye centre). The logic bench case at Q
+       is not built.
+   * - M3
+     - A rule that every bit must hold leaves no setting when one sampler never flips.
+     - breaks the per-bit failure
+     - Keep the setting with the most taps in codes 2 to 29, then the fewest coarse taps, then
+       the median code nearest 16; only the taps outside fail.
+     - ``tests/test_coarse.py``: a table where no setting holds every tap, and each tie-break
+       in both orders. The logic bench with a stuck sampler is not built.
+   * - M4
+     - A change of qsel or cd reaches the static mux at once and gives cf a runt of 0 to
+       312 ps, which can move the RX word clock by 1.25 ns.
+     - breaks training on silicon
+     - qsel and cd are synchronised on Q's fall, and a change parks cf low for one cycle with
+       the mux and the line both quiet (``doc/notes/tx_clkgen-park-timing.md``).
+     - ``tx_clocks``, row ``tx_change_phase``: 80 changes at eight phases of ck, shortest cf phase
+       620.8, 612.5 and 622.2 ps, 80 parks of 80. ``mode_change``, rows ``mode_change_ck_phase`` and ``mode_change_q4_order``:
+       q4 keeps its order at every corner, but tap 8's shortest phase is 492.6, 417.0 and 529.2 ps against
+       560 ps, because bit_clkbuf's coupled nodes drift while the clock is parked
+       (``doc/notes/mode_change-park-drift.md``, ``doc/notes/bit_clkbuf-park-hold.md``; pending).
+   * - M5
+     - The model's decks drive cf from ideal sources and the lane ties qsel low, so no coarse
+       setting is simulated and the slow rows are read at a setting the slice would not use.
+     - figures untrue at slow
+     - The model takes cf's delay at each setting from a tx_clkgen block run at its corner and
+       chooses the setting; lane, spine and duty_mismatch take qsel and cd as parameters.
+     - ``lane`` prints qsel, cd, cf's delay at each setting and each sampler's instant against
+       the centre of its own eye: cf at I and tap 0 leads ci by 7.8, 10.9 and 6.3 ps (tx_clocks), and the lane samples -0.6/1.4, -19.2/-17.1 and 1.9/3.6 ps from its eye centre (even/odd).
+   * - M6
+     - Each coarse tap is CMOS delay on the TX supply, about 0.19 % per mV at slow.
+     - budget
+     - The choice prefers the fewest taps, and the drift budget counts what is left.
+     - ``tx_clocks`` prints each tap's delay change over ±30 mV of supply: 15.2, 33.6 and 49.5 ps for taps 1, 2 and 3 at slow (0.15 to 0.17 % per mV), 8.8, 20.0 and 30.2 ps at typical. The choice keeps one tap at slow and none at typical and fast. The model's drift figure (±10 ps) does not yet add the TX supply's share.
+   * - M7
+     - The largest deskew step is 15.1 ps with slow devices at -20 °C, and the far tap swings
+       260 mV with fast devices at 1.14 V and 105 °C.
+     - deskew_step inside the range; spine swing
+     - Segment 3 of the deskew split between stage A and stage B
+       (``doc/notes/bit_clkbuf-carry-cold.md``); clk_rx's pair well on vdd with a wider pair and
+       lower loads, spine_drv's switches at 200 µm (``doc/notes/spine_drv-steering-hot.md``).
+     - Rows ``deskew_step_cold`` and ``spine_swing_hot_low``: 9.78 ps and 307.1 mV (whole sign-off run on 54c1bd6), against 15.06 ps and 260.4 mV before the mends. The deskew range fell to 206.3, 224.4 and 177.2 ps, and the window from code 2 to 29 at fast to 153.9 ps against the plan's 165.

@@ -21,14 +21,14 @@ against the plan's 150 ps, because its pair sat in triode after about 30 ps
     d[7:0] @200M -> tx_ser 8:2 --de/do--> tx_drv --> io_pad == pkg_trace ==> io_pad + rx_term
                       ^ ci, c4, c8          ^ vs                                 |-> rx_sampler (ck)  --.
     ck1600 -> tx_clkgen              tx_vreg <- bias <- 50 uA                   |-> rx_sampler (ckb) --+-> rx_deser 2:8 -> r[7:0]
-                |  cf (I or Q)                                                        ^ ck/ckb          ^ q4 (200 MHz)
+                |  cf (I or Q, then 0 to 3 coarse taps)                               ^ ck/ckb          ^ q4 (200 MHz)
                 +-> tx_drv x2 (clkp, clkn) ==> io_pad == pkg_trace ==> clk_rx -> spine_drv -> spine (1 mm)
                                                                                         |-> bit_clkbuf x16 (5-bit deskew)
                                                                                         '-> rx_clkdiv /4 at tap 8
 
 ## Results
 
-Figures are from the whole sign-off run on commit 4ffd312 (`bash .ci/run` in a fresh clone with an
+Figures are from the whole sign-off run on commit 54c1bd6 (`bash .ci/run` in a fresh clone with an
 empty HOME, verdict SIGNOFF OPEN), on the schematic netlists, with estimated wire loads and the
 kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
@@ -38,27 +38,32 @@ is given.
 | --- | --- | --- | --- | --- | --- | --- |
 | lane_errors | 0 | bits | 0 | 0 | 0 | lane |
 | lane_bits | >= 127 | bits | 128 | 128 | 128 | lane |
-| eye_height | >= 70 | mV | 132.0 | 134.0 | 128.2 | lane |
-| eye_width | >= 0.55 | UI | 0.930 | 0.912 | 0.934 | lane |
-| model_height | <= 20 | % | 0.5 | 2.0 | 0.1 | lane (model against lane) |
-| model_width | <= 20 | % | 0.3 | 0.7 | 1.0 | lane (model against lane) |
-| clock_spread | <= 25 | ps | 13.9 | 19.1 | 16.7 | spine |
-| duty_far | 47..53 | % | 50.76 | 51.18 | 50.72 | spine |
-| deskew_range | >= 100 | ps | 218.6 | 241.8 | 191.2 | deskew |
-| deskew_step | <= 10 | ps | 7.97 | 9.53 | 6.96 | deskew |
-| deskew_monotonic | >= 0 | ps | 6.42 | 6.68 | 4.70 | deskew |
+| eye_height | >= 70 | mV | 131.8 | 135.7 | 129.7 | lane |
+| eye_width | >= 0.55 | UI | 0.928 | 0.909 | 0.931 | lane |
+| model_height | <= 20 | % | 0.3 | 2.1 | 1.2 | lane (model against lane) |
+| model_width | <= 20 | % | 0.5 | 1.2 | 0.9 | lane (model against lane) |
+| taps_outside_codes_2_29 | 0 | taps | 0 | 0 | 0 | lane (model) |
+| clock_spread | <= 25 | ps | 13.4 | 18.5 | 16.2 | spine |
+| duty_far | 47..53 | % | 50.89 | 51.43 | 50.78 | spine |
+| deskew_range | >= 100 | ps | 206.3 | 224.4 | 177.2 | deskew |
+| deskew_step | <= 10 | ps | 7.81 | 8.83 | 6.94 | deskew |
+| deskew_monotonic | >= 0 | ps | 5.64 | 5.52 | 4.67 | deskew |
 | deskew_decode | 0 | gates | 0 | 0 | 0 | deskew_decode |
-| deskew_duty | 47..53 | % | 50.86 | 51.41 | 51.06 | deskew |
+| deskew_duty | 47..53 | % | 50.80 | 51.20 | 50.90 | deskew |
 | sampler_offset | <= 10 | mV | 1.09 | 1.41 | 1.41 | sampler, worst of 20 samples |
 | tx_reset_order | 0 | releases | 0 | 0 | 0 | tx_clocks |
-| tx_iq_reset | <= 5 | ps | 0.67 | 0.69 | 0.25 | tx_clocks |
-| tx_first_phase | >= 560 | ps | 627.5 | 631.7 | 626.7 | tx_clocks |
+| tx_iq_reset | <= 5 | ps | 1.85 | 3.19 | 1.59 | tx_clocks |
+| tx_first_phase | >= 560 | ps | 628.2 | 629.4 | 626.6 | tx_clocks |
+| tx_change_phase | >= 560 | ps | 620.8 | 612.5 | 622.2 | tx_clocks, 80 changes |
+| tx_cf_duty | 49..51 | % | 50.28 | 50.34 | 50.15 | tx_clocks |
 | idle_level | <= 5 | mV | 0.001 | 0.001 | 0.001 | idle |
-| idle_resume | >= 90 | % | 100.5 | 102.1 | 97.4 | idle |
-| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 51.83 | | | duty_mismatch |
-| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 15.06, missed, pending | | deskew |
-| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 260.4, missed, pending | clk_rx |
-| energy | <= 6 (stretch) | pJ/bit | 10.8 |  |  | lane |
+| idle_resume | >= 90 | % | 100.5 | 102.3 | 98.9 | idle |
+| mode_change_ck_phase | >= 560 | ps | 492.6, missed | 417.0, missed | 529.2, missed | mode_change, pending |
+| mode_change_q4_order | 0 | edges | 0 | 0 | 0 | mode_change |
+| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 52.34 | | | duty_mismatch |
+| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 9.78 | | deskew |
+| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 307.1 | clk_rx |
+| energy | <= 6 (stretch) | pJ/bit | 10.9 |  |  | lane |
 
 The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
 two neighbours at full strength, the samplers and rx_deser, with the whole forwarded-clock path
@@ -67,11 +72,36 @@ halves of the PRBS7 period, and each run compares 64 bits after the pipeline has
 short run: it shows no low error rate, and ngspice adds no device noise in a transient.
 
 Every other row of the specification (the model's margin, IBIS, the logic and its flow) is not
-built yet and stands in `signoff/pending`, as do the plan figures that are missed. D_clk(0), from
-the RX clock pad to the sampler aperture at deskew code 0, is about 243 ps at typical and 321 ps at
-slow against 200 ± 10 ps and at most 270 ps. At slow every bit's centring code then falls below
-code 0, so the lane runs at code 0 there and samples late. The crossed-corner runs, which the
-locked corners do not cover, are in `doc/corners.md`.
+built yet and stands in `signoff/pending`, as do the plan figures that are missed. The
+crossed-corner runs, which the locked corners do not cover, are in `doc/corners.md`.
+
+## Clock phase
+
+The forwarded clock leaves the TX at one of eight phases. tx_clkgen passes cf through an I/Q mux
+(Q is UI/2 after I) and a coarse delay of 0 to 3 taps, and ci through a copy held at I and tap 0,
+so the data launch does not move. qsel and cd come from the chiplet's sideband at any time. They
+are synchronised on the falling edge of Q, and a change parks cf low for one cycle so that no cf
+phase is cut short. The per-bit deskew then only has to cover one coarse gap plus the skews along
+the spine.
+
+The figures below come from the same sign-off run (lane and tx_clocks benches, schematic).
+
+| figure | typical | slow | fast |
+| --- | --- | --- | --- |
+| chosen qsel, cd | I, 0 | Q, 1 | I, 0 |
+| coarse tap d, tx_clocks (ps) | 112.5 | 164.5 | 80.8 |
+| cf against ci at I and tap 0 (ps) | -7.8 | -10.9 | -6.3 |
+| centring codes, taps 1 to 16 | 13 to 11 | 22 to 20 | 24 to 22 |
+| D_clk(0) at taps 1, 8, 16 (ps) | 225, 230, 236 | 304, 308, 314 | 172, 177, 183 |
+| lane sampling instant from its eye centre, even and odd (ps) | -0.6, 1.4 | -19.2, -17.1 | 1.9, 3.6 |
+| tap delay change over ±30 mV of TX supply, taps 1 to 3 (ps) | 8.8, 20.0, 30.2 | 15.2, 33.6, 49.5 | 5.7, 12.3, 19.3 |
+
+The model picks the setting by the rule that the training logic will use: the most taps whose
+centring code lies in codes 2 to 29, then the fewest coarse taps, then the median code nearest 16.
+The lane runs at that setting. At slow it samples 17 to 19 ps ahead of its own eye centre, against
+2 to 4 ps at typical and fast, and the cause has not been traced yet. A change parks every RX clock too, and bit_clkbuf's AC-coupled
+conversion drifts while the clock stands still, so tap 8's clock gets one phase shorter than the
+560 ps that the mode_change bench holds it to (pending, `doc/notes/bit_clkbuf-park-hold.md`).
 
 ![Eye at the sampler input, typical corner, schematic](doc/plots/eye_typical.png)
 
@@ -83,9 +113,10 @@ The Python model (`model/`) estimates the eye and the timing margin of all sixte
 corner. Its parameters come from block simulations that the lane bench runs at the same corner:
 the data pulse response of an isolated 1 and 0 in both driver phases, the neighbours' coupling,
 the spine's sixteen tap arrivals and far-tap duty, the deskew table to the sampler aperture and
-the sampler's trim. The lane bench then lets the model pick the deskew codes of taps 16 and 8 and
-the trim codes, runs the transistor lane on them, and compares the model's eye at the sampler
-input with the lane's on the same bits. Until the logic exists, the lane's codes are the ones
+the sampler's trim, and cf's delay against ci at each of the eight coarse settings. The lane bench
+then lets the model pick the coarse setting, the deskew codes of taps 16 and 8 and the trim codes,
+runs the transistor lane on them, and compares the model's eye at the sampler input with the
+lane's on the same bits. Until the logic exists, the lane's codes are the ones
 that the model finds centre this lane. The model's equations are in
 `doc/notes/model-lane-codes.md`.
 

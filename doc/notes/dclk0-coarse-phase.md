@@ -27,8 +27,9 @@ bench (dclk_tap1/8/16_ps, to ck).
 | --- | --- | --- | --- | --- |
 | typical | 225, 230, 236 | I, 0 | 13 to 11 | `signoff sim signoff/slice.toml lane --corner typical` |
 | slow | 304, 308, 314 | Q, 1 | 22 to 20 | same, slow |
-| fast | FAST_DCLK | FAST_SETTING | FAST_CODES | same, fast |
+| fast | 172, 177, 183 | I, 0 | 24 to 22 | same, fast |
 
-These are schematic runs of commit 2abe80a's model with the cells of that time. D_clk(0) fell by
-7 to 8 ps against 4ffd312, mostly from the clk_rx and spine_drv mend for the hot crossing
+All three come from the whole sign-off run on commit 54c1bd6 (schematic); the typical and slow
+figures equal those of the earlier runs by hand. D_clk(0) fell by
+2 to 8 ps against 4ffd312, mostly from the clk_rx and spine_drv mend for the hot crossing
 (`spine_drv-steering-hot.md`), which gives bit_clkbuf more swing at its inputs.

@@ -31,7 +31,12 @@ it linearly in between. That can miss a jump of up to 1.4 ps where a stage B seg
 ## Results
 
 From `signoff sim signoff/slice.toml lane --corner C` (schematic, tx_clkgen and bit_clkbuf as
-they stood in the working tree at each run). The fast corner was not run with the retimed cell.
+they stood in the working tree at each run). The whole sign-off run on commit 54c1bd6 gave the
+same typical and slow figures, and at fast: cf_delay -5.8, 78.1, 161.1, 237.1 ps at I and
+304.8, 390.3, 474.3, 548.3 ps at Q; setting I and tap 0; codes 24 to 22; no tap outside; D_clk(0)
+172, 177 and 183 ps; margin_ideal_ui 0.813; no bit error in 128; eye 129.7 mV and 0.931 UI;
+model errors 1.2 and 0.9 %; sampling instants 1.9 and 3.6 ps after the eye centre; lane deck
+947 + 953 CPU-seconds, whole bench 28.5 wall minutes.
 
 | figure | typical | slow |
 | --- | --- | --- |
