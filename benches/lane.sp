@@ -30,7 +30,7 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 * read half a word clock period after their edges. The bench runs the deck twice side by side,
 * on the first and the second half of the PRBS7 period (lane_words.sp, written into each run's
 * folder), so one run takes a little over half the time of the whole period. The word clock
-* moves with cf, so the bench adds cf's delay at the chosen setting to tsettle.
+* moves with cf and with tap 8's deskew code, so the bench adds both delays and 1 ns to tsettle.
 .param tstop=56n
 .param tsettle=12.5n
 

@@ -13,3 +13,11 @@ Each clock phase now comes from qtrue2 or qcomp2 in one gate, so the masters clo
 With the registers at k=2 throughout, the resume after I to Q was lost at slow: cf_parks was 9 for 10 changes, because Q to I was taken while cf was still parked and cf stayed low for 4.4 ns. The NOR that computes qon's next state has a stacked PMOS, and a k=2 master held it at 0.77 V until Q fell, so the register kept 0.
 
 The masters are now k=1 whatever the slave size, and the two NORs have 3u PMOS stacks. The same round gave ten parks and a shortest phase of 619 ps at slow and 623 ps at fast.
+
+## Reset read window
+
+The coarse taps and the held copy on ci put two more stages in both clock paths, so cf's first
+rise after reset comes 151 ps later than before at every release phase. The first tx_clocks run
+at slow on the new cell was voided: after release 4 cf's third rise fell past the 5.1 ns that
+each reset run lasted, and its measure failed. The reset runs now last 5.4 ns, and the slow run
+met every row on them.
