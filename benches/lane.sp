@@ -26,11 +26,11 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 .param tgrid=0.39n
 
 * The first PRBS bit reaches the pad at about 8.2 ns, and the first word clock edge after tsettle
-* (15.7 ns at typical, 17.4 at slow) loads a word of PRBS bits only. Eight words follow by tstop,
-* read half a word clock period after their edges. The bench runs the deck twice side by side,
-* on the first and the second half of the PRBS7 period (lane_words.sp, written into each run's
-* folder), so one run takes a little over half the time of the whole period. The word clock
-* moves with cf and with tap 8's deskew code, so the bench adds both delays and 1 ns to tsettle.
+* (15.7 ns at typical, 17.4 at slow) loads a word of PRBS bits only. Eight words follow by the
+* default tstop, read half a word clock period after their edges. The bench runs the deck three
+* times side by side, on three parts of the PRBS7 period (lane_words.sp, written into each run's
+* folder), with tstop cut to the 6, 5 and 5 words that each part compares. The word clock moves
+* with cf and with tap 8's deskew code, so the bench adds both delays and 1 ns to tsettle.
 .param tstop=56n
 .param tsettle=12.5n
 
@@ -170,13 +170,15 @@ Cr7 r7 0 3f
 * KLU solves the lane's large matrix about a fifth faster than the default solver.
 .option klu
 
-* With the retimed tx_clkgen one half or the other finds no operating point at slow by Newton,
-* gmin or source stepping, and ngspice's own last resort, a transient of 10 us at 100 ns steps,
-* fails too. A 3 ns transient at 50 ps steps with the supplies ramped finds it.
+* With the retimed tx_clkgen, runs that started from some bits of the sequence found no operating
+* point at slow by Newton, gmin or source stepping, and ngspice's own last resort, a transient of
+* 10 us at 100 ns steps, failed too. A 3 ns transient at 50 ps steps with the supplies ramped
+* found it. The word lines now start low in every run, and this stays as the last resort.
 .option optran=1 1 1 50p 3n 1
 
 .csparam qsel={qsel}
 .csparam cd={cd}
+.csparam tstop={tstop}
 
 .control
 echo "qsel = $&qsel"
@@ -189,7 +191,7 @@ save v(rxpad) v(txpad) v(aggressor1_tx) v(aggressor3_tx) v(q4) v(vdd_tx_lane) v(
 + v(ck16) v(ckb16) v(rxclkp) i(vtx_lane) i(vrx_lane) i(vtx_clock) i(vrx_clock) i(vrx_buffers)
 * A 25 ps print step lets the time step grow between edges. Against a 10 ps step the pad
 * waveforms move by under 3 mV and the clock edges by about 2 ps.
-tran 25p 56n
+tran 25p $&tstop
 wrdata lane_wave.txt v(rxpad) v(txpad) v(aggressor1_tx) v(aggressor3_tx) v(q4) v(vdd_tx_lane) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(ck16) v(ckb16) v(rxclkp)
 .endc
 .end

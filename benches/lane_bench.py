@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane_post import HALVES, LATENCIES, SENT_BITS, UNIT, WAVES, deck_parameters, run_values, skip_of, victim_eye  # noqa: E402
+from lane_post import LATENCIES, PARTS, SENT_BITS, UNIT, WAVES, deck_parameters, run_values, skip_of, stop_of, victim_eye  # noqa: E402
 from lane_words import deck_text, sent_bits  # noqa: E402
 from measure import MeasureError, eye_fold  # noqa: E402
 from model import channel, slice as slice_model  # noqa: E402
@@ -20,7 +20,7 @@ from model.eye import STEP, crosstalk, waveform  # noqa: E402
 from model.ngspice import SimulationError, Setup, read_wrdata, simulate  # noqa: E402
 
 LANE_DECK = ROOT / "benches" / "lane.sp"
-LANE_WORDS = 12  # 60 ns of words from tword, past the end of each 56 ns run
+LANE_WORDS = 12  # 60 ns of words from tword, past the end of the longest run
 VICTIM_TAP, DIVIDER_TAP = 16, 8
 NEIGHBOURS = ("aggressor1", "aggressor3")  # first and third line of pkg_trace
 STARTED = 2e-9  # after the data driver's enable, its flying caps run at full swing
@@ -31,14 +31,15 @@ SETTLE_MARGIN = 1e-9
 # LANE DECK
 
 def run_lane(setup, parameters):
-    """Both halves of the PRBS7 period at once, each an ngspice run in its own folder."""
+    """The three parts of the PRBS7 period at once, each an ngspice run in its own folder."""
     source = LANE_DECK.read_text()
     for name in parameters:
         if not re.search(rf"(?im)^\.param\b.*\b{name}\s*=", source):
             raise SimulationError(f"{LANE_DECK.name} sets no .param {name}, so the model's choice would not reach the lane")
-    with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
-        runs = [pool.submit(simulate, "run", LANE_DECK, setup, parameters, files={"lane_words.sp": deck_text(LANE_WORDS, first)},
-                            folder=setup.folder / name, minutes=30) for name, first in HALVES]
+    with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+        runs = [pool.submit(simulate, "run", LANE_DECK, setup, parameters | {"tstop": f"{stop_of(count) * 1e12:.0f}p"},
+                            files={"lane_words.sp": deck_text(LANE_WORDS, first)}, folder=setup.folder / name, minutes=30)
+                for name, first, count in PARTS]
         return [run.result() for run in runs]
 
 
@@ -84,15 +85,15 @@ def victim_parity(bits, sent, first=0):
 
 
 def compare(model, folder):
-    """Eyes of the lane and of the model at the sampler input, folded alike over both halves, the
+    """Eyes of the lane and of the model at the sampler input, folded alike over every part, the
     model's built from the bits that the lane's TX pads carried."""
     responses = model.blocks.responses
     link = slice_model.link_of(responses)
     values, segments = {}, []
-    for name, first in HALVES:
-        half = folder / name
-        values[name] = run_values(half) | deck_parameters((half / "run.sp").read_text(errors="replace"), ["tden"])
-        segments.append(model_segment(link, responses, half, values[name], sent_bits(SENT_BITS, first)))
+    for name, first, _ in PARTS:
+        part = folder / name
+        values[name] = run_values(part) | deck_parameters((part / "run.sp").read_text(errors="replace"), ["tden"])
+        segments.append(model_segment(link, responses, part, values[name], sent_bits(SENT_BITS, first)))
     return victim_eye(folder, values), eye_fold(segments, UNIT, latencies=LATENCIES)
 
 
@@ -145,8 +146,8 @@ def main():
                   "tsettle": f"{settle * 1e12:.0f}p"}
 
     # transistor lane at the model's setting and codes
-    for (name, _), run in zip(HALVES, run_lane(setup, parameters)):
-        print(f"lane run, {name} half: {run.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
+    for (name, _, _), run in zip(PARTS, run_lane(setup, parameters)):
+        print(f"lane run, {name} part: {run.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
     lane = lane_figures(setup.folder, blocks.deskew.ck_to_aperture(parameters["code16"]))
     for name in ("qsel", "cd"):
         if lane[name] != found.pop(name):

@@ -1,4 +1,4 @@
-"""Figures of the transistor lane from the files its two deck runs wrote under $SIGNOFF_DIR."""
+"""Figures of the transistor lane from the files its three deck runs wrote under $SIGNOFF_DIR."""
 
 import argparse
 import os
@@ -17,9 +17,11 @@ UNIT = 625e-12
 RATE = 1 / UNIT
 WAVES = "lane_wave.txt"
 SENT_BITS = 200
-# The deck runs on each half of the PRBS7 period: the run's folder and the first bit it sends.
-HALVES = (("first", 0), ("second", 64))
-WORDS = 8  # compared in each half, so the two cover the period once
+# The deck runs on three parts of the PRBS7 period: the run's folder, the first bit it sends and
+# the words compared in it, so that the three cover the period once.
+PARTS = (("first", 0, 6), ("second", 48, 5), ("third", 88, 5))
+SETTLE_STOP = 16e-9  # the deck's tstop less its compared words, 5 ns each
+WORD_TIME = 5e-9
 LATENCIES = 16  # the victim's bits reach the sampler input about 7 UI after tword
 OUTPUTS = [f"v(r{bit})" for bit in range(8)]
 NEIGHBOURS = ["v(aggressor1_tx)", "v(aggressor3_tx)"]
@@ -57,18 +59,23 @@ def run_values(folder):
     return log_values(log, SUPPLIES) | deck_parameters((folder / "run.sp").read_text(errors="replace"), PARAMETERS)
 
 
+def stop_of(words):
+    """tstop of a deck run that compares the given number of words."""
+    return SETTLE_STOP + words * WORD_TIME
+
+
 def skip_of(values):
     return int((values["tsettle"] - values["tword"]) // UNIT)
 
 
 def victim_eye(folder, values=None):
-    """Eye at the victim's sampler input (v(rxpad)) over the sent PRBS7 bits of both halves after
+    """Eye at the victim's sampler input (v(rxpad)) over the sent PRBS7 bits of every part after
     settling, as eye_fold gives it."""
     segments = []
-    for name, first in HALVES:
-        half = values[name] if values else run_values(folder / name)
+    for name, first, _ in PARTS:
+        part = values[name] if values else run_values(folder / name)
         waves = read_wrdata(folder / name / WAVES, ["time", "v(rxpad)"])
-        segments.append((waves["time"], waves["v(rxpad)"], sent_bits(SENT_BITS, first), half["tword"], skip_of(half)))
+        segments.append((waves["time"], waves["v(rxpad)"], sent_bits(SENT_BITS, first), part["tword"], skip_of(part)))
     return eye_fold(segments, UNIT, latencies=LATENCIES)
 
 
@@ -78,8 +85,8 @@ def from_centre(moments, first, centre, aperture):
     return phase_offset(np.asarray(moments) + aperture, first, centre, UNIT)
 
 
-def half_figures(folder, first):
-    """Bits, supplies and clock timing of one half's run."""
+def part_figures(folder, first, count):
+    """Bits, supplies and clock timing of one part's run, which compares count words."""
     waves = read_wrdata(folder / WAVES, ["time", "v(txpad)", "v(q4)", "v(vdd_tx_lane)", "v(rxclkp)", "v(ck16)", "v(ckb16)", *NEIGHBOURS,
                                          *OUTPUTS])
     values = run_values(folder)
@@ -88,9 +95,9 @@ def half_figures(folder, first):
     time = waves["time"]
 
     words, _ = sample_words(time, [waves[name] for name in OUTPUTS], waves["v(q4)"], volts, settle)
-    if len(words) < WORDS:
-        raise MeasureError(f"{folder.name}: {len(words)} words after the settling time, {WORDS} needed")
-    received = [bit for word in words[:WORDS] for bit in word]
+    if len(words) < count:
+        raise MeasureError(f"{folder.name}: {len(words)} words after the settling time, {count} needed")
+    received = [bit for word in words[:count] for bit in word]
     errors, offset = alignment(received, sent_bits(SENT_BITS, first))
 
     rising, odd = (crossings(time, waves[name], volts / 2) for name in ("v(ck16)", "v(ckb16)"))
@@ -104,37 +111,37 @@ def half_figures(folder, first):
 def figures(folder, aperture=None):
     """The lane's figures; with the sampler's ck-to-aperture offset at the code used (s), also
     each sampler's sampling instant against the eye centre."""
-    halves = [half_figures(folder / name, first) for name, first in HALVES]
-    values = halves[0]["values"]
-    if any(half["values"][name] != values[name] for half in halves[1:] for name in PARAMETERS):
-        raise MeasureError("the two halves ran with different parameters")
-    # Each half starts its sequences at its own first bit, so with no errors both find the same
+    parts = [part_figures(folder / name, first, count) for name, first, count in PARTS]
+    values = parts[0]["values"]
+    if any(part["values"][name] != values[name] for part in parts[1:] for name in PARAMETERS):
+        raise MeasureError("the parts ran with different parameters")
+    # Each part starts its sequences at its own first bit, so with no errors all find the same
     # alignment, and together they compare the whole period.
-    if all(half["errors"] == 0 for half in halves) and len({half["offset"] for half in halves}) != 1:
-        raise MeasureError("the second half does not continue the first half's sequence")
-    found = victim_eye(folder, {name: half["values"] for (name, _), half in zip(HALVES, halves)})
+    if all(part["errors"] == 0 for part in parts) and len({part["offset"] for part in parts}) != 1:
+        raise MeasureError("the parts do not continue one sequence")
+    found = victim_eye(folder, {name: part["values"] for (name, _, _), part in zip(PARTS, parts)})
 
-    # Two of the sixteen bit clock buffers are whole, and their supply stands for all sixteen. Both
-    # halves run alike after settling, so their currents are averaged.
+    # Two of the sixteen bit clock buffers are whole, and their supply stands for all sixteen. The
+    # parts run alike after settling, so their currents are averaged.
     def mean(name):
-        return float(np.mean([half["values"][name] for half in halves]))
+        return float(np.mean([part["values"][name] for part in parts]))
 
-    volts = float(np.mean([half["volts"] for half in halves]))
+    volts = float(np.mean([part["volts"] for part in parts]))
     lane_amps = -(mean("i_tx_lane") + mean("i_rx_lane"))
     clock_amps = -(mean("i_tx_clock") + mean("i_rx_clock"))
     buffer_amps = -mean("i_rx_buffers") * 16 / WHOLE_BUFFERS
     energy = energy_pj_per_bit(lane_amps, clock_amps, buffer_amps, volts, RATE)
 
-    result = {"bits": sum(half["bits"] for half in halves), "errors": sum(half["errors"] for half in halves),
+    result = {"bits": sum(part["bits"] for part in parts), "errors": sum(part["errors"] for part in parts),
               "eye_height_mv": found["height"] * 1e3, "eye_width_ui": found["width"], "energy_pj_per_bit": energy,
-              "dclk_ck_ps": float(np.mean([half["delay"] for half in halves])) * 1e12,
+              "dclk_ck_ps": float(np.mean([part["delay"] for part in parts])) * 1e12,
               "qsel": values["qsel"], "cd": values["cd"], "code16": values["code16"], "code8": values["code8"],
               "trim_even_code": values["trim_even"], "trim_odd_code": values["trim_odd"],
-              "victim_swing_mv": float(np.mean([half["victim"] for half in halves])) * 1e3,
-              "aggressor_swing_mv": min(half["aggressor"] for half in halves) * 1e3}
+              "victim_swing_mv": float(np.mean([part["victim"] for part in parts])) * 1e3,
+              "aggressor_swing_mv": min(part["aggressor"] for part in parts) * 1e3}
     if found["centre"] is not None:
         for name in ("even", "odd"):
-            edges = np.concatenate([half[name] for half in halves])
+            edges = np.concatenate([part[name] for part in parts])
             result[f"ck_{name}_offset_ps"] = phase_offset(edges, values["tword"], found["centre"], UNIT) * 1e12
             if aperture is not None:
                 result[f"sample_{name}_from_centre_ps"] = from_centre(edges, values["tword"], found["centre"], aperture) * 1e12

@@ -41,6 +41,13 @@ def steps(levels, period_ps, edge_ps, high, low, offset_ps=0.0):
     return points + [(offset_ps + len(levels) * period_ps, high if previous else low)]
 
 
+def from_low(points, edge_ps, low):
+    """The points of steps, held at low until the first level's edge at time 0."""
+    if points[0][1] == low:
+        return points
+    return [(0.0, low), (edge_ps, points[0][1])] + points[1:]
+
+
 def phase_patterns(bits):
     """The even and odd drive phases' patterns: bit 2m is held from UI 2m to 2m + 2, bit 2m + 1 from UI 2m + 1 to 2m + 3.
 
@@ -58,9 +65,13 @@ def deck_text(count, first=0):
         f"* Written by benches/lane_words.py: {count} words from bit {first} of each sequence.",
         "* Words for tx_ser, launched from the word clock's rising edge at {tword}.",
     ]
+    # Every word line is low until tword, so the deck's operating point is the same whichever bit
+    # a run starts from. With the first word's bits there, one start bit out of three found none. No
+    # edge of c8 captures a word before tword.
     for bit in range(8):
         levels = [word[bit] for word in words(bits)]
-        lines.append(f"Vword{bit} word{bit}_src 0 {pwl(steps(levels, WORD_NS * 1000, WORD_EDGE_PS, '{vdd}', 0))} td={{tword}}")
+        points = from_low(steps(levels, WORD_NS * 1000, WORD_EDGE_PS, "{vdd}", 0), WORD_EDGE_PS, 0)
+        lines.append(f"Vword{bit} word{bit}_src 0 {pwl(points)} td={{tword}}")
         lines.append(f"Rword{bit} word{bit}_src d{bit} 200")
     lines += [
         "* Neighbour patterns of +-1 for each drive phase, from {tgrid}, half a UI before an even drive window.",

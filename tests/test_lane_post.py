@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from lane_post import HALVES, SUPPLIES, UNIT, WAVES, WORDS, deck_parameters, figures, from_centre, launched_swing  # noqa: E402
+from lane_post import PARTS, SUPPLIES, UNIT, WAVES, deck_parameters, figures, from_centre, launched_swing, stop_of  # noqa: E402
 from lane_words import neighbour_bits, sent_bits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -52,12 +52,18 @@ def test_launched_swing_refuses_a_line_that_stays_on_one_side():
         launched_swing(time, value, time[-1] + 1e-9)
 
 
-def test_the_two_halves_continue_one_prbs7_period():
-    (_, first), (_, second) = HALVES
-    assert second - first == 8 * WORDS
-    assert 2 * 8 * WORDS >= 127
-    assert sent_bits(100, second) == sent_bits(second + 100)[second:]
-    assert neighbour_bits(1, 100, second) == neighbour_bits(1, second + 100)[second:]
+def test_the_parts_continue_one_prbs7_period():
+    for (_, first, count), (_, after, _) in zip(PARTS, PARTS[1:]):
+        assert after - first == 8 * count
+    assert sum(8 * count for _, _, count in PARTS) >= 127
+    for _, first, _ in PARTS[1:]:
+        assert sent_bits(100, first) == sent_bits(first + 100)[first:]
+        assert neighbour_bits(1, 100, first) == neighbour_bits(1, first + 100)[first:]
+
+
+def test_each_part_stops_as_the_whole_period_run_did_for_eight_words():
+    assert stop_of(8) == pytest.approx(56e-9)
+    assert [stop_of(count) for _, _, count in PARTS] == pytest.approx([46e-9, 41e-9, 41e-9])
 
 
 def test_sampling_instant_adds_the_aperture_offset_and_wraps_across_a_slot():
@@ -90,8 +96,8 @@ def ramp(time, edges, levels, rise=40e-12, fall=None):
     return value
 
 
-def write_half(folder, first, shift, qsel, cd):
-    """One half's files as the lane deck writes them, the clock moved by shift against the data. The
+def write_part(folder, first, shift, qsel, cd):
+    """One part's files as the lane deck writes them, the clock moved by shift against the data. The
     sampling instants and the word clock move together, so each word keeps its bits. At the sampler
     input a rise crosses 0 V 50 ps into its slot and a fall 150 ps, so the eye's centre lies 412.5 ps
     into the slot, and ck16 crosses mid-supply 332.5 ps into it before the shift."""
@@ -122,10 +128,10 @@ def write_half(folder, first, shift, qsel, cd):
 
 @pytest.mark.parametrize("shift", [0.0, 418e-12, 1.3 * UNIT, 2.05 * UNIT])
 def test_figures_follow_a_clock_moved_by_up_to_two_unit_intervals(tmp_path, shift):
-    for name, first in HALVES:
-        write_half(tmp_path / name, first, shift, 1, 2)
+    for name, first, _ in PARTS:
+        write_part(tmp_path / name, first, shift, 1, 2)
     found = figures(tmp_path, 20e-12)
-    assert found["errors"] == 0 and found["bits"] == 2 * 8 * WORDS
+    assert found["errors"] == 0 and found["bits"] == sum(8 * count for _, _, count in PARTS)
     assert (found["qsel"], found["cd"]) == (1, 2)
     assert found["eye_width_ui"] == pytest.approx(0.84, abs=0.01)
 

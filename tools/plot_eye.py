@@ -1,4 +1,4 @@
-"""Draw the lane's eye at the sampler input from a lane bench run folder, both halves of its run.
+"""Draw the lane's eye at the sampler input from a lane bench run folder, every part of its run.
 
 Usage: plot_eye.py RUN_FOLDER OUTPUT.png
 """
@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lane_post import HALVES, SENT_BITS, UNIT, WAVES, run_values, skip_of, victim_eye  # noqa: E402
+from lane_post import PARTS, SENT_BITS, UNIT, WAVES, run_values, skip_of, victim_eye  # noqa: E402
 from measure import read_wrdata, uniform  # noqa: E402
 
 
@@ -32,7 +32,7 @@ def main(argv):
         sys.exit("plot_eye: the lane's eye is closed")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     count = 0
-    for name, _ in HALVES:
+    for name, _, _ in PARTS:
         columns = read_wrdata(folder / name / WAVES, ["time", "v(rxpad)"])
         time, value = columns["time"], columns["v(rxpad)"]
         values = run_values(folder / name)

@@ -67,9 +67,9 @@ is given.
 
 The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
 two neighbours at full strength, the samplers and rx_deser, with the whole forwarded-clock path
-in front of the victim's bit clock buffer. The deck runs twice side by side, 56 ns each, on the two
-halves of the PRBS7 period, and each run compares 64 bits after the pipeline has filled. That is a
-short run: it shows no low error rate, and ngspice adds no device noise in a transient.
+in front of the victim's bit clock buffer. The deck runs three times side by side, 46, 41 and 41 ns,
+on three parts of the PRBS7 period, and the runs compare 48, 40 and 40 bits after the pipeline has
+filled. That is a short run: it shows no low error rate, and ngspice adds no device noise in a transient.
 
 Every other row of the specification (the model's margin, IBIS, the logic and its flow) is not
 built yet and stands in `signoff/pending`, as do the plan figures that are missed. The

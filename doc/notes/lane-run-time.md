@@ -190,3 +190,31 @@ four-cycle table missed the bench's by up to 6.5 ps at slow.
 
 The lane bench is now about two thirds of the whole run, and the next issue adds the model bench
 at every corner and a 2.0 Gb/s lane at typical, each with its own block runs.
+
+## Three parts
+
+The whole CI on 54c1bd6 ran the lane at fast for 28.5 minutes of wall time, over the 25 minutes
+that any run may take. The bench now runs its deck three times side by side, from bits 0, 48 and
+88 of the PRBS7 period, comparing 6, 5 and 5 words and stopping at 46, 41 and 41 ns (16 ns plus
+5 ns a word, as the 56 ns halves did for eight words). The block runs go three at a time, so the
+lane waits for the deskew run alone.
+
+The first try found no operating point for the part that starts at bit 48, at typical and at
+slow, by any of ngspice's methods including the transient one. The word lines held that part's
+first word from time 0, and the operating point depends on the words at tx_ser's inputs. The word
+lines now stay low until tword in every run, which c8 never samples, since its first falling edge
+comes after tword. With that, all three parts find the same operating point at each corner, and at
+typical in 673 iterations against 1,872 with the first words' bits.
+
+| corner | eye height, eye width | sampling against the eye centre, even and odd | CPU seconds, three parts | same, two halves in the CI on 54c1bd6 |
+| --- | --- | --- | --- | --- |
+| typical | 131.78 mV, 0.928 UI | -0.57, 1.38 ps | 525 + 480 + 475 | 787 + 758 |
+| slow | 135.76 mV, 0.910 UI | -18.70, -16.51 ps | 600 + 530 + 529 | 664 + 703 |
+| fast | 129.64 mV, 0.931 UI | 1.95, 3.63 ps | 710 + 637 + 651 | 947 + 953 |
+
+These are `signoff sim signoff/slice.toml lane --corner C` runs, schematic, with 128 bits and no
+error at each corner, made while four to eight other simulations ran on the machine. The eye and
+centring figures are within 0.1 mV, 0.002 UI and 0.6 ps of the CI run's two halves. At fast the
+bench took 18 minutes of wall time, of which the block runs took 4.2. The three parts cost about
+5 % more CPU time than two halves would on the same machine, as each part simulates the 16 ns of
+start-up.
