@@ -215,6 +215,6 @@ typical in 673 iterations against 1,872 with the first words' bits.
 These are `signoff sim signoff/slice.toml lane --corner C` runs, schematic, with 128 bits and no
 error at each corner, made while four to eight other simulations ran on the machine. The eye and
 centring figures are within 0.1 mV, 0.002 UI and 0.6 ps of the CI run's two halves. At fast the
-bench took 18 minutes of wall time, of which the block runs took 4.2. The three parts cost about
-5 % more CPU time than two halves would on the same machine, as each part simulates the 16 ns of
-start-up.
+bench took 18 minutes of wall time, of which the block runs took 4.2. The three parts simulate
+128 ns against 112 ns for two halves, because each simulates the 16 ns of start-up. The CPU
+columns were taken under different loads and were not compared run for run.
