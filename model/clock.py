@@ -1,6 +1,6 @@
 """Clock arrival at the sixteen spine taps, the deskew delay table and the sampler's trim, from block simulations."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -18,6 +18,10 @@ SETTLE = 11.5e-9
 CYCLES = 4
 
 
+# Whole buffers in the spine deck: tap and deskew code, the far tap's at code 0
+ANCHORS = {13: 31, 14: 20, 15: 10}
+
+
 @dataclass
 class Spine:
     """Times after the cf edge that launches a clock cycle (the start of an even slot)."""
@@ -27,6 +31,7 @@ class Spine:
     buffer: float  # far tap crossing to ck at code 0, s
     odd: float  # ck rising to ckb rising at the far tap, s
     duty: float  # ck high time over its period at the far tap
+    anchors: dict = field(default_factory=dict)  # tap crossing to ck at other codes, in place, s
 
 
 OFFSET_CODES = (0, 16, 31)  # codes at which the deskew bench prints ck's crossing to the aperture
@@ -91,7 +96,8 @@ def run_spine(setup):
 
 
 def spine_of(run, vdd, data_edge):
-    names = ["v(rxclkp)", "v(rxclkn)", "v(ck16)", "v(ckb16)"] + [f"v({side}{tap})" for side in "pn" for tap in range(1, TAPS + 1)]
+    names = ["v(rxclkp)", "v(rxclkn)", "v(ck16)", "v(ckb16)"] + [f"v(ck{tap})" for tap in ANCHORS]
+    names += [f"v({side}{tap})" for side in "pn" for tap in range(1, TAPS + 1)]
     return spine_arrivals(run.waves("spine_wave.txt", ["time"] + names), vdd, data_edge)
 
 
@@ -119,7 +125,11 @@ def spine_arrivals(waves, vdd, data_edge):
     buffer = steady(following(far, rise, PERIOD), "far tap buffer")
     odd = steady(following(rise, odd_rise, PERIOD), "far tap ckb")
     high = steady(following(rise, fall, PERIOD), "far tap high time")
-    return Spine(pad_delay, np.array(taps), buffer, odd, high / PERIOD)
+    anchors = {}
+    for tap, code in ANCHORS.items():
+        arrivals = crossings(time, wave(f"v(p{tap})") - wave(f"v(n{tap})"))
+        anchors[code] = steady(following(arrivals, crossings(time, wave(f"v(ck{tap})"), vdd / 2), PERIOD), f"tap {tap} buffer")
+    return Spine(pad_delay, np.array(taps), buffer, odd, high / PERIOD, anchors)
 
 
 # DESKEW

@@ -28,13 +28,13 @@ class Blocks:
 
 
 def simulate_blocks(setup, vdd):
-    """The block runs go two side by side, one single-threaded ngspice each, so that the lane waits
-    for about the longest of them rather than their sum without crowding the other checks."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    """The block runs go three side by side, one single-threaded ngspice each. The deskew run takes
+    about as long as the other four on two workers, so the lane waits for it alone."""
+    with ThreadPoolExecutor(max_workers=3) as pool:
         deskew = pool.submit(clock.simulate_deskew, setup)  # the longest first
         pulse = pool.submit(channel.simulate_channel, setup, vdd)
-        spine = pool.submit(clock.run_spine, setup)
         clkgen = pool.submit(coarse.simulate_clkgen, setup)
+        spine = pool.submit(clock.run_spine, setup)
         trim = pool.submit(clock.simulate_sampler, setup)
         responses, pulse_run = pulse.result()
         spine_run = spine.result()
@@ -49,6 +49,16 @@ def link_of(responses):
     return Link(responses.pulse, responses.crosstalk, responses.middle, channel.BEFORE)
 
 
+def after_tap(spine, deskew):
+    """Tap crossing to the aperture at each code: the deskew bench's table, moved at each code where
+    the spine deck has a whole buffer to what that buffer reads in place, and linearly in code
+    between them. The far tap's buffer is at code 0."""
+    codes = sorted({0, *spine.anchors})
+    in_place = {0: spine.buffer} | spine.anchors
+    error = [in_place[code] - (deskew.aperture[code] - deskew.ck_to_aperture(code)) for code in codes]
+    return deskew.aperture + np.interp(np.arange(clock.CODES), codes, error)
+
+
 class Model:
     """Sampling phases are counted from the start of an even slot at the driver, which is also the
     ci edge that launches it. The spine deck drives cf on those edges, so cf's delay against ci at
@@ -59,8 +69,7 @@ class Model:
         self.blocks = blocks
         self.setting = setting
         self.link = link_of(blocks.responses)
-        spine, deskew = blocks.spine, blocks.deskew
-        self.after_tap = spine.buffer + deskew.aperture - deskew.clock  # tap crossing to aperture, each code
+        self.after_tap = after_tap(blocks.spine, blocks.deskew)
         self.eye = Eye.of(self.link, blocks.responses.edge + UNIT / 2, threshold)
 
     def at(self, setting):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import channel, clock, coarse  # noqa: E402
 from model.eye import STEP, UNIT, Eye, Link, crosstalk, error_ratio, opening, timing_margin, waveform  # noqa: E402
 from model.ngspice import SimulationError, Setup, echoed, read_wrdata, simulate  # noqa: E402
-from model.slice import FAST_UNIT, Blocks, Model, choice, fast_codes, wrapped  # noqa: E402
+from model.slice import FAST_UNIT, Blocks, Model, after_tap, choice, fast_codes, wrapped  # noqa: E402
 
 SAMPLES = round(UNIT / STEP)
 AMPLITUDE = 0.2
@@ -152,7 +152,7 @@ def blocks(duty=0.5, taps=None, step=2e-12, delays=None, odd=None):
     responses = channel.Responses(pulses, pulses, (), np.full(2 * SAMPLES, -0.1), np.full(2 * SAMPLES, 0.1), 0.2, 400e-12, 0.0)
     spine = clock.Spine(100e-12, np.full(16, 150e-12) if taps is None else np.asarray(taps), 120e-12,
                         duty * 2 * UNIT, duty)
-    deskew = clock.Deskew(20e-12 + step * np.arange(32), 10e-12, np.array([12e-12, 15e-12, 18e-12]))
+    deskew = clock.Deskew(20e-12 + step * np.arange(32), 10e-12, np.array([10e-12, 13e-12, 16e-12]))
     trim = clock.Trim(32, 2e-3, -40e-3, 40e-3, 100e-12)
     clkgen = coarse.ClockGenerator(delays or {setting: 0.0 for setting in coarse.SETTINGS}, 0.0)
     return Blocks(responses, spine, deskew, trim, clkgen)
@@ -182,6 +182,22 @@ def test_margin_takes_the_worst_bit_in_both_orders():
     last = Model(blocks(taps=taps[::-1])).margin_ideal(np.zeros(16))[0]["centre"]
     fair = Model(blocks()).margin_ideal(np.zeros(16))[0]["centre"]
     assert first == pytest.approx(last) and first < fair - 50e-12
+
+
+def test_buffers_in_place_move_the_deskew_table_between_their_codes():
+    """The far buffer reads 120 ps from tap to ck at code 0, 10 ps more than the bench's input to ck.
+    In place the buffers at codes 10, 20 and 31 read 2 ps more, 12 ps less and the same as the
+    bench's steps from there, so each code moves by the linear error between those codes, and
+    with no buffer but the far one the bench's steps stand as they are."""
+    spine, deskew = blocks().spine, blocks().deskew
+    bench = deskew.aperture - np.array([deskew.ck_to_aperture(code) for code in range(32)])
+    shift = spine.buffer - bench[0]
+    moves = {10: 2e-12, 20: -12e-12, 31: 0.0}
+    spine.anchors = {code: bench[code] + shift + move for code, move in moves.items()}
+    error = np.interp(np.arange(32), [0, *moves], [0.0, *moves.values()])
+    assert after_tap(spine, deskew) == pytest.approx(deskew.aperture + shift + error, abs=1e-16)
+    assert Model(blocks()).after_tap == pytest.approx(deskew.aperture + shift, abs=1e-16)
+    assert Model(blocks()).sample(1, 0)[0] == pytest.approx(280e-12, abs=1e-16)
 
 
 def test_phase_shift_by_cf_delay_crosses_into_the_next_slot():
@@ -322,7 +338,10 @@ def test_spine_arrivals_read_every_delay():
     start = clock.SLOT_START + taps[-1] + buffer
     waves["v(ck16)"] = square(time, start, clock.PERIOD, duty, 1.2)
     waves["v(ckb16)"] = square(time, start + odd, clock.PERIOD, 0.5, 1.2)
+    for tap, code in clock.ANCHORS.items():
+        waves[f"v(ck{tap})"] = square(time, clock.SLOT_START + taps[tap - 1] + buffer + 5e-12 * code, clock.PERIOD, 0.5, 1.2)
     found = clock.spine_arrivals(waves, 1.2, 700e-12)
+    assert found.anchors == pytest.approx({code: buffer + 5e-12 * code for code in clock.ANCHORS.values()}, abs=1.5e-12)
     assert found.pad == pytest.approx(pad, abs=0.1e-12)
     assert found.taps == pytest.approx(taps, abs=0.1e-12)
     assert found.buffer == pytest.approx(buffer, abs=1.5e-12)

@@ -1,8 +1,8 @@
-spine taps: forwarded clock from the TX clock lanes to every tap, and through one whole bit_clkbuf at the far tap
+spine taps: forwarded clock from the TX clock lanes to every tap, and through whole bit_clkbuf at the last four taps
 .include cells/top/tx_clock.sp
 .include cells/top/clock_front.sp
 .include cells/top/bit_clkbuf_front.sp
-.include cells/top/bit_load.sp
+.include cells/top/bit_clock_pins.sp
 
 .param tslot=2n tstop=16.5n
 
@@ -35,8 +35,10 @@ Xfront rxclkp rxclkn vbn_rx p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8
 + p9 n9 p10 n10 p11 n11 p12 n12 p13 n13 p14 n14 p15 n15 p16 n16 vdd 0 clock_front
 
 * TAP LOADS
-* Fifteen taps carry the buffer's input stage with its real load; the far tap carries the whole
-* buffer at code 0 and a bit's clock pins.
+* Twelve taps carry the buffer's input stage with its real load. The last four carry whole buffers
+* at codes 31, 20, 10 and 0, each with a bit's clock pins, so the model has the tap-to-ck delay in
+* place at those codes. The deskew bench's square drive makes low codes up to 12 ps faster than a
+* spine tap's slower edge does at slow, and a plain capacitor on ck reads up to 8 ps late there.
 Xfront1 p1 n1 vbn_rx vdd 0 bit_clkbuf_front
 Xfront2 p2 n2 vbn_rx vdd 0 bit_clkbuf_front
 Xfront3 p3 n3 vbn_rx vdd 0 bit_clkbuf_front
@@ -49,22 +51,25 @@ Xfront9 p9 n9 vbn_rx vdd 0 bit_clkbuf_front
 Xfront10 p10 n10 vbn_rx vdd 0 bit_clkbuf_front
 Xfront11 p11 n11 vbn_rx vdd 0 bit_clkbuf_front
 Xfront12 p12 n12 vbn_rx vdd 0 bit_clkbuf_front
-Xfront13 p13 n13 vbn_rx vdd 0 bit_clkbuf_front
-Xfront14 p14 n14 vbn_rx vdd 0 bit_clkbuf_front
-Xfront15 p15 n15 vbn_rx vdd 0 bit_clkbuf_front
+Xbuf13 p13 n13 vdd vdd vdd vdd vdd vbn_rx ck13 ckb13 vdd 0 bit_clkbuf
+Xbuf14 p14 n14 0 0 vdd 0 vdd vbn_rx ck14 ckb14 vdd 0 bit_clkbuf
+Xbuf15 p15 n15 0 vdd 0 vdd 0 vbn_rx ck15 ckb15 vdd 0 bit_clkbuf
 Xbuf16 p16 n16 0 0 0 0 0 vbn_rx ck16 ckb16 vdd 0 bit_clkbuf
-Xload16 ck16 ckb16 0 bit_load
+Xpins13 pad13 ck13 ckb13 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 bit_clock_pins
+Xpins14 pad14 ck14 ckb14 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 bit_clock_pins
+Xpins15 pad15 ck15 ckb15 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 bit_clock_pins
+Xpins16 pad16 ck16 ckb16 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 bit_clock_pins
 
 .tran 10p {tstop}
 .option klu
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rxclkp) v(rxclkn) v(ck16) v(ckb16)
+save v(rxclkp) v(rxclkn) v(ck13) v(ck14) v(ck15) v(ck16) v(ckb16)
 + v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(p16)
 + v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 run
-wrdata spine_wave.txt v(rxclkp) v(rxclkn) v(ck16) v(ckb16)
+wrdata spine_wave.txt v(rxclkp) v(rxclkn) v(ck13) v(ck14) v(ck15) v(ck16) v(ckb16)
 + v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(p16)
 + v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 .endc
