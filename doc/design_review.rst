@@ -93,8 +93,9 @@ First review
      - risks the 30-minute aim
      - Lane at most 200 bits a corner, faults on short benches.
      - ``doc/ci_time.md`` records each bench's time from a whole run on this machine's 8 cores:
-       104 to 140 CPU-minutes on the same code (4ffd312 and after), and 206 CPU-minutes and
-       29.7 minutes on 54c1bd6, with the coarse phase, over the 180 CPU-minutes of the budget. The fault reruns ``deskew_decode``, an operating-point check of
+       104 to 140 CPU-minutes on the same code (4ffd312 and after), 206 CPU-minutes and
+       29.7 minutes on 54c1bd6, with the coarse phase, and 202.5 CPU-minutes, 28.7 minutes and
+       25.7 minutes for the lane at fast on 7eca433, over the 180 CPU-minutes and 25 minutes of the budget. The fault reruns ``deskew_decode``, an operating-point check of
        bit_clkbuf's decode, in seconds. The 2-core run has not been made.
 
 Second review
@@ -282,7 +283,7 @@ that order, from ``signoff sim`` runs of the named bench unless the row names an
        typical), ci through a copy held at I and tap 0 (``doc/notes/tx_clkgen-coarse-taps.md``).
        The target on D_clk(0) itself is dropped (``doc/notes/dclk0-coarse-phase.md``).
      - ``lane`` prints the chosen setting, every tap's code and the row
-       ``taps_outside_codes_2_29``: setting I/0, Q/1 and I/0, codes 13 to 11, 22 to 20 and 24 to 22, no tap outside (whole sign-off run on 54c1bd6). The lane at slow samples 19 and 17 ps ahead of its own eye centre, against at most 3.6 ps at typical and fast.
+       ``taps_outside_codes_2_29``: setting I/0 at every corner, codes 13 to 11, 3 to 2 and 24 to 22, no tap outside (whole sign-off run on 7eca433). The lane samples within 6.5 ps of its own eye centre at every corner, since the model takes the tap-to-ck delay from buffers on the spine (``doc/notes/lane-slow-centring.md``); at slow the taps sit at the bottom of the trainable window.
    * - M2
      - A coarse search in Q alone reaches four phases whose largest gap is UI − 3d, so at
        2.0 Gb/s no setting holds every tap.
@@ -308,7 +309,7 @@ that order, from ``signoff sim`` runs of the named bench unless the row names an
        620.8, 612.5 and 622.2 ps, 80 parks of 80. ``mode_change``, rows ``mode_change_ck_phase`` and ``mode_change_q4_order``:
        q4 keeps its order at every corner, but tap 8's shortest phase is 492.6, 417.0 and 529.2 ps against
        560 ps, because bit_clkbuf's coupled nodes drift while the clock is parked
-       (``doc/notes/mode_change-park-drift.md``, ``doc/notes/bit_clkbuf-park-hold.md``; pending).
+       (``doc/notes/mode_change-park-drift.md``, ``doc/notes/bit_clkbuf-park-hold.md``, four attempts; pending).
    * - M5
      - The model's decks drive cf from ideal sources and the lane ties qsel low, so no coarse
        setting is simulated and the slow rows are read at a setting the slice would not use.
@@ -316,12 +317,12 @@ that order, from ``signoff sim`` runs of the named bench unless the row names an
      - The model takes cf's delay at each setting from a tx_clkgen block run at its corner and
        chooses the setting; lane, spine and duty_mismatch take qsel and cd as parameters.
      - ``lane`` prints qsel, cd, cf's delay at each setting and each sampler's instant against
-       the centre of its own eye: cf at I and tap 0 leads ci by 7.8, 10.9 and 6.3 ps (tx_clocks), and the lane samples -0.6/1.4, -19.2/-17.1 and 1.9/3.6 ps from its eye centre (even/odd).
+       the centre of its own eye: cf at I and tap 0 leads ci by 7.8, 10.9 and 6.3 ps (tx_clocks), and the lane samples -0.6/1.4, 3.4/6.5 and 1.9/3.6 ps from its eye centre (even/odd, whole sign-off run on 7eca433). The model's tap-to-ck delay comes from whole buffers on the spine at codes 0, 10, 20 and 31 (``doc/notes/lane-slow-centring.md``).
    * - M6
      - Each coarse tap is CMOS delay on the TX supply, about 0.19 % per mV at slow.
      - budget
      - The choice prefers the fewest taps, and the drift budget counts what is left.
-     - ``tx_clocks`` prints each tap's delay change over ±30 mV of supply: 15.2, 33.6 and 49.5 ps for taps 1, 2 and 3 at slow (0.15 to 0.17 % per mV), 8.8, 20.0 and 30.2 ps at typical. The choice keeps one tap at slow and none at typical and fast. The model's drift figure (±10 ps) does not yet add the TX supply's share.
+     - ``tx_clocks`` prints each tap's delay change over ±30 mV of supply: 15.2, 33.6 and 49.5 ps for taps 1, 2 and 3 at slow (0.15 to 0.17 % per mV), 8.8, 20.0 and 30.2 ps at typical. The choice keeps no tap at any corner in the run on 7eca433 (one at slow before the model took the tap-to-ck delay in place). The model's drift figure (±10 ps) does not yet add the TX supply's share.
    * - M7
      - The largest deskew step is 15.1 ps with slow devices at -20 °C, and the far tap swings
        260 mV with fast devices at 1.14 V and 105 °C.

@@ -28,7 +28,7 @@ against the plan's 150 ps, because its pair sat in triode after about 30 ps
 
 ## Results
 
-Figures are from the whole sign-off run on commit 54c1bd6 (`bash .ci/run` in a fresh clone with an
+Figures are from the whole sign-off run on commit 7eca433 (`bash .ci/run` in a fresh clone with an
 empty HOME, verdict SIGNOFF OPEN), on the schematic netlists, with estimated wire loads and the
 kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
@@ -38,10 +38,10 @@ is given.
 | --- | --- | --- | --- | --- | --- | --- |
 | lane_errors | 0 | bits | 0 | 0 | 0 | lane |
 | lane_bits | >= 127 | bits | 128 | 128 | 128 | lane |
-| eye_height | >= 70 | mV | 131.8 | 135.7 | 129.7 | lane |
+| eye_height | >= 70 | mV | 131.8 | 133.9 | 129.6 | lane |
 | eye_width | >= 0.55 | UI | 0.928 | 0.909 | 0.931 | lane |
-| model_height | <= 20 | % | 0.3 | 2.1 | 1.2 | lane (model against lane) |
-| model_width | <= 20 | % | 0.5 | 1.2 | 0.9 | lane (model against lane) |
+| model_height | <= 20 | % | 0.3 | 1.9 | 1.1 | lane (model against lane) |
+| model_width | <= 20 | % | 0.5 | 1.2 | 1.0 | lane (model against lane) |
 | taps_outside_codes_2_29 | 0 | taps | 0 | 0 | 0 | lane (model) |
 | clock_spread | <= 25 | ps | 13.4 | 18.5 | 16.2 | spine |
 | duty_far | 47..53 | % | 50.89 | 51.43 | 50.78 | spine |
@@ -88,18 +88,21 @@ The figures below come from the same sign-off run (lane and tx_clocks benches, s
 
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
-| chosen qsel, cd | I, 0 | Q, 1 | I, 0 |
+| chosen qsel, cd | I, 0 | I, 0 | I, 0 |
 | coarse tap d, tx_clocks (ps) | 112.5 | 164.5 | 80.8 |
 | cf against ci at I and tap 0 (ps) | -7.8 | -10.9 | -6.3 |
-| centring codes, taps 1 to 16 | 13 to 11 | 22 to 20 | 24 to 22 |
-| D_clk(0) at taps 1, 8, 16 (ps) | 225, 230, 236 | 304, 308, 314 | 172, 177, 183 |
-| lane sampling instant from its eye centre, even and odd (ps) | -0.6, 1.4 | -19.2, -17.1 | 1.9, 3.6 |
+| centring codes, taps 1 to 16 | 13 to 11 | 3 to 2 | 24 to 22 |
+| D_clk(0) at taps 1, 8, 16 (ps) | 226, 231, 237 | 297, 302, 307 | 175, 180, 187 |
+| lane sampling instant from its eye centre, even and odd (ps) | -0.6, 1.4 | 3.4, 6.5 | 1.9, 3.6 |
 | tap delay change over ±30 mV of TX supply, taps 1 to 3 (ps) | 8.8, 20.0, 30.2 | 15.2, 33.6, 49.5 | 5.7, 12.3, 19.3 |
 
 The model picks the setting by the rule that the training logic will use: the most taps whose
 centring code lies in codes 2 to 29, then the fewest coarse taps, then the median code nearest 16.
-The lane runs at that setting. At slow it samples 17 to 19 ps ahead of its own eye centre, against
-2 to 4 ps at typical and fast, and the cause has not been traced yet. A change parks every RX clock too, and bit_clkbuf's AC-coupled
+The model takes each tap's delay to ck from whole buffers on the spine at codes 0, 10, 20 and 31,
+with the deskew bench's steps between them, and the lane runs at its setting and codes. The lane
+then samples within 6.5 ps of its own eye centre at every corner (`doc/notes/lane-slow-centring.md`).
+At slow the rule keeps I and tap 0, with every tap at code 2 or 3, at the bottom of the trainable
+window. A change parks every RX clock too, and bit_clkbuf's AC-coupled
 conversion drifts while the clock stands still, so tap 8's clock gets one phase shorter than the
 560 ps that the mode_change bench holds it to (pending, `doc/notes/bit_clkbuf-park-hold.md`).
 
