@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lane_words import sent_bits
+from lane_words import WORD_NS, sent_bits
 from measure import (
     MeasureError, alignment, crossings, delay_after, energy_pj_per_bit, eye_fold, log_values, phase_offset, read_wrdata, sample_words,
     uniform)
@@ -20,8 +20,7 @@ SENT_BITS = 200
 # The deck runs on three parts of the PRBS7 period: the run's folder, the first bit it sends and
 # the words compared in it, so that the three cover the period once.
 PARTS = (("first", 0, 6), ("second", 48, 5), ("third", 88, 5))
-SETTLE_STOP = 16e-9  # the deck's tstop less its compared words, 5 ns each
-WORD_TIME = 5e-9
+SETTLE_STOP = 16e-9  # the deck's tstop less its compared words
 LATENCIES = 16  # the victim's bits reach the sampler input about 7 UI after tword
 OUTPUTS = [f"v(r{bit})" for bit in range(8)]
 NEIGHBOURS = ["v(aggressor1_tx)", "v(aggressor3_tx)"]
@@ -61,7 +60,7 @@ def run_values(folder):
 
 def stop_of(words):
     """tstop of a deck run that compares the given number of words."""
-    return SETTLE_STOP + words * WORD_TIME
+    return SETTLE_STOP + words * WORD_NS * 1e-9
 
 
 def skip_of(values):

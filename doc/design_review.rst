@@ -197,7 +197,7 @@ runs of the named bench unless the row names another run.
      - Fourteen taps carry bit_clkbuf_front, now five transistors, shown equal to whole buffers
        within 0.05 ps and 0.0004 % (``doc/notes/spine-front-load.md``); the lane starts its
        drivers from idle and runs its deck three times side by side, on three parts of the PRBS7
-       period; KLU in the large decks; the model's block runs go three at a time; the spine and
+       period; KLU in the large decks; the model's block runs go four at a time; the spine and
        duty_mismatch benches carry a bit's clock pins in place of whole bits; the sampler's row runs
        skip the characterisation that only the model reads; shorter settled reads in tx_clocks,
        idle, clk_rx and duty_mismatch (``doc/notes/lane-run-time.md``, four cuts).

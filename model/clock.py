@@ -40,15 +40,12 @@ OFFSET_CODES = (0, 16, 31)  # codes at which the deskew bench prints ck's crossi
 @dataclass
 class Deskew:
     aperture: np.ndarray  # buffer input crossing to the sampler aperture, each code, s
-    clock: float  # buffer input crossing to ck at code 0, s
-    offsets: np.ndarray = None  # ck's crossing to the aperture at OFFSET_CODES, s
+    offsets: np.ndarray  # ck's crossing to the aperture at OFFSET_CODES, s
 
     def ck_to_aperture(self, code):
         """ck's crossing to the aperture at a code. The bench prints it at three codes only, so it is
         taken linearly between them. That misses the jumps of up to 1.4 ps where a stage B segment
         switches in (codes 15 to 16 and 23 to 24)."""
-        if self.offsets is None:
-            raise SimulationError("the deskew table carries no ck-to-aperture offsets")
         return float(np.interp(code, OFFSET_CODES, self.offsets))
 
 
@@ -142,11 +139,10 @@ def simulate_deskew(setup):
 
 
 def deskew_of(values):
-    """The table from the bench's printed figures (ps): the input crossing to ck at code 0 is the
-    aperture at code 0 less its own ck-to-aperture offset."""
+    """The table from the bench's printed figures (ps)."""
     aperture = np.array([values[f"aperture_ps_{code}"] for code in range(CODES)]) * 1e-12
     offsets = np.array([values[f"aperture_offset_{code}_ps"] for code in OFFSET_CODES]) * 1e-12
-    return Deskew(aperture, float(aperture[0] - offsets[0]), offsets)
+    return Deskew(aperture, offsets)
 
 
 # SAMPLER

@@ -28,13 +28,13 @@ class Blocks:
 
 
 def simulate_blocks(setup, vdd):
-    """The block runs go three side by side, one single-threaded ngspice each. The deskew run takes
-    about as long as the other four on two workers, so the lane waits for it alone."""
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        deskew = pool.submit(clock.simulate_deskew, setup)  # the longest first
+    """The block runs go four side by side, one single-threaded ngspice each, so that the lane waits
+    for the deskew run alone, the longest of them."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        deskew = pool.submit(clock.simulate_deskew, setup)
+        spine = pool.submit(clock.run_spine, setup)
         pulse = pool.submit(channel.simulate_channel, setup, vdd)
         clkgen = pool.submit(coarse.simulate_clkgen, setup)
-        spine = pool.submit(clock.run_spine, setup)
         trim = pool.submit(clock.simulate_sampler, setup)
         responses, pulse_run = pulse.result()
         spine_run = spine.result()

@@ -152,7 +152,7 @@ def blocks(duty=0.5, taps=None, step=2e-12, delays=None, odd=None):
     responses = channel.Responses(pulses, pulses, (), np.full(2 * SAMPLES, -0.1), np.full(2 * SAMPLES, 0.1), 0.2, 400e-12, 0.0)
     spine = clock.Spine(100e-12, np.full(16, 150e-12) if taps is None else np.asarray(taps), 120e-12,
                         duty * 2 * UNIT, duty)
-    deskew = clock.Deskew(20e-12 + step * np.arange(32), 10e-12, np.array([10e-12, 13e-12, 16e-12]))
+    deskew = clock.Deskew(20e-12 + step * np.arange(32), np.array([10e-12, 13e-12, 16e-12]))
     trim = clock.Trim(32, 2e-3, -40e-3, 40e-3, 100e-12)
     clkgen = coarse.ClockGenerator(delays or {setting: 0.0 for setting in coarse.SETTINGS}, 0.0)
     return Blocks(responses, spine, deskew, trim, clkgen)
@@ -357,7 +357,7 @@ def test_deskew_table_comes_from_the_bench_figures():
     offsets = {"aperture_offset_0_ps": 20.0, "aperture_offset_16_ps": 22.0, "aperture_offset_31_ps": 25.0}
     table = clock.deskew_of(values | offsets)
     assert table.aperture == pytest.approx(apertures, abs=1e-15)
-    assert table.clock == pytest.approx(230e-12, abs=1e-15)
+    assert table.aperture[0] - table.ck_to_aperture(0) == pytest.approx(230e-12, abs=1e-15)
     assert table.ck_to_aperture(8) == pytest.approx(21e-12)
     assert table.ck_to_aperture(31) == pytest.approx(25e-12)
     with pytest.raises(KeyError):

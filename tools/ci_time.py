@@ -6,7 +6,7 @@ BUILD_FOLDER is build/signoff/slice after `signoff run signoff/slice.toml`. repo
 the wall time of each check, so the time of each run is taken from its own files: from the
 command line that signoff writes when it starts a deck or a command bench to the newest file of
 the run's folder. A deck run is one single-threaded ngspice, so its wall time equals its CPU time
-only while it has a core to itself. The lane command bench runs its block simulations three at a
+only while it has a core to itself. The lane command bench runs its block simulations four at a
 time, then the three parts of its lane deck side by side, and prints each ngspice's CPU seconds in
 command.log; for it the CPU column sums those lines, and a command run that prints none fails the
 tabulation.

@@ -196,8 +196,9 @@ at every corner and a 2.0 Gb/s lane at typical, each with its own block runs.
 The whole CI on 54c1bd6 ran the lane at fast for 28.5 minutes of wall time, over the 25 minutes
 that any run may take. The bench now runs its deck three times side by side, from bits 0, 48 and
 88 of the PRBS7 period, comparing 6, 5 and 5 words and stopping at 46, 41 and 41 ns (16 ns plus
-5 ns a word, as the 56 ns halves did for eight words). The block runs go three at a time, so the
-lane waits for the deskew run alone.
+5 ns a word, as the 56 ns halves did for eight words). The block runs go four at a time, so the
+lane waits for the deskew run alone. With three at a time, in the CI run on 7eca433, the tx_clkgen
+and spine runs on one worker outlasted it.
 
 The first try found no operating point for the part that starts at bit 48, at typical and at
 slow, by any of ngspice's methods including the transient one. The word lines held that part's
