@@ -94,8 +94,9 @@ First review
      - Lane at most 200 bits a corner, faults on short benches.
      - ``doc/ci_time.md`` records each bench's time from a whole run on this machine's 8 cores:
        104 to 140 CPU-minutes on the same code (4ffd312 and after), 206 CPU-minutes and
-       29.7 minutes on 54c1bd6, with the coarse phase, and 202.5 CPU-minutes, 28.7 minutes and
-       25.7 minutes for the lane at fast on 7eca433, over the 180 CPU-minutes and 25 minutes of the budget. The fault reruns ``deskew_decode``, an operating-point check of
+       29.7 minutes on 54c1bd6, with the coarse phase, 202.5 CPU-minutes, 28.7 minutes and
+       25.7 minutes for the lane at fast on 7eca433, and 183.7 CPU-minutes, 26.1 minutes and
+       23.1 minutes on f546f70, still over the 180 CPU-minutes of the budget. The fault reruns ``deskew_decode``, an operating-point check of
        bit_clkbuf's decode, in seconds. The 2-core run has not been made.
 
 Second review

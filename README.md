@@ -28,7 +28,7 @@ against the plan's 150 ps, because its pair sat in triode after about 30 ps
 
 ## Results
 
-Figures are from the whole sign-off run on commit 7eca433 (`bash .ci/run` in a fresh clone with an
+Figures are from the whole sign-off run on commit f546f70 (`bash .ci/run` in a fresh clone with an
 empty HOME, verdict SIGNOFF OPEN), on the schematic netlists, with estimated wire loads and the
 kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
