@@ -1,7 +1,6 @@
 deskew: bit_clkbuf delay to the sampler aperture over its 32 codes, and ck and ckb duty
 
-.param tstep=20n dlo=-0.05 dhi=0.05 code=0
-.param hold=11.25n start=1.025n
+.param tstep=20n dlo=-0.05 dhi=0.05
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -18,13 +17,13 @@ Rsp sp ip 31
 Rsn sn an 31
 
 * DESKEW CODE
-* In the sweep the code counts up by one every hold (nine clock cycles) from start, 0.45 ns ahead
-* of a rising input crossing. The aperture runs make hold long and hold the code's own bits.
-Vk0 k0s 0 PULSE({vdd*(code - 2*floor(code/2))} {vdd*(1 - code + 2*floor(code/2))} {start + hold} 20p 20p {hold - 20p} {2*hold})
-Vk1 k1s 0 PULSE({vdd*(floor(code/2) - 2*floor(code/4))} {vdd*(1 - floor(code/2) + 2*floor(code/4))} {start + 2*hold} 20p 20p {2*hold - 20p} {4*hold})
-Vk2 k2s 0 PULSE({vdd*(floor(code/4) - 2*floor(code/8))} {vdd*(1 - floor(code/4) + 2*floor(code/8))} {start + 4*hold} 20p 20p {4*hold - 20p} {8*hold})
-Vk3 k3s 0 PULSE({vdd*(floor(code/8) - 2*floor(code/16))} {vdd*(1 - floor(code/8) + 2*floor(code/16))} {start + 8*hold} 20p 20p {8*hold - 20p} {16*hold})
-Vk4 k4s 0 PULSE({vdd*floor(code/16)} {vdd*(1 - floor(code/16))} {start + 16*hold} 20p 20p {16*hold - 20p} {32*hold})
+* The control section sets the code bits, as a staircase for the sweep and as one code for the
+* aperture runs.
+Vk0 k0s 0 PWL(0 0)
+Vk1 k1s 0 PWL(0 0)
+Vk2 k2s 0 PWL(0 0)
+Vk3 k3s 0 PWL(0 0)
+Vk4 k4s 0 PWL(0 0)
 Rk0 k0s k0 1k
 Rk1 k1s k1 1k
 Rk2 k2s k2 1k
@@ -52,24 +51,65 @@ set num_threads=1
 op
 setplot const
 let half = op1.v(vdd)/2
+let data = @vdata[pwl]
 let failed = 0
 destroy all
 
+* CODE SCHEDULE
+* Each code starts 0.45 ns ahead of a rising input crossing and holds five clock cycles. Codes 0
+* and 8 hold nine, because the edges settle slowly after the start and after the carry into bit 3.
+* Code 1 holds nine because the data step at 20 ns falls inside it, and the even sampler's
+* decisions then turn high, which moves ck by 1.7 ps at slow. The six probe codes of the aperture
+* search hold nine as well, because their delay places the search window, and a window moved
+* across a cell edge moves the offset by a whole cell.
+let cycles = 5 + 0*vector(32)
+foreach index 0 1 8 15 16 23 24 31
+  let cycles[$index] = 9
+end
+let onset = vector(32)
+let onset[0] = 1.025e-9
+let code = 1
+repeat 31
+  let onset[code] = onset[code - 1] + 1.25e-9*cycles[code - 1]
+  let code = code + 1
+end
+let final = onset[31] + 1.25e-9*cycles[31] + 75e-12
+
+* CODE STAIRCASE
+let level = 2*half
+let weight = 1
+foreach source vk0 vk1 vk2 vk3 vk4
+  let wave = 0*vector(126)
+  let code = 1
+  repeat 31
+    let point = 4*code - 2
+    let wave[point] = onset[code]
+    let wave[point + 1] = level*(floor((code - 1)/weight) - 2*floor((code - 1)/(2*weight)))
+    let wave[point + 2] = onset[code] + 20e-12
+    let wave[point + 3] = level*(floor(code/weight) - 2*floor(code/(2*weight)))
+    let code = code + 1
+  end
+  alter $source pwl = wave
+  let weight = 2*weight
+end
+
 * CODE SWEEP
-* One transient steps through the 32 codes, nine cycles each. At each code the eight cycles
-* between the first and the ninth rising edge give the duty of ck and of ckb, and the delay runs
-* from the ninth rising input crossing to the next rising crossing of ck. A one-code step moves
-* the edges by a few ps, so the coupling caps need no settling cycle after it. The 20 ps time
-* step limit reads the steps within 0.3 ps of a 5 ps limit at less than half the CPU time.
+* One transient steps through the 32 codes. At each code the cycles between the first and the
+* last rising edge give the duty of ck and of ckb, and the delay runs from the last rising input
+* crossing to the next rising crossing of ck. Four cycles after a one-code step the delay is
+* within 0.2 ps of where eight leave it. The first cycle after a step reads up to 0.3 points high
+* on ckb, so a duty over four cycles can read up to 0.06 points above one over eight. The 20 ps
+* time step limit reads the steps within 0.3 ps of a 5 ps limit at less than half the CPU time.
 let delay = vector(32)
 let duty_ck = vector(32)
 let duty_ckb = vector(32)
 save v(ip) v(an) v(ck) v(ckb)
-tran 20p 361.1n
+tran 20p $&final
 let code = 0
 repeat 32
-  let begin = 1.025e-9 + 11.25e-9*code
-  let cross = begin + 10.3e-9
+  let begin = onset[code]
+  let count = cycles[code]
+  let cross = begin + 1.25e-9*count - 0.95e-9
   let tin = -1
   meas tran tin when v(ip)=v(an) rise=1 td=$&cross > /dev/null
   let tck = -1
@@ -82,9 +122,9 @@ repeat 32
     let first = -1
     let last = -1
     meas tran first when v($node)=$&half rise=1 td=$&begin > /dev/null
-    meas tran last when v($node)=$&half rise=9 td=$&begin > /dev/null
+    meas tran last when v($node)=$&half rise=$&count td=$&begin > /dev/null
     let edge = 1
-    repeat 8
+    while edge lt count
       let tr = -1
       let tf = -1
       meas tran tr when v($node)=$&half rise=$&edge td=$&begin > /dev/null
@@ -134,14 +174,15 @@ end
 * does not depend on how far the coupling caps have settled. The 20 ps step limit moves every
 * offset alike, by about 0.3 ps against 10 ps.
 * The flip is found on the grid of 128 cells that a seven-step bisection of a window from 200 ps
-* ahead of the crossing to 150 ps after it lands on. The search starts at the previous probe's
-* cell (code 0 at 25 ps after the crossing), widens by doubling until it brackets the flip and
-* then halves, so it ends on the cell that bisection finds, in two to four runs where the start
-* is within two cells. A flip outside the window fails the bench.
-* Each run stops 50 ps after the decision is read. Every run keeps its own reset: with only the
-* data source altered between runs, a step next to the flip was decided the other way (code 23
-* at typical).
-alterparam hold = 1u
+* ahead of the crossing to 150 ps after it lands on. Code 0 starts at the cell 25 ps after the
+* crossing, and every later probe one cell above the previous probe's flip, because the flip
+* moved up by zero to four cells from one probe to the next at every corner. The search widens
+* by doubling until it brackets the flip and then halves, so it ends on the cell that bisection
+* finds, in two to four runs where the start is within two cells. A flip outside the window
+* fails the bench.
+* Each run stops 50 ps after the decision is read. The circuit is never reset. Between runs the
+* code and data sources are altered, and each run's operating point then starts from the last
+* solution. At code 23 at typical this left ck within 2 pV of a run after a reset.
 let probes = vector(6)
 let probes[0] = 0
 let probes[1] = 15
@@ -154,9 +195,16 @@ let searches = vector(6)
 let cell = 350e-12/128
 let next = 82
 let which = 0
+save v(qe)
 repeat 6
   let code = probes[which]
-  alterparam code = $&code
+  let weight = 1
+  foreach source vk0 vk1 vk2 vk3 vk4
+    let wave = 0*vector(2)
+    let wave[1] = level*(floor(code/weight) - 2*floor(code/(2*weight)))
+    alter $source pwl = wave
+    let weight = 2*weight
+  end
   let guess = 2.725e-9 + delay[code]*1e-12
   let early = guess - 200e-12
   let sense = guess + 700e-12
@@ -169,9 +217,9 @@ repeat 6
   let runs = 0
   while above - below gt 1
     let middle = early + next*cell
-    alterparam tstep = $&middle
-    reset
-    save v(ip) v(an) v(ck) v(qe)
+    let data[2] = middle - 15e-12
+    let data[4] = middle + 15e-12
+    alter vdata pwl = data
     tran 20p $&stop
     let tin = -1
     let tck = -1
@@ -218,7 +266,7 @@ repeat 6
   end
   let offset[which] = (early + (below + 0.5)*cell - edges/runs)*1e12
   let searches[which] = runs
-  let next = below
+  let next = below + 1
   let which = which + 1
 end
 

@@ -167,8 +167,10 @@ Cr7 r7 0 3f
 .meas tran i_rx_clock avg i(vrx_clock) from={tsettle} to={tstop}
 .meas tran i_rx_buffers avg i(vrx_buffers) from={tsettle} to={tstop}
 
-* KLU solves the lane's large matrix about a fifth faster than the default solver.
-.option klu
+* KLU solves the lane's large matrix about a fifth faster than the default solver. The time step
+* follows truncation error (about 9 ps on average), and trtol = 10 against the default 7 takes
+* 11 % fewer iterations, with the RX pad within 2.5 mV and ck16 within 0.5 ps.
+.option klu trtol=10
 
 * With the retimed tx_clkgen, runs that started from some bits of the sequence found no operating
 * point at slow by Newton, gmin or source stepping, and ngspice's own last resort, a transient of

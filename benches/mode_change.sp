@@ -95,7 +95,10 @@ Xfront14 p14 n14 vbn_rx vdd_clock 0 bit_clkbuf_front
 Xfront15 p15 n15 vbn_rx vdd_clock 0 bit_clkbuf_front
 Xfront16 p16 n16 vbn_rx vdd_clock 0 bit_clkbuf_front
 
-.option method=gear klu
+* Trapezoidal integration takes 14 to 30 % less CPU time than gear here. It moves the shortest
+* phase by up to 3.1 ps and the parks by up to 4.1 ps, and qsel and cd0 ring by about 1 mV for
+* 80 ps after their ramps, far from any trip point.
+.option klu
 
 .control
 set num_threads=1

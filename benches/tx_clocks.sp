@@ -39,7 +39,9 @@ Ccfb cfb 0 93f
 
 * Plain Newton failed on this deck's operating points at all three corners, so the runs start
 * with gmin stepping, where they ended up anyway. The log is the same to the last digit.
-.option noopiter
+* trtol = 10 against the default 7 takes 12 % fewer iterations. Every figure stays within 0.3 ps
+* and 0.01 points at typical except the shortest phase across changes, 3 ps shorter.
+.option noopiter trtol=10
 
 .control
 set num_threads=1

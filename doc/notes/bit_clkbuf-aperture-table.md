@@ -8,8 +8,9 @@ was not understood. It also read the duty cycle from one ck cycle.
 
 ## How the bench reads it now
 
-- One transient steps the code from 0 to 31, nine clock cycles a code. The ninth cycle gives the
-  delay to ck's crossing, and the eight cycles before it give the duty of ck and of ckb.
+- One transient steps the code from 0 to 31, five clock cycles a code (nine at codes 0, 1, 8 and
+  the six aperture codes). The last cycle gives the delay to ck's crossing, and the cycles before
+  it give the duty of ck and of ckb (doc/notes/deskew-run-time.md).
 - The offset from ck's crossing to the aperture is found by bisection at codes 0, 15, 16, 23, 24
   and 31, nine transients a code, each with a 100 mV data step on the even sampler. Each run
   measures its own ck edge, so the offset does not depend on how far the buffer has settled.

@@ -219,3 +219,23 @@ centring figures are within 0.1 mV, 0.002 UI and 0.6 ps of the CI run's two halv
 bench took 18 minutes of wall time, of which the block runs took 4.2. The three parts simulate
 128 ns against 112 ns for two halves, because each simulates the 16 ns of start-up. The CPU
 columns were taken under different loads and were not compared run for run.
+
+## Truncation tolerance
+
+The lane's time step is set by truncation error, not by its 25 ps ceiling. The first part at
+typical (the deck that the CI run on f546f70 assembled, ngspice by hand with `rusage`) took 5,182
+steps over 46 ns, about 9 ps each, and a 40 ps ceiling took 3 % more CPU time. We raised trtol from
+ngspice's default of 7 to 10, as the idle bench already runs. Side by side on the same deck:
+
+| trtol | CPU seconds | iterations | steps (rejected) |
+| --- | --- | --- | --- |
+| 7 | 598 | 20,039 | 5,182 (656) |
+| 10 | 535 | 17,889 | 4,490 (403) |
+
+Against trtol 7, the RX pad moved by at most 2.5 mV and its crossings by at most 1.0 ps, the TX
+pads by at most 7.8 mV and 1.3 ps, ck16 and ckb16 by at most 0.5 ps and the word clock q4 by
+0.5 ps. The whole bench at typical with trtol 10 (`signoff sim signoff/slice.toml lane --corner
+typical`, schematic, 128 bits, no error) read an eye of 131.74 mV and 0.928 UI against 131.78 mV
+and 0.928 UI in the CI run on f546f70, sampled -0.69 and 1.53 ps from the eye centre against
+-0.57 and 1.38 ps, and chose the same setting and codes. Slow and fast were not run by hand with
+the change. tx_clocks takes the same tolerance (12 % fewer iterations on a 20 ns run of tx_clkgen).

@@ -10,8 +10,8 @@ nothing of the logic.
 | deck | what it simulates | what the model takes |
 |---|---|---|
 | model/decks/pulse.sp | tx_vreg and tx_drv (leaving idle before the first edge) from bench de, do, ck and ckb sources through 50 ohm, io_pad, pkg_trace, io_pad, rx_term and two rx_sampler instances at rest; neighbours as 50 ohm sources with io_pad | an isolated 1 and an isolated 0 in an even and an odd slot; the 0 and 1 levels; vs; the TX pad crossing; the coupling from each neighbour (ac) |
-| model/decks/spine.sp | two tx_drv clock lanes (leaving idle at 1.5 ns) from bench cf and cfb, pkg_trace, the clock front, bit_clkbuf_front at taps 1 to 15, a whole bit_clkbuf and bit_load at tap 16, read over four cycles after 11.5 ns | crossing at the clock pads and at all sixteen taps; tap 16 to ck at code 0; ck to ckb; duty of ck |
-| benches/deskew.sp | the deskew bench: bit_clkbuf with both samplers and 20 fF of deser load, 32 codes of nine cycles each, aperture search at codes 0, 15, 16, 23, 24 and 31 | the table from the input crossing to the aperture at every code; ck to the aperture at code 0 |
+| model/decks/spine.sp | two tx_drv clock lanes (leaving idle at 1.5 ns) from bench cf and cfb, pkg_trace, the clock front, bit_clkbuf_front at taps 1 to 12, whole bit_clkbuf at taps 13 to 16 at codes 31, 20, 10 and 0, each with a bit's clock pins, read over four cycles after 11.5 ns | crossing at the clock pads and at all sixteen taps; tap to ck at codes 0, 10, 20 and 31; ck to ckb; duty of ck |
+| benches/deskew.sp | the deskew bench: bit_clkbuf with both samplers and 20 fF of deser load, 32 codes of five to nine cycles each, aperture search at codes 0, 15, 16, 23, 24 and 31 | the table from the input crossing to the aperture at every code; ck to the aperture at code 0 |
 | benches/sampler.sp | one rx_sampler, trim search and input bisection | nominal trim code, LSB, both ends of the trim range, decision time |
 
 Times in the pulse and spine decks share one axis. The data driver's ck and the clock lanes' cf

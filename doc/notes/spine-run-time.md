@@ -158,3 +158,78 @@ Every tap moved by at most 0.023 ps. The runs took 91, 75 and 102 CPU-seconds be
 and 68 after (typical, slow, fast), and the time points fell by a fifth at each corner (2,739
 to 2,167 at typical). A 40 ps ceiling in the same deck moved the pad crossing by 2.3 ps at
 typical, so the deck keeps its 10 ps ceiling.
+
+## Trapezoidal integration on the gear decks
+
+Four decks in CI integrate with gear: spine, mode_change, duty_mismatch and clk_rx. We ran each
+with ngspice's default trapezoidal integration (`.option klu`, no method) at every corner CI runs
+it, and compared every printed figure with the whole CI run on f546f70. A deck would switch only
+if every figure stayed within 0.5 ps in a delay, spread or arrival, 1 ps in a phase, park or
+pulse width, 0.05 points in duty and 1 mV in a swing, with counts and row verdicts unchanged and
+at least 8 % less CPU time. No deck met all of that. The spine bench now integrates with the
+trapezoidal method all the same, because runs at trtol=1 (below) show that its one figure
+outside, duty_ckb_pct at slow, is the bench's own step error, about as large with gear. The
+mode_change bench also takes it. Its changes are a few picoseconds on phases of 420 to 550 ps,
+and the row it carries is missed by 30 to 140 ps either way. duty_mismatch and clk_rx keep
+gear, since they save too little. None of the decks gave a reason for gear in a comment.
+
+| deck | corner | CPU seconds, gear | CPU seconds, trapezoidal | time points, gear | time points, trapezoidal | largest change |
+| --- | --- | --- | --- | --- | --- | --- |
+| spine | typical | 318 | 256 | 2,143 | 1,716 | dclk_tap1_ps 0.24 ps early, duty_ckb_pct 0.03 points high |
+| spine | slow | 249 | 211 | 1,734 | 1,354 | duty_ckb_pct 0.07 points high, tap_16_ps 0.33 ps early |
+| spine | fast | 405 | 322 | 2,709 | 2,168 | dclk_tap16_ps 0.18 ps early, duty_settle_pct 0.01 points low |
+| mode_change | typical | 185 | 139 | 2,079 | 1,624 | ck_phase_min_ps 3.1 ps long, first_duty_cd_pct 0.20 points low |
+| mode_change | slow | 157 | 110 | 1,729 | 1,318 | ck_phase_min_ps 1.9 ps long, pad_park_qsel_ps 1.8 ps short |
+| mode_change | fast | 217 | 187 | 2,562 | 2,053 | pad_park_cd_ps 4.1 ps long, ck_phase_min_ps 1.8 ps short |
+| duty_mismatch | typical, three samples | 190 | 180 | 477 to 502 a code | 445 a code | duty_code2_pct 0.04 points high (sample 1) |
+| clk_rx | fast, 1.14 V, 105 °C | 68 to 74 | 58 to 75 | 2,044 | 2,044 | swing_far_mv 0.20 mV high |
+
+The gear runs repeated the CI run's figures exactly. Every row verdict was unchanged, and
+q4_order_errors stayed 0.
+
+- spine. Trapezoidal integration took a fifth fewer time points and 15 to 20 % less CPU time,
+  and its arrivals, dclk and spread stayed within 0.33 ps. At slow, duty_ckb_pct moved by 0.073
+  points, over the 0.05 allowed (duty_pct, the row's figure, moved by 0.047). The saved taps and
+  bit_clkbuf's coupled nodes at taps 1, 8 and 16 show no step-to-step oscillation above 10 µV.
+  Every edge came earlier in absolute time, by about 5.4 ps at typical, 3.1 ps at slow and 2.3
+  ps at fast, which no printed figure reads.
+- mode_change. It was 14 to 30 % cheaper, but ck_phase_min_ps moved by 1.8 to 3.1 ps, the parks
+  by up to 4.1 ps and first_duty_cd_pct by up to 0.20 points. The qsel and cd0 lines ring after
+  their 50 ps ramps (about ±1 mV from one step to the next, decaying over some 80 ps), which gear
+  damps.
+- duty_mismatch. Every figure stayed within 0.04 points, but the run was only 5 % cheaper (2 %
+  in a first pair of runs), because its 20 ps step limit sets most of the steps. The far tap's
+  p16 and n16 zigzag by up to 0.07 mV with trapezoidal integration.
+- clk_rx. The 2 ps step limit sets every step, so both methods take the same 2,044 points and
+  about the same Newton iterations (4,398 with gear, 4,474 trapezoidal). Four pairs of runs gave
+  no consistent saving (CPU seconds in the table), so there is none to take.
+
+To see which method is nearer the truth in the spine bench, we ran it again with trtol=1 (gear at
+every corner, trapezoidal at slow as well). At slow the two tight runs agreed within 0.007 ps in
+dclk, 0.09 ps in the taps and 0.008 points in duty. Against the tight gear runs, the gear bench
+as it stands is off by up to 0.57 ps (dclk_tap16_ps at typical) and 0.04 points (duty_ckb_pct at
+slow), and the trapezoidal one by up to 0.34 ps and 0.05 points. At slow the two methods lie on
+either side of the tight runs in duty_ckb_pct, 0.036 points below and 0.037 above. The bench's
+own step error is therefore about as large as the tolerance, and neither method is closer in
+every figure. The tight runs put every edge 4.3 to 9.3 ps earlier in absolute time than the gear
+bench, so trapezoidal integration moves the absolute edges towards them. The spine bench takes
+it for the 15 to 20 % of CPU time.
+
+| corner | run | spread_ps | duty_ck_pct | duty_ckb_pct | dclk_tap16_ps | tap_16_ps | CPU seconds |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| typical | gear | 13.401 | 50.891 | 50.416 | 216.005 | 71.325 | 318 |
+| typical | trapezoidal | 13.409 | 50.863 | 50.444 | 215.769 | 71.196 | 256 |
+| typical | gear, trtol=1 | 13.173 | 50.911 | 50.435 | 215.433 | 71.111 | 638 |
+| slow | gear | 18.506 | 51.434 | 50.521 | 271.239 | 75.462 | 249 |
+| slow | trapezoidal | 18.519 | 51.387 | 50.594 | 271.096 | 75.131 | 211 |
+| slow | gear, trtol=1 | 18.601 | 51.432 | 50.557 | 271.296 | 75.085 | 470 |
+| slow | trapezoidal, trtol=1 | 18.614 | 51.440 | 50.552 | 271.299 | 75.032 | 361 |
+| fast | gear | 16.212 | 50.779 | 50.398 | 178.536 | 67.014 | 405 |
+| fast | trapezoidal | 16.258 | 50.781 | 50.392 | 178.359 | 67.040 | 322 |
+| fast | gear, trtol=1 | 16.086 | 50.770 | 50.413 | 178.157 | 66.941 | 855 |
+
+Every run was `/usr/bin/time -f %U signoff sim CONFIG BENCH --corner C -j 1 --out DIR`, schematic,
+with `--samples 3` for duty_mismatch and `--at vdd=1.14 --at temp=105` for clk_rx. CONFIG was a
+copy of signoff/slice.toml pointing at copies of the decks, which differed from benches/ in the
+`.option` line, in a few more saved nodes and in a `write` of the waves for the ringing check.
+Gear and trapezoidal runs went side by side on a machine that carried up to nine simulations.
