@@ -60,8 +60,11 @@ Xpins14 pad14 ck14 ckb14 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 bit_clock_pins
 Xpins15 pad15 ck15 ckb15 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 bit_clock_pins
 Xpins16 pad16 ck16 ckb16 vdd 0 0 0 0 vdd vdd 0 0 0 0 vdd vdd 0 bit_clock_pins
 
+* trtol = 10 against the default 7 moves every tap and the far buffer by under 0.11 ps. The 10 ps
+* step limit sets most steps, so it saves only 1 to 7 % (125 against 135 CPU-seconds at typical,
+* 158 against 159 at slow and 203 against 214 at fast, run side by side).
 .tran 10p {tstop}
-.option klu
+.option klu trtol=10
 .control
 set wr_singlescale
 set wr_vecnames

@@ -42,10 +42,12 @@ let failed = 0
 * Each setting is static from before reset, so cf never parks across a change. cf is read after
 * ci's second and third rises, from 100 ps before each, since cf may lead ci at I and tap 0. The
 * two reads agree within 0.2 ps at fast, and within 0.15 ps of reads on the third and fourth
-* rises. At slow and (1, 3) the last edge read comes about 0.45 ns before the run ends.
-let tstop = 5.8n
+* rises. At slow and (1, 3) the last edge read comes about 0.45 ns before the run ends. Every
+* other setting stops earlier, by 75 ps for each coarse tap short of 3 and 295 ps more at I, which
+* is less than a tap and Q add at any corner (76 and 309 ps at the least), so its margin is larger.
 foreach q 0 1
   foreach c 0 1 2 3
+    let tstop = 5.8n - (3 - $c)*75p - (1 - $q)*295p
     let level_qsel = $q*vsup
     let level_cd0 = ($c - 2*floor($c/2))*vsup
     let level_cd1 = floor($c/2)*vsup

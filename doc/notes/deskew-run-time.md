@@ -118,3 +118,24 @@ and 24, where a stage B segment switches in and the bias settles slowly. The mod
 benches/deskew.sp itself, as it runs the sampler bench, and reads the bench's own aperture_ps_N
 and the three aperture_offset figures, so the lane's codes come from the table that the deskew
 rows judge at the same corner.
+
+## Truncation tolerance
+
+We ran the deck with `.option trtol=10` against ngspice's default of 7 in all four cases, and
+every figure it prints matched the whole CI run on 35c8dae to the last digit. The transients took
+the same time points and the same Newton iterations within five. Both transients give a 20 ps
+print step and no step limit of their own, so ngspice caps the step at 20 ps and the truncation
+error never sets a step in this deck. The deck keeps the default tolerance.
+
+| case | time points | CPU seconds, trtol 7 | CPU seconds, trtol 10 |
+| --- | --- | --- | --- |
+| typical | 18,221 | 104.1 | 91.2 |
+| slow | 18,696 | 119.2 | 113.9 |
+| fast | 18,610 | 120.1 | 119.7 |
+| slow, -20 C | 20,632 | 134.5 | 133.9 |
+
+Each run was `/usr/bin/time -f %U ngspice -b run.sp` with signoff's start-up file on a copy of
+the deck that signoff wrote for the case in that CI run, with `rusage all` added at the end for
+the counts (schematic). The two runs of a case went one after the other, about two minutes
+apart, with five to seven other simulations on the machine. With equal step counts, the gap at
+typical is the machine's drift.

@@ -239,3 +239,7 @@ typical`, schematic, 128 bits, no error) read an eye of 131.74 mV and 0.928 UI a
 and 0.928 UI in the CI run on f546f70, sampled -0.69 and 1.53 ps from the eye centre against
 -0.57 and 1.38 ps, and chose the same setting and codes. Slow and fast were not run by hand with
 the change. tx_clocks takes the same tolerance (12 % fewer iterations on a 20 ns run of tx_clkgen).
+
+A trtol of 15, run side by side with 10 on the same deck, took 5.7 % less CPU time (467 against
+495 seconds) but moved ck16 by up to 1.4 ps and the RX pad by up to 3.9 mV against trtol 10, so the
+lane stays at 10.

@@ -233,3 +233,35 @@ with `--samples 3` for duty_mismatch and `--at vdd=1.14 --at temp=105` for clk_r
 copy of signoff/slice.toml pointing at copies of the decks, which differed from benches/ in the
 `.option` line, in a few more saved nodes and in a `write` of the waves for the ringing check.
 Gear and trapezoidal runs went side by side on a machine that carried up to nine simulations.
+
+## Truncation tolerance
+
+The lane and tx_clocks benches now run at trtol=10, and we tried the same on this deck (`.option
+klu trtol=10` against ngspice's default of 7). It would be taken if every figure stayed within
+0.5 ps in a delay, spread or arrival and 0.05 points in duty of the whole CI run on 35c8dae, for
+at least 6 % less CPU time. At fast the duty moved by 0.057 points (duty_pct and duty_ck_pct) and
+duty_ckb_pct by 0.053, so the deck keeps the default. trtol=9 then moved duty_ckb_pct by 0.052
+points at slow, and we stopped there.
+
+| trtol | corner | time points | Newton iterations | CPU seconds | largest change in a time | largest change in duty |
+| --- | --- | --- | --- | --- | --- | --- |
+| 7 | typical | 2,010 | 7,768 | 227.2 | | |
+| 10 | typical | 1,778 | 7,034 | 203.6 | tap_13_ps 0.31 ps late | duty_ckb_pct 0.044 points low |
+| 9 | typical | 1,860 | 7,290 | 274.5 | dclk_tap8_ps 0.21 ps late | duty_ckb_pct 0.029 points low |
+| 7 | slow | 1,609 | 6,171 | 196.7 | | |
+| 10 | slow | 1,342 | 5,254 | 164.7 | tap_16_ps 0.46 ps late | duty_settle_pct 0.037 points high |
+| 9 | slow | 1,380 | 5,474 | 212.9 | dclk_tap8_ps 0.08 ps early | duty_ckb_pct 0.052 points low |
+| 7 | fast | 2,508 | 9,879 | 296.2 | | |
+| 10 | fast | 2,222 | 8,791 | 269.8 | tap_7_ps 0.15 ps late | duty_pct 0.057 points low |
+| 9 | fast | 2,323 | 9,276 | 310.2 | dclk_tap16_ps 0.16 ps late | duty_pct 0.026 points low |
+
+The trtol=7 runs printed every figure of the CI run to the last digit. trtol=10 took 9 to 15 %
+fewer iterations and 9 to 16 % less CPU time than the runs at 7, which went alongside them at
+typical and fast and a few minutes before them at slow. trtol=9 took 6 to 11 % fewer iterations,
+but its runs came half an hour later on a busier machine, so their CPU seconds can't be set
+against the runs at 7. Every row verdict stayed as it was.
+
+Each run was `/usr/bin/time -f %U ngspice -b run.sp` with signoff's start-up file on a copy of the
+deck that signoff wrote for the corner in that CI run (schematic), with the `.option` line changed
+and `rusage all` added at the end for the counts. The machine carried five to seven other
+simulations throughout.
