@@ -95,8 +95,10 @@ First review
      - ``doc/ci_time.md`` records each bench's time from a whole run on this machine's 8 cores:
        104 to 140 CPU-minutes on the same code (4ffd312 and after), 206 CPU-minutes and
        29.7 minutes on 54c1bd6, with the coarse phase, 202.5 CPU-minutes, 28.7 minutes and
-       25.7 minutes for the lane at fast on 7eca433, and 183.7 CPU-minutes, 26.1 minutes and
-       23.1 minutes on f546f70, still over the 180 CPU-minutes of the budget. The fault reruns ``deskew_decode``, an operating-point check of
+       25.7 minutes for the lane at fast on 7eca433, 183.7 CPU-minutes, 26.1 minutes and
+       23.1 minutes on f546f70, and 195.2 CPU-minutes, 30.7 minutes and 25.7 minutes on
+       8764c33, with cheaper benches on a machine whose unchanged block runs took 20 to 35 %
+       longer, so the budget's three limits are missed there. The fault reruns ``deskew_decode``, an operating-point check of
        bit_clkbuf's decode, in seconds. The 2-core run has not been made.
 
 Second review

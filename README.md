@@ -28,7 +28,7 @@ against the plan's 150 ps, because its pair sat in triode after about 30 ps
 
 ## Results
 
-Figures are from the whole sign-off run on commit f546f70 (`bash .ci/run` in a fresh clone with an
+Figures are from the whole sign-off run on commit 8764c33 (`bash .ci/run` in a fresh clone with an
 empty HOME, verdict SIGNOFF OPEN), on the schematic netlists, with estimated wire loads and the
 kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
@@ -38,27 +38,27 @@ is given.
 | --- | --- | --- | --- | --- | --- | --- |
 | lane_errors | 0 | bits | 0 | 0 | 0 | lane |
 | lane_bits | >= 127 | bits | 128 | 128 | 128 | lane |
-| eye_height | >= 70 | mV | 131.8 | 133.9 | 129.6 | lane |
-| eye_width | >= 0.55 | UI | 0.928 | 0.909 | 0.931 | lane |
-| model_height | <= 20 | % | 0.3 | 1.9 | 1.1 | lane (model against lane) |
-| model_width | <= 20 | % | 0.5 | 1.2 | 1.0 | lane (model against lane) |
+| eye_height | >= 70 | mV | 131.7 | 133.8 | 129.4 | lane |
+| eye_width | >= 0.55 | UI | 0.928 | 0.909 | 0.930 | lane |
+| model_height | <= 20 | % | 0.1 | 1.9 | 0.9 | lane (model against lane) |
+| model_width | <= 20 | % | 0.5 | 1.1 | 1.2 | lane (model against lane) |
 | taps_outside_codes_2_29 | 0 | taps | 0 | 0 | 0 | lane (model) |
-| clock_spread | <= 25 | ps | 13.4 | 18.5 | 16.2 | spine |
-| duty_far | 47..53 | % | 50.89 | 51.43 | 50.78 | spine |
+| clock_spread | <= 25 | ps | 13.4 | 18.5 | 16.3 | spine |
+| duty_far | 47..53 | % | 50.86 | 51.39 | 50.78 | spine |
 | deskew_range | >= 100 | ps | 206.3 | 224.4 | 177.2 | deskew |
-| deskew_step | <= 10 | ps | 7.81 | 8.83 | 6.94 | deskew |
-| deskew_monotonic | >= 0 | ps | 5.64 | 5.52 | 4.67 | deskew |
+| deskew_step | <= 10 | ps | 7.85 | 8.92 | 6.95 | deskew |
+| deskew_monotonic | >= 0 | ps | 5.64 | 5.32 | 4.66 | deskew |
 | deskew_decode | 0 | gates | 0 | 0 | 0 | deskew_decode |
-| deskew_duty | 47..53 | % | 50.80 | 51.20 | 50.90 | deskew |
+| deskew_duty | 47..53 | % | 50.80 | 51.20 | 50.92 | deskew |
 | sampler_offset | <= 10 | mV | 1.09 | 1.41 | 1.41 | sampler, worst of 20 samples |
 | tx_reset_order | 0 | releases | 0 | 0 | 0 | tx_clocks |
-| tx_iq_reset | <= 5 | ps | 1.85 | 3.19 | 1.59 | tx_clocks |
-| tx_first_phase | >= 560 | ps | 628.2 | 629.4 | 626.6 | tx_clocks |
-| tx_change_phase | >= 560 | ps | 620.8 | 612.5 | 622.2 | tx_clocks, 80 changes |
-| tx_cf_duty | 49..51 | % | 50.28 | 50.34 | 50.15 | tx_clocks |
+| tx_iq_reset | <= 5 | ps | 1.83 | 3.20 | 1.56 | tx_clocks |
+| tx_first_phase | >= 560 | ps | 628.2 | 629.4 | 626.5 | tx_clocks |
+| tx_change_phase | >= 560 | ps | 617.7 | 612.7 | 621.7 | tx_clocks, 80 changes |
+| tx_cf_duty | 49..51 | % | 50.29 | 50.34 | 50.16 | tx_clocks |
 | idle_level | <= 5 | mV | 0.001 | 0.001 | 0.001 | idle |
 | idle_resume | >= 90 | % | 100.5 | 102.3 | 98.9 | idle |
-| mode_change_ck_phase | >= 560 | ps | 492.6, missed | 417.0, missed | 529.2, missed | mode_change, pending |
+| mode_change_ck_phase | >= 560 | ps | 495.7, missed | 418.9, missed | 527.4, missed | mode_change, pending |
 | mode_change_q4_order | 0 | edges | 0 | 0 | 0 | mode_change |
 | duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 52.34 | | | duty_mismatch |
 | deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 9.78 | | deskew |
@@ -89,18 +89,18 @@ The figures below come from the same sign-off run (lane and tx_clocks benches, s
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
 | chosen qsel, cd | I, 0 | I, 0 | I, 0 |
-| coarse tap d, tx_clocks (ps) | 112.5 | 164.5 | 80.8 |
+| coarse tap d, tx_clocks (ps) | 112.5 | 164.5 | 80.9 |
 | cf against ci at I and tap 0 (ps) | -7.8 | -10.9 | -6.3 |
 | centring codes, taps 1 to 16 | 13 to 11 | 3 to 2 | 24 to 22 |
 | D_clk(0) at taps 1, 8, 16 (ps) | 226, 231, 237 | 297, 302, 307 | 175, 180, 187 |
-| lane sampling instant from its eye centre, even and odd (ps) | -0.6, 1.4 | 3.4, 6.5 | 1.9, 3.6 |
-| tap delay change over ±30 mV of TX supply, taps 1 to 3 (ps) | 8.8, 20.0, 30.2 | 15.2, 33.6, 49.5 | 5.7, 12.3, 19.3 |
+| lane sampling instant from its eye centre, even and odd (ps) | -0.7, 1.5 | 3.5, 7.2 | 2.6, 4.3 |
+| tap delay change over ±30 mV of TX supply, taps 1 to 3 (ps) | 8.8, 20.0, 30.1 | 15.2, 33.6, 49.3 | 5.5, 12.1, 19.0 |
 
 The model picks the setting by the rule that the training logic will use: the most taps whose
 centring code lies in codes 2 to 29, then the fewest coarse taps, then the median code nearest 16.
 The model takes each tap's delay to ck from whole buffers on the spine at codes 0, 10, 20 and 31,
 with the deskew bench's steps between them, and the lane runs at its setting and codes. The lane
-then samples within 6.5 ps of its own eye centre at every corner (`doc/notes/lane-slow-centring.md`).
+then samples within 7.2 ps of its own eye centre at every corner (`doc/notes/lane-slow-centring.md`).
 At slow the rule keeps I and tap 0, with every tap at code 2 or 3, at the bottom of the trainable
 window. A change parks every RX clock too, and bit_clkbuf's AC-coupled
 conversion drifts while the clock stands still, so tap 8's clock gets one phase shorter than the

@@ -1,83 +1,99 @@
 # CI time
 
-The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit f546f70, on this
-machine's 8 cores with nothing else running) took 26.1 minutes of wall time and 183.7
+The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit 8764c33, on this
+machine's 8 cores with nothing else running) took 30.7 minutes of wall time and 195.2
 CPU-minutes (user and system time of the whole process tree, from `/usr/bin/time`). Its verdict
 was SIGNOFF OPEN with exit 0, and the fault check caught its fault in 3 s. The budget is 30
-minutes of wall time, 180 CPU-minutes and 25 minutes for the longest run. The wall time and the
-longest run (the lane bench at fast, 23.1 minutes) are met. The CPU time is 3.7 minutes over.
+minutes of wall time, 180 CPU-minutes and 25 minutes for the longest run. All three are missed:
+the CPU time by 15.2 minutes, the wall time by 0.7 and the longest run (the lane bench at fast,
+25.7 minutes) by 0.7. Every figure equals that of the run on 35c8dae, which took 192.1
+CPU-minutes, 29.3 minutes and 24.4 minutes for the lane at fast.
+
+The benches are cheaper than in the run on f546f70 (183.7 CPU-minutes), but the machine was
+slower on both evenings. The block decks that no commit touched took 20 to 35 % more CPU time
+in the lane bench, which counts its ngspice runs' own CPU seconds:
+
+| block run, CPU seconds at typical, slow, fast | f546f70 | 35c8dae | 8764c33 |
+| --- | --- | --- | --- |
+| pulse (unchanged) | 113, 107, 130 | 138, 127, 155 | 143, 131, 163 |
+| sampler (unchanged) | 12, 13, 14 | 15, 15, 17 | 18, 17, 18 |
+| tx_clkgen (unchanged until 8764c33) | 105, 92, 109 | 122, 112, 130 | 121, 112, 127 |
+
+Scaled by the pulse run's 25 %, the run on 8764c33 would have taken about 156 CPU-minutes on the
+machine of the f546f70 run. The same code has moved by as much before (104 and 140 CPU-minutes on
+4ffd312 and 300b5f3, below). A 20 ns transient of tx_clkgen alone took 36.4 to 46.5 CPU-seconds
+on the same day.
 
 The table comes from `tools/ci_time.py` on that run's folder. report.json gives only the wall
 time of each check, so each run's time is taken from its own files, from the command line that
 signoff writes when it starts a deck or a command bench to the newest file of the run. For a deck
 run that is wall time, which equals its CPU time only while every run has a core to itself. The
 lane bench prints the CPU seconds of each of its ngspice runs, and its CPU column sums them. The
-last two columns are the same bench in the runs on 7eca433 and 54c1bd6.
+last two columns are the same bench in the runs on 35c8dae and f546f70.
 
-| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes | CPU minutes on 7eca433 | on 54c1bd6 |
+| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes | CPU minutes on 35c8dae | on f546f70 |
 | --- | --- | --- | --- | --- | --- | --- |
-| clk_rx | 1 | 1.1 | 1.1 | 1.1 (fast, 105 °C, 1.14 V) | 1.2 | 1.2 |
-| deskew | 4 | 21.5 | 21.5 | 6.1 (fast) | 23.9 | 21.7 |
-| deskew_decode | 3 | 0.1 | 0.1 | 0.0 (typical) | 0.1 | 0.1 |
-| duty_mismatch | 3 | 4.9 | 4.9 | 1.8 (typical, sample 2) | 5.1 | 4.4 |
-| idle | 3 | 9.0 | 9.0 | 3.4 (fast) | 9.6 | 7.9 |
-| lane | 3 | 62.4 | 103.9 | 23.1 (fast) | 114.0 | 110.2 |
-| mode_change | 3 | 11.6 | 11.6 | 4.4 (typical) | 12.9 | 14.2 |
-| sampler | 60 | 7.3 | 7.3 | 0.2 (fast, sample 3) | 8.1 | 6.7 |
-| spine | 3 | 23.4 | 23.4 | 9.6 (fast) | 25.2 | 22.0 |
-| tx_clocks | 3 | 40.3 | 40.3 | 14.4 (fast) | 44.5 | 45.1 |
-| all | 86 | 181.6 | 223.1 | | 244.5 | 233.5 |
+| clk_rx | 1 | 1.3 | 1.3 | 1.3 (fast, 105 °C, 1.14 V) | 1.3 | 1.1 |
+| deskew | 4 | 20.1 | 20.1 | 5.8 (slow) | 19.2 | 21.5 |
+| deskew_decode | 3 | 0.1 | 0.1 | 0.0 (fast) | 0.1 | 0.1 |
+| duty_mismatch | 3 | 6.6 | 6.6 | 2.2 (typical, sample 3) | 6.0 | 4.9 |
+| idle | 3 | 12.4 | 12.4 | 4.4 (typical) | 10.7 | 9.0 |
+| lane | 3 | 69.7 | 110.6 | 25.7 (fast) | 108.9 | 103.9 |
+| mode_change | 3 | 10.6 | 10.6 | 4.3 (typical) | 11.0 | 11.6 |
+| sampler | 60 | 11.1 | 11.1 | 0.2 (fast, sample 1) | 9.2 | 7.3 |
+| spine | 3 | 26.4 | 26.4 | 11.1 (fast) | 25.4 | 23.4 |
+| tx_clocks | 3 | 47.5 | 47.5 | 16.4 (fast) | 45.3 | 40.3 |
+| all | 86 | 205.7 | 246.6 | | 237.1 | 223.1 |
 
 The table's sum exceeds the measured total because the lane bench runs three or four ngspice at
 once and the deck runs' wall time stands in for their CPU time while the machine is
-oversubscribed. The spec check took 25.0 minutes of wall time. Every figure of the run equals the
-run on 7eca433's, since the two differ only in how many block runs go at once, a field the model
-no longer read and where lane_post takes the word time.
+oversubscribed. The spec check took 29.3 minutes of wall time. The three tx_clocks runs started
+11 to 13 minutes into it, after the spine, deskew and sampler runs, and ended last, 3.7 minutes
+after the lane at fast.
 
-## Where the time went
+## What was cut
 
-- The lane's three deck parts took 522 + 470 + 470, 432 + 396 + 390 and 654 + 589 + 594
-  CPU-seconds at typical, slow and fast, and its block runs 563, 545 and 607. The spine block run
-  takes 122 to 150 CPU-seconds against 65 to 81 on 54c1bd6, because it now carries whole buffers
-  with a bit's clock pins at four taps (`doc/notes/lane-slow-centring.md`).
-- The lane at fast waited 5.7 minutes for its block runs, now the deskew run alone, and 17.4
-  minutes for its parts, whose longest took 10.9 CPU-minutes.
-- Every bench but deskew_decode ran 4 to 10 % faster than on 7eca433, the unchanged ones too (tx_clocks 40.3
-  against 44.5, spine 23.4 against 25.2 CPU-minutes), as this machine's speed drifts between
-  runs. Most of the 18.8 CPU-minutes between the two runs is that drift, not the change. On
-  7eca433 the same benches took 202.5 CPU-minutes, 28.7 minutes of wall time and 25.7 minutes
-  for the lane at fast.
+Each change below was measured with the old and the new deck side by side on the same machine,
+and the figures before and after are in the note named.
+
+| change | CPU time saved | figures moved by at most | note |
+| --- | --- | --- | --- |
+| deskew sweep at five cycles for most codes, aperture search without resets | 32 to 37 % a run, seven runs a CI | 0.2 ps, 0.02 points | `doc/notes/deskew-run-time.md` |
+| lane deck at trtol 10 | 11 % of the iterations, 10.5 % of the CPU time of a part | 0.5 ps on ck16, 2.5 mV on the RX pad, eye 0.25 mV and 0.002 UI | `doc/notes/lane-run-time.md` |
+| tx_clocks at trtol 10 | 12 % of the iterations (20 ns of tx_clkgen) | 0.3 ps, except 3.2 ps on the shortest phase across changes | the deck's comment |
+| spine bench, trapezoidal instead of gear | 15 to 20 % | 0.33 ps, 0.07 points | `doc/notes/spine-run-time.md` |
+| mode_change bench, trapezoidal instead of gear | 14 to 30 % | 3.1 ps on phases, 4.1 ps on parks | `doc/notes/spine-run-time.md` |
+| model's tx_clkgen deck stops after its last read edge, its spine deck at trtol 10 | 1 to 7 % | 0.11 ps | `doc/notes/model-block-cost.md` |
 
 ## What was tried
 
-- The lane deck in three parts of 6, 5 and 5 words (46, 41 and 41 ns) instead of two halves of
-  56 ns, with the word lines low until tword so that every part finds the operating point. Each
-  part is shorter, and the three simulate 128 ns against 112 (`doc/notes/lane-run-time.md`). The
-  lane at fast went from 28.5 to 25.7 minutes of wall time on 7eca433.
-- The model's block runs three, then four at a time instead of two. With three, the tx_clkgen and
-  spine runs on one worker (301 CPU-seconds at fast on 7eca433) outlasted the deskew run (241).
-- The operating point. Every deck that carries tx_clkgen reaches its operating point by dynamic
-  gmin stepping, because Newton alone does not converge on tx_clkgen (340 iterations on the cell
-  alone at slow, against 64 with nodesets on 15 of its nodes, by hand). In the lane that costs
-  about 1,800 iterations, or about 50 CPU-seconds a run. ngspice's transient operating point as
-  the first method (`optran=0 0 0`) took 615 to 2,750 iterations from run to run and was not
-  kept; nodesets on tx_clkgen's inner nodes were not kept either, since they would tie every deck
-  to the cell's node names. With the word lines low until tword, the lane at typical needs 673
-  iterations.
-- Trapezoidal integration in the spine bench at typical (`signoff sim` on a copy of the deck): 14 %
-  less CPU time, its delays, spread and duty within 0.24 ps and 0.03 points, and its absolute edge
-  times about 5 ps earlier. The same change moved tap 15 by 0.64 ps in an earlier trial
-  (`doc/notes/spine-run-time.md`), so it was not taken without a run at every corner.
+- A trtol of 15 in the lane: 5.7 % less CPU time than 10, but ck16 moved by 1.4 ps and the RX pad
+  by 3.9 mV. A 40 ps ceiling in the lane took 3 % more CPU time, since the truncation error, not
+  the 25 ps ceiling, sets its step (about 9 ps on average).
+- In tx_clocks, a 30 ps step limit in the settings and reset runs in place of 15 ps (13 % less
+  CPU time at typical, but cf's delays moved by up to 6.5 ps), and a looser trtol in the change
+  run alone (`doc/notes/tx_clkgen-park-timing.md`). Neither was kept.
+- trtol 10 in the spine bench (its duty moved by 0.057 points at fast) and in the deskew bench,
+  whose 20 ps print step sets every step so that it made no difference.
+- Trapezoidal integration in duty_mismatch and clk_rx, which saved under 8 %.
+- trtol 10 in the model's pulse deck: 12 % less CPU time, but the eye moved enough to change a
+  tap's code, because the model takes the middle code of a run of codes with equal margin.
+- All eight tx_clkgen settings in one stepped transient: cheaper per setting but less accurate,
+  and accurate only with more simulated time than the eight short runs.
+- Earlier: optran as the first operating-point method, and nodesets on tx_clkgen's inner nodes.
 
 ## What comes next
 
-The budget needs the CPU time under 180 minutes on a slow day as well, which is about 25
-CPU-minutes of margin. The candidates, none tried yet:
-
-- A leaner tx_clkgen control path. Its 388 transistors are about a fifth of the lane deck and
-  most of tx_clocks (40.3 CPU-minutes), idle and mode_change.
-- The spine block run's anchors at two codes instead of three, or on lighter clock pins shown
-  equal to bit_clock_pins at slow.
+- The lane bench is 57 % of the CPU time, and every one of its runs evaluates about 2,000 PSP
+  devices at every Newton iteration, so its cost goes with device count and time steps. Its three
+  parts reach their first compared word 15.5 to 17.6 ns into the run and end 0.9 to 3.0 ns after
+  the last word is read. A stop set from the word clock's own phase would save up to 7 % at fast.
+- Ordering the long tx_clocks runs ahead of the short benches would shorten the tail of the CI's
+  wall time, which they now end.
+- Dropping the code 20 anchor from the model's spine deck moves the model's table by at most
+  0.68 ps and leaves taps 8 and 16 on their codes at every corner (the model replayed on the block
+  runs of the run on f546f70), for about 15 % of that deck.
+- A leaner tx_clkgen control path, which carries about 40 % of tx_clkgen's 388 transistors.
 
 ## Earlier runs
 
@@ -94,7 +110,9 @@ CPU-minutes of margin. The candidates, none tried yet:
 | coarse clock phase, mode_change bench, crossed-corner mends | 54c1bd6 | 205.9 | 29.7 | 28.5 |
 | lane deck in three parts, block runs three at a time, buffers in place in the spine block run | 7eca433 | 202.5 | 28.7 | 25.7 |
 | block runs four at a time | f546f70 | 183.7 | 26.1 | 23.1 |
+| cheaper deskew sweep, trtol 10 in the lane and tx_clocks, trapezoidal spine and mode_change | 35c8dae | 192.1 | 29.3 | 24.4 |
+| model block decks a few percent cheaper | 8764c33 | 195.2 | 30.7 | 25.7 |
 
-The run on 2 cores has not been made. At about 185 CPU-minutes it would take close to two hours
+The run on 2 cores has not been made. At about 195 CPU-minutes it would take close to two hours
 there, at CI's limit. The block and review benches (`make review`) and the crossed corners (`make
 crossed`) are not part of CI.
