@@ -9,7 +9,7 @@ CROSSED_CORNERS := slow_cold fast_hot_low ss_passives_fast ff_passives_slow
 CROSSED_BENCHES := bias_op channel vreg drv_droop deskew clk_rx
 CROSSED_DEVICE_BENCHES := tx_ser deser_timing tx_clocks iq_spacing
 
-.PHONY: all venv check test lane plots review crossed clean
+.PHONY: all venv check test lane logic plots review crossed clean
 
 all: check
 
@@ -37,6 +37,11 @@ check: test
 lane: $(VENV)
 	$(SIGNOFF) sim $(CONFIG) lane --corner typical
 	$(PYTHON) tools/plot_eye.py build/signoff/slice.sim.lane/spec/lane/typical doc/plots/eye_typical.png
+
+# The logic bench runs the model's block simulations at typical, then every case in Icarus.
+logic: $(VENV)
+	$(SIGNOFF) sim $(CONFIG) logic --corner typical
+	$(SIGNOFF) sim $(CONFIG) reset --corner typical
 
 plots: lane
 	$(SIGNOFF) sim $(CONFIG) channel --corner typical
