@@ -540,7 +540,8 @@ async def dead_lane(dut):
     await bench.start()
     found = await bench.train()
     flips, answer = model_answer(lanes, found)
-    dut._log.info(f"kept setting {found['mission']}; the model's flips, bit 4's included, keep {answer.mission}")
+    dut._log.info(f"kept setting {found['mission']} with {found['held']} bits held, bit 4's flips {found['lanes'][3]['flips']}; "
+                  f"the model's flips, bit 4's included, keep {answer.mission} with {answer.held}")
     assert found["done"] == 1, f"training ended in state {found['state']}, reason {found['reason']}"
     others = [lane for lane in range(LANES) if lane != 3]
     assert found["bit_ok"] == sum(1 << lane for lane in others), f"BIT_OK {found['bit_ok']:#06x}"
