@@ -36,8 +36,11 @@ First review
      - Train on data edges with the clock lane in quadrature, then switch to I; tx_clkgen has a
        matched I/Q mux.
      - ``tx_clocks`` prints the I-to-Q step error over eight reset phases: at most 0.67, 0.69 and
-       0.25 ps against 312.5 ps (row ``tx_iq_reset``). The model bench that checks the trained
-       point is not built.
+       0.25 ps against 312.5 ps (row ``tx_iq_reset``). The logic bench trains on data edges
+       against the model of the typical corner and prints each bit's trained code against the
+       code of the model's best margin: every bit within one code in the four normal cases and
+       at Q (``logic``, whole sign-off run on 0ea1407, model). The model bench that checks it at every corner is not
+       built.
    * - R3
      - Centring errors were charged once, but the margin is twice the smaller side.
      - risks model_margin
@@ -118,20 +121,23 @@ held for the plan is kept here with its status.
    * - S1
      - Word alignment on PRBS7 alone accepts every slip, because the self-synchronising checker
        sees valid PRBS7 at any rotation.
-     - Not built. The rule is kept for the logic: align on 0x00FF, which differs under all 16
-       rotations, then verify on PRBS7, and compare mission words in the logic bench.
-     - ``logic-word-align`` in ``signoff/pending``.
+     - Built. ALIGN locks each lane's rotation on 0x00FF, which differs under all 16 rotations,
+       then VERIFY counts PRBS7 errors.
+     - ``logic``: the lanes differ by 0 to 15 bits of latency, so each normal case aligns all 16
+       rotations, and 32 random mission words a lane arrive as sent (whole sign-off run on 0ea1407, model).
    * - S2
      - rx_deser's outputs change about 220 ps after q4 reaches it, which races an RTL clock tree
        on ck200 of up to 1.5 ns.
-     - Not built. The rule is kept for the logic: rx_lane captures r0..r7 on the falling edge of
-       ck200, constrained with rx_deser's simulated delays.
-     - ``logic-rx-capture`` in ``signoff/pending``.
+     - Built in the logic: rx_lane captures r0..r7 on the falling edge of ck200, and the logic
+       bench moves r0..r7 220 ps after each rising edge. The constraints with rx_deser's simulated
+       delays come with the flow.
+     - ``logic``; the constraints are part of ``flow`` in ``signoff/pending``.
    * - S3
      - train_seq on the RX die has no handshake with the TX modes that the sideband writes.
-     - Not built. The rule is kept for the logic: publish the needed mode, wait for a mode-ready
-       bit with a time-out, and delay the sideband at random in the bench.
-     - ``logic-tx-handshake`` in ``signoff/pending``.
+     - Built. train_seq publishes the mode it needs with mode_req, waits for mode_ready with a
+       time-out of 4096 clk_ref cycles, then 32 cycles before it counts a sample.
+     - ``logic``: ``sideband_late`` (0 to 999 cycles at random) trains as the normal case, and
+       ``sideband_silent`` ends in FAIL with MODE_TIMEOUT (whole sign-off run on 0ea1407, model).
    * - S4
      - duty_far is measured on a matched path at code 0, where mismatch duty error cannot show.
      - Fixed at typical. The project row ``duty_far_mismatch`` holds the far-tap duty over codes
@@ -293,15 +299,21 @@ that order, from ``signoff sim`` runs of the named bench unless the row names an
      - blocks the coarse phase
      - The choice ranges over both qsel states at each coarse tap, eight phases in all.
      - ``tests/test_coarse.py`` (the choice over the eight settings, ties in both orders);
-       ``lane`` at typical prints the 2.0 Gb/s choice: I and tap 0, codes 4 to 3, no tap outside (the middle of the slot stands in for the eye centre). The logic bench case at Q
-       is not built.
+       ``lane`` at typical prints the 2.0 Gb/s choice: I and tap 0, codes 4 to 3, no tap outside (the middle of the slot stands in for the eye centre). ``logic``,
+       case ``best_setting_at_q``: with every bit 50 ps late the model's flips keep Q and tap 2,
+       and so does the logic (whole sign-off run on 0ea1407, model).
    * - M3
      - A rule that every bit must hold leaves no setting when one sampler never flips.
      - breaks the per-bit failure
      - Keep the setting with the most taps in codes 2 to 29, then the fewest coarse taps, then
        the median code nearest 16; only the taps outside fail.
      - ``tests/test_coarse.py``: a table where no setting holds every tap, and each tie-break
-       in both orders. The logic bench with a stuck sampler is not built.
+       in both orders. ``logic``: with one odd sampler half a UI from its partner that bit alone
+       ends SKEW_RANGE, and with five bits half a UI late the eleven's setting is kept and the
+       five end SKEW_RANGE; the others train and carry their words (cases
+       ``sampler_without_flip`` and ``bits_prefer_two_settings``, whole sign-off run on 0ea1407, model). A dead
+       lane can still sway the choice through crosstalk (``logic-dead-lane-setting`` in
+       ``signoff/pending``).
    * - M4
      - A change of qsel or cd reaches the static mux at once and gives cf a runt of 0 to
        312 ps, which can move the RX word clock by 1.25 ns.
@@ -313,6 +325,9 @@ that order, from ``signoff sim`` runs of the named bench unless the row names an
        q4 keeps its order at every corner, but tap 8's shortest phase is 492.6, 417.0 and 529.2 ps against
        560 ps, because bit_clkbuf's coupled nodes drift while the clock is parked
        (``doc/notes/mode_change-park-drift.md``, ``doc/notes/bit_clkbuf-park-hold.md``, four attempts; pending).
+       ``logic``: every decision within 16 ns of a sideband write is a coin toss, and no case
+       counts one; the first counted word came at least 370 ns after a write, with mode_ready
+       at the instant of the write in ``mode_change_settling`` (whole sign-off run on 0ea1407, model).
    * - M5
      - The model's decks drive cf from ideal sources and the lane ties qsel low, so no coarse
        setting is simulated and the slow rows are read at a setting the slice would not use.
@@ -334,3 +349,49 @@ that order, from ``signoff sim`` runs of the named bench unless the row names an
        (``doc/notes/bit_clkbuf-carry-cold.md``); clk_rx's pair well on vdd with a wider pair and
        lower loads, spine_drv's switches at 200 µm (``doc/notes/spine_drv-steering-hot.md``).
      - Rows ``deskew_step_cold`` and ``spine_swing_hot_low``: 9.78 ps and 307.1 mV (whole sign-off run on 54c1bd6), against 15.06 ps and 260.4 mV before the mends. The deskew range fell to 206.3, 224.4 and 177.2 ps, and the window from code 2 to 29 at fast to 153.9 ps against the plan's 165.
+
+Review of the coarse phase as built
+-----------------------------------
+
+The landed coarse phase was read with the training logic and the trained slice in mind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With ±12.5 ps of skew the slow corner needs a coarse tap, whose supply sensitivity the
+       ±10 ps drift check does not count.
+     - budget of model_margin at slow
+     - The drift check adds half of the kept setting's tap change over ±30 mV.
+     - Not built: ``drift-coarse-tap`` in ``signoff/pending``.
+   * - C2
+     - A deskew code that jumps on a running clock shortens the phase under way by the delay
+       between the two codes, and tap 8 clocks rx_clkdiv.
+     - risks ck200 and word order during training
+     - Every deskew and trim code walks one step per clk_ref cycle. The sweep runs up at one
+       setting and down at the next, and each bit walks to its kept code.
+     - ``logic``: every code output watched in every case, no move of more than one step and
+       none within a word clock of the last (whole sign-off run on 0ea1407, model).
+   * - C3
+     - mode_change does not test the longest park, from I and tap 0 to Q and tap 3.
+     - row mode_change_ck_phase reads a milder case
+     - The second change goes from I and tap 0 to Q and tap 3.
+     - Not built: ``mode_change-longest-park`` in ``signoff/pending``.
+   * - C4
+     - tx_clocks reads each setting on the first cf edge after the park, about 8 ps late at slow.
+     - figures untrue at slow
+     - Read each setting one period later and print the first edge's lateness.
+     - Not built: ``tx_clocks-settled-read`` in ``signoff/pending``.
+   * - C5
+     - A stopped forwarded clock stops a sequencer clocked by ck200, so its time-outs never end.
+     - breaks the training time-outs
+     - train_seq and regs run on clk_ref; sample counts stay on ck200 behind a request and done
+       handshake; a ck200 activity monitor on clk_ref ends training with CLOCK_LOST.
+     - ``logic``, case ``clock_stops_in_deskew``: FAIL with CLOCK_LOST 202 ns after ck200
+       stopped, in DESKEW (whole sign-off run on 0ea1407, model).

@@ -7,7 +7,9 @@ swings ±100 mV around ground, so the line idles at 0 V and the supply current d
 data. On the receiving die the clock pair drives a distributed-loaded spine, on which sixteen per-bit
 clock buffers with 5-bit deskew sit at the pitch that keeps the loaded line matched to its
 termination. Each bit has two trimmed PMOS-input samplers and a 2:8 deserialiser. Every block is a
-hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors.
+hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors. SystemVerilog
+logic trims the samplers, finds the clock phase and each bit's deskew code, aligns the words and
+checks them with PRBS7.
 
 The samplers deviate from the specification, which names a StrongARM. Each is an integrating PMOS
 pre-amplifier whose tail never switches off, followed by a separate NMOS latch clocked one inverter
@@ -71,7 +73,7 @@ in front of the victim's bit clock buffer. The deck runs three times side by sid
 on three parts of the PRBS7 period, and the runs compare 48, 40 and 40 bits after the pipeline has
 filled. That is a short run: it shows no low error rate, and ngspice adds no device noise in a transient.
 
-Every other row of the specification (the model's margin, IBIS, the logic and its flow) is not
+Every other row of the specification (the model's margin, IBIS and the logic's flow) is not
 built yet and stands in `signoff/pending`, as do the plan figures that are missed. The
 crossed-corner runs, which the locked corners do not cover, are in `doc/corners.md`.
 
@@ -123,6 +125,96 @@ lane's on the same bits. Until the logic exists, the lane's codes are the ones
 that the model finds centre this lane. The model's equations are in
 `doc/notes/model-lane-codes.md`.
 
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one part a file, with `slice_logic` as its
+top. It holds the TX half (sixteen `tx_lane`) and the RX half (capture, checkers, calibration,
+sequencer and registers). Yosys synthesises it without latches (`tests/test_rtl.py`).
+
+| clock | rate | runs | stops |
+| --- | --- | --- | --- |
+| ck200_tx | 200 MHz, tx_clkgen's c8 | tx_lane: a 16-bit word at 100 MHz to 8-bit words for tx_ser, patterns data, PRBS7, 1010, 0x00FF and idle | never |
+| ck200 | 200 MHz, rx_clkdiv at tap 8 | rx_lane (r0..r7 taken on the falling edge), sample counts, alignment search, PRBS7 checker | in TX reset, with the clock lanes idle, and one forwarded clock cycle at each park |
+| clk_ref | 100 MHz, the RX die's own | train_seq, offset_cal, deskew_cal, regs, every time-out and the code walkers | never |
+
+Each measurement is a request from clk_ref and a done with its counts back, through two-flop
+synchronisers. A ck200 activity monitor on clk_ref ends training in FAIL with CLOCK_LOST when
+ck200 stands still for 16 clk_ref cycles. Every deskew and trim code walks one step per clk_ref
+cycle at most (finding C2), so no running clock loses more than one deskew step in a phase.
+
+Training runs after CTRL.start:
+
+1. RESET asks the sideband for data drivers idle, regulators up and the clock lanes running, and
+   waits for ck200.
+2. OFFSET searches each sampler's 6-bit trim on the idle 0 V line, by the majority of 64
+   samples a trial. A search that ends at code 0 or 63 is OFFSET_RANGE and ends training in FAIL
+   with the bit and sampler named.
+3. DESKEW sends 1010 and sweeps the 32 codes at each of the eight (qsel', cd) settings, up at one
+   and down at the next, with 64 samples a code. A sampler's flip is the number of codes that read
+   what code 0 reads, where codes 0 and 31 read differently and the reading changes at most three
+   times. A flip at qsel' is an eye centre at the other qsel. The setting kept has the most bits
+   with both flips in codes 2 to 29, then the fewest coarse taps, then the median code nearest
+   16, then I. Each bit walks to the mean of its two flips, and a bit without both flips in
+   codes 1 to 30 there ends SKEW_RANGE.
+4. ALIGN sends 0x00FF and locks each lane's rotation of 0 to 15 bits (finding S1).
+5. VERIFY sends PRBS7 and counts 64 words a lane. A bit that does not lock or counts an error
+   fails alone (LINK_FAIL). The slice fails only when no bit is left.
+6. DONE asks for the data pattern at the kept setting.
+
+Every TX mode (pattern, enables, qsel, cd) is on the TX die. train_seq publishes the mode it needs
+and raises mode_req, the chiplet's sideband writes the TX die and answers mode_ready, and the
+sequencer waits 32 clk_ref cycles (320 ns) before it counts a sample (findings S3 and M4). The
+wait must cover about 16 ns at slow. A mode request times out after 4096 cycles with
+MODE_TIMEOUT, and every state has its own time-out (STATE_TIMEOUT).
+
+| address | register | fields |
+| --- | --- | --- |
+| 0x00 | CTRL | [0] start, [1] override (codes walk to the LANE_CODES values), [2] restart from DONE or FAIL |
+| 0x04 | STATUS | [2:0] state (RESET 0 to FAIL 6), [4] done, [5] fail, [11:8] reason (1 OFFSET_RANGE, 2 SKEW_RANGE, 3 ALIGN, 4 VERIFY, 5 MODE_TIMEOUT, 6 CLOCK_LOST, 7 STATE_TIMEOUT), [19:16] bit, [20] sampler, [26:24] state at the failure |
+| 0x08 | SETTING | [0] qsel, [2:1] cd of the mission, [12:8] bits held there |
+| 0x0C | BIT_OK | [15:0] bits trained, aligned and verified |
+| 0x10 | SKEW_RANGE | [15:0] |
+| 0x14 | OFFSET_RANGE | [15:0] even sampler, [31:16] odd sampler |
+| 0x18 | LINK_FAIL | [15:0] no lock in ALIGN, [31:16] errors in VERIFY |
+| 0x40 + 4i | LANE_CODES | [4:0] deskew code, [13:8] even trim, [21:16] odd trim, [27:24] rotation; a write sets the override values |
+| 0x80 + 4i | LANE_FLIPS | [4:0] even flip, [5] valid, [12:8] odd flip, [13] valid, [20:16] trained code |
+| 0xC0 + 4i | LANE_ERRORS | [15:0] PRBS7 errors in VERIFY |
+
+### Logic bench
+
+The logic bench (`tb/logic_bench.py`, row logic_bench) runs the model's block simulations at
+typical, then thirteen cocotb cases in Icarus, four at a time. In each case the bench plays both
+dies around `slice_logic`. It drives ck200 at one of rx_clkdiv's four phases, stops and parks it
+as the mode requires, and runs clk_ref 0.1 % slow at its own phase. Its sideband writes the TX
+die. For every word the model of `model/decision.py` answers each of the 32 samplers from the
+bits that tx_lane sent, at the setting, deskew code and trim code that the logic drives. It adds
+3 mV rms of noise and 4.5 ps rms of jitter, per-bit skews within ±12.5 ps and sampler offsets of
+7 mV sigma, drawn from named seeds. The lanes differ by 0 to 15 bits of latency, so every
+training aligns all 16 rotations. Every decision drawn within 16 ns of a sideband write is a coin
+toss. In every case the bench checks that no code moves by more than one step or twice within a
+word clock (finding C2), and that no such word is counted (finding M4).
+
+| case | what it asserts |
+| --- | --- |
+| normal_divider_phase_0 to _3 | DONE; the kept setting equals the one that the same rule keeps on the model's own flip codes; every bit within one code of the model's flip-based code; the difference to the model's best-margin code printed (finding R2); all 16 rotations; 32 random mission words a lane arrive as sent |
+| best_setting_at_q | a common skew makes the model keep a setting at Q, and the logic keeps it (finding M2) |
+| sampler_without_flip | one odd sampler half a UI from its partner: that bit SKEW_RANGE, the other fifteen trained and error-free (finding M3) |
+| bits_prefer_two_settings | five bits half a UI late: the eleven's setting is kept and the five end SKEW_RANGE (finding M3) |
+| offset_beyond_trim | an 80 mV offset: OFFSET_RANGE on that sampler, FAIL with the bit named |
+| sideband_late | the sideband answers after 0 to 999 clk_ref cycles: training completes as in the normal case |
+| sideband_silent | the sideband never answers: FAIL with MODE_TIMEOUT after 4096 cycles |
+| mode_change_settling | mode_ready at the instant of the write: the first counted word comes at least 16 ns after every write (finding M4) |
+| dead_lane | a pad that never leaves 0 V: that bit ends SKEW_RANGE or LINK_FAIL, the other fifteen train and carry their words |
+| clock_stops_in_deskew | ck200 stops 2 µs into DESKEW: FAIL with CLOCK_LOST within 24 clk_ref cycles (finding C5) |
+
+The bench prints `failures = N`, the number of failed cases. The reset test (`tb/reset_test.py`,
+row logic_reset) drives every input of `slice_logic` to a known value in Icarus, pulses both
+resets and prints the number of output ports with an X or Z bit. The logic's fault
+(`tests/faults/deskew_cal-even-sampler-only.patch`) takes each bit's code from its even sampler
+alone, which the normal cases catch.
+
+RESULTS_PLACEHOLDER
+
 ## Inputs
 
 | input | requirement |
@@ -144,6 +236,7 @@ and fast corners and holds each figure to the specification. Only a run whose la
 | `bash .ci/run` | installs what the project uses, then runs `make check` |
 | `make check` | runs the unit tests, runs `signoff run signoff/slice.toml` whole and prints `signoff/pending` |
 | `make lane` | runs the lane bench (block simulations, model, transistor lane) at the typical corner and draws its eye into `doc/plots/eye_typical.png` |
+| `make logic` | runs the logic bench (block simulations at typical, then every case in Icarus) and the reset test |
 | `make review` | runs the block and design-review benches at every corner |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `signoff/crossed.toml`, outside CI |
 
@@ -156,7 +249,9 @@ Every target that runs the project's Python builds `.venv` first when it is miss
 | `cells/` | one block a file; `cells/top/` holds the levels above (tx_lane, tx_clock, rx_bit, clock_front, clock_path, bit_clkbuf_front, bit_load, bit_clock_pins) |
 | `benches/` | ngspice decks, the lane bench's entry script, its post-processing and the stimulus generator, which writes each lane run's stimulus into its folder |
 | `model/` | the Python model and the decks of its block simulations |
+| `rtl/` | the SystemVerilog logic, one part a file, with `slice_logic` as its top |
+| `tb/` | the logic bench (cocotb on Icarus, around the model) and the reset test |
 | `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `pending`, and `crossed.toml` for the crossed corners |
 | `doc/` | design review table, crossed corners, CI time, design notes and plots |
-| `tests/` | unit tests of the measurement code and the model; `tests/faults/` holds the planted faults |
+| `tests/` | unit tests of the measurement code, the model and the logic's synthesis; `tests/faults/` holds the planted faults, `tests/cases/` the project's own test inputs |
 | `tools/` | plot scripts and the CI time table |
