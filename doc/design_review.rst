@@ -101,8 +101,11 @@ First review
        25.7 minutes for the lane at fast on 7eca433, 183.7 CPU-minutes, 26.1 minutes and
        23.1 minutes on f546f70, and 195.2 CPU-minutes, 30.7 minutes and 25.7 minutes on
        8764c33, with cheaper benches on a machine whose unchanged block runs took 20 to 35 %
-       longer, so the budget's three limits are missed there. The fault reruns ``deskew_decode``, an operating-point check of
-       bit_clkbuf's decode, in seconds. The 2-core run has not been made.
+       longer. With the logic, 0ea1407 took 121.2 CPU-minutes, 18.4 minutes and 14.2 minutes
+       for the lane at fast, on a machine whose pulse run took 75 CPU-seconds: 74.3, 11.3 and
+       8.7 minutes at reference speed (46 s), within the budget. The circuit fault reruns
+       ``deskew_decode``, an operating-point check of bit_clkbuf's decode, in seconds, and the
+       logic's fault the logic bench. The 2-core run has not been made.
 
 Second review
 -------------

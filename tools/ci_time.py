@@ -34,7 +34,7 @@ def main(argv):
         seconds = max(path.stat().st_mtime for path in run.rglob("*") if path.is_file()) - start.stat().st_mtime
         cpu = seconds
         if start.name == "command.log.cmd":
-            printed = re.findall(r"(?m)^.*: (\d+) CPU seconds$", (run / "command.log").read_text(errors="replace"))
+            printed = re.findall(r"(?m)^.*: (\d+(?:\.\d+)?) CPU seconds$", (run / "command.log").read_text(errors="replace"))
             if not printed:
                 sys.exit(f"ci_time: {run}/command.log prints no CPU seconds")
             cpu = sum(map(float, printed))

@@ -30,7 +30,7 @@ against the plan's 150 ps, because its pair sat in triode after about 30 ps
 
 ## Results
 
-Figures are from the whole sign-off run on commit 8764c33 (`bash .ci/run` in a fresh clone with an
+Figures are from the whole sign-off run on commit 0ea1407 (`bash .ci/run` in a fresh clone with an
 empty HOME, verdict SIGNOFF OPEN), on the schematic netlists, with estimated wire loads and the
 kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
@@ -65,6 +65,8 @@ is given.
 | duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 52.34 | | | duty_mismatch |
 | deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 9.78 | | deskew |
 | spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 307.1 | clk_rx |
+| logic_bench | 0 | checks | 0 | | | logic (13 cases around the model of the typical corner) |
+| logic_reset | 0 | outputs | 0 | | | reset (Icarus) |
 | energy | <= 6 (stretch) | pJ/bit | 10.9 |  |  | lane |
 
 The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
@@ -189,8 +191,8 @@ as the mode requires, and runs clk_ref 0.1 % slow at its own phase. Its sideband
 die. For every word the model of `model/decision.py` answers each of the 32 samplers from the
 bits that tx_lane sent, at the setting, deskew code and trim code that the logic drives. It adds
 3 mV rms of noise and 4.5 ps rms of jitter, per-bit skews within ±12.5 ps and sampler offsets of
-7 mV sigma, drawn from named seeds. The lanes differ by 0 to 15 bits of latency, so every
-training aligns all 16 rotations. Every decision drawn within 16 ns of a sideband write is a coin
+7 mV sigma, drawn from named seeds. The lanes differ by 0 to 15 bits of latency, so a
+training of all sixteen bits aligns all 16 rotations. Every decision drawn within 16 ns of a sideband write is a coin
 toss. In every case the bench checks that no code moves by more than one step or twice within a
 word clock (finding C2), and that no such word is counted (finding M4).
 
@@ -213,7 +215,14 @@ resets and prints the number of output ports with an X or Z bit. The logic's fau
 (`tests/faults/deskew_cal-even-sampler-only.patch`) takes each bit's code from its even sampler
 alone, which the normal cases catch.
 
-RESULTS_PLACEHOLDER
+In the whole sign-off run on 0ea1407 all thirteen cases passed, on the model of the typical
+corner's blocks (schematic). The reset test found no unknown output, and the fault check caught
+the logic's fault. A training of sixteen bits reached DONE after about 52 µs of simulated time,
+most of it in DESKEW. In the four normal cases the logic kept I and tap 0, as the model's flips
+do, and every bit trained within one code of the model's best-margin code (finding R2). The
+first counted word came at least 370 ns after any sideband write. With ck200 stopped, training
+ended in FAIL with CLOCK_LOST 202 ns later. The cases took 383 CPU seconds in Icarus, after
+284 CPU seconds of block runs.
 
 ## Inputs
 

@@ -1,55 +1,52 @@
 # CI time
 
-The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit 8764c33, on this
-machine's 8 cores with nothing else running) took 30.7 minutes of wall time and 195.2
+The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit 0ea1407, on this
+machine's 8 cores with nothing else running) took 18.4 minutes of wall time and 121.2
 CPU-minutes (user and system time of the whole process tree, from `/usr/bin/time`). Its verdict
-was SIGNOFF OPEN with exit 0, and the fault check caught its fault in 3 s. The budget is 30
-minutes of wall time, 180 CPU-minutes and 25 minutes for the longest run. All three are missed:
-the CPU time by 15.2 minutes, the wall time by 0.7 and the longest run (the lane bench at fast,
-25.7 minutes) by 0.7. Every figure equals that of the run on 35c8dae, which took 192.1
-CPU-minutes, 29.3 minutes and 24.4 minutes for the lane at fast.
+was SIGNOFF OPEN with exit 0, and the fault check caught both faults in 163 s. The lane bench's
+pulse block run at typical took 75 CPU-seconds against 46 at reference speed, so every time of
+the run is scaled by 46/75 = 0.613.
 
-The benches are cheaper than in the run on f546f70 (183.7 CPU-minutes), but the machine was
-slower on both evenings. The block decks that no commit touched took 20 to 35 % more CPU time
-in the lane bench, which counts its ngspice runs' own CPU seconds:
-
-| block run, CPU seconds at typical, slow, fast | f546f70 | 35c8dae | 8764c33 |
+| figure | raw | at reference speed | budget |
 | --- | --- | --- | --- |
-| pulse (unchanged) | 113, 107, 130 | 138, 127, 155 | 143, 131, 163 |
-| sampler (unchanged) | 12, 13, 14 | 15, 15, 17 | 18, 17, 18 |
-| tx_clkgen (unchanged until 8764c33) | 105, 92, 109 | 122, 112, 130 | 121, 112, 127 |
+| CPU time, minutes | 121.2 | 74.3 | 180 |
+| wall time, minutes | 18.4 | 11.3 | 30 |
+| longest run, minutes (the lane at fast) | 14.2 | 8.7 | 25 |
 
-Scaled by the pulse run's 25 %, the run on 8764c33 would have taken about 156 CPU-minutes on the
-machine of the f546f70 run. The same code has moved by as much before (104 and 140 CPU-minutes on
-4ffd312 and 300b5f3, below). A 20 ns transient of tx_clkgen alone took 36.4 to 46.5 CPU-seconds
-on the same day.
+The run is within the budget, raw as well as scaled. It adds the logic bench (the model's block
+runs at typical, then thirteen cases in Icarus, 11.1 CPU-minutes), the reset test (0.3
+CPU-seconds) and the logic's fault, which reruns the logic bench. The analog benches did not
+change since 8764c33 and gave the same figures. They took 42 to 65 % less time than in that run,
+and the pulse run 48 % less (75 against 143 CPU-seconds), so the drop from 195.2 CPU-minutes is
+this machine's speed. Scaled the same way, the run on 8764c33 comes to 62.8 CPU-minutes.
 
 The table comes from `tools/ci_time.py` on that run's folder. report.json gives only the wall
 time of each check, so each run's time is taken from its own files, from the command line that
 signoff writes when it starts a deck or a command bench to the newest file of the run. For a deck
 run that is wall time, which equals its CPU time only while every run has a core to itself. The
-lane bench prints the CPU seconds of each of its ngspice runs, and its CPU column sums them. The
-last two columns are the same bench in the runs on 35c8dae and f546f70.
+lane and logic benches print the CPU seconds of each of their ngspice runs and of their Icarus
+cases, and their CPU column sums them.
 
-| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes | CPU minutes on 35c8dae | on f546f70 |
-| --- | --- | --- | --- | --- | --- | --- |
-| clk_rx | 1 | 1.3 | 1.3 | 1.3 (fast, 105 °C, 1.14 V) | 1.3 | 1.1 |
-| deskew | 4 | 20.1 | 20.1 | 5.8 (slow) | 19.2 | 21.5 |
-| deskew_decode | 3 | 0.1 | 0.1 | 0.0 (fast) | 0.1 | 0.1 |
-| duty_mismatch | 3 | 6.6 | 6.6 | 2.2 (typical, sample 3) | 6.0 | 4.9 |
-| idle | 3 | 12.4 | 12.4 | 4.4 (typical) | 10.7 | 9.0 |
-| lane | 3 | 69.7 | 110.6 | 25.7 (fast) | 108.9 | 103.9 |
-| mode_change | 3 | 10.6 | 10.6 | 4.3 (typical) | 11.0 | 11.6 |
-| sampler | 60 | 11.1 | 11.1 | 0.2 (fast, sample 1) | 9.2 | 7.3 |
-| spine | 3 | 26.4 | 26.4 | 11.1 (fast) | 25.4 | 23.4 |
-| tx_clocks | 3 | 47.5 | 47.5 | 16.4 (fast) | 45.3 | 40.3 |
-| all | 86 | 205.7 | 246.6 | | 237.1 | 223.1 |
+| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes |
+| --- | --- | --- | --- | --- |
+| clk_rx | 1 | 0.6 | 0.6 | 0.6 (fast, 105 °C, 1.14 V) |
+| deskew | 4 | 8.0 | 8.0 | 2.6 (slow) |
+| deskew_decode | 3 | 0.0 | 0.0 | 0.0 (slow) |
+| duty_mismatch | 3 | 3.8 | 3.8 | 1.3 (typical, sample 2) |
+| idle | 3 | 6.0 | 6.0 | 2.2 (typical) |
+| lane | 3 | 38.1 | 59.8 | 14.2 (fast) |
+| logic | 1 | 6.4 | 11.1 | 6.4 (typical) |
+| mode_change | 3 | 4.9 | 4.9 | 1.7 (fast) |
+| reset | 1 | 0.0 | 0.0 | 0.0 (typical) |
+| sampler | 60 | 3.9 | 3.9 | 0.1 (fast, sample 12) |
+| spine | 3 | 14.4 | 14.4 | 6.0 (fast) |
+| tx_clocks | 3 | 24.2 | 24.2 | 8.7 (fast) |
+| all | 88 | 110.3 | 136.7 | |
 
-The table's sum exceeds the measured total because the lane bench runs three or four ngspice at
-once and the deck runs' wall time stands in for their CPU time while the machine is
-oversubscribed. The spec check took 29.3 minutes of wall time. The three tx_clocks runs started
-11 to 13 minutes into it, after the spine, deskew and sampler runs, and ended last, 3.7 minutes
-after the lane at fast.
+The spec check took 14.8 minutes of wall time and the fault check 2.7 minutes, most of it the
+logic bench again. The table's sum exceeds the measured total because the lane and logic benches
+run several simulations at once and the deck runs' wall time stands in for their CPU time while
+the machine is oversubscribed.
 
 ## What was cut
 
@@ -84,7 +81,7 @@ and the figures before and after are in the note named.
 
 ## What comes next
 
-- The lane bench is 57 % of the CPU time, and every one of its runs evaluates about 2,000 PSP
+- The lane bench is the largest share (59.8 of the table's 136.7 CPU-minutes), and every one of its runs evaluates about 2,000 PSP
   devices at every Newton iteration, so its cost goes with device count and time steps. Its three
   parts reach their first compared word 15.5 to 17.6 ns into the run and end 0.9 to 3.0 ns after
   the last word is read. A stop set from the word clock's own phase would save up to 7 % at fast.
@@ -112,7 +109,9 @@ and the figures before and after are in the note named.
 | block runs four at a time | f546f70 | 183.7 | 26.1 | 23.1 |
 | cheaper deskew sweep, trtol 10 in the lane and tx_clocks, trapezoidal spine and mode_change | 35c8dae | 192.1 | 29.3 | 24.4 |
 | model block decks a few percent cheaper | 8764c33 | 195.2 | 30.7 | 25.7 |
+| the logic, its bench and reset test, the logic's fault (a faster machine: scaled by 46/75) | 0ea1407 | 121.2 | 18.4 | 14.2 |
 
-The run on 2 cores has not been made. At about 195 CPU-minutes it would take close to two hours
-there, at CI's limit. The block and review benches (`make review`) and the crossed corners (`make
+The run on 2 cores has not been made. At 121 CPU-minutes on this machine it should take about an
+hour there, and about two hours, at CI's limit, on a machine as slow as the one of the run on
+8764c33. The block and review benches (`make review`) and the crossed corners (`make
 crossed`) are not part of CI.
