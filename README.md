@@ -161,7 +161,8 @@ Training runs after CTRL.start:
 4. ALIGN sends 0x00FF and locks each lane's rotation of 0 to 15 bits (finding S1).
 5. VERIFY sends PRBS7 and counts 64 words a lane. A bit that does not lock or counts an error
    fails alone (LINK_FAIL). The slice fails only when no bit is left.
-6. DONE asks for the data pattern at the kept setting.
+6. VERIFY then asks for the data pattern at the kept setting, and DONE follows once the sideband
+   has answered.
 
 Every TX mode (pattern, enables, qsel, cd) is on the TX die. train_seq publishes the mode it needs
 and raises mode_req, the chiplet's sideband writes the TX die and answers mode_ready, and the
@@ -191,9 +192,9 @@ as the mode requires, and runs clk_ref 0.1 % slow at its own phase. Its sideband
 die. For every word the model of `model/decision.py` answers each of the 32 samplers from the
 bits that tx_lane sent, at the setting, deskew code and trim code that the logic drives. It adds
 3 mV rms of noise and 4.5 ps rms of jitter, per-bit skews within ±12.5 ps and sampler offsets of
-7 mV sigma, drawn from named seeds. The lanes differ by 0 to 15 bits of latency, so a
-training of all sixteen bits aligns all 16 rotations. Every decision drawn within 16 ns of a sideband write is a coin
-toss. In every case the bench checks that no code moves by more than one step or twice within a
+7 mV sigma, drawn from named seeds. The lanes differ by 0 to 15 bits of latency, so a training
+of all sixteen bits aligns all 16 rotations. Every decision drawn within 16 ns of a sideband
+write is a coin toss. In every case the bench checks that no code moves by more than one step or twice within a
 word clock (finding C2), and that no such word is counted (finding M4).
 
 | case | what it asserts |
