@@ -1,5 +1,7 @@
-"""The lane at one corner, run at the coarse setting and codes that the model of this lane finds, and the model's eye against its own."""
+"""The lane at one corner, run at the setting and codes that the logic trains on the model of this lane, and the model's eye against its own; with --margin, the model's margin over sixteen bits after training instead."""
 
+import argparse
+import json
 import os
 import re
 import subprocess
@@ -11,13 +13,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "tb"))
 
 from lane_post import LATENCIES, PARTS, SENT_BITS, UNIT, WAVES, deck_parameters, run_values, skip_of, stop_of, victim_eye  # noqa: E402
 from lane_words import deck_text, sent_bits  # noqa: E402
 from measure import MeasureError, eye_fold  # noqa: E402
 from model import channel, slice as slice_model  # noqa: E402
 from model.eye import STEP, crosstalk, waveform  # noqa: E402
+from model.clock import TAPS  # noqa: E402
+from model.decision import trim_threshold  # noqa: E402
 from model.ngspice import SimulationError, Setup, read_wrdata, simulate  # noqa: E402
+import training  # noqa: E402
 
 LANE_DECK = ROOT / "benches" / "lane.sp"
 LANE_WORDS = 12  # 60 ns of words from tword, past the end of the longest run
@@ -26,6 +32,8 @@ NEIGHBOURS = ("aggressor1", "aggressor3")  # first and third line of pkg_trace
 STARTED = 2e-9  # after the data driver's enable, its flying caps run at full swing
 SETTLED = 50e-12  # after a crossing, a TX pad holds its new level
 SETTLE_MARGIN = 1e-9
+NOISE_SEED = 1600  # the model's decisions in training
+TRACED = (0, 7, 15)  # bits 1, 8 and 16 in the training trace
 
 
 # LANE DECK
@@ -122,36 +130,103 @@ def error_pct(model_value, lane_value):
     return abs(model_value - lane_value) / lane_value * 100
 
 
+# TRAINING
+
+def train_lane(setup, model):
+    """The logic trained on a slice whose sixteen bits are this lane at their own taps, with no skew
+    and the nominal sampler's offset (finding R8); the victim takes tap 16's setting and codes, and
+    rx_clkdiv's buffer tap 8's code (finding R4)."""
+    result = training.train(setup.folder / "training", model.blocks, np.zeros(TAPS), np.zeros(2 * TAPS), range(TAPS), NOISE_SEED)
+    print(f"training: {result['cpu_seconds']:.0f} CPU seconds", file=sys.stderr)
+    for lane in (VICTIM_TAP - 1, DIVIDER_TAP - 1):
+        if not result["done"] or not (result["bit_ok"] >> lane) & 1:
+            raise SimulationError(f"training on the model of this lane ended in state {result['state']}, reason "
+                                  f"{result['reason']}, BIT_OK {result['bit_ok']:#06x}, without bit {lane + 1}")
+    victim, divider = result["lanes"][VICTIM_TAP - 1], result["lanes"][DIVIDER_TAP - 1]
+    found = {"trained_bits": bin(result["bit_ok"]).count("1"),
+             "trained_trim_from_nominal_max": max(abs(code - model.blocks.trim.code) for code in victim["trims"]),
+             "training_mission_errors": sum(result["mission_errors"].values())}
+    parameters = {"qsel": result["mission"][0], "cd": result["mission"][1], "code16": victim["code"], "code8": divider["code"],
+                  "trim_even": victim["trims"][0], "trim_odd": victim["trims"][1]}
+    return parameters, found
+
+
+def train_margin(setup, model):
+    """The logic trained on sixteen bits with seeded skews about the spine's taps and the sampler
+    offsets of the mismatch runs, then the 1e-12 margin at what it kept, with the drift."""
+    blocks = model.blocks
+    skews = model.skews()
+    result = training.train(setup.folder / "training", blocks, skews, blocks.offsets, range(TAPS), NOISE_SEED, TRACED)
+    print(f"training: {result['cpu_seconds']:.0f} CPU seconds", file=sys.stderr)
+    (setup.folder / "training_trace.json").write_text(json.dumps(
+        {"lanes": result["trace_lanes"], "trace": result["trace"], "codes": [lane["code"] for lane in result["lanes"]]}))
+
+    setting = tuple(result["mission"])
+    trained = [bool((result["bit_ok"] >> lane) & 1) and result["done"] == 1 for lane in range(TAPS)]
+    codes = [lane["code"] if ok else None for lane, ok in zip(result["lanes"], trained)]
+    offsets = np.asarray(blocks.offsets).reshape(TAPS, 2)
+    thresholds = [[offsets[lane][sampler] + trim_threshold(blocks.trim, result["lanes"][lane]["trims"][sampler]) for sampler in (0, 1)]
+                  for lane in range(TAPS)]
+    moved, change = slice_model.drift(blocks, setting)
+    margins = slice_model.trained_margin(model, setting, codes, skews, thresholds, moved)
+    best = slice_model.best_codes(model, setting, skews, thresholds)
+
+    found = {"margin_ui": min(margins.values()) / UNIT, "margin_centre_ui": margins["centre"] / UNIT,
+             "margin_early_ui": margins["early"] / UNIT, "margin_late_ui": margins["late"] / UNIT,
+             "qsel": setting[0], "cd": setting[1], "held_bits": result["held"], "trained_bits": sum(trained),
+             "training_state": result["state"], "training_reason": result["reason"],
+             "model_rule_qsel": result["model_mission"][0], "model_rule_cd": result["model_mission"][1],
+             "drift_ps": moved * 1e12, "tap_change_ps": change * 1e12,
+             "offset_sigma_mv": float(np.std(blocks.offsets)) * 1e3, "offset_worst_mv": float(np.max(np.abs(blocks.offsets))) * 1e3,
+             "threshold_worst_mv": max(abs(value) for pair in thresholds for value in pair) * 1e3,
+             "training_mission_errors": sum(result["mission_errors"].values()),
+             "code_from_best_max": max((abs(code - code_best) for code, code_best in zip(codes, best) if code is not None), default=32)}
+    for lane in range(TAPS):
+        trims = result["lanes"][lane]["trims"]
+        found |= {f"bit_{lane + 1}_code": -1 if codes[lane] is None else codes[lane], f"bit_{lane + 1}_best_code": best[lane],
+                  f"bit_{lane + 1}_skew_ps": skews[lane] * 1e12, f"bit_{lane + 1}_trim_even": trims[0], f"bit_{lane + 1}_trim_odd": trims[1]}
+    return found
+
+
 # MAIN
 
 def main():
-    # blocks and the model of this lane
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--margin", action="store_true", help="stop after the model's margin over sixteen seeded bits")
+    arguments = parser.parse_args()
+
+    # blocks and the model of the slice
     setup = Setup.from_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    blocks = slice_model.simulate_blocks(setup, vdd)
+    blocks = slice_model.simulate_blocks(setup, vdd, margin=arguments.margin)
     model = slice_model.Model(blocks)
     for name, seconds in blocks.cpu_seconds.items():
         print(f"{name} block run: {seconds:.0f} CPU seconds", file=sys.stderr)
+    if arguments.margin:
+        for name, value in train_margin(setup, model).items():
+            print(f"{name} = {value:.6g}")
+        return
 
+    # the model's own choice, then the logic's on the model of this lane
     found = slice_model.figures(model, fast=os.environ.get("SIGNOFF_CORNER") == "typical")
-    setting = (found["qsel"], found["cd"])
+    found["model_qsel"], found["model_cd"] = found.pop("qsel"), found.pop("cd")
+    parameters, trained = train_lane(setup, model)
+    found |= trained
+    setting = (parameters["qsel"], parameters["cd"])
     # The word clock moves with cf and with tap 8's deskew code, so the settling time moves with
     # both, plus 1 ns. At slow, (1, 1) and code 21 a word edge 0.31 ns after tsettle moved by cf
     # alone still loaded bits from before the PRBS, and the lane counted 6 errors in that word.
-    code8 = found[f"tap_{DIVIDER_TAP}_code"]
-    shift = blocks.clkgen.delay[setting] + blocks.deskew.aperture[code8] - blocks.deskew.aperture[0]
+    shift = blocks.clkgen.delay[setting] + blocks.deskew.aperture[parameters["code8"]] - blocks.deskew.aperture[0]
     settle = deck_parameters(LANE_DECK.read_text(), ["tsettle"])["tsettle"] + SETTLE_MARGIN + shift
-    parameters = {"qsel": setting[0], "cd": setting[1], "code16": found[f"tap_{VICTIM_TAP}_code"],
-                  "code8": code8, "trim_even": blocks.trim.code, "trim_odd": blocks.trim.code,
-                  "tsettle": f"{settle * 1e12:.0f}p"}
+    parameters["tsettle"] = f"{settle * 1e12:.0f}p"
 
-    # transistor lane at the model's setting and codes
+    # transistor lane at the trained setting and codes
     for (name, _, _), run in zip(PARTS, run_lane(setup, parameters)):
         print(f"lane run, {name} part: {run.cpu_seconds:.0f} CPU seconds", file=sys.stderr)
     lane = lane_figures(setup.folder, blocks.deskew.ck_to_aperture(parameters["code16"]))
-    for name in ("qsel", "cd"):
-        if lane[name] != found.pop(name):
-            raise SimulationError(f"the lane ran at {name} = {lane[name]:g}, not at the model's choice")
+    for name in ("qsel", "cd", "code16", "code8"):
+        if lane[name] != parameters[name]:
+            raise SimulationError(f"the lane ran at {name} = {lane[name]:g}, not at the trained {parameters[name]}")
 
     # model against transistors
     lane_eye, model_eye = compare(model, setup.folder)

@@ -7,6 +7,11 @@ rx_sampler offset trim and decision time
 .param characterise=0
 .csparam characterise={characterise}
 
+* The model's offset spread runs the deck on mismatch samples with offset_code set: no trim
+* search, only the signed offset at that code, over +-100 mV in 10 steps (0.2 mV).
+.param offset_code=-1
+.csparam offset_code={offset_code}
+
 Vdd vdd 0 {vdd}
 
 * CLOCK
@@ -65,6 +70,10 @@ let tstop = 0.85n
 * TRIM SEARCH AT ZERO INPUT
 let code = 0
 let bit = 5
+if offset_code >= 0
+  let code = offset_code
+  let bit = -1
+end
 while bit >= 0
   let trial = code + 2^bit
   let k = 0
@@ -118,6 +127,11 @@ let jobs = 2
 if characterise
   let jobs = 6
 end
+if offset_code >= 0
+  let jobs = 1
+  let spans[0] = 0.1
+  let steps[0] = 10
+end
 let job = 0
 while job < jobs
   if job eq 5
@@ -162,6 +176,13 @@ while job < jobs
 end
 
 * RESULTS
+if offset_code >= 0
+  let offset_at_code_mv = 1000*offsets[0]
+  let search_clipped = clipped[0]
+  echo "offset_at_code_mv = $&offset_at_code_mv"
+  echo "search_clipped = $&search_clipped"
+else
+
 let pick = abs(offsets[1]) lt abs(offsets[0])
 let trim_code = codes[0] + pick*(codes[1] - codes[0])
 let residual = offsets[0] + pick*(offsets[1] - offsets[0])
@@ -212,6 +233,7 @@ if characterise
   echo "trim_high_mv = $&trim_high_mv"
   echo "decision_ps = $&decision_ps"
   echo "ck_cap_ff = $&ck_cap_ff"
+end
 end
 .endc
 

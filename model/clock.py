@@ -1,10 +1,12 @@
 """Clock arrival at the sixteen spine taps, the deskew delay table and the sampler's trim, from block simulations."""
 
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
-from .ngspice import DECKS, ROOT, SimulationError, simulate
+from .ngspice import DECKS, ROOT, Setup, SimulationError, simulate
 
 TAPS = 16
 CODES = 32
@@ -155,3 +157,40 @@ def simulate_sampler(setup):
         raise SimulationError(f"the sampler bench found trim code {code}")
     return Trim(int(code), values["lsb_mv"] * 1e-3, values["trim_low_mv"] * 1e-3, values["trim_high_mv"] * 1e-3,
                 values["decision_ps"] * 1e-12), run
+
+
+# SAMPLER OFFSETS
+
+OFFSET_SEEDS = tuple(range(101, 101 + 2 * TAPS))  # the even and odd sampler of each bit in turn
+OFFSET_CODE = 32  # mid-scale, where the raw offsets are read
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+def mismatch_header(header, seed):
+    """The corner's header with every library that has one at its mismatch section, and the seed."""
+    lines, found = [], 0
+    for line in header.read_text().splitlines():
+        match = re.fullmatch(r"(?i)(\.lib\s+\S+\s+)(\w+)\s*", line)
+        if match and Path(line.split()[1]).name in MISMATCH_LIBRARIES:
+            line = f"{match[1]}{match[2]}_mismatch"
+            found += 1
+        elif re.match(r"(?i)\.option\s+seed\s*=", line):
+            continue
+        lines.append(line)
+    if found != len(MISMATCH_LIBRARIES):
+        raise SimulationError(f"{header} names {found} of the {len(MISMATCH_LIBRARIES)} libraries that have mismatch sections")
+    return "\n".join(lines + [f".option seed={seed}", ""])
+
+
+def simulate_offset(setup, seed):
+    """One mismatch sample of the sampler: its signed offset at OFFSET_CODE, V."""
+    folder = setup.folder / "offsets" / f"seed_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(mismatch_header(setup.header, seed))
+    sample = Setup(header, setup.netlist, folder)
+    run = simulate("sampler", ROOT / "benches" / "sampler.sp", sample, {"offset_code": OFFSET_CODE}, folder=folder, minutes=5)
+    values = run.values(["offset_at_code_mv", "search_clipped"])
+    if values["search_clipped"]:
+        raise SimulationError(f"sampler seed {seed}: the offset at code {OFFSET_CODE} lies outside +-100 mV")
+    return values["offset_at_code_mv"] * 1e-3, run

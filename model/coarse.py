@@ -21,8 +21,12 @@ class ClockGenerator:
 
 # BLOCK RUN
 
-def simulate_clkgen(setup):
-    run = simulate("tx_clkgen", DECKS / "tx_clkgen.sp", setup)
+SUPPLY_STEP = 0.03  # TX supply either side of the corner's, V
+
+
+def simulate_clkgen(setup, supply_step=0.0):
+    name = "tx_clkgen" if not supply_step else f"tx_clkgen_{'high' if supply_step > 0 else 'low'}"
+    run = simulate(name, DECKS / "tx_clkgen.sp", setup, {"dvdd": supply_step} if supply_step else None)
     names = [f"cf_delay_{qsel}_{cd}_ps" for qsel, cd in SETTINGS] + ["cf_delay_spread_ps"]
     return clkgen_of(run.values(names)), run
 
@@ -34,6 +38,13 @@ def clkgen_of(values):
     if spread > SETTLED_SPREAD:
         raise SimulationError(f"tx_clkgen: cf's delay moves by {spread * 1e12:.2f} ps between cycles, so it has not settled")
     return ClockGenerator(delay, spread)
+
+
+def tap_change(low, high, setting):
+    """Change of a setting's coarse taps over the supply step, low against high supply: the delay
+    past the same qsel at tap 0, as the tx_clocks bench reads it."""
+    qsel, _ = setting
+    return (low.delay[setting] - low.delay[(qsel, 0)]) - (high.delay[setting] - high.delay[(qsel, 0)])
 
 
 # CHOICE OF SETTING

@@ -5,9 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .eye import CLOCK_JITTER, DATA_JITTER, NOISE, STEP, UNIT, gaussian_tail
+from .eye import JITTER, NOISE, STEP, UNIT, gaussian_tail
 
-JITTER = math.hypot(CLOCK_JITTER, DATA_JITTER)
 JITTER_SPAN = 6  # jitter offsets reach this many sigma either side
 OFFSET_SPREAD = 7e-3  # sampler offset sigma, from the trim range budget (about 5 sigma in +-35 mV)
 TRIM_CODES = 64

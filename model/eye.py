@@ -9,6 +9,7 @@ UNIT = 625e-12
 STEP = 1e-12
 CLOCK_JITTER = 4e-12  # rms
 DATA_JITTER = 2e-12  # rms
+JITTER = math.hypot(CLOCK_JITTER, DATA_JITTER)
 NOISE = 3e-3  # rms at the sampler input
 TARGET = 1e-12
 VOLT_STEP = 0.1e-3  # finest bin of the ISI distribution
@@ -89,17 +90,39 @@ def shifted(mass, shift):
     return result
 
 
-def error_ratio(link, parity, phases, threshold=0.0, noise=NOISE, jitter=math.hypot(CLOCK_JITTER, DATA_JITTER)):
-    """Bit error ratio of random data sampled at each phase (a STEP grid) after a slot of the given parity starts.
+@dataclass
+class Spread:
+    """The voltage distribution that the other bits and the neighbours add around the main cursor,
+    at each phase of a STEP grid widened by the jitter's reach either side."""
 
-    The other bits and the neighbours' bits are independent and equally likely, noise is Gaussian
-    at the sampler input, and jitter moves the sampling phase as a Gaussian.
-    """
+    padding: int  # grid points added either side of the phases asked for
+    volts: np.ndarray
+    mass: np.ndarray  # (phases, volts)
+    middle: np.ndarray  # (phases,)
+    main: np.ndarray  # (phases,)
+    jitter: float
+
+    def error_ratio(self, threshold=0.0, noise=NOISE):
+        """Bit error ratio of a sampler whose decision threshold is given, at each phase asked for."""
+        high = self.middle[:, None] + self.main[:, None] / 2 + self.volts[None, :]
+        low = self.middle[:, None] - self.main[:, None] / 2 + self.volts[None, :]
+        miss_one = (self.mass * gaussian_tail((high - threshold) / noise)).sum(axis=1)
+        miss_zero = (self.mass * gaussian_tail((threshold - low) / noise)).sum(axis=1)
+        ratio = 0.5 * (miss_one + miss_zero)
+        if self.jitter > 0:
+            offsets = STEP * np.arange(-self.padding, self.padding + 1)
+            kernel = np.exp(-0.5 * (offsets / self.jitter) ** 2)
+            ratio = np.convolve(ratio, kernel / kernel.sum(), mode="same")
+        return ratio[self.padding:len(ratio) - self.padding]
+
+
+def spread(link, parity, phases, jitter=JITTER):
+    """The other bits and the neighbours' bits are independent and equally likely; jitter moves the
+    sampling phase as a Gaussian, so the grid reaches eight sigma past the phases."""
     phases = np.asarray(phases, dtype=float)
     if len(phases) > 1 and not np.allclose(np.diff(phases), STEP, rtol=1e-6, atol=0):
         raise ValueError("the phases must lie on a grid of STEP")
-    margin = 8 * jitter
-    padding = int(math.ceil(margin / STEP))
+    padding = int(math.ceil(8 * jitter / STEP))
     wide = np.concatenate([phases[0] - STEP * np.arange(padding, 0, -1), phases, phases[-1] + STEP * np.arange(1, padding + 1)])
 
     cursors = []
@@ -109,7 +132,6 @@ def error_ratio(link, parity, phases, threshold=0.0, noise=NOISE, jitter=math.hy
         for curve in link.crosstalk:
             cursors.append(link.response(curve, wide - slot * UNIT))
     cursors = [cursor for cursor in cursors if np.any(cursor)]
-    main = link.response(link.pulses[parity], wide)
     reach = sum(np.abs(cursor) for cursor in cursors) / 2
     step = max(VOLT_STEP, reach.max() / BINS)
     half = int(math.ceil(reach.max() / step)) + 2
@@ -119,19 +141,13 @@ def error_ratio(link, parity, phases, threshold=0.0, noise=NOISE, jitter=math.hy
     for cursor in cursors:
         shift = cursor / 2 / step
         mass = 0.5 * (shifted(mass, shift) + shifted(mass, -shift))
+    return Spread(padding, volts, mass, link.level(wide, parity), link.response(link.pulses[parity], wide), jitter)
 
-    middle = link.level(wide, parity)[:, None]
-    high = middle + main[:, None] / 2 + volts[None, :]
-    low = middle - main[:, None] / 2 + volts[None, :]
-    miss_one = (mass * gaussian_tail((high - threshold) / noise)).sum(axis=1)
-    miss_zero = (mass * gaussian_tail((threshold - low) / noise)).sum(axis=1)
-    ratio = 0.5 * (miss_one + miss_zero)
 
-    if jitter > 0:
-        offsets = STEP * np.arange(-padding, padding + 1)
-        kernel = np.exp(-0.5 * (offsets / jitter) ** 2)
-        ratio = np.convolve(ratio, kernel / kernel.sum(), mode="same")
-    return ratio[padding:padding + len(phases)]
+def error_ratio(link, parity, phases, threshold=0.0, noise=NOISE, jitter=JITTER):
+    """Bit error ratio of random data sampled at each phase (a STEP grid) after a slot of the given
+    parity starts, with Gaussian noise at the sampler input."""
+    return spread(link, parity, phases, jitter).error_ratio(threshold, noise)
 
 
 def opening(phases, ratio, target=TARGET):
@@ -177,10 +193,8 @@ class Eye:
     openings: tuple
 
     @classmethod
-    def of(cls, link, centre, threshold=0.0, **options):
-        phases = centre + STEP * np.arange(-round(UNIT / STEP), round(UNIT / STEP) + 1)
-        ratios = tuple(error_ratio(link, parity, phases, threshold, **options) for parity in (0, 1))
-        return cls(phases, ratios, tuple(opening(phases, ratio) for ratio in ratios))
+    def of(cls, link, centre, threshold=0.0, noise=NOISE, jitter=JITTER):
+        return Eyes(link, centre, jitter).at(threshold, noise)
 
     @property
     def centre(self):
@@ -191,3 +205,20 @@ class Eye:
         """Margin of a sampler at a phase after the start of an even slot; it samples whichever slot is there."""
         slots = round((sample - self.centre) / UNIT)
         return timing_margin(self.openings[(parity + slots) % 2], sample - slots * UNIT)
+
+
+class Eyes:
+    """The eye at any decision threshold, from spreads made once: a trimmed sampler's residual
+    offset moves its threshold, and the spread does not depend on it."""
+
+    def __init__(self, link, centre, jitter=JITTER):
+        self.phases = centre + STEP * np.arange(-round(UNIT / STEP), round(UNIT / STEP) + 1)
+        self.spreads = tuple(spread(link, parity, self.phases, jitter) for parity in (0, 1))
+        self.found = {}
+
+    def at(self, threshold=0.0, noise=NOISE):
+        key = (round(float(threshold) / 1e-6), noise)  # 1 uV
+        if key not in self.found:
+            ratios = tuple(each.error_ratio(threshold, noise) for each in self.spreads)
+            self.found[key] = Eye(self.phases, ratios, tuple(opening(self.phases, ratio) for ratio in ratios))
+        return self.found[key]

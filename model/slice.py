@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import channel, clock, coarse
-from .eye import UNIT, Eye, Link
+from . import channel, clock, coarse, decision
+from .eye import UNIT, Eyes, Link
 
 SKEW_SEED = 16  # per-bit skews of the margin run
 SKEW = 12.5e-12  # TX clock, package and aperture; the spine's share comes from the simulated taps
@@ -25,24 +25,41 @@ class Blocks:
     trim: clock.Trim
     clkgen: coarse.ClockGenerator
     cpu_seconds: dict = field(default_factory=dict)
+    offsets: np.ndarray = None  # mismatch offset of each sampler at the nominal trim code, V (margin runs)
+    clkgen_low: coarse.ClockGenerator = None  # at the TX supply less SUPPLY_STEP (margin runs)
+    clkgen_high: coarse.ClockGenerator = None
 
 
-def simulate_blocks(setup, vdd):
+def simulate_blocks(setup, vdd, margin=False):
     """The block runs go four side by side, one single-threaded ngspice each, so that the lane waits
-    for the deskew run alone, the longest of them."""
+    for the deskew run alone, the longest of them. The margin adds the sampler's mismatch samples and
+    tx_clkgen at both ends of the supply step."""
     with ThreadPoolExecutor(max_workers=4) as pool:
         deskew = pool.submit(clock.simulate_deskew, setup)
         spine = pool.submit(clock.run_spine, setup)
         pulse = pool.submit(channel.simulate_channel, setup, vdd)
         clkgen = pool.submit(coarse.simulate_clkgen, setup)
         trim = pool.submit(clock.simulate_sampler, setup)
+        if margin:
+            ends = [pool.submit(coarse.simulate_clkgen, setup, step) for step in (-coarse.SUPPLY_STEP, coarse.SUPPLY_STEP)]
+            samples = [pool.submit(clock.simulate_offset, setup, seed) for seed in clock.OFFSET_SEEDS]
         responses, pulse_run = pulse.result()
         spine_run = spine.result()
         deskew_table, deskew_run = deskew.result()
         delays, clkgen_run = clkgen.result()
         trim_figures, sampler_run = trim.result()
-    cpu = {run.name: run.cpu_seconds for run in (pulse_run, spine_run, deskew_run, clkgen_run, sampler_run)}
-    return Blocks(responses, clock.spine_of(spine_run, vdd, responses.edge), deskew_table, trim_figures, delays, cpu)
+        runs = [pulse_run, spine_run, deskew_run, clkgen_run, sampler_run]
+        extra = {}
+        if margin:
+            (low, low_run), (high, high_run) = (end.result() for end in ends)
+            raw = [sample.result() for sample in samples]
+            runs += [low_run, high_run]
+            nominal = decision.trim_threshold(trim_figures, clock.OFFSET_CODE)
+            extra = dict(offsets=np.array([offset for offset, _ in raw]) - nominal, clkgen_low=low, clkgen_high=high)
+    cpu = {run.name: run.cpu_seconds for run in runs}
+    if margin:
+        cpu["sampler mismatch"] = sum(run.cpu_seconds for _, run in raw)
+    return Blocks(responses, clock.spine_of(spine_run, vdd, responses.edge), deskew_table, trim_figures, delays, cpu, **extra)
 
 
 def link_of(responses):
@@ -70,7 +87,8 @@ class Model:
         self.setting = setting
         self.link = link_of(blocks.responses)
         self.after_tap = after_tap(blocks.spine, blocks.deskew)
-        self.eye = Eye.of(self.link, blocks.responses.edge + UNIT / 2, threshold)
+        self.eyes = Eyes(self.link, blocks.responses.edge + UNIT / 2)
+        self.eye = self.eyes.at(threshold)
 
     def at(self, setting):
         """The same model with the clock at another (qsel, cd) setting."""
@@ -89,12 +107,15 @@ class Model:
         even = self.blocks.spine.taps[tap - 1] + self.after_tap[code] + self.cf_delay + skew
         return even, even + self.blocks.spine.odd
 
-    def margins(self, tap, code, skew=0.0, shift=0.0):
-        return [self.eye.margin(phase + shift, 0) for phase in self.sample(tap, code, skew)]
+    def margins(self, tap, code, skew=0.0, shift=0.0, thresholds=None):
+        """Even and odd margins, each sampler at its own decision threshold where given. Both phases
+        count from the start of an even slot."""
+        eyes = [self.eye] * 2 if thresholds is None else [self.eyes.at(threshold) for threshold in thresholds]
+        return [eye.margin(phase + shift, 0) for eye, phase in zip(eyes, self.sample(tap, code, skew))]
 
-    def centring_code(self, tap, skew=0.0):
+    def centring_code(self, tap, skew=0.0, thresholds=None):
         """The code whose weaker sampler has the most margin; of equal ones, the middle one."""
-        worst = np.array([min(self.margins(tap, code, skew)) for code in range(clock.CODES)])
+        worst = np.array([min(self.margins(tap, code, skew, thresholds=thresholds)) for code in range(clock.CODES)])
         best = np.flatnonzero(worst >= worst.max() - 1e-15)
         return int(best[len(best) // 2])
 
@@ -117,6 +138,34 @@ class Model:
             result[name] = min(margin for tap, code, skew in zip(range(1, clock.TAPS + 1), codes, skews)
                                for margin in self.margins(tap, code, skew, shift))
         return result, codes
+
+
+def drift(blocks, setting):
+    """The sampling point's drift: DRIFT, plus half of the setting's coarse-tap change over the TX
+    supply step either way (finding C1), which the margin runs' tx_clkgen block runs give."""
+    change = coarse.tap_change(blocks.clkgen_low, blocks.clkgen_high, setting)
+    return DRIFT + abs(change) / 2, change
+
+
+def trained_margin(model, setting, codes, skews, thresholds, moved):
+    """Least margin over every bit and both samplers at the trained setting and codes, each sampler
+    at its own threshold, at the trained point and moved early and late. A bit without a code
+    has no margin."""
+    at = model.at(setting)
+    result = {}
+    for name, shift in (("centre", 0.0), ("early", -moved), ("late", moved)):
+        margins = [0.0]
+        if all(code is not None for code in codes):
+            margins = [margin for tap, code, skew, pair in zip(range(1, clock.TAPS + 1), codes, skews, thresholds)
+                       for margin in at.margins(tap, code, skew, shift, pair)]
+        result[name] = min(margins)
+    return result
+
+
+def best_codes(model, setting, skews, thresholds):
+    """The code of each bit with the most 1e-12 margin at its samplers' thresholds (finding R2)."""
+    at = model.at(setting)
+    return [at.centring_code(tap, skew, pair) for tap, skew, pair in zip(range(1, clock.TAPS + 1), skews, thresholds)]
 
 
 def choice(model):

@@ -13,30 +13,13 @@ sys.path.insert(0, str(ROOT))
 
 from model.ngspice import SimulationError, Setup  # noqa: E402
 from model.slice import simulate_blocks  # noqa: E402
+from training import SEED, TOP, build, runner  # noqa: E402
 
-TOP = "slice_logic"
 TEST_MODULE = "test_slice_logic"
 WORKERS = 4
 CASES = ["normal_divider_phase_0", "normal_divider_phase_1", "normal_divider_phase_2", "normal_divider_phase_3",
          "best_setting_at_q", "sampler_without_flip", "bits_prefer_two_settings", "offset_beyond_trim",
          "sideband_late", "sideband_silent", "mode_change_settling", "dead_lane", "clock_stops_in_deskew"]
-
-
-def sources():
-    found = sorted((ROOT / "rtl").glob("*.sv"))
-    if not found:
-        raise SimulationError("rtl/ holds no SystemVerilog")
-    return found
-
-
-def runner():
-    from cocotb_tools.runner import get_runner
-    return get_runner("icarus")
-
-
-def build(folder):
-    runner().build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ns", "1ps"),
-                   build_args=["-g2012"], log_file=folder / "build.log", always=True)
 
 
 def run_case(folder, case, blocks):
@@ -47,7 +30,7 @@ def run_case(folder, case, blocks):
     results = case_folder / "results.xml"
     environment = {"LOGIC_BLOCKS": str(blocks), "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)])}
     runner().test(test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=folder / "sim_build", test_dir=case_folder,
-                  testcase=case, results_xml=str(results), extra_env=environment, seed=1600,
+                  testcase=case, results_xml=str(results), extra_env=environment, seed=SEED,
                   log_file=case_folder / "run.log")
     if not results.is_file():
         return case, None, "no results file"

@@ -18,13 +18,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from channel import LANES, SAMPLERS, Faults, Lanes  # noqa: E402
 from model import slice as slice_model  # noqa: E402
-from model.decision import offsets as drawn_offsets  # noqa: E402
 from model.eye import UNIT  # noqa: E402
+from model.decision import offsets as drawn_offsets  # noqa: E402
 from reference import bit_code, expected, search_setting  # noqa: E402
 
 # CLOCKS, ps
-WORD = 5000  # ck200 and the TX word clock
-CYCLE = 1250  # forwarded clock
+CYCLE = round(2 * UNIT / 1e-12)  # forwarded clock
+WORD = 4 * CYCLE  # ck200 and the TX word clock
 REFERENCE = 10010  # clk_ref, 0.1 % slow against ck200
 REFERENCE_START = 3300
 RX_LAG = 15000  # TX word edge to the RX edge of the same bits, past the channel's reach
@@ -94,6 +94,8 @@ class Bench:
         self.sent = [[] for _ in range(LANES)]
         self.received = [[] for _ in range(LANES)]
         self.feeding = False
+        self.traced = []  # lanes whose codes and decisions are kept at every word clock
+        self.trace = []
 
     # START
 
@@ -177,6 +179,8 @@ class Bench:
             if not settled:
                 self.unsettled.append(edge)
             words = self.lanes.word(last_cycle, settled)
+            if self.traced:
+                self.trace.append(self.trace_point(edge, codes, words))
             await Timer(DESER_DELAY, unit="ps")
             dut.rx_r.value = sum(word << (8 * lane) for lane, word in enumerate(words))
             await Timer(WORD // 2 - DESER_DELAY, unit="ps")
@@ -190,6 +194,12 @@ class Bench:
                     for lane in range(LANES):
                         self.received[lane].append(field(words, 16 * lane, 16))
             edge += WORD
+
+    def trace_point(self, edge, codes, words):
+        """Time (ns), setting, TX pattern, and for each traced lane its code and the ones of its
+        even and odd sampler in the word."""
+        lanes = [[codes[lane], bin(words[lane] & 0x55).count("1"), bin(words[lane] & 0xAA).count("1")] for lane in self.traced]
+        return [round((edge - self.origin) / 1000, 3), list(self.setting), resolved(self.dut.tx_pattern), lanes]
 
     def counted(self, edge):
         """A counted word may come from this edge or the one before."""

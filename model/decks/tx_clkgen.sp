@@ -1,6 +1,8 @@
 tx_clkgen: cf against ci at the eight (qsel, cd) settings, each static from reset
 
-Vdd vdd 0 {vdd}
+* dvdd moves the supply for the coarse taps' drift
+.param dvdd=0
+Vdd vdd 0 {vdd+dvdd}
 
 * 1.6 GHZ CLOCK
 Vck ck_src 0 PULSE(0 {vdd} 0 37.5p 37.5p 275p 625p)
