@@ -9,7 +9,7 @@ CROSSED_CORNERS := slow_cold fast_hot_low ss_passives_fast ff_passives_slow
 CROSSED_BENCHES := bias_op channel vreg drv_droop deskew clk_rx
 CROSSED_DEVICE_BENCHES := tx_ser deser_timing tx_clocks iq_spacing
 
-.PHONY: all venv check test lane logic plots review crossed clean
+.PHONY: all venv check test lane model logic plots review crossed clean
 
 all: check
 
@@ -38,12 +38,19 @@ lane: $(VENV)
 	$(SIGNOFF) sim $(CONFIG) lane --corner typical
 	$(PYTHON) tools/plot_eye.py build/signoff/slice.sim.lane/spec/lane/typical doc/plots/eye_typical.png
 
+# The model bench trains sixteen seeded bits in Icarus on the model of the corner, then draws
+# the training trace and the bathtub of bit 16 at its trained point.
+model: $(VENV)
+	$(SIGNOFF) sim $(CONFIG) model --corner typical
+	$(PYTHON) tools/plot_training.py build/signoff/slice.sim.model/spec/model/typical doc/plots/training_typical.png
+	$(PYTHON) tools/plot_bathtub.py build/signoff/slice.sim.model/spec/model/typical doc/plots/bathtub_typical.png
+
 # The logic bench runs the model's block simulations at typical, then every case in Icarus.
 logic: $(VENV)
 	$(SIGNOFF) sim $(CONFIG) logic --corner typical
 	$(SIGNOFF) sim $(CONFIG) reset --corner typical
 
-plots: lane
+plots: lane model
 	$(SIGNOFF) sim $(CONFIG) channel --corner typical
 	$(PYTHON) tools/channel_plot.py
 
