@@ -7,12 +7,12 @@ mode_change: forwarded clock across changes of qsel and cd, from tx_clkgen to rx
 .param code=16
 
 * CHANGES
-* The clock starts at Q and steps to I, which the retiming can only take by skipping a cycle. cd
-* then steps from 0 to 3, both bits at once, which parks the lanes longest (a cycle and three
-* taps). The step back from 3 to 0 parks them for less and would add 4.7 ns to the run. Each
-* change falls halfway between two edges of ck, at a different phase of Q.
-.param tqsel=6.3125n
-.param tcd=11n
+* The clock starts at Q and steps to I, which the retiming can only take by skipping a cycle. It
+* then steps from I and tap 0 to Q and tap 3, qsel and both cd bits at once, which parks the lanes
+* longest (a cycle, a quarter cycle and three taps). A step back parks them for less and would
+* lengthen the run. Each change falls halfway between two edges of ck, at a different phase of Q.
+.param tfirst=6.3125n
+.param tsecond=11n
 
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
 
@@ -33,11 +33,11 @@ Rrstb rstb_src rstb 200
 Xclkgen ck ckb rstb qsel cd0 cd1 ci cib cf cfb c4 c4b c8 vdd_tx 0 tx_clkgen
 
 * SIDEBAND SELECTS
-Vqsel qsel_src 0 PWL(0 {vdd} {tqsel} {vdd} {tqsel+50p} 0)
+Vqsel qsel_src 0 PWL(0 {vdd} {tfirst} {vdd} {tfirst+50p} 0 {tsecond} 0 {tsecond+50p} {vdd})
 Rqsel qsel_src qsel 300
-Vcd0 cd0_src 0 PWL(0 0 {tcd} 0 {tcd+50p} {vdd})
+Vcd0 cd0_src 0 PWL(0 0 {tsecond} 0 {tsecond+50p} {vdd})
 Rcd0 cd0_src cd0 300
-Vcd1 cd1_src 0 PWL(0 0 {tcd} 0 {tcd+50p} {vdd})
+Vcd1 cd1_src 0 PWL(0 0 {tsecond} 0 {tsecond+50p} {vdd})
 Rcd1 cd1_src cd1 300
 
 * TX CLOCK LOADS
@@ -108,13 +108,13 @@ meas tran vdd_rx find v(vdd_clock) at=1n
 let vhalf = 0.5*vdd_rx
 
 * CHANGE TIMES
-meas tran tqsel when v(qsel)=$&vhalf fall=1
-meas tran tcd when v(cd0)=$&vhalf rise=1
+meas tran tfirst when v(qsel)=$&vhalf fall=1
+meas tran tsecond when v(qsel)=$&vhalf rise=1
 let points = length(time)
 let tend = time[points - 1]
 let change = vector(3)
-let change[0] = tqsel
-let change[1] = tcd
+let change[0] = tfirst
+let change[1] = tsecond
 let change[2] = tend
 
 * CROSSINGS
@@ -134,7 +134,7 @@ foreach signal pad ck8 ckb8 q4
   let count = 0
   let i = 1
   while i lt points
-    if time[i] ge tqsel
+    if time[i] ge tfirst
       if above[i] ne above[i-1]
         if count lt slots
           let cross[count] = time[i-1] + (time[i] - time[i-1])*wave[i-1]/(wave[i-1] - wave[i])
@@ -231,7 +231,7 @@ while j lt count_q4
   let q4_order_errors = q4_order_errors + (length(between)*mean(between) ne 2)
   let j = j + 1
 end
-let last_q4 = tqsel
+let last_q4 = tfirst
 if count_q4 gt 0
   let last_q4 = cross_q4[count_q4 - 1]
 end
@@ -274,24 +274,24 @@ foreach k 0 1
 end
 
 * RESULTS
-let pad_park_qsel_ps = 1e12*park[0]
-let pad_park_cd_ps = 1e12*park[1]
-let first_duty_qsel_pct = 100*first_duty[0]
-let first_duty_cd_pct = 100*first_duty[1]
-let phase_min_qsel_ps = 1e12*window_min[0]
-let phase_min_cd_ps = 1e12*window_min[1]
-let coupled_park_qsel_mv = 1000*coupled[0]
-let coupled_park_cd_mv = 1000*coupled[1]
+let pad_park_i_ps = 1e12*park[0]
+let pad_park_q3_ps = 1e12*park[1]
+let first_duty_i_pct = 100*first_duty[0]
+let first_duty_q3_pct = 100*first_duty[1]
+let phase_min_i_ps = 1e12*window_min[0]
+let phase_min_q3_ps = 1e12*window_min[1]
+let coupled_park_i_mv = 1000*coupled[0]
+let coupled_park_q3_mv = 1000*coupled[1]
 echo "ck_phase_min_ps = $&ck_phase_min_ps"
 echo "q4_order_errors = $&q4_order_errors"
-echo "phase_min_qsel_ps = $&phase_min_qsel_ps"
-echo "phase_min_cd_ps = $&phase_min_cd_ps"
-echo "pad_park_qsel_ps = $&pad_park_qsel_ps"
-echo "pad_park_cd_ps = $&pad_park_cd_ps"
-echo "first_duty_qsel_pct = $&first_duty_qsel_pct"
-echo "first_duty_cd_pct = $&first_duty_cd_pct"
+echo "phase_min_i_ps = $&phase_min_i_ps"
+echo "phase_min_q3_ps = $&phase_min_q3_ps"
+echo "pad_park_i_ps = $&pad_park_i_ps"
+echo "pad_park_q3_ps = $&pad_park_q3_ps"
+echo "first_duty_i_pct = $&first_duty_i_pct"
+echo "first_duty_q3_pct = $&first_duty_q3_pct"
 echo "coupled_settled_mv = $&coupled_settled_mv"
-echo "coupled_park_qsel_mv = $&coupled_park_qsel_mv"
-echo "coupled_park_cd_mv = $&coupled_park_cd_mv"
+echo "coupled_park_i_mv = $&coupled_park_i_mv"
+echo "coupled_park_q3_mv = $&coupled_park_q3_mv"
 .endc
 .end
