@@ -63,7 +63,9 @@ let skew = 0
 * SETTINGS RUN
 * qsel and cd start at I and tap 0 and step through the other seven settings, one every 5 ns.
 * Each change lands mid-cycle, so it is taken on the next fall of Q, cf parks one cycle and
-* resumes 3.125 ns after the change. Each setting is read on the whole period after that.
+* resumes 3.125 ns after the change. The first cf edge after a park comes late (about 8 ps at
+* slow with taps), so each setting is read one cycle later, on cf's second rise after the park
+* and the period that follows it, and the first edge's lateness is printed on its own.
 * The run ends with 3 ns at vdd - 30 mV and 3 ns at vdd + 30 mV for the tap sensitivity.
 * This run and the reset runs take a 15 ps step limit. Against 5.5 ps it moved the edges of a
 * 50 ns run by under 0.1 ps on the cell before the coarse taps, and the I-to-Q error at typical
@@ -93,15 +95,24 @@ let delays = vector(8)
 let duties = vector(8)
 let delays[0] = 1e12*skew
 let duties[0] = cf_duty_pct
+let late_worst = 0
 let j = 1
 while j < 8
-  let tread = 5.625n + (j - 1)*5n + 3.125n
+  let tresume = 5.625n + (j - 1)*5n + 3.125n
+  meas tran t_first_ci when v(ci)=$&vhalf rise=1 td=$&tresume
+  meas tran t_first_rise when v(cf)=$&vhalf rise=1 td=$&t_first_ci
+
+  let tread = tresume + 2*tper
   meas tran t_set_ci when v(ci)=$&vhalf rise=1 td=$&tread
   meas tran t_set_rise when v(cf)=$&vhalf rise=1 td=$&t_set_ci
   meas tran t_set_fall when v(cf)=$&vhalf fall=1 td=$&t_set_rise
   meas tran t_set_next when v(cf)=$&vhalf rise=1 td=$&t_set_fall
   let delays[j] = 1e12*(t_set_rise - t_set_ci)
   let duties[j] = 100*(t_set_fall - t_set_rise)/(t_set_next - t_set_rise)
+
+  let late = 1e12*(t_first_rise - t_first_ci) - delays[j]
+  let farther = abs(late) gt abs(late_worst)
+  let late_worst = late_worst + farther*(late - late_worst)
   let j = j + 1
 end
 let cf_delay_q0_c0_ps = delays[0]
@@ -121,6 +132,11 @@ let cf_duty_q1_c1_pct = duties[5]
 let cf_duty_q1_c2_pct = duties[6]
 let cf_duty_q1_c3_pct = duties[7]
 let coarse_step_ps = (delays[3] - delays[0])/3
+let iq_step_tap0_ps = delays[4] - delays[0]
+let iq_step_tap1_ps = delays[5] - delays[1]
+let iq_step_tap2_ps = delays[6] - delays[2]
+let iq_step_tap3_ps = delays[7] - delays[3]
+let park_first_edge_late_ps = late_worst
 let cf_duty_worst_pct = duties[0]
 let j = 1
 while j < 8
@@ -138,6 +154,11 @@ echo "cf_delay_q1_c1_ps = $&cf_delay_q1_c1_ps"
 echo "cf_delay_q1_c2_ps = $&cf_delay_q1_c2_ps"
 echo "cf_delay_q1_c3_ps = $&cf_delay_q1_c3_ps"
 echo "coarse_step_ps = $&coarse_step_ps"
+echo "iq_step_tap0_ps = $&iq_step_tap0_ps"
+echo "iq_step_tap1_ps = $&iq_step_tap1_ps"
+echo "iq_step_tap2_ps = $&iq_step_tap2_ps"
+echo "iq_step_tap3_ps = $&iq_step_tap3_ps"
+echo "park_first_edge_late_ps = $&park_first_edge_late_ps"
 echo "cf_duty_q0_c0_pct = $&cf_duty_q0_c0_pct"
 echo "cf_duty_q0_c1_pct = $&cf_duty_q0_c1_pct"
 echo "cf_duty_q0_c2_pct = $&cf_duty_q0_c2_pct"
