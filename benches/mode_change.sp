@@ -103,7 +103,9 @@ Xfront16 p16 n16 vbn_rx vdd_clock 0 bit_clkbuf_front
 .control
 set num_threads=1
 save v(vdd_clock) v(qsel) v(cd0) v(rxclkp) v(rxclkn) v(ck8) v(ckb8) v(q4) v(xbuf8.xm) v(xbuf8.vm)
-tran 10p 19n 0 40p
+* Tap 8 resumes from the second park at about 17.4 ns at slow, so the run ends two of its cycles
+* later, after the short phases that follow a park.
+tran 10p 20n 0 40p
 meas tran vdd_rx find v(vdd_clock) at=1n
 let vhalf = 0.5*vdd_rx
 
