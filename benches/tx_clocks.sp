@@ -63,9 +63,10 @@ let skew = 0
 * SETTINGS RUN
 * qsel and cd start at I and tap 0 and step through the other seven settings, one every 5 ns.
 * Each change lands mid-cycle, so it is taken on the next fall of Q, cf parks one cycle and
-* resumes 3.125 ns after the change. The first cf edge after a park comes late (about 8 ps at
-* slow with taps), so each setting is read one cycle later, on cf's second rise after the park
-* and the period that follows it, and the first edge's lateness is printed on its own.
+* resumes 3.125 ns after the change. At slow the parking clamps still pull on cfm when the first
+* I edge arrives, which makes it 7 ps late, so each setting is read one cycle later, on cf's
+* second rise after the park and the period that follows it. The first edge's lateness is
+* printed too.
 * The run ends with 3 ns at vdd - 30 mV and 3 ns at vdd + 30 mV for the tap sensitivity.
 * This run and the reset runs take a 15 ps step limit. Against 5.5 ps it moved the edges of a
 * 50 ns run by under 0.1 ps on the cell before the coarse taps, and the I-to-Q error at typical
