@@ -385,12 +385,19 @@ The landed coarse phase was read with the training logic and the trained slice i
      - mode_change does not test the longest park, from I and tap 0 to Q and tap 3.
      - row mode_change_ck_phase reads a milder case
      - The second change goes from I and tap 0 to Q and tap 3.
-     - Not built: ``mode_change-longest-park`` in ``signoff/pending``.
+     - ``mode_change`` at typical, slow and fast on branch commit 22ce166 (schematic): qsel, cd0
+       and cd1 switch at the same instant and park the pad for 2527.9, 2679.3 and 2435.7 ps.
+       Tap 8's shortest phase is 483.0, 400.9 and 518.0 ps against 560 ps, still missed and
+       pending, and q4 keeps its order at every corner
+       (``doc/notes/mode_change-longest-park.md``).
    * - C4
      - tx_clocks reads each setting on the first cf edge after the park, about 8 ps late at slow.
      - figures untrue at slow
      - Read each setting one period later and print the first edge's lateness.
-     - Not built: ``tx_clocks-settled-read`` in ``signoff/pending``.
+     - ``tx_clocks`` at typical, slow and fast on branch commit 22ce166 (schematic): the coarse
+       tap is 112.5, 162.1 and 80.8 ps, the settled I-to-Q step 308.9 to 311.4 ps at taps 0 to 3,
+       and the first edge after a park is late by 0.5, 7.2 and -0.6 ps. Every tx_clocks row is
+       met (``doc/notes/tx_clkgen-first-edge-after-park.md``).
    * - C5
      - A stopped forwarded clock stops a sequencer clocked by ck200, so its time-outs never end.
      - breaks the training time-outs

@@ -57,11 +57,11 @@ is given.
 | tx_iq_reset | <= 5 | ps | 1.83 | 3.20 | 1.56 | tx_clocks |
 | tx_first_phase | >= 560 | ps | 628.2 | 629.4 | 626.5 | tx_clocks |
 | tx_change_phase | >= 560 | ps | 617.7 | 612.7 | 621.7 | tx_clocks, 80 changes |
-| tx_cf_duty | 49..51 | % | 50.29 | 50.34 | 50.16 | tx_clocks |
+| tx_cf_duty | 49..51 | % | 50.48 | 50.62 | 50.28 | tx_clocks on 22ce166, second cycle after each park |
 | idle_level | <= 5 | mV | 0.001 | 0.001 | 0.001 | idle |
 | idle_resume | >= 90 | % | 100.5 | 102.3 | 98.9 | idle |
-| mode_change_ck_phase | >= 560 | ps | 495.7, missed | 418.9, missed | 527.4, missed | mode_change, pending |
-| mode_change_q4_order | 0 | edges | 0 | 0 | 0 | mode_change |
+| mode_change_ck_phase | >= 560 | ps | 483.0, missed | 400.9, missed | 518.0, missed | mode_change on 22ce166, longest park, pending |
+| mode_change_q4_order | 0 | edges | 0 | 0 | 0 | mode_change on 22ce166 |
 | duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 52.34 | | | duty_mismatch |
 | deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 9.78 | | deskew |
 | spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 307.1 | clk_rx |
@@ -88,17 +88,23 @@ are synchronised on the falling edge of Q, and a change parks cf low for one cyc
 phase is cut short. The per-bit deskew then only has to cover one coarse gap plus the skews along
 the spine.
 
-The figures below come from the same sign-off run (lane and tx_clocks benches, schematic).
+The lane figures below come from the same sign-off run (lane bench, schematic). The rows marked
+tx_clocks and mode_change come from tx_clocks and mode_change runs at typical, slow and fast on
+branch commit 22ce166, schematic. tx_clocks reads each setting on cf's second rise after its park,
+because the first rise comes up to 7.2 ps late at slow
+(`doc/notes/tx_clkgen-first-edge-after-park.md`).
 
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
 | chosen qsel, cd | I, 0 | I, 0 | I, 0 |
-| coarse tap d, tx_clocks (ps) | 112.5 | 164.5 | 80.9 |
-| cf against ci at I and tap 0 (ps) | -7.8 | -10.9 | -6.3 |
+| coarse tap d, tx_clocks (ps) | 112.5 | 162.1 | 80.8 |
+| I-to-Q step at taps 0, 1, 2, 3, tx_clocks (ps) | 310.5, 310.6, 310.2, 310.3 | 309.6, 309.4, 309.3, 308.9 | 311.4, 311.1, 311.1, 311.1 |
+| cf against ci at I and tap 0, tx_clocks (ps) | -7.8 | -10.9 | -6.3 |
 | centring codes, taps 1 to 16 | 13 to 11 | 3 to 2 | 24 to 22 |
 | D_clk(0) at taps 1, 8, 16 (ps) | 226, 231, 237 | 297, 302, 307 | 175, 180, 187 |
 | lane sampling instant from its eye centre, even and odd (ps) | -0.7, 1.5 | 3.5, 7.2 | 2.6, 4.3 |
-| tap delay change over ±30 mV of TX supply, taps 1 to 3 (ps) | 8.8, 20.0, 30.1 | 15.2, 33.6, 49.3 | 5.5, 12.1, 19.0 |
+| tap delay change over ±30 mV of TX supply, taps 1 to 3, tx_clocks (ps) | 8.8, 20.0, 30.1 | 15.2, 33.6, 49.3 | 5.5, 12.1, 19.0 |
+| longest park at the pad, I and tap 0 to Q and tap 3, mode_change (ps) | 2527.9 | 2679.3 | 2435.7 |
 
 The model picks the setting by the rule that the training logic will use: the most taps whose
 centring code lies in codes 2 to 29, then the fewest coarse taps, then the median code nearest 16.
@@ -107,8 +113,9 @@ with the deskew bench's steps between them, and the lane runs at its setting and
 then samples within 7.2 ps of its own eye centre at every corner (`doc/notes/lane-slow-centring.md`).
 At slow the rule keeps I and tap 0, with every tap at code 2 or 3, at the bottom of the trainable
 window. A change parks every RX clock too, and bit_clkbuf's AC-coupled
-conversion drifts while the clock stands still, so tap 8's clock gets one phase shorter than the
-560 ps that the mode_change bench holds it to (pending, `doc/notes/bit_clkbuf-park-hold.md`).
+conversion drifts while the clock stands still, so after the longest park tap 8's clock gets one
+phase shorter than the 560 ps that the mode_change bench holds it to (pending,
+`doc/notes/bit_clkbuf-park-hold.md`).
 
 ![Eye at the sampler input, typical corner, schematic](doc/plots/eye_typical.png)
 
