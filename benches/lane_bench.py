@@ -143,7 +143,7 @@ def train_lane(setup, model):
             raise SimulationError(f"training on the model of this lane ended in state {result['state']}, reason "
                                   f"{result['reason']}, BIT_OK {result['bit_ok']:#06x}, without bit {lane + 1}")
     victim, divider = result["lanes"][VICTIM_TAP - 1], result["lanes"][DIVIDER_TAP - 1]
-    found = {"trained_bits": bin(result["bit_ok"]).count("1"),
+    found = {"trained_bits": bin(result["bit_ok"]).count("1"), "trained_held_bits": result["held"],
              "trained_trim_from_nominal_max": max(abs(code - model.blocks.trim.code) for code in victim["trims"]),
              "training_mission_errors": sum(result["mission_errors"].values())}
     parameters = {"qsel": result["mission"][0], "cd": result["mission"][1], "code16": victim["code"], "code8": divider["code"],

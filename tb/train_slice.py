@@ -41,7 +41,7 @@ async def train(dut):
         "mission": found["mission"], "held": found["held"], "bit_ok": found["bit_ok"], "skew_range": found["skew_range"],
         "offset_range": found["offset_range"], "link_fail": found["link_fail"], "lanes": found["lanes"],
         "model_mission": answer.mission, "model_codes": answer.codes,
-        "model_flips": [list(pair) for pair in flips[(1 - answer.mission[0], answer.mission[1])]],
+        "model_flips": {f"{qsel}{cd}": [list(pair) for pair in flips[(qsel, cd)]] for qsel, cd in coarse.SETTINGS},
         "mission_errors": errors, "steps": len(bench.steps), "early_words": len(bench.early),
         "trace_lanes": bench.traced, "trace": bench.trace,
     }

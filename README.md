@@ -67,6 +67,8 @@ is given.
 | spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 307.1 | clk_rx |
 | logic_bench | 0 | checks | 0 | | | logic (13 cases around the model of the typical corner) |
 | logic_reset | 0 | outputs | 0 | | | reset (Icarus) |
+| model_margin | >= 0.3 | UI | 0.749 | 0.690 | 0.766 | model (sixteen bits trained by the logic, model) |
+| trained_code_from_best | <= 1 | codes | 1 | 1 | 1 | model (finding R2, model) |
 | energy | <= 6 (stretch) | pJ/bit | 10.9 |  |  | lane |
 
 The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
@@ -75,8 +77,7 @@ in front of the victim's bit clock buffer. The deck runs three times side by sid
 on three parts of the PRBS7 period, and the runs compare 48, 40 and 40 bits after the pipeline has
 filled. That is a short run: it shows no low error rate, and ngspice adds no device noise in a transient.
 
-Every other row of the specification (the model's margin, IBIS and the logic's flow) is not
-built yet and stands in `signoff/pending`, as do the plan figures that are missed. The
+Every other row of the specification (IBIS and the logic's flow) is not built yet and stands in `signoff/pending`, as do the plan figures that are missed. The
 crossed-corner runs, which the locked corners do not cover, are in `doc/corners.md`.
 
 ## Clock phase
@@ -96,23 +97,26 @@ because the first rise comes up to 7.2 ps late at slow
 
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
-| chosen qsel, cd | I, 0 | I, 0 | I, 0 |
+| setting trained on the model of the lane, lane | I, 0 | Q, 1 | I, 0 |
+| trained codes at taps 16 and 8, lane | 11, 12 | 22, 23 | 22, 23 |
+| setting by the centring-code rule, model | I, 0 | I, 0 | I, 0 |
 | coarse tap d, tx_clocks (ps) | 112.5 | 162.1 | 80.8 |
 | I-to-Q step at taps 0, 1, 2, 3, tx_clocks (ps) | 310.5, 310.6, 310.2, 310.3 | 309.6, 309.4, 309.3, 308.9 | 311.4, 311.1, 311.1, 311.1 |
 | cf against ci at I and tap 0, tx_clocks (ps) | -7.8 | -10.9 | -6.3 |
-| centring codes, taps 1 to 16 | 13 to 11 | 3 to 2 | 24 to 22 |
+| centring codes at the model's setting, taps 1 to 16 | 13 to 11 | 3 to 2 | 24 to 22 |
 | D_clk(0) at taps 1, 8, 16 (ps) | 226, 231, 237 | 297, 302, 307 | 175, 180, 187 |
-| lane sampling instant from its eye centre, even and odd (ps) | -0.7, 1.5 | 3.5, 7.2 | 2.6, 4.3 |
+| lane sampling instant from its eye centre, even and odd (ps) | -0.7, 1.5 | -6.0, -3.8 | 2.6, 4.3 |
 | tap delay change over ±30 mV of TX supply, taps 1 to 3, tx_clocks (ps) | 8.8, 20.0, 30.1 | 15.2, 33.6, 49.3 | 5.5, 12.1, 19.0 |
 | longest park at the pad, I and tap 0 to Q and tap 3, mode_change (ps) | 2527.9 | 2679.3 | 2435.7 |
 
-The model picks the setting by the rule that the training logic will use: the most taps whose
-centring code lies in codes 2 to 29, then the fewest coarse taps, then the median code nearest 16.
-The model takes each tap's delay to ck from whole buffers on the spine at codes 0, 10, 20 and 31,
-with the deskew bench's steps between them, and the lane runs at its setting and codes. The lane
-then samples within 7.2 ps of its own eye centre at every corner (`doc/notes/lane-slow-centring.md`).
-At slow the rule keeps I and tap 0, with every tap at code 2 or 3, at the bottom of the trainable
-window. A change parks every RX clock too, and bit_clkbuf's AC-coupled
+The lane runs at the setting and codes that the logic trains on a model of that lane (see
+Model). The logic keeps the setting with the most bits whose two flips lie in codes 2 to 29, then
+the fewest coarse taps, then the median code nearest 16. The model also applies the same rule to
+its own centring codes, which gives the row taps_outside_codes_2_29. At slow the two differ. The
+centring codes at I and tap 0 are 2 and 3, but some even and odd flips there lie below code 2, so
+training keeps Q and tap 1, with codes 22 and 23 (finding C1). The lane then samples within
+6.0 ps of its own eye centre at every corner (`doc/notes/lane-slow-centring.md`).
+A change parks every RX clock too, and bit_clkbuf's AC-coupled
 conversion drifts while the clock stands still, so after the longest park tap 8's clock gets one
 phase shorter than the 560 ps that the mode_change bench holds it to (pending,
 `doc/notes/bit_clkbuf-park-hold.md`).
@@ -128,11 +132,51 @@ corner. Its parameters come from block simulations that the lane bench runs at t
 the data pulse response of an isolated 1 and 0 in both driver phases, the neighbours' coupling,
 the spine's sixteen tap arrivals and far-tap duty, the deskew table to the sampler aperture and
 the sampler's trim, and cf's delay against ci at each of the eight coarse settings. The lane bench
-then lets the model pick the coarse setting, the deskew codes of taps 16 and 8 and the trim codes,
-runs the transistor lane on them, and compares the model's eye at the sampler input with the
-lane's on the same bits. Until the logic exists, the lane's codes are the ones
-that the model finds centre this lane. The model's equations are in
-`doc/notes/model-lane-codes.md`.
+then builds a slice whose sixteen bits are copies of this lane at their own spine taps, with no
+skew and the nominal sampler's offset, and runs the logic on it in Icarus (`tb/training.py`). The
+transistor lane takes the setting that the logic keeps, tap 16's deskew and trim codes for the
+victim and tap 8's deskew code for rx_clkdiv's buffer (findings R4 and R8), and the bench prints
+them. It then compares the model's eye at the sampler input with the lane's on the same bits. The
+model's equations are in `doc/notes/model-lane-codes.md`.
+
+### Model bench
+
+The model bench (`benches/lane_bench.py --margin`, row model_margin) takes the same entry as the
+lane bench and stops before the transistor lane. Its block runs add two sets of figures:
+
+- 32 mismatch samples of the sampler at its corner, named seeds 101 to 132, each bisected to its
+  signed offset at trim code 32;
+- tx_clkgen at the TX supply 30 mV below and above the corner's, for the coarse taps' drift.
+
+The logic then trains sixteen bits in Icarus on the model, with per-bit skews within ±12.5 ps
+(seed 16) about the spine's simulated taps and the 32 simulated offsets. The margin is the least
+1e-12 timing margin over the sixteen bits and both samplers at the kept setting and the trained
+deskew and trim codes, each sampler at its own residual threshold. It is taken at the trained
+point and with the point moved early and late by the drift, which is 10 ps plus half of the kept
+setting's coarse-tap change over ±30 mV of TX supply (finding C1). `margin_ui` is the least of the
+three. A bit that training leaves without a code has no margin. The bench also prints each bit's
+trained code against the code of the model's best margin at its samplers' thresholds (finding
+R2), and the row trained_code_from_best holds the largest difference to one code.
+
+| figure | typical | slow | fast |
+| --- | --- | --- | --- |
+| margin_ui, row model_margin (UI) | 0.749 | 0.690 | 0.766 |
+| margin at the trained point, early, late (UI) | 0.781, 0.749, 0.757 | 0.750, 0.690, 0.728 | 0.798, 0.766, 0.780 |
+| kept setting | I, 0 | Q, 1 | I, 0 |
+| coarse-tap change over ±30 mV, drift applied (ps) | 0, ±10 | 17.1, ±18.5 | 0, ±10 |
+| bits trained, mission words in error | 16, 0 | 16, 0 | 16, 0 |
+| sampler offset sigma and worst of 32 samples (mV) | 8.3, 20.6 | 7.3, 16.7 | 9.5, 23.5 |
+| worst residual threshold after trim (mV) | 1.9 | 1.9 | 2.7 |
+| largest trained code from the best-margin code, row trained_code_from_best | 1 | 1 | 1 |
+
+These figures come from `signoff sim` runs of the model bench on commit 69b2210 (model, on
+schematic block runs). The margin is an estimate of the model. It assumes 4 ps rms of clock
+jitter, 2 ps rms of data jitter and 3 mV rms of noise at the sampler input, and no drift other
+than the one applied.
+
+![Training trace of bits 1, 8 and 16, model bench at typical (model)](doc/plots/training_typical.png)
+
+![Bathtub of bit 16 at its trained point, model bench at typical (model)](doc/plots/bathtub_typical.png)
 
 ## Logic
 
@@ -253,6 +297,7 @@ and fast corners and holds each figure to the specification. Only a run whose la
 | `bash .ci/run` | installs what the project uses, then runs `make check` |
 | `make check` | runs the unit tests, runs `signoff run signoff/slice.toml` whole and prints `signoff/pending` |
 | `make lane` | runs the lane bench (block simulations, model, transistor lane) at the typical corner and draws its eye into `doc/plots/eye_typical.png` |
+| `make model` | runs the model bench at typical and draws the training trace and the bathtub into `doc/plots/` |
 | `make logic` | runs the logic bench (block simulations at typical, then every case in Icarus) and the reset test |
 | `make review` | runs the block and design-review benches at every corner |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `signoff/crossed.toml`, outside CI |
@@ -264,10 +309,10 @@ Every target that runs the project's Python builds `.venv` first when it is miss
 | folder | contents |
 | --- | --- |
 | `cells/` | one block a file; `cells/top/` holds the levels above (tx_lane, tx_clock, rx_bit, clock_front, clock_path, bit_clkbuf_front, bit_load, bit_clock_pins) |
-| `benches/` | ngspice decks, the lane bench's entry script, its post-processing and the stimulus generator, which writes each lane run's stimulus into its folder |
+| `benches/` | ngspice decks, the lane and model benches' entry script, its post-processing and the stimulus generator, which writes each lane run's stimulus into its folder |
 | `model/` | the Python model and the decks of its block simulations |
 | `rtl/` | the SystemVerilog logic, one part a file, with `slice_logic` as its top |
-| `tb/` | the logic bench (cocotb on Icarus, around the model) and the reset test |
+| `tb/` | the logic bench (cocotb on Icarus, around the model), the training run that the lane and model benches call, and the reset test |
 | `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `pending`, and `crossed.toml` for the crossed corners |
 | `doc/` | design review table, crossed corners, CI time, design notes and plots |
 | `tests/` | unit tests of the measurement code, the model and the logic's synthesis; `tests/faults/` holds the planted faults, `tests/cases/` the project's own test inputs |
