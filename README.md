@@ -243,7 +243,8 @@ as the mode requires, and runs clk_ref 0.1 % slow at its own phase. Its sideband
 die. For every word the model of `model/decision.py` answers each of the 32 samplers from the
 bits that tx_lane sent, at the setting, deskew code and trim code that the logic drives. It adds
 3 mV rms of noise and 4.5 ps rms of jitter, per-bit skews within ±12.5 ps and sampler offsets of
-7 mV sigma, drawn from named seeds. The lanes differ by 0 to 15 bits of latency, so a training
+7 mV sigma, drawn from named seeds. The model bench takes the simulated offsets instead (7.3 to
+9.5 mV sigma). The lanes differ by 0 to 15 bits of latency, so a training
 of all sixteen bits aligns all 16 rotations. Every decision drawn within 16 ns of a sideband
 write is a coin toss. In every case the bench checks that no code moves by more than one step or twice within a
 word clock (finding C2), and that no such word is counted (finding M4).
