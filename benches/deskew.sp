@@ -1,6 +1,7 @@
 deskew: bit_clkbuf delay to the sampler aperture over its 32 codes, and ck and ckb duty
 
-.param tstep=20n dlo=-0.05 dhi=0.05
+.param unit=625p tstep={32*unit} dlo=-0.05 dhi=0.05
+.csparam unit={unit}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -10,9 +11,9 @@ Xbias iref vbn vbp vdd 0 bias
 * SPINE TAP
 * The pair starts balanced at mid swing, so the operating point leaves the coupling caps in
 * bit_clkbuf near their running charge. After the first half cycle the rising input crossings
-* fall at 1.475 ns + n*1.25 ns.
-Vsp sp 0 PWL(0 0.155 0.2n 0.155 0.25n 0.31 0.825n 0.31 0.875n 0 1.45n 0 1.5n 0.31) r=0.25n
-Vsn sn 0 PWL(0 0.155 0.2n 0.155 0.25n 0 0.825n 0 0.875n 0.31 1.45n 0.31 1.5n 0) r=0.25n
+* fall at 0.225 ns + n*2*unit, and the falling ones one unit earlier.
+Vsp sp 0 PWL(0 0.155 0.2n 0.155 0.25n 0.31 {0.2n+unit} 0.31 {0.25n+unit} 0 {0.2n+2*unit} 0 {0.25n+2*unit} 0.31) r=0.25n
+Vsn sn 0 PWL(0 0.155 0.2n 0.155 0.25n 0 {0.2n+unit} 0 {0.25n+unit} 0.31 {0.2n+2*unit} 0.31 {0.25n+2*unit} 0) r=0.25n
 Rsp sp ip 31
 Rsn sn an 31
 
@@ -56,9 +57,10 @@ let failed = 0
 destroy all
 
 * CODE SCHEDULE
-* Each code starts 0.45 ns ahead of a rising input crossing and holds five clock cycles. Codes 0
-* and 8 hold nine, because the edges settle slowly after the start and after the carry into bit 3.
-* Code 1 holds nine because the data step at 20 ns falls inside it, and the even sampler's
+* Each code starts 175 ps after a falling input crossing (0.45 ns ahead of a rising one at
+* 1.6 Gb/s) and holds five clock cycles. Codes 0 and 8 hold nine, because the edges settle slowly
+* after the start and after the carry into bit 3. Code 1 holds nine because the data step, 32 unit
+* intervals in (20 ns at 1.6 Gb/s), falls inside it, and the even sampler's
 * decisions then turn high, which moves ck by 1.7 ps at slow. The six probe codes of the aperture
 * search hold nine as well, because their delay places the search window, and a window moved
 * across a cell edge moves the offset by a whole cell.
@@ -67,13 +69,13 @@ foreach index 0 1 8 15 16 23 24 31
   let cycles[$index] = 9
 end
 let onset = vector(32)
-let onset[0] = 1.025e-9
+let onset[0] = 0.4e-9 + unit
 let code = 1
 repeat 31
-  let onset[code] = onset[code - 1] + 1.25e-9*cycles[code - 1]
+  let onset[code] = onset[code - 1] + 2*unit*cycles[code - 1]
   let code = code + 1
 end
-let final = onset[31] + 1.25e-9*cycles[31] + 75e-12
+let final = onset[31] + 2*unit*cycles[31] + 75e-12
 
 * CODE STAIRCASE
 let level = 2*half
@@ -109,7 +111,7 @@ let code = 0
 repeat 32
   let begin = onset[code]
   let count = cycles[code]
-  let cross = begin + 1.25e-9*count - 0.95e-9
+  let cross = begin + 2*unit*count - unit - 325e-12
   let tin = -1
   meas tran tin when v(ip)=v(an) rise=1 td=$&cross > /dev/null
   let tck = -1
@@ -170,7 +172,7 @@ end
 * aperture moves slowly within a thermometer segment and jumps by up to 1.4 ps where a stage B
 * segment switches in, so it is found at codes 0, 15, 16, 23, 24 and 31 and taken linearly in
 * code in between. Each run starts from the balanced operating point and uses the ck edge after
-* the rising input crossing near 2.725 ns. Every run measures that edge itself, so the offset
+* the second rising input crossing (2.725 ns at 1.6 Gb/s). Every run measures that edge itself, so the offset
 * does not depend on how far the coupling caps have settled. The 20 ps step limit moves every
 * offset alike, by about 0.3 ps against 10 ps.
 * The flip is found on the grid of 128 cells that a seven-step bisection of a window from 200 ps
@@ -180,7 +182,8 @@ end
 * by doubling until it brackets the flip and then halves, so it ends on the cell that bisection
 * finds, in two to four runs where the start is within two cells. A flip outside the window
 * fails the bench.
-* Each run stops 50 ps after the decision is read. The circuit is never reset. Between runs the
+* The decision is read 75 ps after ck falls, so the next ck edge never comes first, and each run
+* stops 50 ps later. The circuit is never reset. Between runs the
 * code and data sources are altered, and each run's operating point then starts from the last
 * solution. At code 23 at typical this left ck within 2 pV of a run after a reset.
 let probes = vector(6)
@@ -205,11 +208,10 @@ repeat 6
     alter $source pwl = wave
     let weight = 2*weight
   end
-  let guess = 2.725e-9 + delay[code]*1e-12
+  let guess = 0.225e-9 + 4*unit + delay[code]*1e-12
   let early = guess - 200e-12
-  let sense = guess + 700e-12
+  let sense = guess + unit + 75e-12
   let stop = sense + 50e-12
-  let failed = failed + (sense gt 3.95e-9)
   let below = -1
   let above = 129
   let stride = 1

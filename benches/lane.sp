@@ -16,21 +16,28 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 .param trim_odd=32
 
 * TIMING
-* Words launch about 1 ns after c8 rises (2.8 ns typical, 3.1 slow, 2.6 fast after this rstb),
-* so tx_ser captures them on the falling edge of c8 with more than 1 ns to spare either side
+* The defaults are those of 1.6 Gb/s. The bench sets unit, tgrid and tsettle at its rate
+* (lane_words.py).
+.param unit=625p
+
+* tx_ser captures a word on the falling edge of c8 (6.68 ns at typical at 1.6 Gb/s, 6.05 ns at
+* 2.0 Gb/s), with more than 1.7 ns to spare either side at typical at both rates.
 .param tword=3.81n
 .param tden=2n
 
 * The neighbour patterns change halfway through the other phase's drive window. The windows sit
 * 250 ps later at slow and 160 ps earlier at fast than at typical, so tgrid splits the difference.
+* At 2.0 Gb/s ci starts one ck cycle later after rstb, and tgrid is 1.03 ns.
 .param tgrid=0.39n
 
 * The first PRBS bit reaches the pad at about 8.2 ns, and the first word clock edge after tsettle
-* (15.7 ns at typical, 17.4 at slow) loads a word of PRBS bits only. Eight words follow by the
-* default tstop, read half a word clock period after their edges. The bench runs the deck three
-* times side by side, on three parts of the PRBS7 period (lane_words.sp, written into each run's
-* folder), with tstop cut to the 6, 5 and 5 words that each part compares. The word clock moves
-* with cf and with tap 8's deskew code, so the bench adds both delays and 1 ns to tsettle.
+* (15.7 ns at typical, 17.4 at slow) loads a word of PRBS bits only. At 2.0 Gb/s that edge comes
+* at 13.5 ns at typical, so tsettle is 2.5 ns plus 16 unit intervals at any rate. Eight words
+* follow by the default tstop, read half a word clock period after their edges. The bench runs
+* the deck three times side by side, on three parts of the PRBS7 period (lane_words.sp, written
+* into each run's folder), with tstop cut to the 6, 5 and 5 words that each part compares. The
+* word clock moves with cf and with tap 8's deskew code, so the bench adds both delays and 1 ns
+* to tsettle.
 .param tstop=56n
 .param tsettle=12.5n
 
@@ -48,8 +55,8 @@ Vrx_others vdd_rx_others 0 {vdd}
 * TX DIE
 Iref_tx vdd_tx_clock iref_tx 50u
 Xbias_tx iref_tx vbn_tx vbp_tx vdd_tx_clock 0 bias
-Vck ck_src 0 PULSE(0 {vdd} 0.2n 37.5p 37.5p 275p 625p)
-Vckb ckb_src 0 PULSE({vdd} 0 0.2n 37.5p 37.5p 275p 625p)
+Vck ck_src 0 PULSE(0 {vdd} 0.2n 37.5p 37.5p {unit/2-37.5p} {unit})
+Vckb ckb_src 0 PULSE({vdd} 0 0.2n 37.5p 37.5p {unit/2-37.5p} {unit})
 Rck ck_src ck 50
 Rckb ckb_src ckb 50
 Vrstb_tx rstb_tx_src 0 PWL(0 0 1n 0 1.05n {vdd})

@@ -13,14 +13,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lane_post import LATENCIES, PARTS, SENT_BITS, UNIT, WAVES, deck_parameters, run_values, skip_of, stop_of, victim_eye  # noqa: E402
-from lane_words import deck_text, sent_bits  # noqa: E402
+from lane_words import deck_text, deck_timing, sent_bits  # noqa: E402
 from measure import MeasureError, eye_fold  # noqa: E402
 from model import channel, slice as slice_model  # noqa: E402
 from model.eye import STEP, crosstalk, waveform  # noqa: E402
 from model.ngspice import SimulationError, Setup, read_wrdata, simulate  # noqa: E402
 
 LANE_DECK = ROOT / "benches" / "lane.sp"
-LANE_WORDS = 12  # 60 ns of words from tword, past the end of the longest run
+LANE_WORDS = 12  # words from tword, past the end of the longest run at either rate
 VICTIM_TAP, DIVIDER_TAP = 16, 8
 NEIGHBOURS = ("aggressor1", "aggressor3")  # first and third line of pkg_trace
 STARTED = 2e-9  # after the data driver's enable, its flying caps run at full swing
@@ -140,10 +140,11 @@ def main():
     # alone still loaded bits from before the PRBS, and the lane counted 6 errors in that word.
     code8 = found[f"tap_{DIVIDER_TAP}_code"]
     shift = blocks.clkgen.delay[setting] + blocks.deskew.aperture[code8] - blocks.deskew.aperture[0]
-    settle = deck_parameters(LANE_DECK.read_text(), ["tsettle"])["tsettle"] + SETTLE_MARGIN + shift
+    timing = deck_timing()
+    settle = timing.pop("tsettle") + SETTLE_MARGIN + shift
     parameters = {"qsel": setting[0], "cd": setting[1], "code16": found[f"tap_{VICTIM_TAP}_code"],
                   "code8": code8, "trim_even": blocks.trim.code, "trim_odd": blocks.trim.code,
-                  "tsettle": f"{settle * 1e12:.0f}p"}
+                  "tsettle": f"{settle * 1e12:.0f}p"} | timing
 
     # transistor lane at the model's setting and codes
     for (name, _, _), run in zip(PARTS, run_lane(setup, parameters)):

@@ -8,19 +8,21 @@ from pathlib import Path
 
 import numpy as np
 
-from lane_words import WORD_NS, sent_bits
-from measure import (
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lane_words import WORD_NS, sent_bits  # noqa: E402
+from measure import (  # noqa: E402
     MeasureError, alignment, crossings, delay_after, energy_pj_per_bit, eye_fold, log_values, phase_offset, read_wrdata, sample_words,
     uniform)
+from model.rate import UNIT  # noqa: E402
 
-UNIT = 625e-12
 RATE = 1 / UNIT
 WAVES = "lane_wave.txt"
 SENT_BITS = 200
 # The deck runs on three parts of the PRBS7 period: the run's folder, the first bit it sends and
 # the words compared in it, so that the three cover the period once.
 PARTS = (("first", 0, 6), ("second", 48, 5), ("third", 88, 5))
-SETTLE_STOP = 16e-9  # the deck's tstop less its compared words
+SETTLE_STOP = 6e-9 + 16 * UNIT  # the deck's tstop less its compared words, 3.5 ns past tsettle
 LATENCIES = 16  # the victim's bits reach the sampler input about 7 UI after tword
 OUTPUTS = [f"v(r{bit})" for bit in range(8)]
 NEIGHBOURS = ["v(aggressor1_tx)", "v(aggressor3_tx)"]

@@ -1,14 +1,33 @@
 """The lane bench's stimulus: PRBS7 words for tx_ser and PRBS patterns for the two neighbours."""
 
-from prbs import prbs, words
+import sys
+from pathlib import Path
 
-WORD_NS = 5.0
-UNIT_PS = 625.0
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.rate import UNIT_PARAMETER, UNIT_PS  # noqa: E402
+from prbs import prbs, words  # noqa: E402
+
+WORD_NS = 8 * UNIT_PS / 1000
 WORD_EDGE_PS = 60.0
 PATTERN_EDGE_PS = 60.0
 VICTIM = (7, 1)
 NEIGHBOURS = ((9, 0x1A5), (11, 0x2C3))
 NEIGHBOUR_NAMES = ("aggressor1", "aggressor3")
+
+# Neighbour grid (tgrid) at each unit interval, ps. tx_clkgen leaves reset on the second falling
+# edge of ck after rstb, so ci first rises after ck's fourth rising edge at 1.6 Gb/s and after its
+# fifth at 2.0 Gb/s. The drive windows then fall on the other parity of the unit interval, so no
+# one expression in unit places tgrid at both rates, and each value comes from the lane's windows.
+GRID_PS = {625.0: 390.0, 500.0: 1030.0}
+
+
+def deck_timing():
+    """The lane deck's parameters that follow the rate. The pipeline from tword to the first word
+    of PRBS bits only is counted in clock cycles, so tsettle is 2.5 ns plus 16 unit intervals."""
+    if UNIT_PS not in GRID_PS:
+        raise ValueError(f"no neighbour grid for a unit interval of {UNIT_PS:g} ps; find tx_drv's drive windows at that rate")
+    return {"unit": UNIT_PARAMETER, "tgrid": f"{GRID_PS[UNIT_PS]:g}p", "tsettle": 2.5e-9 + 16 * UNIT_PS * 1e-12}
 
 
 def sent_bits(count, first=0):

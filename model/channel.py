@@ -5,12 +5,16 @@ from dataclasses import dataclass
 import numpy as np
 
 from .ngspice import DECKS, SimulationError, simulate
+from .rate import UNIT, UNIT_PARAMETER
 
-UNIT = 625e-12
 STEP = 1e-12
 SLOT_START = 2e-9  # first ck crossing
 EDGE = 30e-12  # de and do edges, as from tx_ser
 NEIGHBOUR_EDGE = 60e-12
+# A phase's bit changes 225 ps after the other phase's slot starts, 400 ps ahead of its own at
+# 1.6 Gb/s. The driver's latch holds the previous bit of that phase until about 0.45 ns after its
+# slot started, so a fixed 400 ps would leave only 150 ps after the latch closes at 2.0 Gb/s.
+DATA_LEAD = UNIT - 225e-12  # ahead of the bit's slot
 BEFORE, AFTER = 2, 16  # pulse window in unit intervals about its slot
 CROSSTALK_AFTER = 8
 
@@ -72,12 +76,11 @@ def pwl(points):
 
 
 def driver_source(bits, parity, volts):
-    """de (parity 0) or do (parity 1). Each bit is set 400 ps before its slot, after the latch
-    holding the previous bit of that phase has closed."""
+    """de (parity 0) or do (parity 1), each bit set DATA_LEAD ahead of its slot."""
     points, level = [(0.0, volts * bits[parity])], bits[parity]
     for slot in range(parity + 2, len(bits), 2):
         if bits[slot] != level:
-            start = slot_time(slot) - 400e-12
+            start = slot_time(slot) - DATA_LEAD
             points += [(start, volts * level), (start + EDGE, volts * bits[slot])]
             level = bits[slot]
     return pwl(points)
@@ -89,7 +92,8 @@ def stimulus(volts):
 
 
 def simulate_channel(setup, vdd):
-    run = simulate("pulse", DECKS / "pulse.sp", setup, {"tslot": SLOT_START, "tstop": slot_time(SLOTS), "tden": IDLE_EXIT},
+    run = simulate("pulse", DECKS / "pulse.sp", setup,
+                   {"tslot": SLOT_START, "tstop": slot_time(SLOTS), "tden": IDLE_EXIT, "unit": UNIT_PARAMETER},
                    files={"stimulus.sp": stimulus(vdd)})
     waves = run.waves("pulse_wave.txt", ["time", "v(rxpad)", "v(txpad)", "v(vs)"])
     couplings = [run.waves(f"coupling_{line}.txt", ["frequency", "coupling_re", "coupling_im", "launch_re", "launch_im"])

@@ -5,10 +5,10 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .ngspice import DECKS, ROOT, SimulationError, simulate
+from .rate import PERIOD, UNIT_PARAMETER
 
 TAPS = 16
 CODES = 32
-PERIOD = 1250e-12
 SLOT_START = 2e-9
 # The clock lanes leave idle at 1.5 ns at their running level, but bit_clkbuf's AC-coupled
 # conversion settles for about 10 ns at slow (ck to ckb moves by 8 ps from 7 to 16 ns).
@@ -89,7 +89,7 @@ def steady(delays, what, spread=5e-12):
 def run_spine(setup):
     """The spine deck's run; its arrivals need the data edge (spine_of), so the two runs can go side by side."""
     stop = SETTLE + (CYCLES + 2) * PERIOD
-    return simulate("spine", DECKS / "spine.sp", setup, {"tslot": SLOT_START, "tstop": stop})
+    return simulate("spine", DECKS / "spine.sp", setup, {"tslot": SLOT_START, "tstop": stop, "unit": UNIT_PARAMETER})
 
 
 def spine_of(run, vdd, data_edge):
@@ -133,7 +133,7 @@ def spine_arrivals(waves, vdd, data_edge):
 
 def simulate_deskew(setup):
     """The deskew bench itself, whose table to the aperture the deskew rows judge."""
-    run = simulate("deskew", ROOT / "benches" / "deskew.sp", setup)
+    run = simulate("deskew", ROOT / "benches" / "deskew.sp", setup, {"unit": UNIT_PARAMETER})
     names = [f"aperture_ps_{code}" for code in range(CODES)] + [f"aperture_offset_{code}_ps" for code in OFFSET_CODES]
     return deskew_of(run.values(names)), run
 
@@ -148,6 +148,8 @@ def deskew_of(values):
 # SAMPLER
 
 def simulate_sampler(setup):
+    # The trim search and the decision time do not depend on the data rate, so the sampler bench
+    # runs at 1.6 Gb/s whatever SLICE_RATE_GBPS says.
     run = simulate("sampler", ROOT / "benches" / "sampler.sp", setup, {"characterise": 1})
     values = run.values(["trim_code", "lsb_mv", "trim_low_mv", "trim_high_mv", "decision_ps"])
     code = values["trim_code"]

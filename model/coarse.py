@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .ngspice import DECKS, SimulationError, simulate
+from .rate import UNIT_PARAMETER
 
 SETTINGS = tuple((qsel, cd) for qsel in (0, 1) for cd in range(4))
 CODES = 32
@@ -22,7 +23,7 @@ class ClockGenerator:
 # BLOCK RUN
 
 def simulate_clkgen(setup):
-    run = simulate("tx_clkgen", DECKS / "tx_clkgen.sp", setup)
+    run = simulate("tx_clkgen", DECKS / "tx_clkgen.sp", setup, {"unit": UNIT_PARAMETER})
     names = [f"cf_delay_{qsel}_{cd}_ps" for qsel, cd in SETTINGS] + ["cf_delay_spread_ps"]
     return clkgen_of(run.values(names)), run
 

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-UNIT = 625e-12
+from .rate import UNIT
+
 STEP = 1e-12
 CLOCK_JITTER = 4e-12  # rms
 DATA_JITTER = 2e-12  # rms

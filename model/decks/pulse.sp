@@ -6,10 +6,12 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Xbias iref vbn vbp vdd 0 bias
 
-* CLOCK, 800 MHZ
-* Slot k starts at the 50 % crossing tslot + k*625p; even slots on the rising edge of ck.
-Vck ck_src 0 PULSE(0 {vdd} {tslot-18.75p} 37.5p 37.5p 587.5p 1250p)
-Vckb ckb_src 0 PULSE({vdd} 0 {tslot-18.75p} 37.5p 37.5p 587.5p 1250p)
+.param unit=625p
+
+* CLOCK AT HALF THE DATA RATE
+* Slot k starts at the 50 % crossing tslot + k*unit; even slots on the rising edge of ck.
+Vck ck_src 0 PULSE(0 {vdd} {tslot-18.75p} 37.5p 37.5p {unit-37.5p} {2*unit})
+Vckb ckb_src 0 PULSE({vdd} 0 {tslot-18.75p} 37.5p 37.5p {unit-37.5p} {2*unit})
 Rck ck_src ck 50
 Rckb ckb_src ckb 50
 

@@ -4,7 +4,7 @@ spine taps: forwarded clock from the TX clock lanes to every tap, and through wh
 .include cells/top/bit_clkbuf_front.sp
 .include cells/top/bit_clock_pins.sp
 
-.param tslot=2n tstop=16.5n
+.param tslot=2n tstop=16.5n unit=625p
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -16,8 +16,8 @@ Xbias_rx iref_rx vbn_rx vbp_rx vdd 0 bias
 * CLOCK LANES
 * cf and cfb stand for tx_clkgen's mux output, on the same edges as the data driver's ck in the
 * pulse deck, so arrivals share its time axis.
-Vcf cf_src 0 PULSE(0 {vdd} {tslot-18.75p} 37.5p 37.5p 587.5p 1250p)
-Vcfb cfb_src 0 PULSE({vdd} 0 {tslot-18.75p} 37.5p 37.5p 587.5p 1250p)
+Vcf cf_src 0 PULSE(0 {vdd} {tslot-18.75p} 37.5p 37.5p {unit-37.5p} {2*unit})
+Vcfb cfb_src 0 PULSE({vdd} 0 {tslot-18.75p} 37.5p 37.5p {unit-37.5p} {2*unit})
 Rcf cf_src cf 50
 Rcfb cfb_src cfb 50
 * The lanes leave idle at 1.5 ns, before the first cf edge, with their regulators up throughout.

@@ -1,10 +1,13 @@
 tx_clkgen: cf against ci at the eight (qsel, cd) settings, each static from reset
 
+.param unit=625p
+.csparam unit={unit}
+
 Vdd vdd 0 {vdd}
 
-* 1.6 GHZ CLOCK
-Vck ck_src 0 PULSE(0 {vdd} 0 37.5p 37.5p 275p 625p)
-Vckb ckb_src 0 PULSE({vdd} 0 0 37.5p 37.5p 275p 625p)
+* CLOCK AT THE DATA RATE
+Vck ck_src 0 PULSE(0 {vdd} 0 37.5p 37.5p {unit/2-37.5p} {unit})
+Vckb ckb_src 0 PULSE({vdd} 0 0 37.5p 37.5p {unit/2-37.5p} {unit})
 Rck ck_src ck 50
 Rckb ckb_src ckb 50
 
@@ -42,12 +45,16 @@ let failed = 0
 * Each setting is static from before reset, so cf never parks across a change. cf is read after
 * ci's second and third rises, from 100 ps before each, since cf may lead ci at I and tap 0. The
 * two reads agree within 0.2 ps at fast, and within 0.15 ps of reads on the third and fourth
-* rises. At slow and (1, 3) the last edge read comes about 0.45 ns before the run ends. Every
-* other setting stops earlier, by 75 ps for each coarse tap short of 3 and 295 ps more at I, which
-* is less than a tap and Q add at any corner (76 and 309 ps at the least), so its margin is larger.
+* rises. ci's third rise comes 7 unit intervals after reset at 1.6 Gb/s and 7.25 at 2.0 Gb/s,
+* and at (1, 3) the run ends 0.8 ns plus 8 unit intervals after it starts. The last edge read
+* then comes 0.79 ns before the end at typical and 0.45 ns at slow at 1.6 Gb/s, and 0.60 ns at
+* typical at 2.0 Gb/s. Every other setting stops earlier, by 75 ps for each coarse tap short of 3
+* and by half a unit interval less 17.5 ps at I, which is less than a tap and Q add at any corner
+* (76 and 309 ps at the least at 1.6 Gb/s, and Q 247 ps at typical at 2.0 Gb/s), so its margin
+* is larger.
 foreach q 0 1
   foreach c 0 1 2 3
-    let tstop = 5.8n - (3 - $c)*75p - (1 - $q)*295p
+    let tstop = 0.8n + 8*unit - (3 - $c)*75p - (1 - $q)*(unit/2 - 17.5p)
     let level_qsel = $q*vsup
     let level_cd0 = ($c - 2*floor($c/2))*vsup
     let level_cd1 = floor($c/2)*vsup
