@@ -83,7 +83,11 @@ First review
      - At 2.0 Gb/s the eye centre falls at code 0.
      - blocks the stretch row lane_2g0
      - D_clk(0) of 200 ps serves both rates.
-     - Not built: model training at 2.0 Gb/s and the ``lane2g`` bench.
+     - ``lane2g`` at typical runs the model's block runs and the lane at 2.0 Gb/s. The model keeps
+       I and tap 0 with every tap at code 2 to 4, none outside 2 to 29, and the lane on those
+       codes has 0 errors of 128 bits with an eye of 125.1 mV and 0.908 UI (commit 08df3dd,
+       schematic, note "Lane: timing at 2.0 Gb/s"). The logic's training at 2.0 Gb/s is not
+       built.
    * - R10
      - D_clk was defined up to the decision, but the sample is taken at the aperture.
      - blocks the phase plan
