@@ -30,14 +30,14 @@ resolute-spine lane: PRBS7 through serialiser, flying-capacitor driver, package,
 * At 2.0 Gb/s ci starts one ck cycle later after rstb, and tgrid is 1.03 ns.
 .param tgrid=0.39n
 
-* The first PRBS bit reaches the pad at about 8.2 ns, and the first word clock edge after tsettle
-* (15.7 ns at typical, 17.4 at slow) loads a word of PRBS bits only. At 2.0 Gb/s that edge comes
-* at 13.5 ns at typical, so tsettle is 2.5 ns plus 16 unit intervals at any rate. Eight words
-* follow by the default tstop, read half a word clock period after their edges. The bench runs
-* the deck three times side by side, on three parts of the PRBS7 period (lane_words.sp, written
-* into each run's folder), with tstop cut to the 6, 5 and 5 words that each part compares. The
-* word clock moves with cf and with tap 8's deskew code, so the bench adds both delays and 1 ns
-* to tsettle.
+* The first PRBS bit reaches the TX pad at about 9.4 ns at typical, and the first word clock edge
+* after tsettle (15.8 ns at typical, 17.4 at slow) loads a word of PRBS bits only. At 2.0 Gb/s they
+* come at 8.3 and 13.5 ns at typical, so tsettle is 2.5 ns plus 16 unit intervals at any rate.
+* Eight words follow by the default tstop, read half a word clock period after their edges. The
+* bench runs the deck three times side by side, on three parts of the PRBS7 period (lane_words.sp,
+* written into each run's folder), with tstop cut to the 6, 5 and 5 words that each part
+* compares. The word clock moves with cf and with tap 8's deskew code, so the bench adds both
+* delays and 1 ns to tsettle.
 .param tstop=56n
 .param tsettle=12.5n
 
