@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "tb"))
 
 from lane_post import LATENCIES, PARTS, SENT_BITS, UNIT, WAVES, deck_parameters, run_values, skip_of, stop_of, victim_eye  # noqa: E402
-from lane_words import deck_text, sent_bits  # noqa: E402
+from lane_words import deck_text, deck_timing, sent_bits  # noqa: E402
 from measure import MeasureError, eye_fold  # noqa: E402
 from model import channel, slice as slice_model  # noqa: E402
 from model.eye import STEP, crosstalk, waveform  # noqa: E402
@@ -26,7 +26,7 @@ from model.ngspice import SimulationError, Setup, read_wrdata, simulate  # noqa:
 import training  # noqa: E402
 
 LANE_DECK = ROOT / "benches" / "lane.sp"
-LANE_WORDS = 12  # 60 ns of words from tword, past the end of the longest run
+LANE_WORDS = 12  # words from tword, past the end of the longest run at either rate
 VICTIM_TAP, DIVIDER_TAP = 16, 8
 NEIGHBOURS = ("aggressor1", "aggressor3")  # first and third line of pkg_trace
 STARTED = 2e-9  # after the data driver's enable, its flying caps run at full swing
@@ -208,7 +208,7 @@ def main():
         return
 
     # the model's own choice, then the logic's on the model of this lane
-    found = slice_model.figures(model, fast=os.environ.get("SIGNOFF_CORNER") == "typical")
+    found = slice_model.figures(model)
     found["model_qsel"], found["model_cd"] = found.pop("qsel"), found.pop("cd")
     parameters, trained = train_lane(setup, model)
     found |= trained
@@ -217,8 +217,9 @@ def main():
     # both, plus 1 ns. At slow, (1, 1) and code 21 a word edge 0.31 ns after tsettle moved by cf
     # alone still loaded bits from before the PRBS, and the lane counted 6 errors in that word.
     shift = blocks.clkgen.delay[setting] + blocks.deskew.aperture[parameters["code8"]] - blocks.deskew.aperture[0]
-    settle = deck_parameters(LANE_DECK.read_text(), ["tsettle"])["tsettle"] + SETTLE_MARGIN + shift
-    parameters["tsettle"] = f"{settle * 1e12:.0f}p"
+    timing = deck_timing()
+    settle = timing.pop("tsettle") + SETTLE_MARGIN + shift
+    parameters |= {"tsettle": f"{settle * 1e12:.0f}p"} | timing
 
     # transistor lane at the trained setting and codes
     for (name, _, _), run in zip(PARTS, run_lane(setup, parameters)):

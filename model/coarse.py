@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .ngspice import DECKS, SimulationError, simulate
+from .rate import UNIT_PARAMETER
 
 SETTINGS = tuple((qsel, cd) for qsel in (0, 1) for cd in range(4))
 CODES = 32
@@ -26,7 +27,8 @@ SUPPLY_STEP = 0.03  # TX supply either side of the corner's, V
 
 def simulate_clkgen(setup, supply_step=0.0):
     name = "tx_clkgen" if not supply_step else f"tx_clkgen_{'high' if supply_step > 0 else 'low'}"
-    run = simulate(name, DECKS / "tx_clkgen.sp", setup, {"dvdd": supply_step} if supply_step else None)
+    parameters = {"unit": UNIT_PARAMETER} | ({"dvdd": supply_step} if supply_step else {})
+    run = simulate(name, DECKS / "tx_clkgen.sp", setup, parameters)
     names = [f"cf_delay_{qsel}_{cd}_ps" for qsel, cd in SETTINGS] + ["cf_delay_spread_ps"]
     return clkgen_of(run.values(names)), run
 

@@ -12,7 +12,6 @@ from .eye import UNIT, Eyes, Link
 SKEW_SEED = 16  # per-bit skews of the margin run
 SKEW = 12.5e-12  # TX clock, package and aperture; the spine's share comes from the simulated taps
 DRIFT = 10e-12
-FAST_UNIT = 500e-12  # 2.0 Gb/s
 
 
 @dataclass
@@ -175,46 +174,11 @@ def choice(model):
     return setting, model.at(setting), table[setting]
 
 
-# 2.0 GB/S
-
-def wrapped(phase, centre, unit):
-    """Offset of a phase from the nearest centre of a slot, within half a unit interval either side."""
-    return (phase - centre + unit / 2) % unit - unit / 2
-
-
-def fast_codes(model, setting):
-    """Centring codes at 2.0 Gb/s from the 1.6 Gb/s block runs. Q moves cf by half the faster unit
-    interval and the coarse taps keep their delay. No 2.0 Gb/s pulse response exists, so the middle
-    of the slot stands in for the eye centre: the even pulse's rising edge at the sampler input plus
-    half a unit interval. ckb follows ck by the measured odd delay less the shorter half period."""
-    blocks = model.blocks
-    qsel, _ = setting
-    shift = blocks.clkgen.delay[setting] - qsel * (UNIT - FAST_UNIT) / 2
-    odd = blocks.spine.odd - (UNIT - FAST_UNIT)
-    centre = blocks.responses.edge + FAST_UNIT / 2
-    codes = []
-    for tap in range(1, clock.TAPS + 1):
-        even = blocks.spine.taps[tap - 1] + model.after_tap + shift
-        worst = np.maximum(np.abs(wrapped(even, centre, FAST_UNIT)), np.abs(wrapped(even + odd, centre, FAST_UNIT)))
-        best = np.flatnonzero(worst <= worst.min() + 1e-15)
-        codes.append(int(best[len(best) // 2]))
-    return codes
-
-
-def fast_figures(model):
-    table = {setting: fast_codes(model, setting) for setting in coarse.SETTINGS}
-    setting = coarse.choose(table)
-    found = {"rate2g0_qsel": setting[0], "rate2g0_cd": setting[1]}
-    found |= {f"rate2g0_tap_{tap}_code": code for tap, code in enumerate(table[setting], start=1)}
-    found["rate2g0_taps_outside_codes_2_29"] = coarse.outside(table[setting])
-    return found
-
-
 # FIGURES
 
-def figures(model, fast=False):
-    """The model's printed figures at its corner, in the units of their names, at the setting the
-    logic would keep; with fast, also that choice at 2.0 Gb/s."""
+def figures(model):
+    """The model's printed figures at its corner, in the units of their names, at the setting that
+    the logic's rule keeps on the centring codes."""
     spine, trim = model.blocks.spine, model.blocks.trim
     setting, chosen, codes = choice(model)
     found = {"qsel": setting[0], "cd": setting[1]}
@@ -240,6 +204,4 @@ def figures(model, fast=False):
         "trim_high_mv": trim.high * 1e3,
         "vs_mv": model.blocks.responses.vs * 1e3,
     }
-    if fast:
-        found |= fast_figures(model)
     return found

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import channel, clock, coarse  # noqa: E402
 from model.eye import STEP, UNIT, Eye, Link, crosstalk, error_ratio, opening, timing_margin, waveform  # noqa: E402
 from model.ngspice import SimulationError, Setup, echoed, read_wrdata, simulate  # noqa: E402
-from model.slice import FAST_UNIT, Blocks, Model, after_tap, choice, fast_codes, wrapped  # noqa: E402
+from model.slice import Blocks, Model, after_tap, choice  # noqa: E402
 
 SAMPLES = round(UNIT / STEP)
 AMPLITUDE = 0.2
@@ -235,22 +235,6 @@ def test_choice_moves_the_clock_to_a_setting_that_centres_every_tap():
     assert codes == [23] * 16
     assert model.at((0, 3)).centring_codes() == [25] * 16
     assert chosen.sample(1, 23)[0] - UNIT == pytest.approx(UNIT / 2, abs=3.5e-12)
-
-
-def test_wrapped_offset_lies_within_half_a_unit_interval():
-    assert wrapped(780e-12, 312.5e-12, UNIT) == pytest.approx(-157.5e-12)
-    assert wrapped(-200e-12, 312.5e-12, UNIT) == pytest.approx(112.5e-12)
-    assert wrapped(312.5e-12 + 3 * FAST_UNIT + 10e-12, 312.5e-12, FAST_UNIT) == pytest.approx(10e-12)
-
-
-def test_fast_codes_centre_the_middle_of_the_shorter_slot():
-    """At 2.0 Gb/s the slot's middle lies 250 ps after the pulse's edge (0 here), and Q moves the
-    clock by 250 ps, not 312.5. Code 0 sits at 280 ps plus cf's delay."""
-    delays = {(qsel, cd): 312.5e-12 * qsel + 100e-12 * cd for qsel, cd in coarse.SETTINGS}
-    model = Model(blocks(step=7e-12, delays=delays))
-    assert fast_codes(model, (0, 0)) == [0] * 16  # 30 ps late at code 0
-    assert fast_codes(model, (1, 0)) == [31] * 16  # 530 ps, next middle at 750
-    assert fast_codes(model, (1, 1)) == [17] * 16  # 630 ps
 
 
 def test_drift_moves_every_sampler():
