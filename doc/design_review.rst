@@ -87,11 +87,11 @@ First review
      - At 2.0 Gb/s the eye centre falls at code 0.
      - blocks the stretch row lane_2g0
      - D_clk(0) of 200 ps serves both rates.
-     - ``lane2g`` at typical runs the model's block runs and the lane at 2.0 Gb/s. The model keeps
-       I and tap 0 with every tap at code 2 to 4, none outside 2 to 29, and the lane on those
-       codes has 0 errors of 128 bits with an eye of 125.1 mV and 0.908 UI (commit 08df3dd,
-       schematic, note "Lane: timing at 2.0 Gb/s"). The logic's training at 2.0 Gb/s is not
-       built.
+     - ``lane2g`` at typical makes the block runs at 2.0 Gb/s, trains the logic on the model of
+       the lane at that rate and runs the lane on what it keeps. All sixteen bits train, at Q and
+       tap 1 with codes 25 to 22; at I and tap 0 some flips fall at code 1. The lane on codes 22
+       and 24 has 0 errors of 128 bits, with an eye of 127.2 mV and 0.912 UI (``lane2g``, run on
+       5c0f731, schematic lane on codes trained on the model, ``doc/notes/lane-2g0-timing.md``).
    * - R10
      - D_clk was defined up to the decision, but the sample is taken at the aperture.
      - blocks the phase plan

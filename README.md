@@ -70,12 +70,19 @@ is given.
 | model_margin | >= 0.3 | UI | 0.749 | 0.690 | 0.766 | model (sixteen bits trained by the logic, model) |
 | trained_code_from_best | <= 1 | codes | 1 | 1 | 1 | model (finding R2, model) |
 | energy | <= 6 (stretch) | pJ/bit | 10.9 |  |  | lane |
+| lane_2g0 | 0 (stretch) | bits | 0 of 128 | | | lane2g (2.0 Gb/s, codes trained at that rate) |
 
 The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
 two neighbours at full strength, the samplers and rx_deser, with the whole forwarded-clock path
 in front of the victim's bit clock buffer. The deck runs three times side by side, 46, 41 and 41 ns,
 on three parts of the PRBS7 period, and the runs compare 48, 40 and 40 bits after the pipeline has
 filled. That is a short run: it shows no low error rate, and ngspice adds no device noise in a transient.
+
+The lane2g bench runs the same entry at 2.0 Gb/s (`SLICE_RATE_GBPS=2.0`): the block runs, the
+model, the training and the lane all take a 500 ps UI and a 1.0 GHz forwarded clock. At typical
+the logic keeps Q and tap 1 with codes 25 to 22, because at I and tap 0 some flips fall at code 1.
+The lane on tap 16's code 22 and tap 8's code 24 carries 128 bits without error, with an eye of
+127.2 mV and 0.912 UI, and the model's eye is within 1.3 % of it (`doc/notes/lane-2g0-timing.md`).
 
 Every other row of the specification (IBIS and the logic's flow) is not built yet and stands in `signoff/pending`, as do the plan figures that are missed. The
 crossed-corner runs, which the locked corners do not cover, are in `doc/corners.md`.

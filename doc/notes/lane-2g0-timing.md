@@ -77,3 +77,12 @@ centres within two codes of the bottom of the trainable window. Three settings h
 taps in the model at 2.0 Gb/s: I and tap 0 (codes 4 to 2), Q and tap 1 (26 to 24) and Q and tap 2
 (6 to 5). The rule keeps the one with the fewest coarse taps. Every other setting leaves 11 or 16
 taps outside.
+
+## With training
+
+Since 5c0f731 the lane2g bench trains the logic on the model of the lane at 2.0 Gb/s before the
+lane runs. At I and tap 0 the flips of the search at Q lie at codes 1 to 6, so some bits do not
+hold both flips in codes 2 to 29 there, and training keeps Q and tap 1 with codes 25 to 22. The
+lane on tap 16's code 22, tap 8's code 24 and trim 31 has 0 errors of 128 bits, an eye of
+127.2 mV and 0.912 UI, and samples 8.2 and 6.6 ps before its eye centre (even, odd). The model's
+eye is within 1.3 % in height and 0.2 % in width (lane2g at typical on 5c0f731, schematic).
