@@ -41,8 +41,8 @@ First review
        code of the model's best margin: every bit within one code in the four normal cases and
        at Q (``logic``, whole sign-off run on 0ea1407, model). The model bench trains sixteen
        bits with seeded skews and simulated sampler offsets at every corner and holds the largest
-       distance in the row ``trained_code_from_best``: 1, 1 and 1 code (``model``, runs on
-       69b2210, model).
+       distance in the row ``trained_code_from_best``: 1, 1 and 1 code (``model``, whole
+       sign-off run on a433b00, model).
    * - R3
      - Centring errors were charged once, but the margin is twice the smaller side.
      - risks model_margin
@@ -81,8 +81,8 @@ First review
      - The lane's codes come from a model of that lane alone.
      - ``lane`` trains the logic on a model of the lane alone (no skew, the nominal sampler's
        offset) and prints the codes it applies: trim 32 and 32 at every corner, the sampler
-       bench's nominal code, and deskew codes 11, 22 and 22 at tap 16 (``lane``, runs on 69b2210,
-       schematic lane on codes trained on the model). Seeded draws serve the model bench alone.
+       bench's nominal code, and deskew codes 11, 22 and 22 at tap 16 (``lane``, whole sign-off run
+       on a433b00, schematic lane on codes trained on the model). Seeded draws serve the model bench alone.
    * - R9
      - At 2.0 Gb/s the eye centre falls at code 0.
      - blocks the stretch row lane_2g0
@@ -90,8 +90,8 @@ First review
      - ``lane2g`` at typical makes the block runs at 2.0 Gb/s, trains the logic on the model of
        the lane at that rate and runs the lane on what it keeps. All sixteen bits train, at Q and
        tap 1 with codes 25 to 22; at I and tap 0 some flips fall at code 1. The lane on codes 22
-       and 24 has 0 errors of 128 bits, with an eye of 127.2 mV and 0.912 UI (``lane2g``, run on
-       5c0f731, schematic lane on codes trained on the model, ``doc/notes/lane-2g0-timing.md``).
+       and 24 has 0 errors of 128 bits, with an eye of 127.2 mV and 0.912 UI (``lane2g``, whole sign-off
+       run on a433b00, schematic lane on codes trained on the model, ``doc/notes/lane-2g0-timing.md``).
    * - R10
      - D_clk was defined up to the decision, but the sample is taken at the aperture.
      - blocks the phase plan
@@ -305,7 +305,7 @@ that order, from ``signoff sim`` runs of the named bench unless the row names an
      - ``lane`` prints the chosen setting, every tap's code and the row
        ``taps_outside_codes_2_29``: setting I/0 at every corner, codes 13 to 11, 3 to 2 and 24 to 22, no tap outside (whole sign-off run on 7eca433). The lane samples within 6.5 ps of its own eye centre at every corner, since the model takes the tap-to-ck delay from buffers on the spine (``doc/notes/lane-slow-centring.md``); at slow the taps sit at the bottom of the trainable window. The logic, trained on the
        model of the lane, keeps Q and tap 1 at slow, with codes 22 and 23 at taps 16 and 8, and
-       the model bench trains all sixteen seeded bits at every corner (runs on 69b2210).
+       the model bench trains all sixteen seeded bits at every corner (whole sign-off run on a433b00).
    * - M2
      - A coarse search in Q alone reaches four phases whose largest gap is UI − 3d, so at
        2.0 Gb/s no setting holds every tap.
@@ -348,8 +348,8 @@ that order, from ``signoff sim`` runs of the named bench unless the row names an
      - The model takes cf's delay at each setting from a tx_clkgen block run at its corner and
        chooses the setting; lane, spine and duty_mismatch take qsel and cd as parameters.
      - ``lane`` runs at the setting that the logic keeps on the model of the lane: I/0, Q/1 and
-       I/0, sampling -0.7/1.5, -6.0/-3.8 and 2.6/4.3 ps from its own eye centre (runs on 69b2210,
-       schematic). Before the logic, ``lane`` printed qsel, cd, cf's delay at each setting and each sampler's instant against
+       I/0, sampling -0.7/1.5, -6.0/-3.8 and 2.6/4.3 ps from its own eye centre (whole sign-off
+       run on a433b00, schematic). Before the logic, ``lane`` printed qsel, cd, cf's delay at each setting and each sampler's instant against
        the centre of its own eye: cf at I and tap 0 leads ci by 7.8, 10.9 and 6.3 ps (tx_clocks), and the lane samples -0.6/1.4, 3.4/6.5 and 1.9/3.6 ps from its eye centre (even/odd, whole sign-off run on 7eca433). The model's tap-to-ck delay comes from whole buffers on the spine at codes 0, 10, 20 and 31 (``doc/notes/lane-slow-centring.md``).
    * - M6
      - Each coarse tap is CMOS delay on the TX supply, about 0.19 % per mV at slow.
@@ -386,8 +386,8 @@ The landed coarse phase was read with the training logic and the trained slice i
      - The drift check adds half of the kept setting's tap change over ±30 mV.
      - ``model`` reads tx_clkgen at ±30 mV of TX supply and moves the trained point by 10 ps
        plus half of the kept setting's tap change: ±10, ±18.5 and ±10 ps (Q and tap 1 kept at
-       slow, tap change 17.1 ps). The margin with the drift is 0.749, 0.690 and 0.766 UI (runs on
-       69b2210, model).
+       slow, tap change 17.1 ps). The margin with the drift is 0.749, 0.690 and 0.766 UI (whole sign-off
+       run on a433b00, model).
    * - C2
      - A deskew code that jumps on a running clock shortens the phase under way by the delay
        between the two codes, and tap 8 clocks rx_clkdiv.

@@ -30,7 +30,7 @@ against the plan's 150 ps, because its pair sat in triode after about 30 ps
 
 ## Results
 
-Figures are from the whole sign-off run on commit 0ea1407 (`bash .ci/run` in a fresh clone with an
+Figures are from the whole sign-off run on commit a433b00 (`bash .ci/run` in a fresh clone with an
 empty HOME, verdict SIGNOFF OPEN), on the schematic netlists, with estimated wire loads and the
 kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
@@ -38,12 +38,12 @@ is given.
 
 | row | limit | unit | typical | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| lane_errors | 0 | bits | 0 | 0 | 0 | lane |
+| lane_errors | 0 | bits | 0 | 0 | 0 | lane, on codes trained on the model of the lane |
 | lane_bits | >= 127 | bits | 128 | 128 | 128 | lane |
-| eye_height | >= 70 | mV | 131.7 | 133.8 | 129.4 | lane |
-| eye_width | >= 0.55 | UI | 0.928 | 0.909 | 0.930 | lane |
-| model_height | <= 20 | % | 0.1 | 1.9 | 0.9 | lane (model against lane) |
-| model_width | <= 20 | % | 0.5 | 1.1 | 1.2 | lane (model against lane) |
+| eye_height | >= 70 | mV | 131.7 | 135.6 | 129.4 | lane |
+| eye_width | >= 0.55 | UI | 0.928 | 0.910 | 0.930 | lane |
+| model_height | <= 20 | % | 0.1 | 2.1 | 0.9 | lane (model against lane) |
+| model_width | <= 20 | % | 0.5 | 1.2 | 1.2 | lane (model against lane) |
 | taps_outside_codes_2_29 | 0 | taps | 0 | 0 | 0 | lane (model) |
 | clock_spread | <= 25 | ps | 13.4 | 18.5 | 16.3 | spine |
 | duty_far | 47..53 | % | 50.86 | 51.39 | 50.78 | spine |
@@ -57,11 +57,11 @@ is given.
 | tx_iq_reset | <= 5 | ps | 1.83 | 3.20 | 1.56 | tx_clocks |
 | tx_first_phase | >= 560 | ps | 628.2 | 629.4 | 626.5 | tx_clocks |
 | tx_change_phase | >= 560 | ps | 617.7 | 612.7 | 621.7 | tx_clocks, 80 changes |
-| tx_cf_duty | 49..51 | % | 50.48 | 50.62 | 50.28 | tx_clocks on 22ce166, second cycle after each park |
+| tx_cf_duty | 49..51 | % | 50.48 | 50.62 | 50.28 | tx_clocks, second cycle after each park |
 | idle_level | <= 5 | mV | 0.001 | 0.001 | 0.001 | idle |
 | idle_resume | >= 90 | % | 100.5 | 102.3 | 98.9 | idle |
-| mode_change_ck_phase | >= 560 | ps | 483.0, missed | 400.9, missed | 518.0, missed | mode_change on 22ce166, longest park, pending |
-| mode_change_q4_order | 0 | edges | 0 | 0 | 0 | mode_change on 22ce166 |
+| mode_change_ck_phase | >= 560 | ps | 483.0, missed | 400.9, missed | 518.0, missed | mode_change, longest park, pending |
+| mode_change_q4_order | 0 | edges | 0 | 0 | 0 | mode_change |
 | duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 52.34 | | | duty_mismatch |
 | deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 9.78 | | deskew |
 | spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 307.1 | clk_rx |
@@ -96,9 +96,8 @@ are synchronised on the falling edge of Q, and a change parks cf low for one cyc
 phase is cut short. The per-bit deskew then only has to cover one coarse gap plus the skews along
 the spine.
 
-The lane figures below come from the same sign-off run (lane bench, schematic). The rows marked
-tx_clocks and mode_change come from tx_clocks and mode_change runs at typical, slow and fast on
-branch commit 22ce166, schematic. tx_clocks reads each setting on cf's second rise after its park,
+The figures below come from the same sign-off run (lane, tx_clocks and mode_change benches,
+schematic), which repeats the tx_clocks and mode_change figures of their first runs on 22ce166. tx_clocks reads each setting on cf's second rise after its park,
 because the first rise comes up to 7.2 ps late at slow
 (`doc/notes/tx_clkgen-first-edge-after-park.md`).
 
@@ -120,8 +119,9 @@ The lane runs at the setting and codes that the logic trains on a model of that 
 Model). The logic keeps the setting with the most bits whose two flips lie in codes 2 to 29, then
 the fewest coarse taps, then the median code nearest 16. The model also applies the same rule to
 its own centring codes, which gives the row taps_outside_codes_2_29. At slow the two differ. The
-centring codes at I and tap 0 are 2 and 3, but some even and odd flips there lie below code 2, so
-training keeps Q and tap 1, with codes 22 and 23 (finding C1). The lane then samples within
+centring codes at I and tap 0 are 2 and 3, but in the search for that setting one sampler of
+every bit flips at code 1 or nowhere in the sweep, so training keeps Q and tap 1, with codes 24
+to 22 and 22 and 23 at taps 16 and 8 (finding C1). The lane then samples within
 6.0 ps of its own eye centre at every corner (`doc/notes/lane-slow-centring.md`).
 A change parks every RX clock too, and bit_clkbuf's AC-coupled
 conversion drifts while the clock stands still, so after the longest park tap 8's clock gets one
@@ -168,7 +168,7 @@ R2), and the row trained_code_from_best holds the largest difference to one code
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
 | margin_ui, row model_margin (UI) | 0.749 | 0.690 | 0.766 |
-| margin at the trained point, early, late (UI) | 0.781, 0.749, 0.757 | 0.750, 0.690, 0.728 | 0.798, 0.766, 0.780 |
+| margin at the trained point, early, late (UI) | 0.781, 0.749, 0.757 | 0.750, 0.690, 0.728 | 0.798, 0.766, 0.773 |
 | kept setting | I, 0 | Q, 1 | I, 0 |
 | coarse-tap change over ±30 mV, drift applied (ps) | 0, ±10 | 17.1, ±18.5 | 0, ±10 |
 | bits trained, mission words in error | 16, 0 | 16, 0 | 16, 0 |
@@ -176,10 +176,10 @@ R2), and the row trained_code_from_best holds the largest difference to one code
 | worst residual threshold after trim (mV) | 1.9 | 1.9 | 2.7 |
 | largest trained code from the best-margin code, row trained_code_from_best | 1 | 1 | 1 |
 
-These figures come from `signoff sim` runs of the model bench on commit 69b2210 (model, on
-schematic block runs). The margin is an estimate of the model. It assumes 4 ps rms of clock
-jitter, 2 ps rms of data jitter and 3 mV rms of noise at the sampler input, and no drift other
-than the one applied.
+These figures come from the whole sign-off run on a433b00 (model, on schematic block runs). The
+margin is an estimate of the model. It assumes 4 ps rms of clock jitter, 2 ps rms of data jitter
+and 3 mV rms of noise at the sampler input, and no drift other than the one applied. The plots
+come from `make model` at typical on 2e988bc, whose model bench gave the same figures.
 
 ![Training trace of bits 1, 8 and 16, model bench at typical (model)](doc/plots/training_typical.png)
 

@@ -1,52 +1,58 @@
 # CI time
 
-The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit 0ea1407, on this
-machine's 8 cores with nothing else running) took 18.4 minutes of wall time and 121.2
+The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit a433b00, on this
+machine's 8 cores with nothing else running) took 27.6 minutes of wall time and 187.7
 CPU-minutes (user and system time of the whole process tree, from `/usr/bin/time`). Its verdict
-was SIGNOFF OPEN with exit 0, and the fault check caught both faults in 163 s. The lane bench's
-pulse block run at typical took 75 CPU-seconds against 46 at reference speed, so every time of
-the run is scaled by 46/75 = 0.613.
+was SIGNOFF OPEN with exit 0, and the fault check caught all three faults in 339 s. The lane
+bench's pulse block run at typical took 69 CPU-seconds against 46 at reference speed, so every
+time of the run is scaled by 46/69 = 0.667.
 
 | figure | raw | at reference speed | budget |
 | --- | --- | --- | --- |
-| CPU time, minutes | 121.2 | 74.3 | 180 |
-| wall time, minutes | 18.4 | 11.3 | 30 |
-| longest run, minutes (the lane at fast) | 14.2 | 8.7 | 25 |
+| CPU time, minutes | 187.7 | 125.1 | 180 |
+| wall time, minutes | 27.6 | 18.4 | 30 |
+| longest run, minutes (the lane at fast) | 18.0 | 12.0 | 25 |
 
-The run is within the budget, raw as well as scaled. It adds the logic bench (the model's block
-runs at typical, then thirteen cases in Icarus, 11.1 CPU-minutes), the reset test (0.3
-CPU-seconds) and the logic's fault, which reruns the logic bench. The analog benches did not
-change since 8764c33 and gave the same figures. They took 42 to 65 % less time than in that run,
-and the pulse run 48 % less (75 against 143 CPU-seconds), so the drop from 195.2 CPU-minutes is
-this machine's speed. Scaled the same way, the run on 8764c33 comes to 62.8 CPU-minutes.
+The run is within the budget at reference speed. Raw, its CPU time is 7.7 minutes over 180 on
+this machine, whose pulse run took half as long again as at reference speed. The run adds to the
+one on 0ea1407:
+
+- the model bench at every corner (24.9 CPU-minutes): the block runs, 32 sampler mismatch
+  samples, tx_clkgen at both ends of the supply step, and a training of sixteen bits in Icarus;
+- the lane2g bench at typical (18.6 CPU-minutes), with its own block runs at 2.0 Gb/s;
+- a training in Icarus in each lane run (about 25 CPU-seconds);
+- the circuit fault, which reruns the model bench at every corner.
+
+The fault check took 5.7 minutes of wall time, against 2.7 before.
 
 The table comes from `tools/ci_time.py` on that run's folder. report.json gives only the wall
 time of each check, so each run's time is taken from its own files, from the command line that
 signoff writes when it starts a deck or a command bench to the newest file of the run. For a deck
 run that is wall time, which equals its CPU time only while every run has a core to itself. The
-lane and logic benches print the CPU seconds of each of their ngspice runs and of their Icarus
-cases, and their CPU column sums them.
+lane, lane2g, model and logic benches print the CPU seconds of each of their ngspice runs and of
+their Icarus runs, and their CPU column sums them.
 
 | bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes |
 | --- | --- | --- | --- | --- |
 | clk_rx | 1 | 0.6 | 0.6 | 0.6 (fast, 105 °C, 1.14 V) |
-| deskew | 4 | 8.0 | 8.0 | 2.6 (slow) |
+| deskew | 4 | 7.5 | 7.5 | 2.5 (typical) |
 | deskew_decode | 3 | 0.0 | 0.0 | 0.0 (slow) |
-| duty_mismatch | 3 | 3.8 | 3.8 | 1.3 (typical, sample 2) |
-| idle | 3 | 6.0 | 6.0 | 2.2 (typical) |
-| lane | 3 | 38.1 | 59.8 | 14.2 (fast) |
-| logic | 1 | 6.4 | 11.1 | 6.4 (typical) |
-| mode_change | 3 | 4.9 | 4.9 | 1.7 (fast) |
+| duty_mismatch | 3 | 4.0 | 4.0 | 1.4 (typical, sample 3) |
+| idle | 3 | 4.2 | 4.2 | 1.5 (typical) |
+| lane | 3 | 49.9 | 62.4 | 18.0 (fast) |
+| lane2g | 1 | 13.7 | 18.6 | 13.7 (typical) |
+| logic | 1 | 9.3 | 11.4 | 9.3 (typical) |
+| mode_change | 3 | 4.5 | 4.5 | 1.6 (fast) |
+| model | 3 | 27.1 | 24.9 | 9.3 (fast) |
 | reset | 1 | 0.0 | 0.0 | 0.0 (typical) |
-| sampler | 60 | 3.9 | 3.9 | 0.1 (fast, sample 12) |
-| spine | 3 | 14.4 | 14.4 | 6.0 (fast) |
-| tx_clocks | 3 | 24.2 | 24.2 | 8.7 (fast) |
-| all | 88 | 110.3 | 136.7 | |
+| sampler | 60 | 3.5 | 3.5 | 0.1 (fast, sample 9) |
+| spine | 3 | 13.0 | 13.0 | 5.7 (fast) |
+| tx_clocks | 3 | 17.6 | 17.6 | 6.4 (fast) |
+| all | 92 | 154.9 | 172.2 | |
 
-The spec check took 14.8 minutes of wall time and the fault check 2.7 minutes, most of it the
-logic bench again. The table's sum exceeds the measured total because the lane and logic benches
-run several simulations at once and the deck runs' wall time stands in for their CPU time while
-the machine is oversubscribed.
+The spec check took 21.0 minutes of wall time. The table's CPU sum stays below the measured
+total because the fault check's runs, the unit tests and the virtual environment's set-up are
+not in it.
 
 ## What was cut
 
