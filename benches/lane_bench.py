@@ -21,7 +21,6 @@ from measure import MeasureError, eye_fold  # noqa: E402
 from model import channel, slice as slice_model  # noqa: E402
 from model.eye import STEP, crosstalk, waveform  # noqa: E402
 from model.clock import TAPS  # noqa: E402
-from model.decision import trim_threshold  # noqa: E402
 from model.ngspice import SimulationError, Setup, read_wrdata, simulate  # noqa: E402
 import training  # noqa: E402
 
@@ -164,9 +163,8 @@ def train_margin(setup, model):
     setting = tuple(result["mission"])
     trained = [bool((result["bit_ok"] >> lane) & 1) and result["done"] == 1 for lane in range(TAPS)]
     codes = [lane["code"] if ok else None for lane, ok in zip(result["lanes"], trained)]
-    offsets = np.asarray(blocks.offsets).reshape(TAPS, 2)
-    thresholds = [[offsets[lane][sampler] + trim_threshold(blocks.trim, result["lanes"][lane]["trims"][sampler]) for sampler in (0, 1)]
-                  for lane in range(TAPS)]
+    thresholds = slice_model.thresholds(blocks.trim, np.asarray(blocks.offsets).reshape(TAPS, 2),
+                                        [lane["trims"] for lane in result["lanes"]])
     moved, change = slice_model.drift(blocks, setting)
     margins = slice_model.trained_margin(model, setting, codes, skews, thresholds, moved)
     best = slice_model.best_codes(model, setting, skews, thresholds)

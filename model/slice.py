@@ -132,11 +132,7 @@ class Model:
         """Least margin over every bit and sampler, each bit at its own centring code, and with the
         sampling phase moved early and late by the drift."""
         codes = [self.centring_code(tap, skew) for tap, skew in zip(range(1, clock.TAPS + 1), skews)]
-        result = {}
-        for name, shift in (("centre", 0.0), ("early", -DRIFT), ("late", DRIFT)):
-            result[name] = min(margin for tap, code, skew in zip(range(1, clock.TAPS + 1), codes, skews)
-                               for margin in self.margins(tap, code, skew, shift))
-        return result, codes
+        return trained_margin(self, self.setting, codes, skews, [None] * clock.TAPS, DRIFT), codes
 
 
 def drift(blocks, setting):
@@ -144,6 +140,13 @@ def drift(blocks, setting):
     supply step either way (finding C1), which the margin runs' tx_clkgen block runs give."""
     change = coarse.tap_change(blocks.clkgen_low, blocks.clkgen_high, setting)
     return DRIFT + abs(change) / 2, change
+
+
+def thresholds(trim, offsets, trims):
+    """Each sampler's decision threshold: its mismatch offset plus the nominal trim curve at its
+    code, for offsets and trim codes given as an (even, odd) pair a bit."""
+    return [[offset + decision.trim_threshold(trim, code) for offset, code in zip(pair, codes)]
+            for pair, codes in zip(offsets, trims)]
 
 
 def trained_margin(model, setting, codes, skews, thresholds, moved):

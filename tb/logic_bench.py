@@ -28,7 +28,7 @@ def run_case(folder, case, blocks):
     case_folder = folder / case
     case_folder.mkdir(parents=True, exist_ok=True)
     results = case_folder / "results.xml"
-    environment = {"LOGIC_BLOCKS": str(blocks), "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)])}
+    environment = {"LOGIC_BLOCKS": str(blocks)}
     runner().test(test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=folder / "sim_build", test_dir=case_folder,
                   testcase=case, results_xml=str(results), extra_env=environment, seed=SEED,
                   log_file=case_folder / "run.log")

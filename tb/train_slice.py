@@ -11,8 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from channel import LANES, Lanes  # noqa: E402
-from reference import expected  # noqa: E402
-from test_slice_logic import Bench, model_of_corner  # noqa: E402
+from test_slice_logic import Bench, model_answer, model_of_corner  # noqa: E402
 from model import coarse  # noqa: E402
 
 
@@ -27,9 +26,7 @@ async def train(dut):
     await bench.start()
     found = await bench.train()
 
-    trims = [lane["trims"] for lane in found["lanes"]]
-    flips = {search: lanes.flips(search, trims) for search in coarse.SETTINGS}
-    answer = expected(flips)
+    flips, answer = model_answer(lanes, found)
     trained = [lane for lane in range(LANES) if (found["bit_ok"] >> lane) & 1]
     errors = {}
     if found["done"] and trained:

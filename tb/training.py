@@ -1,14 +1,17 @@
 """slice_logic in Icarus, training on the model of a corner: the entry that the lane and model benches call."""
 
 import json
-import os
 import pickle
 import resource
 import sys
 from pathlib import Path
 
+# The runner hands this process's sys.path to the simulator's Python as its PYTHONPATH, so both
+# folders must be on it, as absolute paths, whoever calls.
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+for folder in (ROOT, ROOT / "tb"):
+    if str(folder) not in sys.path:
+        sys.path.append(str(folder))
 
 from model.ngspice import SimulationError  # noqa: E402
 
@@ -48,8 +51,7 @@ def train(folder, blocks, skews, offsets, latency, seed, traced=()):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     build(folder)
-    environment = {"LOGIC_BLOCKS": str(blocks_path), "TRAINING_INPUT": str(order), "TRAINING_OUTPUT": str(result),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)])}
+    environment = {"LOGIC_BLOCKS": str(blocks_path), "TRAINING_INPUT": str(order), "TRAINING_OUTPUT": str(result)}
     runner().test(test_module="train_slice", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=folder / "sim_build",
                   test_dir=folder, testcase="train", results_xml=str(folder / "results.xml"), extra_env=environment, seed=SEED,
                   log_file=folder / "run.log")

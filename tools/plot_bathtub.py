@@ -16,7 +16,6 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import slice as slice_model  # noqa: E402
-from model.decision import trim_threshold  # noqa: E402
 from model.eye import TARGET, UNIT  # noqa: E402
 
 
@@ -34,10 +33,12 @@ def main(argv):
     model = slice_model.Model(blocks).at(setting)
     moved, _ = slice_model.drift(blocks, setting)
     phases = model.sample(bit, lane["code"], order["skews"][bit - 1])
+    offsets = order["offsets"][2 * (bit - 1):2 * bit]
+    pair = slice_model.thresholds(blocks.trim, [offsets], [lane["trims"]])[0]
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for parity, name in enumerate(("even", "odd")):
-        threshold = order["offsets"][2 * (bit - 1) + parity] + trim_threshold(blocks.trim, lane["trims"][parity])
+        threshold = pair[parity]
         eye = model.eyes.at(threshold)
         slots = round((phases[parity] - eye.centre) / UNIT)
         ratio = eye.ratios[(parity + slots) % 2]
