@@ -2,6 +2,8 @@ PYTHON := .venv/bin/python
 VENV := .venv/installed
 SIGNOFF := signoff
 CONFIG := signoff/slice.toml
+DRAWN := signoff/bit_clock.toml
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 REVIEW_BENCHES := bias_op tx_clocks iq_spacing tx_ser drv_droop vreg channel deser_timing clk_rx
 REVIEW_CORNERS := typical slow fast
 CROSSED := signoff/crossed.toml
@@ -9,7 +11,7 @@ CROSSED_CORNERS := slow_cold fast_hot_low ss_passives_fast ff_passives_slow
 CROSSED_BENCHES := bias_op channel vreg drv_droop deskew clk_rx
 CROSSED_DEVICE_BENCHES := tx_ser deser_timing tx_clocks iq_spacing
 
-.PHONY: all venv check test lane model logic plots review crossed clean
+.PHONY: all venv check test layout lane model logic plots review crossed clean
 
 all: check
 
@@ -26,27 +28,36 @@ venv: $(VENV)
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
+# LAYOUT
+# bit_clkbuf and rx_sampler from the kit's PCells, and the bit that places them (build/layout/).
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bit_clock.py
+
 # SIGN-OFF
-check: test
+# The drawn cells first (DRC, LVS, extraction and their row), then every row of the slice on
+# their extraction. Both runs are made; the target fails if either fails.
+check: test layout
 	mkdir -p build
+	$(SIGNOFF) run $(DRAWN) | tee build/signoff_drawn.log
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@echo "---- signoff/pending"
 	@cat signoff/pending
+	@tail -n 1 build/signoff_drawn.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of the drawn cells failed"; exit 1; }
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
 
-lane: $(VENV)
+lane: $(VENV) layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner typical
 	$(PYTHON) tools/plot_eye.py build/signoff/slice.sim.lane/spec/lane/typical doc/plots/eye_typical.png
 
 # The model bench trains sixteen seeded bits in Icarus on the model of the corner, then draws
 # the training trace and the bathtub of bit 16 at its trained point.
-model: $(VENV)
+model: $(VENV) layout
 	$(SIGNOFF) sim $(CONFIG) model --corner typical
 	$(PYTHON) tools/plot_training.py build/signoff/slice.sim.model/spec/model/typical doc/plots/training_typical.png
 	$(PYTHON) tools/plot_bathtub.py build/signoff/slice.sim.model/spec/model/typical doc/plots/bathtub_typical.png
 
 # The logic bench runs the model's block simulations at typical, then every case in Icarus.
-logic: $(VENV)
+logic: $(VENV) layout
 	$(SIGNOFF) sim $(CONFIG) logic --corner typical
 	$(SIGNOFF) sim $(CONFIG) reset --corner typical
 
@@ -56,7 +67,7 @@ plots: lane model
 
 # Each run gets its corner's own supply and temperature, because a row's 'at' applies to every
 # corner of its bench (spine_swing_hot_low puts clk_rx at 1.14 V and 105 C).
-review: $(VENV)
+review: $(VENV) layout
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in $(REVIEW_CORNERS); do \
 	    case $$corner in \

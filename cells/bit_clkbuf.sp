@@ -4,9 +4,6 @@ XMa outn inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ about 12 fF of gate, stee
 XMb outp inn tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ about 12 fF of gate, steers the tail on 0.3 V
 XRp outp vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, 0.4 V swing at 400 uA
 XRn outn vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, 0.4 V swing at 400 uA
-Cwt tail vss 2f
-Cwp outp vss 2f
-Cwn outn vss 2f
 .ends bit_clkbuf_stage
 
 .subckt bit_clkbuf_last inp inn outp outn pb vdd vss
@@ -15,9 +12,6 @@ XMa outn inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ same gate as the input st
 XMb outp inn tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ same gate as the input stage's pair
 XRp outp vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, same R*C per segment as stage A
 XRn outn vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, same R*C per segment as stage A
-Cwt tail vss 2f
-Cwp outp vss 2f
-Cwn outn vss 2f
 .ends bit_clkbuf_last
 
 .subckt bit_clkbuf_inv a y vdd vss wn=0.5u wp=1u
@@ -77,16 +71,16 @@ Xin ip an ap am pb vdd vss bit_clkbuf_stage
 * by about 1.5 fF a line at 0.8 GHz (13.9 fF at code 0, 12.4 fF at code 31, typical).
 * The LSB is drawn 9 % narrower than half the 2 LSB load. The step out of code 0 sees the
 * lightest load and is the largest of the sweep, close to 10 ps with slow devices at -20 C.
-XMa0p ap s0 ap vss sg13_lv_nmos w=0.2425u l=2u $ 1 LSB
-XMa0m am s0 am vss sg13_lv_nmos w=0.2425u l=2u $ 1 LSB
-XMa1p ap s1 ap vss sg13_lv_nmos w=0.531u l=2u $ 2 LSB
-XMa1m am s1 am vss sg13_lv_nmos w=0.531u l=2u $ 2 LSB
-XMa2p ap s2 ap vss sg13_lv_nmos w=1.0625u l=2u $ 4 LSB
-XMa2m am s2 am vss sg13_lv_nmos w=1.0625u l=2u $ 4 LSB
+XMa0p ap s0 ap vss sg13_lv_nmos w=0.24u l=2u $ 1 LSB
+XMa0m am s0 am vss sg13_lv_nmos w=0.24u l=2u $ 1 LSB
+XMa1p ap s1 ap vss sg13_lv_nmos w=0.53u l=2u $ 2 LSB
+XMa1m am s1 am vss sg13_lv_nmos w=0.53u l=2u $ 2 LSB
+XMa2p ap s2 ap vss sg13_lv_nmos w=1.06u l=2u $ 4 LSB
+XMa2m am s2 am vss sg13_lv_nmos w=1.06u l=2u $ 4 LSB
 XMa3p ap t1 ap vss sg13_lv_nmos w=2.13u l=2u ng=2 $ thermometer segment 1
 XMa3m am t1 am vss sg13_lv_nmos w=2.13u l=2u ng=2 $ thermometer segment 1
-XMa4p ap t3 ap vss sg13_lv_nmos w=1.545u l=2u ng=2 $ segment 3, stage A part
-XMa4m am t3 am vss sg13_lv_nmos w=1.545u l=2u ng=2 $ segment 3, stage A part
+XMa4p ap t3 ap vss sg13_lv_nmos w=1.54u l=2u ng=2 $ segment 3, stage A part
+XMa4m am t3 am vss sg13_lv_nmos w=1.54u l=2u ng=2 $ segment 3, stage A part
 
 * DESKEW STAGE B
 * Stage B runs at twice the input stage's current on the same load resistors. Its pair does not
@@ -100,8 +94,8 @@ XMa4m am t3 am vss sg13_lv_nmos w=1.545u l=2u ng=2 $ segment 3, stage A part
 Xsb ap am cp cm pb vdd vss bit_clkbuf_last
 XMb1p cp t2 cp vss sg13_lv_nmos w=2.34u l=2u ng=2 $ thermometer segment 2
 XMb1m cm t2 cm vss sg13_lv_nmos w=2.34u l=2u ng=2 $ thermometer segment 2
-XMb2p cp t3 cp vss sg13_lv_nmos w=0.643u l=2u $ segment 3, stage B part
-XMb2m cm t3 cm vss sg13_lv_nmos w=0.643u l=2u $ segment 3, stage B part
+XMb2p cp t3 cp vss sg13_lv_nmos w=0.64u l=2u $ segment 3, stage B part
+XMb2m cm t3 cm vss sg13_lv_nmos w=0.64u l=2u $ segment 3, stage B part
 
 * CMOS CONVERSION
 * The ground-referenced swing is AC coupled onto inverters biased at their trip point by a
@@ -123,8 +117,5 @@ Xlp ck ckb vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u $ weak, holds ck and ckb compl
 Xlm ckb ck vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u
 
 * WIRE LOADS
-Cwx1 xp vss 1f
-Cwx2 xm vss 1f
-Cwck ck vss 5f
-Cwckb ckb vss 5f
+* None here: the block is drawn (layout/bit_clock.py), and its extraction carries its wiring.
 .ends bit_clkbuf

@@ -81,13 +81,5 @@ XMkpb qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, overdriven by the setti
 XMknb qb q vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, overdriven by the setting devices
 
 * WIRE LOADS
-Cwtail tail vss 2f
-Cwxa xa vss 1f
-Cwxb xb vss 1f
-Cwlt lt vss 1f
-Cwoa oa vss 1.5f
-Cwob ob vss 1.5f
-Cwckb ckb vss 2f
-Cwq q vss 2f
-Cwqb qb vss 2f
+* None here: the block is drawn (layout/bit_clock.py), and its extraction carries its wiring.
 .ends rx_sampler
