@@ -175,8 +175,8 @@ end
 * the second rising input crossing (2.725 ns at 1.6 Gb/s). Every run measures that edge itself, so the offset
 * does not depend on how far the coupling caps have settled. The 20 ps step limit moves every
 * offset alike, by about 0.3 ps against 10 ps.
-* The flip is found on the grid of 128 cells that a seven-step bisection of a window from 200 ps
-* ahead of the crossing to 150 ps after it lands on. Code 0 starts at the cell 25 ps after the
+* The flip is found on the grid of 128 cells that a seven-step bisection of a window from 150 ps
+* ahead of the crossing to 300 ps after it lands on. Code 0 starts at the cell 25 ps after the
 * crossing, and every later probe one cell above the previous probe's flip, because the flip
 * moved up by zero to four cells from one probe to the next at every corner. The search widens
 * by doubling until it brackets the flip and then halves, so it ends on the cell that bisection
@@ -195,8 +195,8 @@ let probes[4] = 24
 let probes[5] = 31
 let offset = vector(6)
 let searches = vector(6)
-let cell = 350e-12/128
-let next = 82
+let cell = 450e-12/128
+let next = 50
 let which = 0
 save v(qe)
 repeat 6
@@ -209,7 +209,7 @@ repeat 6
     let weight = 2*weight
   end
   let guess = 0.225e-9 + 4*unit + delay[code]*1e-12
-  let early = guess - 200e-12
+  let early = guess - 150e-12
   let sense = guess + unit + 75e-12
   let stop = sense + 50e-12
   let below = -1

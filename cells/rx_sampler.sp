@@ -10,8 +10,8 @@ XMckn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u $ ckb fall releases xa and xb
 XMtail tail vss vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2 $ about 350 uA, pair near 0.2 V overdrive
 XMia xa inp tail vdd sg13_lv_pmos w=10u l=0.13u ng=5 $ input pair, saturated while xa < 0.45 V
 XMib xb inn tail vdd sg13_lv_pmos w=10u l=0.13u ng=5 $ input pair, saturated while xb < 0.45 V
-XMrxa xa ckb vss vss sg13_lv_nmos w=1.2u l=0.13u $ holds xa near 0.2 V against the tail current
-XMrxb xb ckb vss vss sg13_lv_nmos w=1.2u l=0.13u $ holds xb near 0.2 V against the tail current
+XMrxa xa ckb vss vss sg13_lv_nmos w=2.4u l=0.13u $ resets the drawn xa, 55 fF of wire, within the half cycle
+XMrxb xb ckb vss vss sg13_lv_nmos w=2.4u l=0.13u $ resets the drawn xb, 55 fF of wire, within the half cycle
 
 * LATCH
 XMha oa xa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 $ holds oa high, lets go as xa rises

@@ -275,42 +275,46 @@ def pack(spans, first):
 
 
 def free_x(lo, hi, taken):
-    """The lowest x in [lo, hi] on a 0.05 um grid at least 0.6 um from every x taken."""
+    """The lowest x in [lo, hi] on a 0.05 um grid at least 0.45 um from every x taken."""
     x = lo
     while x <= hi:
-        if all(abs(x - t) >= 0.6 for t in taken):
+        if all(abs(x - t) >= 0.45 for t in taken):
             return x
         x = round(x + 0.05, 3)
     raise ValueError("no free column in %.2f..%.2f" % (lo, hi))
 
 
-def build(ly, name, devices, ports, units, right={}, near=()):
+def build(ly, name, devices, ports, units, left=(), right=()):
     """A cell from units (dicts of n, p and caps lists, and tracks: nets to take the lowest
     tracks in that order), stacked from the bottom up. A net used in more than one unit has a
-    trunk at the left edge, or where right names: "right" or "both"; nets of near take the
-    trunks nearest the rings, in that order."""
+    Metal4 trunk at the left edge, or at the right edge where right lists it. left and right
+    give each edge's trunks from the ring outwards; an empty name leaves a slot free."""
     top = Draw(ly, name)
     rows = [(Row(ly, "%s_u%d_n" % (name, k), "n", devices, u["n"]),
              Row(ly, "%s_u%d_p" % (name, k), "p", devices, u["p"]), u.get("caps", []))
             for k, u in enumerate(units)]
-    width = max(max(nr.width, pr.width, sum(devices[c][2]["w"] + 6.0 for c in caps))
+    width = max(max(nr.width, pr.width, sum(devices[c][2]["w"] + 7.5 for c in caps))
                 for nr, pr, caps in rows)
     xl, xr, xtie = -1.2 - RING, width + 1.2 + RING, width + 0.6
     used = [{n for n, _, _ in nr.pins + pr.pins} | {n for c in caps for n in devices[c][1]}
             for nr, pr, caps in rows]
     cross = sorted(n for n in set().union(*used)
                    if n not in ("vdd", "vss") and sum(n in u for u in used) > 1)
-    cross.sort(key=lambda n: (list(near).index(n) if n in near else len(near), n))
-    lefts = [n for n in cross if right.get(n) != "right"]
-    rights = [n for n in cross if right.get(n) in ("right", "both")]
-    trunk = {n: [xl - 0.6 - i * 0.45] for i, n in enumerate(lefts)}
+    lefts = list(left) + [n for n in cross if n not in left and n not in right]
+    rights = list(right)
+    trunk = {}
+    for i, n in enumerate(lefts):
+        if n:
+            trunk.setdefault(n, []).append(xl - 0.6 - i * 0.45)
     for i, n in enumerate(rights):
-        trunk.setdefault(n, []).append(xr + 0.6 + i * 0.45)
+        if n:
+            trunk.setdefault(n, []).append(xr + 0.6 + i * 0.45)
     if os.environ.get("LAYOUT_VERBOSE"):
-        print(name, "rows", [(round(nr.width, 1), round(pr.width, 1)) for nr, pr, _ in rows], "trunks", cross)
+        print(name, "rows", [(round(nr.width, 1), round(pr.width, 1)) for nr, pr, _ in rows],
+              "left", lefts, "right", rights)
     x_vss = xr + 0.6 + len(rights) * 0.45 + 0.45 + SUPPLY / 2
     x_vdd = x_vss + SUPPLY + 0.6
-    trunk_y = {n: [] for n in cross}
+    trunk_y = {n: [] for n in trunk}
     labelled = set()
     y = 0.0
     for (nr, pr, caps), unit in zip(rows, units):
@@ -334,6 +338,8 @@ def build(ly, name, devices, ports, units, right={}, near=()):
             plus, minus = devices[cname][1]
             xs.setdefault(minus, []).append(xb)
             xs.setdefault(plus, []).append(xt)
+        if "vss" in trunk:
+            xs.setdefault("vss", [])
         for n in ("vss", "vdd"):
             if n in xs:
                 xs[n].append(xtie)
@@ -419,39 +425,39 @@ def interleave(a, b, n, pattern, dummy):
 
 # PLACEMENT
 # bit_clkbuf: the input stage's loads on ap and am side by side, p and m alternating, under both
-# CML pairs, so ap and am stay inside one unit; each pair interdigitated ABBAABBA between dummies,
-# the first with its tail split on both sides; stage B's loads, p and m alternating, under its
-# tail, with the coupling capacitors; the decode logic; the CMOS conversion. Each p and m pair
-# of wires leaves by the same edge, on tracks either side of a quiet one.
+# CML pairs, so that ap and am stay inside one unit; stage B's loads, p and m alternating, and the
+# CMOS conversion under the coupling capacitors; the decode logic. Each CML pair is interdigitated
+# ABBAABBA between dummies, with its tail split on both sides. cp and cm, the only pair that
+# leaves its unit, have a free trunk slot between them and the next wire. The bias line pb
+# keeps two free slots from the code lines too: a code line's edge coupled into pb moved the
+# delay for several nanoseconds after a code change.
 BIT_CLKBUF = [
     {"n": ["Xin.XRp", "Xin.XRn", "XMa4p", "XMa4m", "XMa3p", "XMa3m", "XMa2p", "XMa2m",
            "XMa1p", "XMa1m", "XMa0p", "XMa0m"],
      "p": ["Xin.XMt/2"] + interleave("Xin.XMa", "Xin.XMb", 4, "ABBAABBA", "dummy:2:0.13")
           + ["Xin.XMt/2"] + interleave("Xsb.XMa", "Xsb.XMb", 4, "ABBAABBA", "dummy:2:0.13")
           + ["XMbp"],
-     "tracks": ["ap", "Xin.tail", "am"]},
-    {"n": ["XMbn/2", "Xsb.XRp", "Xsb.XRn", "XMb1p", "XMb1m", "XMb2p", "XMb2m", "XMbn/2"],
-     "p": ["Xsb.XMt/2", "Xsb.XMt/2"],
-     "caps": ["XCcp", "XCcm", "XCpb"],
-     "tracks": ["cp", "vss", "cm"]},
+     "caps": ["XCpb"],
+     "tracks": ["ap", "Xin.tail", "am", "vss", "cp", "Xsb.tail", "cm", "vdd", "pb"]},
+    {"n": ["XMbn/2", "Xsb.XRp", "Xsb.XRn", "XMb1p", "XMb1m", "XMb2p", "XMb2m", "XMbn/2",
+           "XRbp", "XRbm", "Xsm.XMn*3", "Xsp.XMn*3", "Xlp.XMn", "Xlm.XMn", "Xrep.XMn*2"],
+     "p": ["Xsb.XMt/2", "Xsb.XMt/2", "Xsm.XMp*4", "Xsp.XMp*4", "Xlp.XMp", "Xlm.XMp", "Xrep.XMp*2"],
+     "caps": ["XCcp", "XCcm", "XCvm"],
+     "tracks": ["cp", "Xsb.tail", "cm", "vss", "xp", "vm", "xm", "vdd", "pb", "vbn"]},
     {"n": ["Xi0.XMn", "Xd0.XMn", "Xi1.XMn", "Xd1.XMn", "Xi2.XMn", "Xd2.XMn", "Xo1.XMna",
            "Xo1.XMnb", "Xd3.XMn", "Xi4.XMn", "Xd4.XMn", "Xa3.XMna", "Xa3.XMnb", "Xd5.XMn"],
      "p": ["Xi0.XMp", "Xd0.XMp", "Xi1.XMp", "Xd1.XMp", "Xi2.XMp", "Xd2.XMp", "Xo1.XMpa",
            "Xo1.XMpb", "Xd3.XMp", "Xi4.XMp", "Xd4.XMp", "Xa3.XMpa", "Xa3.XMpb", "Xd5.XMp"]},
-    {"n": ["XRbp", "XRbm", "Xsm.XMn*3", "Xsp.XMn*3", "Xlp.XMn", "Xlm.XMn", "Xrep.XMn*2"],
-     "p": ["Xsm.XMp*4", "Xsp.XMp*4", "Xlp.XMp", "Xlm.XMp", "Xrep.XMp*2"],
-     "caps": ["XCvm"],
-     "tracks": ["xp", "vm", "xm"]},
 ]
-BIT_CLKBUF_RIGHT = {}
-# a static code line or the bias between every two wires of a differential pair
-BIT_CLKBUF_NEAR = ["s2", "cp", "s0", "cm", "s1", "xp", "t1", "xm", "t2", "Xsb.tail", "t3", "pb"]
+BIT_CLKBUF_LEFT = ["cp", "", "cm", "", "Xsb.tail", "pb", "", "", "s0", "s1", "s2", "t1", "t2", "t3"]
 
 # rx_sampler: the input pair ABBAABBAAB and the latch's cross pair ABBAABBA, each between dummies,
 # with the latch's other devices mirrored on both sides; the SR latch between the trim selects of
-# the xa side (left) and the xb side (right); the trim legs in three rows, each mirrored about its
+# the xa side (left) and the xb side (right); the trim legs in four rows, each mirrored about its
 # middle, xa's legs on the left and xb's on the right. xa and xb take the tracks on either side of
-# tail, between vss and vdd, and leave by opposite edges; oa and ob those on either side of lt.
+# tail, between vss and vdd, and oa and ob those on either side of lt. The xa side's wires leave
+# by the left edge and the xb side's by the right, tail by both, with free trunk slots between
+# xa, oa and tail, and between xb, ob and tail.
 RX_SAMPLER = [
     {"n": ["XMrxa", "XMlt/2"] + interleave("XMna", "XMnb", 4, "ABBAABBA", "dummy:1.5:0.2")
           + ["XMlt/2", "XMrxb", "XMckn"],
@@ -468,15 +474,15 @@ RX_SAMPLER = [
     {"n": [],
      "p": ["XMgad", "XMga3", "XMga2", "XMga1", "XMga0", "XMgb0", "XMgb1", "XMgb2", "XMgb3", "XMgbf"],
      "tracks": ["vss", "xa", "tail", "xb", "vdd"]},
-    {"n": [], "p": ["XMga5/2", "XMga4/2", "XMgb4/2", "XMgb5/2"], "tracks": ["xa", "tail", "xb"]},
-    {"n": [], "p": ["XMga5/2", "XMga4/2", "XMgb4/2", "XMgb5/2"], "tracks": ["xa", "tail", "xb"]},
+    {"n": [], "p": ["XMga5/4", "XMga4/2", "XMgb4/2", "XMgb5/4"], "tracks": ["vss", "xa", "tail", "xb"]},
+    {"n": [], "p": ["XMga5/4", "XMga5/4", "XMgb5/4", "XMgb5/4"], "tracks": ["vss", "xa", "tail", "xb"]},
+    {"n": [], "p": ["XMga5/4", "XMga4/2", "XMgb4/2", "XMgb5/4"], "tracks": ["vss", "xa", "tail", "xb"]},
 ]
-RX_SAMPLER_RIGHT = dict({n: "right" for n in ["xb", "ob", "selb0", "selb1", "selb2", "selb3", "selb4",
-                                               "selb5"]}, tail="both")
-RX_SAMPLER_NEAR = ["xa", "xb", "sela0", "selb0", "oa", "ob"]
+RX_SAMPLER_LEFT = ["xa", "", "", "oa", "", "", "tail"] + ["sela%d" % i for i in range(6)]
+RX_SAMPLER_RIGHT = ["xb", "", "", "ob", "", "", "tail"] + ["selb%d" % i for i in range(6)]
 
 
-def cell(ly, name, units, right, near=()):
+def cell(ly, name, units, left=(), right=()):
     subs = parse(os.path.join(ROOT, "cells", name + ".sp"))
     ports = subs[name][0]
     devices = flatten(subs, name, ports, {}, "", {})
@@ -488,15 +494,15 @@ def cell(ly, name, units, right, near=()):
     missing = set(devices) - set(drawn)
     if missing:
         raise SystemExit("%s: not placed: %s" % (name, " ".join(sorted(missing))))
-    return build(ly, name, devices, ports, units, right, near)
+    return build(ly, name, devices, ports, units, left, right)
 
 
 def main():
     os.makedirs(OUT, exist_ok=True)
     ly = pya.Layout()
     ly.dbu = 0.001
-    clkbuf = cell(ly, "bit_clkbuf", BIT_CLKBUF, BIT_CLKBUF_RIGHT, BIT_CLKBUF_NEAR)
-    sampler = cell(ly, "rx_sampler", RX_SAMPLER, RX_SAMPLER_RIGHT, RX_SAMPLER_NEAR)
+    clkbuf = cell(ly, "bit_clkbuf", BIT_CLKBUF, BIT_CLKBUF_LEFT)
+    sampler = cell(ly, "rx_sampler", RX_SAMPLER, RX_SAMPLER_LEFT, RX_SAMPLER_RIGHT)
     for c in (clkbuf, sampler):
         c.cell.write(os.path.join(OUT, c.cell.name + ".gds"))
     # THE BIT: bit_clkbuf between the even sampler (above) and the odd one, mirrored below
