@@ -11,7 +11,7 @@ CROSSED_CORNERS := slow_cold fast_hot_low ss_passives_fast ff_passives_slow
 CROSSED_BENCHES := bias_op channel vreg drv_droop deskew clk_rx
 CROSSED_DEVICE_BENCHES := tx_ser deser_timing tx_clocks iq_spacing
 
-.PHONY: all venv check test layout lane model logic plots review crossed clean
+.PHONY: all venv check test layout layout-plot lane model logic plots review crossed clean
 
 all: check
 
@@ -32,6 +32,10 @@ test: $(VENV)
 # bit_clkbuf and rx_sampler from the kit's PCells, and the bit that places them (build/layout/).
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bit_clock.py
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r tools/plot_layout.py \
+	  -rd gds=build/layout/bit_clock.gds -rd png=doc/plots/layout_bit.png
 
 # SIGN-OFF
 # The drawn cells first (DRC, LVS, extraction and their row), then every row of the slice on
@@ -61,7 +65,7 @@ logic: $(VENV) layout
 	$(SIGNOFF) sim $(CONFIG) logic --corner typical
 	$(SIGNOFF) sim $(CONFIG) reset --corner typical
 
-plots: lane model
+plots: lane model layout-plot
 	$(SIGNOFF) sim $(CONFIG) channel --corner typical
 	$(PYTHON) tools/channel_plot.py
 
@@ -83,7 +87,7 @@ review: $(VENV) layout
 # By hand, never in CI. Blocks with no rppd or cap_cmim run at the two device crossings only, the
 # sampler takes its samples from its row in the main configuration, and the spine, the longest
 # run, goes last. Every run is made, and the target fails at the end if any run failed.
-crossed:
+crossed: layout
 	@status=0; \
 	for bench in $(CROSSED_BENCHES); do \
 	  for corner in $(CROSSED_CORNERS); do \

@@ -62,10 +62,11 @@ option noopiter
 let vsup = @vdd[dc]
 let vhalf = vsup/2
 
-* One decision per transient: the clock's first rising edge at 0.2 ns, read at 0.8 ns. The
-* operating point is the reset state, so the first decision sees no history.
-let tread = 0.8n
-let tstop = 0.85n
+* One decision per transient: the clock's first rising edge at 0.2 ns, read at 1.0 ns, after ck
+* falls, while the SR latch holds q. The drawn sampler's q settles about 0.6 ns after the edge at
+* slow. The operating point is the reset state, so the first decision sees no history.
+let tread = 1.0n
+let tstop = 1.05n
 
 * TRIM SEARCH AT ZERO INPUT
 let code = 0

@@ -8,8 +8,8 @@ XRn outn vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, 0.4 V swing at 400 uA
 
 .subckt bit_clkbuf_last inp inn outp outn pb vdd vss
 XMt tail pb vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ 800 uA, twice the input stage
-XMa outn inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ same gate as the input stage's pair
-XMb outp inn tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ same gate as the input stage's pair
+XMa outn inp tail vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ 1.5 times the input pair, steers on the drawn cp load
+XMb outp inn tail vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ 1.5 times the input pair, steers on the drawn cp load
 XRp outp vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, same R*C per segment as stage A
 XRn outn vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, same R*C per segment as stage A
 .ends bit_clkbuf_last
@@ -102,17 +102,17 @@ XMb2m cm t3 cm vss sg13_lv_nmos w=0.64u l=2u $ segment 3, stage B part
 * replica, so the duty cycle does not depend on the CML common mode. Each coupled inverter
 * drives its clock output directly (cm to ck, cp to ckb), because every further inverter
 * costs about 50 ps in this kit.
-XCcp cp xp cap_cmim w=10u l=10u $ about 150 fF, three times the inverter input
-XCcm cm xm cap_cmim w=10u l=10u $ about 150 fF, three times the inverter input
+XCcp cp xp cap_cmim w=13u l=13u $ about 250 fF, four times the inverter input and its wiring
+XCcm cm xm cap_cmim w=13u l=13u $ about 250 fF, four times the inverter input and its wiring
 * The replica PMOS is narrower than in the signal inverters. That bias offset makes up for the
 * CML edges, whose rise is slower than their fall at the trip point, and centres the duty cycle
 * of ck and ckb between codes 2 and 29 at every corner.
-Xrep vm vm vdd vss bit_clkbuf_inv wn=3u wp=5.5u $ sets the bias through its ratio alone
+Xrep vm vm vdd vss bit_clkbuf_inv wn=3u wp=5.3u $ sets the bias through its ratio alone
 XCvm vm vss cap_cmim w=6u l=6u $ about 55 fF, quiet trip-point reference
 XRbp vm xp vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1.5 ns with the coupling cap
 XRbm vm xm vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1.5 ns with the coupling cap
-Xsp xm ck vdd vss bit_clkbuf_inv wn=6u wp=12u $ about 60 fF of sampler and deser clock pins
-Xsm xp ckb vdd vss bit_clkbuf_inv wn=6u wp=12u
+Xsp xm ck vdd vss bit_clkbuf_inv wn=9u wp=18u $ about 100 fF of drawn sampler and deser clock pins
+Xsm xp ckb vdd vss bit_clkbuf_inv wn=9u wp=18u
 Xlp ck ckb vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u $ weak, holds ck and ckb complementary
 Xlm ckb ck vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u
 

@@ -67,14 +67,14 @@ XMgad xa vdd tail vdd sg13_lv_pmos w=0.15u l=0.45u $ off dummy, balances the fix
 * SR LATCH
 * Each output is pulled up by the falling latch node directly and pulled down through one
 * inverter, so both edges of q take at most two gate delays.
-XMsap sa oa vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ trips high, ahead of the winner's dip
-XMsan sa oa vss vss sg13_lv_nmos w=0.4u l=0.13u $ weak, so sa trips early
-XMsbp sb ob vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ trips high, ahead of the winner's dip
-XMsbn sb ob vss vss sg13_lv_nmos w=0.4u l=0.13u $ weak, so sb trips early
-XMq1 q ob vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ sets q when ob falls
-XMq2 q sa vss vss sg13_lv_nmos w=1u l=0.13u $ clears q when oa falls
-XMqb1 qb oa vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ sets qb when oa falls
-XMqb2 qb sb vss vss sg13_lv_nmos w=1u l=0.13u $ clears qb when ob falls
+XMsap sa oa vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ trips high, ahead of the winner's dip
+XMsan sa oa vss vss sg13_lv_nmos w=0.8u l=0.13u $ weak, so sa trips early
+XMsbp sb ob vdd vdd sg13_lv_pmos w=2.4u l=0.13u $ trips high, ahead of the winner's dip
+XMsbn sb ob vss vss sg13_lv_nmos w=0.8u l=0.13u $ weak, so sb trips early
+XMq1 q ob vdd vdd sg13_lv_pmos w=3u l=0.13u $ sets q when ob falls, through the drawn q wire
+XMq2 q sa vss vss sg13_lv_nmos w=2u l=0.13u $ clears q when oa falls
+XMqb1 qb oa vdd vdd sg13_lv_pmos w=3u l=0.13u $ sets qb when oa falls, through the drawn qb wire
+XMqb2 qb sb vss vss sg13_lv_nmos w=2u l=0.13u $ clears qb when ob falls
 XMkp q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, overdriven by the setting devices
 XMkn q qb vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, overdriven by the setting devices
 XMkpb qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, overdriven by the setting devices

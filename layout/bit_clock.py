@@ -1,17 +1,3 @@
-# Layout of one bit's clock front: bit_clkbuf with its deskew loads, and rx_sampler, drawn from
-# the kit's SG13_dev parameterised cells. Run from the project's root (make layout):
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bit_clock.py
-# It writes build/layout/bit_clkbuf.gds, build/layout/rx_sampler.gds and build/layout/bit_clock.gds
-# (the two cells as placed in the bit: bit_clkbuf between two mirrored samplers).
-#
-# Each cell is a stack of units. A unit is an NMOS row with a p+ guard ring (vss), a routing
-# channel, and a PMOS row in an n-well with an n+ guard ring (vdd), mirrored so that every gate and
-# drain faces the channel. Devices and their nets come from the cell's schematic (cells/*.sp); the
-# lists below place them. Each terminal reaches its net's track in the channel by one straight
-# stub: Metal2 from the NMOS row, Metal4 from the PMOS row, so stubs never cross. Tracks are
-# Metal3, one net a track segment. A net used in two units has a Metal4 trunk at the cell's left
-# edge; vss and vdd have wide Metal3 trunks at its right edge, fed by Metal2 rails over the rings.
-# MIM capacitors sit over the channel on Metal5 and TopMetal1.
 import os
 import re
 
@@ -428,21 +414,21 @@ def interleave(a, b, n, pattern, dummy):
 # CML pairs, so that ap and am stay inside one unit; stage B's loads, p and m alternating, and the
 # CMOS conversion under the coupling capacitors; the decode logic. Each CML pair is interdigitated
 # ABBAABBA between dummies, with its tail split on both sides. cp and cm, the only pair that
-# leaves its unit, have a free trunk slot between them and the next wire. The bias line pb
-# keeps two free slots from the code lines too: a code line's edge coupled into pb moved the
-# delay for several nanoseconds after a code change.
+# leaves its unit, have a free trunk slot between them and the next wire. The bias lines keep
+# clear of the code lines, pb by two free slots and vm by the other edge: a code line's edge
+# coupled into either moved the delay for several nanoseconds after a code change.
 BIT_CLKBUF = [
     {"n": ["Xin.XRp", "Xin.XRn", "XMa4p", "XMa4m", "XMa3p", "XMa3m", "XMa2p", "XMa2m",
            "XMa1p", "XMa1m", "XMa0p", "XMa0m"],
      "p": ["Xin.XMt/2"] + interleave("Xin.XMa", "Xin.XMb", 4, "ABBAABBA", "dummy:2:0.13")
           + ["Xin.XMt/2"] + interleave("Xsb.XMa", "Xsb.XMb", 4, "ABBAABBA", "dummy:2:0.13")
           + ["XMbp"],
-     "caps": ["XCpb"],
+     "caps": ["XCpb", "XCvm"],
      "tracks": ["ap", "Xin.tail", "am", "vss", "cp", "Xsb.tail", "cm", "vdd", "pb"]},
     {"n": ["XMbn/2", "Xsb.XRp", "Xsb.XRn", "XMb1p", "XMb1m", "XMb2p", "XMb2m", "XMbn/2",
            "XRbp", "XRbm", "Xsm.XMn*3", "Xsp.XMn*3", "Xlp.XMn", "Xlm.XMn", "Xrep.XMn*2"],
      "p": ["Xsb.XMt/2", "Xsb.XMt/2", "Xsm.XMp*4", "Xsp.XMp*4", "Xlp.XMp", "Xlm.XMp", "Xrep.XMp*2"],
-     "caps": ["XCcp", "XCcm", "XCvm"],
+     "caps": ["XCcp", "XCcm"],
      "tracks": ["cp", "Xsb.tail", "cm", "vss", "xp", "vm", "xm", "vdd", "pb", "vbn"]},
     {"n": ["Xi0.XMn", "Xd0.XMn", "Xi1.XMn", "Xd1.XMn", "Xi2.XMn", "Xd2.XMn", "Xo1.XMna",
            "Xo1.XMnb", "Xd3.XMn", "Xi4.XMn", "Xd4.XMn", "Xa3.XMna", "Xa3.XMnb", "Xd5.XMn"],
@@ -450,27 +436,27 @@ BIT_CLKBUF = [
            "Xo1.XMpb", "Xd3.XMp", "Xi4.XMp", "Xd4.XMp", "Xa3.XMpa", "Xa3.XMpb", "Xd5.XMp"]},
 ]
 BIT_CLKBUF_LEFT = ["cp", "", "cm", "", "Xsb.tail", "pb", "", "", "s0", "s1", "s2", "t1", "t2", "t3"]
+BIT_CLKBUF_RIGHT = ["vm"]
 
 # rx_sampler: the input pair ABBAABBAAB and the latch's cross pair ABBAABBA, each between dummies,
-# with the latch's other devices mirrored on both sides; the SR latch between the trim selects of
-# the xa side (left) and the xb side (right); the trim legs in four rows, each mirrored about its
-# middle, xa's legs on the left and xb's on the right. xa and xb take the tracks on either side of
-# tail, between vss and vdd, and oa and ob those on either side of lt. The xa side's wires leave
-# by the left edge and the xb side's by the right, tail by both, with free trunk slots between
-# xa, oa and tail, and between xb, ob and tail.
+# with the latch's other devices and the SR latch mirrored on both sides, so oa and ob stay inside
+# one unit; the trim selects, the xa side's on the left; the trim legs in four rows, each mirrored
+# about its middle, xa's legs on the left and xb's on the right. xa and xb take the tracks on
+# either side of tail, between vss and vdd, and oa and ob those on either side of lt. The xa
+# side's wires leave by the left edge and the xb side's by the right, tail by both, with two free
+# trunk slots between xa or xb and tail.
 RX_SAMPLER = [
-    {"n": ["XMrxa", "XMlt/2"] + interleave("XMna", "XMnb", 4, "ABBAABBA", "dummy:1.5:0.2")
-          + ["XMlt/2", "XMrxb", "XMckn"],
-     "p": ["XMckp", "XMtail/2", "XMpa", "XMha"]
-          + interleave("XMia", "XMib", 5, "ABBAABBAAB", "dummy:2:0.13") + ["XMhb", "XMpb", "XMtail/2"],
+    {"n": ["XMsan", "XMq2", "XMkn", "XMrxa", "XMlt/2"]
+          + interleave("XMna", "XMnb", 2, "ABBA", "dummy:3:0.2")
+          + ["XMlt/2", "XMrxb", "XMknb", "XMqb2", "XMsbn", "XMckn"],
+     "p": ["XMckp", "XMsap", "XMq1", "XMkp", "XMtail/2", "XMpa", "XMha"]
+          + interleave("XMia", "XMib", 5, "ABBAABBAAB", "dummy:2:0.13")
+          + ["XMhb", "XMpb", "XMtail/2", "XMkpb", "XMqb1", "XMsbp"],
      "tracks": ["vss", "xa", "tail", "xb", "vdd", "oa", "lt", "ob"]},
     {"n": ["XMn%s%d" % (s, i) for i in range(6) for s in "ab"][::2]
-          + ["XMsan", "XMq2", "XMkn", "XMknb", "XMqb2", "XMsbn"]
           + ["XMn%s%d" % (s, i) for i in range(6) for s in "ab"][1::2],
      "p": ["XMp%s%d" % (s, i) for i in range(6) for s in "ab"][::2]
-          + ["XMsap", "XMq1", "XMkp", "XMkpb", "XMqb1", "XMsbp"]
-          + ["XMp%s%d" % (s, i) for i in range(6) for s in "ab"][1::2],
-     "tracks": ["oa", "vss", "ob"]},
+          + ["XMp%s%d" % (s, i) for i in range(6) for s in "ab"][1::2]},
     {"n": [],
      "p": ["XMgad", "XMga3", "XMga2", "XMga1", "XMga0", "XMgb0", "XMgb1", "XMgb2", "XMgb3", "XMgbf"],
      "tracks": ["vss", "xa", "tail", "xb", "vdd"]},
@@ -478,8 +464,8 @@ RX_SAMPLER = [
     {"n": [], "p": ["XMga5/4", "XMga5/4", "XMgb5/4", "XMgb5/4"], "tracks": ["vss", "xa", "tail", "xb"]},
     {"n": [], "p": ["XMga5/4", "XMga4/2", "XMgb4/2", "XMgb5/4"], "tracks": ["vss", "xa", "tail", "xb"]},
 ]
-RX_SAMPLER_LEFT = ["xa", "", "", "oa", "", "", "tail"] + ["sela%d" % i for i in range(6)]
-RX_SAMPLER_RIGHT = ["xb", "", "", "ob", "", "", "tail"] + ["selb%d" % i for i in range(6)]
+RX_SAMPLER_LEFT = ["xa", "", "", "tail"] + ["sela%d" % i for i in range(6)]
+RX_SAMPLER_RIGHT = ["xb", "", "", "tail"] + ["selb%d" % i for i in range(6)]
 
 
 def cell(ly, name, units, left=(), right=()):
@@ -501,7 +487,7 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     ly = pya.Layout()
     ly.dbu = 0.001
-    clkbuf = cell(ly, "bit_clkbuf", BIT_CLKBUF, BIT_CLKBUF_LEFT)
+    clkbuf = cell(ly, "bit_clkbuf", BIT_CLKBUF, BIT_CLKBUF_LEFT, BIT_CLKBUF_RIGHT)
     sampler = cell(ly, "rx_sampler", RX_SAMPLER, RX_SAMPLER_LEFT, RX_SAMPLER_RIGHT)
     for c in (clkbuf, sampler):
         c.cell.write(os.path.join(OUT, c.cell.name + ".gds"))

@@ -1,5 +1,3 @@
-# The bit's layout as a PNG, with the kit's layer colours (make layout-plot):
-#   klayout -zz -r tools/plot_layout.py -rd gds=build/layout/bit_clock.gds -rd png=doc/plots/layout_bit.png
 import os
 
 import pya

@@ -284,6 +284,47 @@ first counted word came at least 370 ns after any sideband write. With ck200 sto
 ended in FAIL with CLOCK_LOST 202 ns later. The cases took 383 CPU seconds in Icarus, after
 284 CPU seconds of block runs.
 
+## Layout
+
+bit_clkbuf and rx_sampler are drawn from the kit's SG13_dev parameterised cells by
+`layout/bit_clock.py` (`make layout`, KLayout in batch). It writes `build/layout/bit_clkbuf.gds`,
+`rx_sampler.gds` and `bit_clock.gds`, the bit with bit_clkbuf between the two samplers, the odd one
+mirrored below it, so that their clock wires leave bit_clkbuf alike. Every bench of
+`signoff/slice.toml` simulates the two cells from their C-only extraction, and their schematics
+carry no estimated wire loads.
+
+Each cell is a stack of units. A unit is an NMOS row in a p+ guard ring on vss, a channel of
+Metal3 tracks, and a PMOS row in an n-well with an n+ guard ring on vdd, mirrored so that gates and
+drains face the channel. Every terminal reaches its net's track by one straight stub, Metal2 from
+the NMOS row and Metal4 from the PMOS row, so stubs never cross. A net used in two units runs on a
+Metal4 trunk at the cell's edge, and vss and vdd on Metal2 rails over the rings and Metal3 trunks
+at the right edge. The MIM capacitors sit over the channels on Metal5 and TopMetal1.
+
+- The sampler's input pair is interdigitated ABBAABBAAB and its latch pair ABBA, each between
+  dummies. Its trim legs are mirrored about the middle of their rows, with the xa side's on the
+  left, and xa and xb leave by opposite edges.
+- Both CML pairs of bit_clkbuf are interdigitated ABBAABBA between dummies, with the tails split on
+  both sides. The deskew loads of the p and m sides alternate along one row.
+- Differential wires take the tracks on either side of a quiet one, twice as far apart as the
+  others. Trunks of a pair have a free slot between them, and the bias lines pb and vm are kept
+  clear of the code lines.
+
+| cell | width (along the spine) | height | devices drawn | devices extracted |
+| --- | --- | --- | --- | --- |
+| bit_clkbuf | 61.8 µm | 86.1 µm | 62 | LAYOUT_CLKBUF_DEVICES |
+| rx_sampler | 59.1 µm | 93.2 µm | 85 | LAYOUT_SAMPLER_DEVICES |
+| bit (bit_clkbuf and two samplers) | 61.8 µm | 276.5 µm | | |
+
+The bit fits the 62.5 µm tap pitch. `signoff/bit_clock.toml` (kind analog) runs the kit's KLayout
+DRC deck, LVS by Magic and netgen, and the extraction, and holds the row bit_range (the range at
+ck from code 0 to 31 of the drawn bit_clkbuf with its two drawn samplers, at least 100 ps) at every
+corner. Its fault, `tests/faults/layout-sampler-pair-pattern.patch`, draws the sampler's input
+pair from a mistyped pattern, and LVS refuses the sizes. The drawing met these rules and the
+extracted circuit was re-centred on the way (`doc/notes/layout-drc-lvs.md`,
+`doc/notes/bit_clock-extracted.md`).
+
+![The bit as drawn: rx_sampler, bit_clkbuf and the mirrored rx_sampler (layout/bit_clock.py)](doc/plots/layout_bit.png)
+
 ## Inputs
 
 | input | requirement |
