@@ -182,8 +182,9 @@ end
 * by doubling until it brackets the flip and then halves, so it ends on the cell that bisection
 * finds, in two to four runs where the start is within two cells. A flip outside the window
 * fails the bench.
-* The decision is read 75 ps after ck falls, so the next ck edge never comes first, and each run
-* stops 50 ps later. The circuit is never reset. Between runs the
+* The decision is read 250 ps after ck falls, because the drawn sampler's q can settle as late as
+* that at slow (sampler bench), and the next ck edge is still 375 ps away. Each run stops 50 ps
+* later. The circuit is never reset. Between runs the
 * code and data sources are altered, and each run's operating point then starts from the last
 * solution. At code 23 at typical this left ck within 2 pV of a run after a reset.
 let probes = vector(6)
@@ -210,7 +211,7 @@ repeat 6
   end
   let guess = 0.225e-9 + 4*unit + delay[code]*1e-12
   let early = guess - 150e-12
-  let sense = guess + unit + 75e-12
+  let sense = guess + unit + 250e-12
   let stop = sense + 50e-12
   let below = -1
   let above = 129

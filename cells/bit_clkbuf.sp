@@ -107,7 +107,7 @@ XCcm cm xm cap_cmim w=13u l=13u $ about 250 fF, four times the inverter input an
 * The replica PMOS is narrower than in the signal inverters. That bias offset makes up for the
 * CML edges, whose rise is slower than their fall at the trip point, and centres the duty cycle
 * of ck and ckb between codes 2 and 29 at every corner.
-Xrep vm vm vdd vss bit_clkbuf_inv wn=3u wp=5.3u $ sets the bias through its ratio alone
+Xrep vm vm vdd vss bit_clkbuf_inv wn=3u wp=5.5u $ sets the bias through its ratio alone
 XCvm vm vss cap_cmim w=6u l=6u $ about 55 fF, quiet trip-point reference
 XRbp vm xp vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1.5 ns with the coupling cap
 XRbm vm xm vss rppd w=0.5u l=20u b=0 $ 10 kohm, 1.5 ns with the coupling cap

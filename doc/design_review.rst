@@ -420,3 +420,63 @@ The landed coarse phase was read with the training logic and the trained slice i
        handshake; a ck200 activity monitor on clk_ref ends training with CLOCK_LOST.
      - ``logic``, case ``clock_stops_in_deskew``: FAIL with CLOCK_LOST 202 ns after ck200
        stopped, in DESKEW (whole sign-off run on 0ea1407, model).
+
+Review of the drawn bit
+-----------------------
+
+bit_clkbuf and rx_sampler were drawn (``layout/bit_clock.py``), and every bench of the slice now
+simulates their C-only extraction. The extracted circuits were worked through the deskew, sampler
+and spine benches at the three corners before the drawing was kept. Each finding below names the
+repair and the run that covers it. Figures are from the extracted layout, at typical, slow and
+fast in that order, from the whole sign-off run on REVIEW_COMMIT unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With 55 fF of wire on xa and xb, the sampler's 1.2 um reset devices left them 53 mV apart at
+       the start of integration, so each decision followed the last one and the deskew bench's
+       aperture search found no flip.
+     - blocks sampler_offset and every deskew row
+     - Reset devices of 2.4 um: xa and xb start within 3 mV of each other.
+     - ``sampler``: worst residual offset REVIEW_SAMPLER mV over 20 samples (row
+       ``sampler_offset``, extracted).
+   * - D2
+     - A code line's edge coupled into pb or vm, whose bias settles over nanoseconds, so the
+       deskew sweep read steps alternating between about 9 and 4 ps and one code non-monotonic.
+     - blocks deskew_step and deskew_monotonic
+     - pb keeps two free trunk slots from the code lines and vm takes the other edge of the cell.
+     - ``deskew``: largest step REVIEW_STEP ps, smallest REVIEW_MONO ps (extracted).
+   * - D3
+     - At slow, ck swung only from 0.11 to 0.93 V, with xp swinging 220 mV around vm.
+     - blocks every row at slow
+     - Stage B's pair 12 um, coupling capacitors 13 by 13 um, output inverters 9 and 18 um.
+     - ``deskew``: range REVIEW_RANGE ps (extracted); ``bit_range`` (drawn configuration):
+       REVIEW_BITRANGE ps.
+   * - D4
+     - The drawn cp and cm moved ck's duty to 54 to 58 % at slow.
+     - blocks deskew_duty
+     - Replica inverter's PMOS 5.5 um (5.3 um moved the aperture at code 31 at slow 36 ps past
+       code 24 and the largest step to 10.5 ps).
+     - ``deskew``: worst duty over codes 2 to 29 REVIEW_DUTY % (extracted); ``spine``: duty at the
+       far tap REVIEW_DUTYFAR % (extracted).
+   * - D5
+     - The drawn sampler's clock pins load ck three times as much as bit_load's 14 fF, so the taps
+       with bit_load read ck 15 ps early and clock_spread 28.7 ps at typical.
+     - misreads clock_spread
+     - bit_load takes 31 fF a phase.
+     - ``spine``: clock_spread REVIEW_SPREAD ps (extracted).
+   * - D6
+     - The drawn sampler's q settled about 0.9 ns after its clock edge at slow, after the sampler
+       bench read it.
+     - blocks sampler_offset at slow
+     - SR latch devices doubled; the sampler bench reads q at 1.0 ns and the deskew bench 250 ps
+       after ck falls, both while the SR latch holds it.
+     - ``sampler`` and ``deskew`` as above; ``lane``: 0 errors in 128 bits, eye REVIEW_EYE
+       (extracted).

@@ -309,11 +309,14 @@ at the right edge. The MIM capacitors sit over the channels on Metal5 and TopMet
   others. Trunks of a pair have a free slot between them, and the bias lines pb and vm are kept
   clear of the code lines.
 
-| cell | width (along the spine) | height | devices drawn | devices extracted |
+| cell | width (along the spine) | height | devices in the schematic | devices in the extraction |
 | --- | --- | --- | --- | --- |
-| bit_clkbuf | 61.8 µm | 86.1 µm | 62 | LAYOUT_CLKBUF_DEVICES |
-| rx_sampler | 59.1 µm | 93.2 µm | 85 | LAYOUT_SAMPLER_DEVICES |
+| bit_clkbuf | 61.8 µm | 86.1 µm | 70 | 128 |
+| rx_sampler | 59.1 µm | 93.2 µm | 64 | 206 |
 | bit (bit_clkbuf and two samplers) | 61.8 µm | 276.5 µm | | |
+
+The extraction lists each finger and each dummy as a device of its own, which is what the lane
+pays for in CPU time.
 
 The bit fits the 62.5 µm tap pitch. `signoff/bit_clock.toml` (kind analog) runs the kit's KLayout
 DRC deck, LVS by Magic and netgen, and the extraction, and holds the row bit_range (the range at

@@ -36,7 +36,9 @@ near 0.07 V.
 
 - The CML edges on the drawn cp and cm left ck's duty at 54 to 58 % at slow with the replica at
   wp 4.9 um. Scratch transients at slow put codes 2, 16 and 29 at 50.7 to 51.7 % with wp 5.5 um and
-  48.2 to 49.3 % with 6.0 um. The replica now takes 5.5 um.
+  48.2 to 49.3 % with 6.0 um. The replica now takes 5.5 um. After the changes below, 5.3 um
+  centred the duty better (48.6 % at slow) but moved the aperture at code 31 at slow 36 ps past
+  code 24, which the deskew bench spreads over seven codes as steps of 10.5 ps, so 5.5 um stayed.
 - At slow, ck then swung only from 0.11 to 0.93 V on a 1.14 V supply, about 600 ps rise to rise,
   with xp swinging 220 mV around vm. Each of a wider stage B pair, larger coupling capacitors and
   larger output inverters helped a little; all three together gave 0.01 to 1.08 V. Stage B's pair
