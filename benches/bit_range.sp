@@ -9,9 +9,12 @@ bit_range: the drawn bit_clkbuf's delay from its input to ck at codes 0 and 31, 
 .csparam unit={unit}
 
 * SUPPLY AND BIAS
+* The drawn configuration holds the drawn cells alone, so vbn comes from a diode like the bias
+* block's own vbn diode, at its 50 uA and with its filter capacitor.
 Vdd vdd 0 {vdd}
-Iref vdd iref 50u
-Xbias iref vbn vbp vdd 0 bias
+Iref vdd vbn 50u
+XMref vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=2
+XCref vbn 0 cap_cmim w=10u l=10u
 
 * SPINE TAP
 * The pair starts balanced at mid swing, as in the deskew bench; rising crossings fall at

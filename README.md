@@ -339,7 +339,7 @@ extracted circuit was re-centred on the way (`doc/notes/layout-drc-lvs.md`,
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the benches at the typical, slow
+ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the benches at the typical, slow
 and fast corners and holds each figure to the specification. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason.
@@ -347,7 +347,9 @@ and fast corners and holds each figure to the specification. Only a run whose la
 | command | what it does |
 | --- | --- |
 | `bash .ci/run` | installs what the project uses, then runs `make check` |
-| `make check` | runs the unit tests, runs `signoff run signoff/slice.toml` whole and prints `signoff/pending` |
+| `make check` | runs the unit tests, draws the layout, runs `signoff run` whole on `signoff/bit_clock.toml` (the drawn cells) and on `signoff/slice.toml`, and prints `signoff/pending` |
+| `make layout` | draws bit_clkbuf, rx_sampler and the bit into `build/layout/` |
+| `make layout-plot` | draws the layout and renders the bit into `doc/plots/layout_bit.png` |
 | `make lane` | runs the lane bench (block simulations, model, transistor lane) at the typical corner and draws its eye into `doc/plots/eye_typical.png` |
 | `make model` | runs the model bench at typical and draws the training trace and the bathtub into `doc/plots/` |
 | `make logic` | runs the logic bench (block simulations at typical, then every case in Icarus) and the reset test |
@@ -365,7 +367,8 @@ Every target that runs the project's Python builds `.venv` first when it is miss
 | `model/` | the Python model and the decks of its block simulations |
 | `rtl/` | the SystemVerilog logic, one part a file, with `slice_logic` as its top |
 | `tb/` | the logic bench (cocotb on Icarus, around the model), the training run that the lane and model benches call, and the reset test |
-| `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `pending`, and `crossed.toml` for the crossed corners |
+| `layout/` | the drawing script of bit_clkbuf and rx_sampler |
+| `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `bit_clock.toml` for the drawn cells, `pending`, and `crossed.toml` for the crossed corners |
 | `doc/` | design review table, crossed corners, CI time, design notes and plots |
 | `tests/` | unit tests of the measurement code, the model and the logic's synthesis; `tests/faults/` holds the planted faults, `tests/cases/` the project's own test inputs |
 | `tools/` | plot scripts and the CI time table |
