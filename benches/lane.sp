@@ -185,6 +185,16 @@ Cr7 r7 0 3f
 * found it. The word lines now start low in every run, and this stays as the last resort.
 .option optran=1 1 1 50p 3n 1
 
+* With the extracted samplers, one part at typical found no operating point by any of these
+* (lane bench at typical, codes trained at Q off and tap 3): the forwarded clock stands still at
+* t = 0, so one sampler sits in its evaluation phase with no input, and its latch is bistable. A
+* nodeset on both samplers' latch and SR-latch outputs starts Newton on one side of it, and the
+* same run then converged at gmin stepping (scratch run of that part on the extracted cells).
+* ngspice solves with these nodes held first and then lets them go, so the operating point is
+* the circuit's own.
+.nodeset v(xbit.xeven.oa)={vdd} v(xbit.xeven.ob)=0 v(xbit.xodd.oa)={vdd} v(xbit.xodd.ob)=0
+.nodeset v(xbit.qe)={vdd} v(xbit.qeb)=0 v(xbit.qo)={vdd} v(xbit.qob)=0
+
 .csparam qsel={qsel}
 .csparam cd={cd}
 .csparam tstop={tstop}

@@ -139,9 +139,10 @@ save v(vdd_clock) v(rxclkp) v(rxclkn) v(ckb16)
 + v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(p16)
 + v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16)
 + v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15) v(ck16)
-* The last edge read is ckb16's ninth rise, at 18.8 ns at fast. Any setting but I and tap 0 can
+* The last edge read is ckb16's ninth rise, at 19.06 ns at fast with the extracted bit_clkbuf
+* (the first pad edge after 6.9 ns falls at 8.10 ns there). Any setting but I and tap 0 can
 * move the first edge read by up to a clock period, so the run is then one period longer.
-let tstop = 19n + 1.25n*((qsel + cd) gt 0)
+let tstop = 19.5n + 1.25n*((qsel + cd) gt 0)
 tran 10p $&tstop 0 40p
 meas tran vdd_rx find v(vdd_clock) at=1n
 let vhalf = 0.5*vdd_rx

@@ -1,8 +1,8 @@
 .subckt rx_sampler inp inn ck t0 t1 t2 t3 t4 t5 q qb vdd vss
 
 * CLOCK
-XMckp ckb ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ ckb only drives the reset pair
-XMckn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u $ ckb fall releases xa and xb
+XMckp ckb ck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ ckb drives the reset pair and 20 fF of drawn wire, so xa and xb settle by the next edge at slow
+XMckn ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u $ ckb fall releases xa and xb
 
 * PRE-AMP
 * The tail is never switched off. During reset its current runs to vss through the reset

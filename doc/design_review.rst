@@ -480,3 +480,28 @@ fast in that order, from the whole sign-off run on REVIEW_COMMIT unless the row 
        after ck falls, both while the SR latch holds it.
      - ``sampler`` and ``deskew`` as above; ``lane``: 0 errors in 128 bits, eye REVIEW_EYE
        (extracted).
+   * - D7
+     - At slow the drawn sampler's ckb inverter (1.5 and 1 um) drove 20 fF of wire, so xa and xb
+       were still 0.36 V up 280 ps into reset, and the next decision's threshold moved 22 mV
+       towards the last one. The decision-time run of the sampler bench never saw q fall.
+     - breaks the model's sampler block at slow, and a trimmed sampler's offset in use
+     - ckb inverter 3 um (two fingers) over 1.5 um: the memory is 2.8 mV in the same scratch run
+       (``doc/notes/rx_sampler-extracted-memory.md``).
+     - ``model`` at slow, sampler block: decision time for 5 mV REVIEW_DECISION ps (extracted).
+   * - D8
+     - With the extracted samplers, one of the lane's three parts at typical found no operating
+       point, because the stopped forwarded clock leaves one sampler's latch in evaluation with
+       no input.
+     - stops the lane
+     - A nodeset on both samplers' latch and SR-latch outputs in the lane deck.
+     - ``lane`` and ``lane2g``: every part runs at every corner (extracted).
+   * - D9
+     - At slow the drawn bit_clkbuf's window from code 2 to 29 is 158.5 ps, against about 150 ps
+       between the coarse settings (Q follows I by about two taps there) plus 30 to 55 ps between
+       a bit's two flips, so the flips of most bits fall at the edge of every setting's window.
+     - breaks training at slow
+     - None yet. Five recorded attempts on the sampler's clock inverter, the deskew loads and the
+       replica (``doc/notes/lane-slow-extracted-window.md``) held at most 13 bits. The lane and
+       model rows stay in signoff/pending.
+     - ``model`` at slow: bits held REVIEW_HELD_SLOW; ``lane`` at slow stops before the
+       transistor lane (extracted).

@@ -12,11 +12,12 @@ from .rate import PERIOD, UNIT_PARAMETER
 TAPS = 16
 CODES = 32
 SLOT_START = 2e-9
-# The clock lanes leave idle at 1.5 ns at their running level, but bit_clkbuf's AC-coupled
-# conversion settles for about 10 ns at slow (ck to ckb moves by 8 ps from 7 to 16 ns).
-SETTLE = 11.5e-9
-# Four cycles, so the run stops at 19 ns. The far tap still creeps by about 0.1 ps a cycle at
-# slow, and four cycles read within 0.2 ps of eight that end at 24 ns.
+# The clock lanes leave idle at 1.5 ns at their running level, but the drawn bit_clkbuf's
+# AC-coupled conversion keeps a tail of about 7 ns at slow: at code 31 ck moves by 36 ps from
+# 5 to 30 ns, and four cycles read before 19 ns still differed by 6.1 ps.
+SETTLE = 17.5e-9
+# Four cycles, so the run stops at 25 ns at 1.6 Gb/s. At slow, code 31 still creeps there by
+# about 0.8 ps a cycle.
 CYCLES = 4
 
 

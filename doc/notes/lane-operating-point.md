@@ -31,3 +31,14 @@ failed on the same half:
 - `.option gminsteps=50 srcsteps=50`, which switches to spice3 gmin stepping
 - `.option noopiter gmin=1e-10`
 - `.option rshunt=1e12` (tried on the first half)
+
+## With the extracted samplers
+
+The first whole runs on the drawn cells lost one part of the lane at typical (codes trained at Q
+off and tap 3) and one part of the 2.0 Gb/s lane: every method failed, the last resort with
+"timestep too small" and every node at NaN. The same operating point converged by dynamic gmin
+stepping with either drawn cell swapped back for its schematic, so the solution was marginal
+again. At time 0 the forwarded clock stands still, so one of the victim's samplers sits in
+evaluation with no input, and its latch and SR latch are bistable. The lane deck now sets
+`.nodeset` on both samplers' oa, ob, q and qb, and that part then converged by dynamic gmin
+stepping (operating point alone, scratch run, extracted cells).
