@@ -428,7 +428,7 @@ bit_clkbuf and rx_sampler were drawn (``layout/bit_clock.py``), and every bench 
 simulates their C-only extraction. The extracted circuits were worked through the deskew, sampler
 and spine benches at the three corners before the drawing was kept. Each finding below names the
 repair and the run that covers it. Figures are from the extracted layout, at typical, slow and
-fast in that order, from the whole sign-off run on REVIEW_COMMIT unless the row names another run.
+fast in that order, from the whole sign-off run on d492e48 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -445,41 +445,42 @@ fast in that order, from the whole sign-off run on REVIEW_COMMIT unless the row 
        aperture search found no flip.
      - blocks sampler_offset and every deskew row
      - Reset devices of 2.4 um: xa and xb start within 3 mV of each other.
-     - ``sampler``: worst residual offset REVIEW_SAMPLER mV over 20 samples (row
+     - ``sampler``: worst residual offset 0.78, 0.78 and 1.09 mV over 20 samples (row
        ``sampler_offset``, extracted).
    * - D2
      - A code line's edge coupled into pb or vm, whose bias settles over nanoseconds, so the
        deskew sweep read steps alternating between about 9 and 4 ps and one code non-monotonic.
      - blocks deskew_step and deskew_monotonic
      - pb keeps two free trunk slots from the code lines and vm takes the other edge of the cell.
-     - ``deskew``: largest step REVIEW_STEP ps, smallest REVIEW_MONO ps (extracted).
+     - ``deskew``: largest step 7.02, 7.58 and 6.54 ps, smallest 2.35, 2.50 and 1.49 ps (extracted).
    * - D3
      - At slow, ck swung only from 0.11 to 0.93 V, with xp swinging 220 mV around vm.
      - blocks every row at slow
      - Stage B's pair 12 um, coupling capacitors 13 by 13 um, output inverters 9 and 18 um.
-     - ``deskew``: range REVIEW_RANGE ps (extracted); ``bit_range`` (drawn configuration):
-       REVIEW_BITRANGE ps.
+     - ``deskew``: range 176.0, 176.5 and 160.5 ps (extracted); ``bit_range`` (drawn configuration):
+       161.8, 155.5 and 151.0 ps.
    * - D4
      - The drawn cp and cm moved ck's duty to 54 to 58 % at slow.
      - blocks deskew_duty
      - Replica inverter's PMOS 5.5 um (5.3 um moved the aperture at code 31 at slow 36 ps past
        code 24 and the largest step to 10.5 ps).
-     - ``deskew``: worst duty over codes 2 to 29 REVIEW_DUTY % (extracted); ``spine``: duty at the
-       far tap REVIEW_DUTYFAR % (extracted).
+     - ``deskew``: worst duty over codes 2 to 29 48.93, 47.12 and 49.50 % (extracted); ``spine``: duty at the
+       far tap 49.20, 48.04 and 49.58 % (extracted).
    * - D5
      - The drawn sampler's clock pins load ck three times as much as bit_load's 14 fF, so the taps
        with bit_load read ck 15 ps early and clock_spread 28.7 ps at typical.
      - misreads clock_spread
      - bit_load takes 31 fF a phase.
-     - ``spine``: clock_spread REVIEW_SPREAD ps (extracted).
+     - ``spine``: clock_spread 14.7, 23.3 and 18.1 ps (extracted).
    * - D6
      - The drawn sampler's q settled about 0.9 ns after its clock edge at slow, after the sampler
        bench read it.
      - blocks sampler_offset at slow
      - SR latch devices doubled; the sampler bench reads q at 1.0 ns and the deskew bench 250 ps
        after ck falls, both while the SR latch holds it.
-     - ``sampler`` and ``deskew`` as above; ``lane``: 0 errors in 128 bits, eye REVIEW_EYE
-       (extracted).
+     - ``sampler`` and ``deskew`` as above; ``lane``: 0 errors in 128 bits, eye 133.4 mV and 0.928 UI at
+       typical and 129.6 mV and 0.933 UI at fast (extracted); at slow the lane stops after
+       training (D9).
    * - D7
      - At slow the drawn sampler's ckb inverter (1.5 and 1 um) drove 20 fF of wire, so xa and xb
        were still 0.36 V up 280 ps into reset, and the next decision's threshold moved 22 mV
@@ -487,7 +488,7 @@ fast in that order, from the whole sign-off run on REVIEW_COMMIT unless the row 
      - breaks the model's sampler block at slow, and a trimmed sampler's offset in use
      - ckb inverter 3 um (two fingers) over 1.5 um: the memory is 2.8 mV in the same scratch run
        (``doc/notes/rx_sampler-extracted-memory.md``).
-     - ``model`` at slow, sampler block: decision time for 5 mV REVIEW_DECISION ps (extracted).
+     - ``model``, sampler block: decision time for 5 mV 383.1, 491.6 and 268.9 ps (extracted).
    * - D8
      - With the extracted samplers, one of the lane's three parts at typical found no operating
        point, because the stopped forwarded clock leaves one sampler's latch in evaluation with
@@ -503,5 +504,5 @@ fast in that order, from the whole sign-off run on REVIEW_COMMIT unless the row 
      - None yet. Five recorded attempts on the sampler's clock inverter, the deskew loads and the
        replica (``doc/notes/lane-slow-extracted-window.md``) held at most 13 bits. The lane and
        model rows stay in signoff/pending.
-     - ``model`` at slow: bits held REVIEW_HELD_SLOW; ``lane`` at slow stops before the
+     - ``model`` at slow: bits held 5 of 16; ``lane`` at slow stops before the
        transistor lane (extracted).

@@ -16,6 +16,8 @@ pre-amplifier whose tail never switches off, followed by a separate NMOS latch c
 earlier, and an SR latch. A single-stage PMOS StrongARM decided a 5 mV input in 402 ps at typical
 against the plan's 150 ps, because its pair sat in triode after about 30 ps
 (`doc/notes/rx_sampler-decision-time.md`). The split sampler costs about 470 µA of static current.
+Drawn and extracted, it takes 383 ps at typical and 492 ps at slow for 5 mV, and the drawing
+adds about 60 fF of wiring to each pre-amp node. The plan's 150 ps stays in `signoff/pending`.
 
 ## Block diagram
 
@@ -30,29 +32,30 @@ against the plan's 150 ps, because its pair sat in triode after about 30 ps
 
 ## Results
 
-Figures are from the whole sign-off run on commit a433b00 (`bash .ci/run` in a fresh clone with an
-empty HOME, verdict SIGNOFF OPEN), on the schematic netlists, with estimated wire loads and the
-kit's junction areas. No layout is extracted yet. Each row's limit is the specification's, or the
+Figures are from the whole sign-off run on commit d492e48 (`bash .ci/run` in a fresh clone with an
+empty HOME). bit_clkbuf and rx_sampler are simulated from their C-only extraction in every bench
+that uses them, and the other blocks from their schematics with the kit's junction areas. A bench
+column that says extracted holds the drawn cells. Each row's limit is the specification's, or the
 project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
 is given.
 
 | row | limit | unit | typical | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| lane_errors | 0 | bits | 0 | 0 | 0 | lane, on codes trained on the model of the lane |
-| lane_bits | >= 127 | bits | 128 | 128 | 128 | lane |
-| eye_height | >= 70 | mV | 131.7 | 135.6 | 129.4 | lane |
-| eye_width | >= 0.55 | UI | 0.928 | 0.910 | 0.930 | lane |
-| model_height | <= 20 | % | 0.1 | 2.1 | 0.9 | lane (model against lane) |
-| model_width | <= 20 | % | 0.5 | 1.2 | 1.2 | lane (model against lane) |
-| taps_outside_codes_2_29 | 0 | taps | 0 | 0 | 0 | lane (model) |
-| clock_spread | <= 25 | ps | 13.4 | 18.5 | 16.3 | spine |
-| duty_far | 47..53 | % | 50.86 | 51.39 | 50.78 | spine |
-| deskew_range | >= 100 | ps | 206.3 | 224.4 | 177.2 | deskew |
-| deskew_step | <= 10 | ps | 7.85 | 8.92 | 6.95 | deskew |
-| deskew_monotonic | >= 0 | ps | 5.64 | 5.32 | 4.66 | deskew |
-| deskew_decode | 0 | gates | 0 | 0 | 0 | deskew_decode |
-| deskew_duty | 47..53 | % | 50.80 | 51.20 | 50.92 | deskew |
-| sampler_offset | <= 10 | mV | 1.09 | 1.41 | 1.41 | sampler, worst of 20 samples |
+| lane_errors | 0 | bits | 0 | not run, pending | 0 | lane, on codes trained on the model of the lane, extracted |
+| lane_bits | >= 127 | bits | 128 | not run, pending | 128 | lane, extracted |
+| eye_height | >= 70 | mV | 133.4 | not run, pending | 129.6 | lane, extracted |
+| eye_width | >= 0.55 | UI | 0.928 | not run, pending | 0.933 | lane, extracted |
+| model_height | <= 20 | % | 1.1 | not run, pending | 1.2 | lane (model against lane), extracted |
+| model_width | <= 20 | % | 0.3 | not run, pending | 0.7 | lane (model against lane), extracted |
+| taps_outside_codes_2_29 | 0 | taps | 0 | not run, pending | 0 | lane (model), extracted |
+| clock_spread | <= 25 | ps | 14.7 | 23.3 | 18.1 | spine, extracted |
+| duty_far | 47..53 | % | 49.20 | 48.04 | 49.58 | spine, extracted |
+| deskew_range | >= 100 | ps | 176.0 | 176.5 | 160.5 | deskew, extracted |
+| deskew_step | <= 10 | ps | 7.02 | 7.58 | 6.54 | deskew, extracted |
+| deskew_monotonic | >= 0 | ps | 2.35 | 2.50 | 1.49 | deskew, extracted |
+| deskew_decode | 0 | gates | 0 | 0 | 0 | deskew_decode, extracted |
+| deskew_duty | 47..53 | % | 48.93 | 47.12 | 49.50 | deskew, extracted |
+| sampler_offset | <= 10 | mV | 0.78 | 0.78 | 1.09 | sampler, worst of 20 samples, extracted |
 | tx_reset_order | 0 | releases | 0 | 0 | 0 | tx_clocks |
 | tx_iq_reset | <= 5 | ps | 1.83 | 3.20 | 1.56 | tx_clocks |
 | tx_first_phase | >= 560 | ps | 628.2 | 629.4 | 626.5 | tx_clocks |
@@ -60,17 +63,30 @@ is given.
 | tx_cf_duty | 49..51 | % | 50.48 | 50.62 | 50.28 | tx_clocks, second cycle after each park |
 | idle_level | <= 5 | mV | 0.001 | 0.001 | 0.001 | idle |
 | idle_resume | >= 90 | % | 100.5 | 102.3 | 98.9 | idle |
-| mode_change_ck_phase | >= 560 | ps | 483.0, missed | 400.9, missed | 518.0, missed | mode_change, longest park, pending |
-| mode_change_q4_order | 0 | edges | 0 | 0 | 0 | mode_change |
-| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 52.34 | | | duty_mismatch |
-| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 9.78 | | deskew |
-| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 307.1 | clk_rx |
-| logic_bench | 0 | checks | 0 | | | logic (13 cases around the model of the typical corner) |
+| mode_change_ck_phase | >= 560 | ps | 374.8, missed | 59.7, missed | 450.7, missed | mode_change, longest park, extracted, pending |
+| mode_change_q4_order | 0 | edges | 0 | 1, missed | 0 | mode_change, extracted, pending |
+| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 48.34 | | | duty_mismatch, extracted |
+| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 8.17 | | deskew, extracted |
+| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 305.6 | clk_rx |
+| logic_bench | 0 | checks | 0 | | | logic (13 cases around the model of the typical corner's extracted block runs) |
 | logic_reset | 0 | outputs | 0 | | | reset (Icarus) |
-| model_margin | >= 0.3 | UI | 0.749 | 0.690 | 0.766 | model (sixteen bits trained by the logic, model) |
-| trained_code_from_best | <= 1 | codes | 1 | 1 | 1 | model (finding R2, model) |
-| energy | <= 6 (stretch) | pJ/bit | 10.9 |  |  | lane |
-| lane_2g0 | 0 (stretch) | bits | 0 of 128 | | | lane2g (2.0 Gb/s, codes trained at that rate) |
+| model_margin | >= 0.3 | UI | 0.696 | 0, missed | 0.733 | model (sixteen bits trained by the logic, model), pending |
+| trained_code_from_best | <= 1 | codes | 1 | 2, missed | 1 | model (finding R2, model), pending |
+| energy | <= 6 (stretch) | pJ/bit | 11.4 |  |  | lane, extracted |
+| lane_2g0 | 0 (stretch) | bits | 0 of 128 | | | lane2g (2.0 Gb/s, codes trained at that rate), extracted |
+
+bit_range, the row of `signoff/bit_clock.toml`, reads 161.8, 155.5 and 150.98 ps at typical, slow
+and fast on the drawn bit_clkbuf with its two drawn samplers (same run, extracted layout).
+
+At slow no row of the lane or the model bench is met. Training on the model of the lane keeps Q
+and tap 0 with 5 of the 16 bits, leaves bit 16 without a code, and the lane bench stops before the
+transistor lane. The drawn bit_clkbuf's window from code 2 to 29 is 158.5 ps at slow, against
+about 150 ps between the coarse settings there plus 30 to 55 ps between the two flips of a bit, so
+the flips of most bits fall at the edge of every setting's window. Five recorded attempts on the
+sampler's clock inverter, the deskew loads and the replica held at most 13 bits
+(`doc/notes/lane-slow-extracted-window.md`), and these rows stand in `signoff/pending`. The same
+drawn buffer also drifts further while the forwarded clock is parked at slow, so ck8 carries a
+59.7 ps runt after the longest park and rx_clkdiv takes one step out of order.
 
 The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
 two neighbours at full strength, the samplers and rx_deser, with the whole forwarded-clock path
@@ -80,9 +96,9 @@ filled. That is a short run: it shows no low error rate, and ngspice adds no dev
 
 The lane2g bench runs the same entry at 2.0 Gb/s (`SLICE_RATE_GBPS=2.0`): the block runs, the
 model, the training and the lane all take a 500 ps UI and a 1.0 GHz forwarded clock. At typical
-the logic keeps Q and tap 1 with codes 25 to 22, because at I and tap 0 some flips fall at code 1.
-The lane on tap 16's code 22 and tap 8's code 24 carries 128 bits without error, with an eye of
-127.2 mV and 0.912 UI, and the model's eye is within 1.3 % of it (`doc/notes/lane-2g0-timing.md`).
+the logic keeps Q and tap 0, and the lane on tap 16's code 5 and tap 8's code 6 carries 128 bits
+without error, with an eye of 124.7 mV and 0.910 UI. The model's eye is within 0.5 % of it (same
+run, extracted; `doc/notes/lane-2g0-timing.md` has the schematic runs).
 
 Every other row of the specification (IBIS and the logic's flow) is not built yet and stands in `signoff/pending`, as do the plan figures that are missed. The
 crossed-corner runs, which the locked corners do not cover, are in `doc/corners.md`.
@@ -96,39 +112,40 @@ are synchronised on the falling edge of Q, and a change parks cf low for one cyc
 phase is cut short. The per-bit deskew then only has to cover one coarse gap plus the skews along
 the spine.
 
-The figures below come from the same sign-off run (lane, tx_clocks and mode_change benches,
-schematic), which repeats the tx_clocks and mode_change figures of their first runs on 22ce166. tx_clocks reads each setting on cf's second rise after its park,
-because the first rise comes up to 7.2 ps late at slow
-(`doc/notes/tx_clkgen-first-edge-after-park.md`).
+The figures below come from the same sign-off run (lane, tx_clocks and mode_change benches; the
+lane and mode_change with the drawn cells extracted). tx_clocks reads each setting on cf's second
+rise after its park, because the first rise comes up to 7.2 ps late at slow
+(`doc/notes/tx_clkgen-first-edge-after-park.md`). The lane bench stops after training at slow, so
+its column there is empty.
 
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
-| setting trained on the model of the lane, lane | I, 0 | Q, 1 | I, 0 |
-| trained codes at taps 16 and 8, lane | 11, 12 | 22, 23 | 22, 23 |
-| setting by the centring-code rule, model | I, 0 | I, 0 | I, 0 |
+| setting trained on the model of the lane, lane | Q, 1 | Q, 0 with 5 bits, pending | Q, 2 |
+| trained codes at taps 16 and 8, lane | 5, 6 | | 13, 15 |
+| setting by the centring-code rule, model | Q, 1 | | Q, 2 |
 | coarse tap d, tx_clocks (ps) | 112.5 | 162.1 | 80.8 |
 | I-to-Q step at taps 0, 1, 2, 3, tx_clocks (ps) | 310.5, 310.6, 310.2, 310.3 | 309.6, 309.4, 309.3, 308.9 | 311.4, 311.1, 311.1, 311.1 |
 | cf against ci at I and tap 0, tx_clocks (ps) | -7.8 | -10.9 | -6.3 |
-| centring codes at the model's setting, taps 1 to 16 | 13 to 11 | 3 to 2 | 24 to 22 |
-| D_clk(0) at taps 1, 8, 16 (ps) | 226, 231, 237 | 297, 302, 307 | 175, 180, 187 |
-| lane sampling instant from its eye centre, even and odd (ps) | -0.7, 1.5 | -6.0, -3.8 | 2.6, 4.3 |
+| centring codes at the model's setting, taps 1 to 16 | 7 to 6 | | 17 to 14 |
+| D_clk(0) at taps 1, 8, 16 (ps) | 464, 469, 475 | | 367, 372, 379 |
+| lane sampling instant from its eye centre, even and odd (ps) | -3.8, -0.1 | | -5.2, -2.7 |
 | tap delay change over ±30 mV of TX supply, taps 1 to 3, tx_clocks (ps) | 8.8, 20.0, 30.1 | 15.2, 33.6, 49.3 | 5.5, 12.1, 19.0 |
-| longest park at the pad, I and tap 0 to Q and tap 3, mode_change (ps) | 2527.9 | 2679.3 | 2435.7 |
+| longest park at the pad, I and tap 0 to Q and tap 3, mode_change (ps) | 2527.6 | 2679.5 | 2435.8 |
 
-The lane runs at the setting and codes that the logic trains on a model of that lane (see
-Model). The logic keeps the setting with the most bits whose two flips lie in codes 2 to 29, then
-the fewest coarse taps, then the median code nearest 16. The model also applies the same rule to
-its own centring codes, which gives the row taps_outside_codes_2_29. At slow the two differ. The
-centring codes at I and tap 0 are 2 and 3, but in the search for that setting one sampler of
-every bit flips at code 1 or nowhere in the sweep, so training keeps Q and tap 1, with codes 24
-to 22 and 22 and 23 at taps 16 and 8 (finding C1). The lane then samples within
-6.0 ps of its own eye centre at every corner (`doc/notes/lane-slow-centring.md`).
+The drawn bit_clkbuf and sampler add about 240 ps to D_clk(0) at typical against their
+schematics (226 to 237 ps on a433b00), and the lane now trains at Q with one or two coarse taps. The lane runs at the setting and codes that the logic trains on a
+model of that lane (see Model). The logic keeps the setting with the most bits whose two flips lie
+in codes 2 to 29, then the fewest coarse taps, then the median code nearest 16. The model also
+applies the same rule to its own centring codes, which gives the row taps_outside_codes_2_29. At
+typical and fast the two rules keep the same setting, and the lane samples within 5.2 ps of its
+own eye centre. At slow no setting holds more than 5 bits (see Results and
+`doc/notes/lane-slow-extracted-window.md`).
 A change parks every RX clock too, and bit_clkbuf's AC-coupled
 conversion drifts while the clock stands still, so after the longest park tap 8's clock gets one
 phase shorter than the 560 ps that the mode_change bench holds it to (pending,
 `doc/notes/bit_clkbuf-park-hold.md`).
 
-![Eye at the sampler input, typical corner, schematic](doc/plots/eye_typical.png)
+![Eye at the sampler input, lane bench at typical, drawn cells extracted (make lane on df58538)](doc/plots/eye_typical.png)
 
 ![Package trace insertion loss, channel bench at typical](doc/plots/channel_loss.png)
 
@@ -167,23 +184,26 @@ R2), and the row trained_code_from_best holds the largest difference to one code
 
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
-| margin_ui, row model_margin (UI) | 0.749 | 0.690 | 0.766 |
-| margin at the trained point, early, late (UI) | 0.781, 0.749, 0.757 | 0.750, 0.690, 0.728 | 0.798, 0.766, 0.773 |
-| kept setting | I, 0 | Q, 1 | I, 0 |
-| coarse-tap change over ±30 mV, drift applied (ps) | 0, ±10 | 17.1, ±18.5 | 0, ±10 |
-| bits trained, mission words in error | 16, 0 | 16, 0 | 16, 0 |
-| sampler offset sigma and worst of 32 samples (mV) | 8.3, 20.6 | 7.3, 16.7 | 9.5, 23.5 |
-| worst residual threshold after trim (mV) | 1.9 | 1.9 | 2.7 |
-| largest trained code from the best-margin code, row trained_code_from_best | 1 | 1 | 1 |
+| margin_ui, row model_margin (UI) | 0.696 | 0, pending | 0.733 |
+| margin at the trained point, early, late (UI) | 0.779, 0.696, 0.706 | 0, 0, 0 | 0.788, 0.733, 0.752 |
+| kept setting | I, 3 | Q, 0 | Q, 2 |
+| coarse-tap change over ±30 mV, drift applied (ps) | 31.6, ±25.8 | 0, ±10 | 14.5, ±17.2 |
+| bits trained, mission words in error | 16, 0 | 6 (5 held), 0 | 16, 0 |
+| sampler offset sigma and worst of 32 samples (mV) | 18.8, 30.9 | 16.1, 26.6 | 18.3, 30.9 |
+| worst residual threshold after trim (mV) | 2.4 | 1.6 | 2.7 |
+| largest trained code from the best-margin code, row trained_code_from_best | 1 | 2, pending | 1 |
+| sampler decision for 5 mV, sampler block (ps) | 383.1 | 491.6 | 268.9 |
 
-These figures come from the whole sign-off run on a433b00 (model, on schematic block runs). The
-margin is an estimate of the model. It assumes 4 ps rms of clock jitter, 2 ps rms of data jitter
-and 3 mV rms of noise at the sampler input, and no drift other than the one applied. The plots
-come from `make model` at typical on 2e988bc, whose model bench gave the same figures.
+These figures come from the whole sign-off run on d492e48 (model, on block runs with the drawn
+cells extracted). The margin is an estimate of the model. It assumes 4 ps rms of clock jitter,
+2 ps rms of data jitter and 3 mV rms of noise at the sampler input, and no drift other than the
+one applied. The drawn sampler's offsets spread about twice as wide as the schematic's (8.3 mV
+sigma at typical on a433b00), and its trim range of -43 to +69 mV at typical still covers the
+worst sample. The plots come from `make model` at typical on df58538, whose model bench gave the same figures.
 
-![Training trace of bits 1, 8 and 16, model bench at typical (model)](doc/plots/training_typical.png)
+![Training trace of bits 1, 8 and 16, model bench at typical (model on extracted block runs)](doc/plots/training_typical.png)
 
-![Bathtub of bit 16 at its trained point, model bench at typical (model)](doc/plots/bathtub_typical.png)
+![Bathtub of bit 16 at its trained point, model bench at typical (model on extracted block runs)](doc/plots/bathtub_typical.png)
 
 ## Logic
 
@@ -275,14 +295,13 @@ resets and prints the number of output ports with an X or Z bit. The logic's fau
 (`tests/faults/deskew_cal-even-sampler-only.patch`) takes each bit's code from its even sampler
 alone, which the normal cases catch.
 
-In the whole sign-off run on 0ea1407 all thirteen cases passed, on the model of the typical
-corner's blocks (schematic). The reset test found no unknown output, and the fault check caught
-the logic's fault. A training of sixteen bits reached DONE after about 52 µs of simulated time,
-most of it in DESKEW. In the four normal cases the logic kept I and tap 0, as the model's flips
-do, and every bit trained within one code of the model's best-margin code (finding R2). The
-first counted word came at least 370 ns after any sideband write. With ck200 stopped, training
-ended in FAIL with CLOCK_LOST 202 ns later. The cases took 383 CPU seconds in Icarus, after
-284 CPU seconds of block runs.
+In the whole sign-off run on d492e48 all thirteen cases passed, on the model of the typical
+corner's blocks with bit_clkbuf and rx_sampler extracted. The reset test found no unknown output,
+and the fault check caught the logic's fault. The cases took 344 CPU seconds in Icarus, after
+620 CPU seconds of block runs. The run on 0ea1407 (schematic) gave the timing figures: a training
+of sixteen bits reached DONE after about 52 µs of simulated time, most of it in DESKEW, the first
+counted word came at least 370 ns after any sideband write, and with ck200 stopped, training
+ended in FAIL with CLOCK_LOST 202 ns later.
 
 ## Layout
 
@@ -312,7 +331,7 @@ at the right edge. The MIM capacitors sit over the channels on Metal5 and TopMet
 | cell | width (along the spine) | height | devices in the schematic | devices in the extraction |
 | --- | --- | --- | --- | --- |
 | bit_clkbuf | 61.8 µm | 86.1 µm | 70 | 128 |
-| rx_sampler | 59.1 µm | 93.2 µm | 64 | 206 |
+| rx_sampler | 59.6 µm | 93.2 µm | 64 | 207 |
 | bit (bit_clkbuf and two samplers) | 61.8 µm | 276.5 µm | | |
 
 The extraction lists each finger and each dummy as a device of its own, which is what the lane
@@ -324,7 +343,9 @@ ck from code 0 to 31 of the drawn bit_clkbuf with its two drawn samplers, at lea
 corner. Its fault, `tests/faults/layout-sampler-pair-pattern.patch`, draws the sampler's input
 pair from a mistyped pattern, and LVS refuses the sizes. The drawing met these rules and the
 extracted circuit was re-centred on the way (`doc/notes/layout-drc-lvs.md`,
-`doc/notes/bit_clock-extracted.md`).
+`doc/notes/bit_clock-extracted.md`, `doc/notes/rx_sampler-extracted-memory.md`). In the whole
+sign-off run on d492e48 both cells were clean in DRC and matched in LVS, the extraction held
+553.7 fF of wiring in bit_clkbuf and 572.1 fF in rx_sampler, and the fault was caught by LVS.
 
 ![The bit as drawn: rx_sampler, bit_clkbuf and the mirrored rx_sampler (layout/bit_clock.py)](doc/plots/layout_bit.png)
 

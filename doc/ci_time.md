@@ -1,31 +1,33 @@
 # CI time
 
-The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit b36cad0, on this
-machine's 8 cores with nothing else running) took 27.7 minutes of wall time and 191.9
+The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit df58538, on this
+machine's 8 cores with nothing else running) took 41.9 minutes of wall time and 294.6
 CPU-minutes (user and system time of the whole process tree, from `/usr/bin/time`). Its verdict
-was SIGNOFF OPEN with exit 0, and the fault check caught all three faults in 348 s. The lane
-bench's pulse block run at typical took 65 CPU-seconds against 46 at reference speed, so every
-time of the run is scaled by 46/65 = 0.708. Every figure of the run equals that of the run on
-a433b00, which the README quotes (187.7 CPU-minutes and 27.6 minutes raw, 125.1 and 18.4 scaled
-by 46/69).
+was SIGNOFF PASS on `signoff/bit_clock.toml` and SIGNOFF OPEN on `signoff/slice.toml`, with exit
+0. The fault check caught the decode fault and the logic's fault, and the tx_clkgen fault stands
+in `signoff/pending` while its row misses at slow. The lane bench's pulse block run at typical
+took 121 CPU-seconds against 46 at reference speed, so every time of the run is scaled by
+46/121 = 0.380. The run on d492e48, which differs only in `signoff/pending`, gave every figure the
+same and took 39.1 minutes and 271.9 CPU-minutes raw (18.7 and 130.3 scaled by 46/96).
 
 | figure | raw | at reference speed | budget |
 | --- | --- | --- | --- |
-| CPU time, minutes | 191.9 | 135.8 | 180 |
-| wall time, minutes | 27.7 | 19.6 | 30 |
-| longest run, minutes (the lane at fast) | 17.8 | 12.6 | 25 |
+| CPU time, minutes | 294.6 | 112.0 | 180 |
+| wall time, minutes | 41.9 | 15.9 | 30 |
+| longest run, minutes (the lane at fast) | 24.3 | 9.2 | 25 |
 
-The run is within the budget at reference speed. Raw, its CPU time is 11.9 minutes over 180 on
-this machine, whose pulse run took 41 % longer than at reference speed. The run adds to the
-one on 0ea1407:
+The run is within the budget at reference speed. Raw, it is 114.6 CPU-minutes and 11.9 minutes of
+wall time over, on a machine whose pulse run took 2.6 times as long as at reference speed. Against
+the run on b36cad0 (191.9 CPU-minutes raw, 135.8 scaled), every bench with a whole bit now
+simulates the extracted cells (207 devices in the sampler against 64, and 128 in bit_clkbuf
+against 70), and the run adds:
 
-- the model bench at every corner (25.6 CPU-minutes): the block runs, 32 sampler mismatch
-  samples, tx_clkgen at both ends of the supply step, and a training of sixteen bits in Icarus;
-- the lane2g bench at typical (19.6 CPU-minutes), with its own block runs at 2.0 Gb/s;
-- a training in Icarus in each lane run (about 25 CPU-seconds);
-- the circuit fault, which reruns the model bench at every corner.
-
-The fault check took 5.8 minutes of wall time, against 2.7 before.
+- `signoff/bit_clock.toml`: DRC, LVS and extraction of the two drawn cells and the row bit_range
+  at three corners (36 s of wall time in all);
+- the layout drawn once by `make check` and once more by the decode fault, which redraws the
+  patched schematic;
+- the model's spine block run stopping at 25 ns instead of 19 ns
+  (`doc/notes/bit_clkbuf-start-settling.md`).
 
 The table comes from `tools/ci_time.py` on that run's folder. report.json gives only the wall
 time of each check, so each run's time is taken from its own files, from the command line that
@@ -36,25 +38,26 @@ their Icarus runs, and their CPU column sums them.
 
 | bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes |
 | --- | --- | --- | --- | --- |
-| clk_rx | 1 | 0.8 | 0.8 | 0.8 (fast, 105 °C, 1.14 V) |
-| deskew | 4 | 7.8 | 7.8 | 2.6 (slow) |
-| deskew_decode | 3 | 0.0 | 0.0 | 0.0 (typical) |
-| duty_mismatch | 3 | 3.6 | 3.6 | 1.2 (typical, sample 3) |
-| idle | 3 | 4.2 | 4.2 | 1.6 (fast) |
-| lane | 3 | 49.2 | 61.6 | 17.8 (fast) |
-| lane2g | 1 | 13.8 | 19.6 | 13.8 (typical) |
-| logic | 1 | 9.2 | 11.2 | 9.2 (typical) |
-| mode_change | 3 | 5.5 | 5.5 | 1.9 (typical) |
-| model | 3 | 27.3 | 25.6 | 9.5 (fast) |
+| clk_rx | 1 | 1.2 | 1.2 | 1.2 (fast, 105 °C, 1.14 V) |
+| deskew | 4 | 27.8 | 27.8 | 8.3 (fast) |
+| deskew_decode | 3 | 0.1 | 0.1 | 0.0 (typical) |
+| duty_mismatch | 3 | 9.0 | 9.0 | 3.4 (typical, sample 1) |
+| idle | 3 | 3.9 | 3.9 | 1.5 (fast) |
+| lane | 3 | 56.8 | 76.3 | 24.3 (fast) |
+| lane2g | 1 | 19.3 | 26.5 | 19.3 (typical) |
+| logic | 1 | 14.5 | 16.4 | 14.5 (typical) |
+| mode_change | 3 | 6.9 | 6.9 | 2.6 (fast) |
+| model | 3 | 40.2 | 47.1 | 13.9 (slow) |
 | reset | 1 | 0.0 | 0.0 | 0.0 (typical) |
-| sampler | 60 | 3.5 | 3.5 | 0.1 (fast, sample 19) |
-| spine | 3 | 12.8 | 12.8 | 5.7 (fast) |
-| tx_clocks | 3 | 18.4 | 18.4 | 6.5 (fast) |
-| all | 92 | 156.2 | 174.6 | |
+| sampler | 60 | 12.9 | 12.9 | 0.4 (fast, sample 19) |
+| spine | 3 | 22.1 | 22.1 | 8.4 (fast) |
+| tx_clocks | 3 | 16.4 | 16.4 | 6.0 (fast) |
+| all | 92 | 231.1 | 266.5 | |
 
-The spec check took 21.0 minutes of wall time. The table's CPU sum stays below the measured
-total because the fault check's runs, the unit tests and the virtual environment's set-up are
-not in it.
+The spec check took 30.7 minutes of wall time and the fault check 9.9 minutes. The table's CPU sum
+stays below the measured total because the fault check's runs, the unit tests, the layout and the
+virtual environment's set-up are not in it. The lane at slow stops after training, so its run is
+shorter than it would be.
 
 ## What was cut
 
@@ -118,6 +121,8 @@ and the figures before and after are in the note named.
 | cheaper deskew sweep, trtol 10 in the lane and tx_clocks, trapezoidal spine and mode_change | 35c8dae | 192.1 | 29.3 | 24.4 |
 | model block decks a few percent cheaper | 8764c33 | 195.2 | 30.7 | 25.7 |
 | the logic, its bench and reset test, the logic's fault (a faster machine: scaled by 46/75) | 0ea1407 | 121.2 | 18.4 | 14.2 |
+| the model bench at every corner, lane2g, the model's fault (scaled by 46/65) | b36cad0 | 135.8 | 19.6 | 12.6 |
+| drawn bit_clkbuf and samplers in every bench, the layout's configuration (scaled by 46/121) | df58538 | 112.0 | 15.9 | 9.2 |
 
 The run on 2 cores has not been made. At 121 CPU-minutes on this machine it should take about an
 hour there, and about two hours, at CI's limit, on a machine as slow as the one of the run on
