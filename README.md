@@ -79,8 +79,8 @@ bit_range, the row of `signoff/bit_clock.toml`, reads 161.8, 155.5 and 150.98 ps
 and fast on the drawn bit_clkbuf with its two drawn samplers (same run, extracted layout).
 
 At slow no row of the lane or the model bench is met. Training on the model of the lane keeps Q
-and tap 0 with 5 of the 16 bits, leaves bit 16 without a code, and the lane bench stops before the
-transistor lane. The drawn bit_clkbuf's window from code 2 to 29 is 158.5 ps at slow, against
+and tap 0 with 4 of the 16 bits, leaves bit 16 without a code, and the lane bench stops before the
+transistor lane (the model bench, with its per-bit skews, holds 5). The drawn bit_clkbuf's window from code 2 to 29 is 158.5 ps at slow, against
 about 150 ps between the coarse settings there plus 30 to 55 ps between the two flips of a bit, so
 the flips of most bits fall at the edge of every setting's window. Five recorded attempts on the
 sampler's clock inverter, the deskew loads and the replica held at most 13 bits
@@ -120,7 +120,7 @@ its column there is empty.
 
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
-| setting trained on the model of the lane, lane | Q, 1 | Q, 0 with 5 bits, pending | Q, 2 |
+| setting trained on the model of the lane, lane | Q, 1 | Q, 0 with 4 bits, pending | Q, 2 |
 | trained codes at taps 16 and 8, lane | 5, 6 | | 13, 15 |
 | setting by the centring-code rule, model | Q, 1 | | Q, 2 |
 | coarse tap d, tx_clocks (ps) | 112.5 | 162.1 | 80.8 |
