@@ -11,7 +11,7 @@ CROSSED_CORNERS := slow_cold fast_hot_low ss_passives_fast ff_passives_slow
 CROSSED_BENCHES := bias_op channel vreg drv_droop deskew clk_rx
 CROSSED_DEVICE_BENCHES := tx_ser deser_timing tx_clocks iq_spacing
 
-.PHONY: all venv check test layout layout-plot lane model logic plots review crossed clean
+.PHONY: all venv check test layout layout-plot lane model logic plots review crossed speed-ref clean
 
 all: check
 
@@ -107,6 +107,16 @@ crossed: layout
 	  $(SIGNOFF) sim $(CROSSED) spine --corner $$corner -j 1 --out build/crossed/spine-$$corner || status=1; \
 	done; \
 	exit $$status
+
+# SPEED REFERENCE
+# The frozen inverter chain by which doc/ci_time.md scales CI times. Run it alone on an idle
+# machine: its CPU time at reference speed is 31 s.
+speed-ref:
+	rm -rf build/speed_ref && mkdir -p build/speed_ref
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/speed_ref/
+	cd build/speed_ref && PDK=ihp-sg13g2 /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $(CURDIR)/benches/speed_ref.sp > speed_ref.log 2>&1
+	@grep -q "No. of Data Rows" build/speed_ref/speed_ref.log || { echo "speed_ref did not run"; exit 1; }
+	@awk '{ printf "speed_ref = %.1f CPU-seconds, scale 31/%.1f = %.3f\n", $$1 + $$2, $$1 + $$2, 31 / ($$1 + $$2) }' build/speed_ref/cpu.txt
 
 clean:
 	rm -rf build
