@@ -1,8 +1,10 @@
 """Tabulate the time of a whole sign-off run, bench by bench.
 
-Usage: ci_time.py BUILD_FOLDER
+Usage: ci_time.py BUILD_FOLDER [SPEED_REF_SECONDS]
 
-BUILD_FOLDER is build/signoff/slice after `signoff run signoff/slice.toml`. report.json gives only
+BUILD_FOLDER is build/signoff/slice after `signoff run signoff/slice.toml`. SPEED_REF_SECONDS is
+the CPU time of benches/speed_ref.sp on the same machine (make speed-ref); with it, every time is
+also given at reference speed, scaled by 31 s over it. report.json gives only
 the wall time of each check, so the time of each run is taken from its own files: from the
 command line that signoff writes when it starts a deck or a command bench to the newest file of
 the run's folder. A deck run is one single-threaded ngspice, so its wall time equals its CPU time
@@ -18,11 +20,14 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+REFERENCE_SECONDS = 31.0  # benches/speed_ref.sp at reference speed
+
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         sys.exit(__doc__)
     folder = Path(argv[1])
+    scale = REFERENCE_SECONDS / float(argv[2]) if len(argv) == 3 else None
     report = json.loads((folder / "report.json").read_text())
     benches = defaultdict(list)
     starts = sorted(folder.glob("spec/*/*/run.log.cmd")) + sorted(folder.glob("spec/*/*/command.log.cmd"))
@@ -42,8 +47,11 @@ def main(argv):
     if not benches:
         sys.exit(f"ci_time: no run logs under {folder}/spec")
 
-    print("| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes |")
-    print("| --- | --- | --- | --- | --- |")
+    head = "| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes |"
+    if scale:
+        head += " CPU minutes at reference speed | longest run at reference speed |"
+    print(head)
+    print("|" + " --- |" * head.count(" |"))
     total = total_cpu = 0.0
     for name, runs in sorted(benches.items()):
         seconds = sum(run[1] for run in runs)
@@ -51,8 +59,14 @@ def main(argv):
         total += seconds
         total_cpu += cpu
         point, longest, _ = max(runs, key=lambda run: run[1])
-        print(f"| {name} | {len(runs)} | {seconds / 60:.1f} | {cpu / 60:.1f} | {longest / 60:.1f} ({point}) |")
-    print(f"| all | {sum(map(len, benches.values()))} | {total / 60:.1f} | {total_cpu / 60:.1f} | |")
+        row = f"| {name} | {len(runs)} | {seconds / 60:.1f} | {cpu / 60:.1f} | {longest / 60:.1f} ({point}) |"
+        if scale:
+            row += f" {cpu * scale / 60:.1f} | {longest * scale / 60:.1f} |"
+        print(row)
+    row = f"| all | {sum(map(len, benches.values()))} | {total / 60:.1f} | {total_cpu / 60:.1f} | |"
+    if scale:
+        row += f" {total_cpu * scale / 60:.1f} | |"
+    print(row)
     print()
     print(f"Wall time of the spec check in report.json: {report['checks']['spec']['seconds'] / 60:.1f} minutes; verdict {report['verdict']}.")
 
