@@ -1,15 +1,15 @@
 .subckt bit_clkbuf_stage inp inn outp outn pb vdd vss
-XMt tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ 400 uA, four times the local diode
-XMa outn inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ about 12 fF of gate, steers the tail on 0.3 V
-XMb outp inn tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ about 12 fF of gate, steers the tail on 0.3 V
+XMt tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ 400 uA, four times the local diode; 8 um fingers, each one an extracted device
+XMa outn inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ about 12 fF of gate, steers the tail on 0.3 V
+XMb outp inn tail vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ about 12 fF of gate, steers the tail on 0.3 V
 XRp outp vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, 0.4 V swing at 400 uA
 XRn outn vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, 0.4 V swing at 400 uA
 .ends bit_clkbuf_stage
 
 .subckt bit_clkbuf_last inp inn outp outn pb vdd vss
-XMt tail pb vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ 800 uA, twice the input stage
-XMa outn inp tail vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ 1.5 times the input pair, steers on the drawn cp load
-XMb outp inn tail vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ 1.5 times the input pair, steers on the drawn cp load
+XMt tail pb vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 $ 800 uA, twice the input stage, same 8 um fingers
+XMa outn inp tail vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ 1.5 times the input pair, steers on the drawn cp load
+XMb outp inn tail vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ 1.5 times the input pair, steers on the drawn cp load
 XRp outp vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, same R*C per segment as stage A
 XRn outn vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, same R*C per segment as stage A
 .ends bit_clkbuf_last
@@ -36,8 +36,8 @@ XMnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u $ static decode, size uncritical
 .subckt bit_clkbuf ip an k0 k1 k2 k3 k4 vbn ck ckb vdd vss
 
 * BIAS
-XMbn pb vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 100 uA, twice the reference
-XMbp pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ local diode, same finger as the tails
+XMbn pb vbn vss vss sg13_lv_nmos w=8u l=1u $ 100 uA, twice the reference; one finger fits beside the loads
+XMbp pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u $ local diode, one finger of the tails
 XCpb pb vdd cap_cmim w=8u l=8u $ about 100 fF, holds the tail gates against kickback
 
 * CODE DECODE
@@ -117,5 +117,5 @@ Xlp ck ckb vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u $ weak, holds ck and ckb compl
 Xlm ckb ck vdd vss bit_clkbuf_inv wn=0.3u wp=0.6u
 
 * WIRE LOADS
-* None here: the block is drawn (layout/bit_clock.py), and its extraction carries its wiring.
+* None here: the block is drawn (layout/bit_clkbuf.py), and its extraction carries its wiring.
 .ends bit_clkbuf
