@@ -124,7 +124,6 @@ def top_plate(d, x, y, xs, ys, lo=3):
 
 def draw(ly):
     d = Draw(ly, "bit_clkbuf")
-    n_ = "n"
 
     # CODE DECODE
     # NMOS row from y 0, PMOS row above it, gates and drains facing each other. The code lines
@@ -136,18 +135,21 @@ def draw(ly):
     K = {"k0": 3.0, "k1": 3.6, "k2": 4.2, "k3": 5.4, "k4": 6.0}
     JOG = 4.8         # Metal1 from one stage's output to the next one's input
 
-    def inverter(x, wn, wp):
-        n = Mos(d, n_, x, YN, wn, 0.13, 1, 1, 0.6)
-        p = Mos(d, "p", x, YP, wp, 0.13, 1, -1, 10.3)
+    def gate_column(n, p):
         via(d, *n.g, 1, 2)
         via(d, *p.g, 1, 2)
         wire(d, "m2", [n.g, p.g])
+
+    def inverter(x, wn, wp):
+        n = Mos(d, "n", x, YN, wn, 0.13, 1, 1, 0.6)
+        p = Mos(d, "p", x, YP, wp, 0.13, 1, -1, 10.3)
+        gate_column(n, p)
         via(d, *n.d, 1, 2)
         via(d, *p.d, 1, 2)
         wire(d, "m2", [n.d, p.d])
         return n, p
 
-    def code_in(x, net, x_end=None):
+    def code_in(x, net):
         via(d, x, K[net], 2, 3)
 
     def link(a, b):
@@ -156,67 +158,65 @@ def draw(ly):
         via(d, b, JOG, 1, 2)
         wire(d, "m1", [(a, JOG), (b, JOG)], 0.3)
 
+    # k0 to s0, k1 to s1, k2 to s2
     outputs = {}
-    for i, (x, net, out) in enumerate([(1.6, "k0", "s0"), (4.6, "k1", "s1"), (7.6, "k2", "s2")]):
-        ni, pi = inverter(x, 0.5, 1.0)
-        nd, pd = inverter(x + 1.4, 1.0, 2.0)
-        code_in(ni.g[0], net)
-        link(ni.d[0], nd.g[0])
-        outputs[out] = nd.d
+    for x, net, out in ((1.6, "k0", "s0"), (4.6, "k1", "s1"), (7.6, "k2", "s2")):
+        first, _ = inverter(x, 0.5, 1.0)
+        driver, _ = inverter(x + 1.4, 1.0, 2.0)
+        code_in(first.g[0], net)
+        link(first.d[0], driver.g[0])
+        outputs[out] = driver.d
 
-    # NOR: t1b = not (k3 or k4)
-    xa, xb = 10.6, 12.1
-    na = Mos(d, n_, xa, YN, 0.5, 0.13, 1, 1, 0.6)
-    nb = Mos(d, n_, xb, YN, 0.5, 0.13, 1, 1, 0.6)
-    pa = Mos(d, "p", xa, YP, 2.0, 0.13, 1, -1, 10.3)
-    pb_ = Mos(d, "p", xb, YP, 2.0, 0.13, 1, -1)
-    for n, p in ((na, pa), (nb, pb_)):
-        via(d, *n.g, 1, 2)
-        via(d, *p.g, 1, 2)
-        wire(d, "m2", [n.g, p.g])
-    code_in(na.g[0], "k3")
-    code_in(nb.g[0], "k4")
-    via(d, *pa.d, 1, 2)
-    via(d, *pb_.s, 1, 2)
-    wire(d, "m2", [pa.d, (pa.d[0], pb_.s[1]), pb_.s])
-    for dev in (na, nb, pb_):
+    # NOR: t1b = not (k3 or k4), PMOS in series
+    x3, x4 = 10.6, 12.1
+    nor_n3 = Mos(d, "n", x3, YN, 0.5, 0.13, 1, 1, 0.6)
+    nor_n4 = Mos(d, "n", x4, YN, 0.5, 0.13, 1, 1, 0.6)
+    nor_p3 = Mos(d, "p", x3, YP, 2.0, 0.13, 1, -1, 10.3)
+    nor_p4 = Mos(d, "p", x4, YP, 2.0, 0.13, 1, -1)
+    gate_column(nor_n3, nor_p3)
+    gate_column(nor_n4, nor_p4)
+    code_in(nor_n3.g[0], "k3")
+    code_in(nor_n4.g[0], "k4")
+    via(d, *nor_p3.d, 1, 2)
+    via(d, *nor_p4.s, 1, 2)
+    wire(d, "m2", [nor_p3.d, (nor_p3.d[0], nor_p4.s[1]), nor_p4.s])
+    for dev in (nor_n3, nor_n4, nor_p4):
         via(d, *dev.d, 1, 2)
-    wire(d, "m2", [na.d, (na.d[0], JOG)])
-    wire(d, "m2", [nb.d, pb_.d])
-    nd, pd = inverter(xa + 3.0, 1.0, 2.0)
-    link(na.d[0], nd.g[0])
-    via(d, nb.d[0], JOG, 1, 2)
-    outputs["t1"] = nd.d
+    wire(d, "m2", [nor_n3.d, (nor_n3.d[0], JOG)])
+    wire(d, "m2", [nor_n4.d, nor_p4.d])
+    driver, _ = inverter(x3 + 3.0, 1.0, 2.0)
+    link(nor_n3.d[0], driver.g[0])
+    via(d, nor_n4.d[0], JOG, 1, 2)
+    outputs["t1"] = driver.d
 
-    # NAND: t3b = not (k3 and k4)
-    xa, xb = 15.2, 16.7
-    na = Mos(d, n_, xa, YN, 1.0, 0.13, 1, 1)
-    nb = Mos(d, n_, xb, YN, 1.0, 0.13, 1, 1, 0.6)
-    pa = Mos(d, "p", xa, YP, 1.0, 0.13, 1, -1, 10.3)
-    pb_ = Mos(d, "p", xb, YP, 1.0, 0.13, 1, -1, 10.3)
-    for n, p in ((na, pa), (nb, pb_)):
-        via(d, *n.g, 1, 2)
-        via(d, *p.g, 1, 2)
-        wire(d, "m2", [n.g, p.g])
-    code_in(na.g[0], "k3")
-    code_in(nb.g[0], "k4")
-    via(d, *nb.d, 1, 2)
-    via(d, *na.s, 1, 2)
-    wire(d, "m2", [nb.d, (nb.d[0], na.s[1]), na.s])
-    for dev in (na, pa, pb_):
+    # NAND: t3b = not (k3 and k4), NMOS in series
+    x3, x4 = 15.2, 16.7
+    nand_n3 = Mos(d, "n", x3, YN, 1.0, 0.13, 1, 1)
+    nand_n4 = Mos(d, "n", x4, YN, 1.0, 0.13, 1, 1, 0.6)
+    nand_p3 = Mos(d, "p", x3, YP, 1.0, 0.13, 1, -1, 10.3)
+    nand_p4 = Mos(d, "p", x4, YP, 1.0, 0.13, 1, -1, 10.3)
+    gate_column(nand_n3, nand_p3)
+    gate_column(nand_n4, nand_p4)
+    code_in(nand_n3.g[0], "k3")
+    code_in(nand_n4.g[0], "k4")
+    via(d, *nand_n4.d, 1, 2)
+    via(d, *nand_n3.s, 1, 2)
+    wire(d, "m2", [nand_n4.d, (nand_n4.d[0], nand_n3.s[1]), nand_n3.s])
+    for dev in (nand_n3, nand_p3, nand_p4):
         via(d, *dev.d, 1, 2)
-    wire(d, "m2", [na.d, pa.d])
-    wire(d, "m2", [pb_.d, (pb_.d[0], JOG)])
-    nd, pd = inverter(xa + 3.0, 1.0, 2.0)
-    link(na.d[0], nd.g[0])
-    via(d, pb_.d[0], JOG, 1, 2)
-    outputs["t3"] = nd.d
+    wire(d, "m2", [nand_n3.d, nand_p3.d])
+    wire(d, "m2", [nand_p4.d, (nand_p4.d[0], JOG)])
+    driver, _ = inverter(x3 + 3.0, 1.0, 2.0)
+    link(nand_n3.d[0], driver.g[0])
+    via(d, nand_p4.d[0], JOG, 1, 2)
+    outputs["t3"] = driver.d
 
-    ni, pi = inverter(19.8, 0.5, 1.0)
-    nd, pd = inverter(21.2, 1.0, 2.0)
-    code_in(ni.g[0], "k4")
-    link(ni.d[0], nd.g[0])
-    outputs["t2"] = nd.d
+    # k4 to t2
+    first, _ = inverter(19.8, 0.5, 1.0)
+    driver, _ = inverter(21.2, 1.0, 2.0)
+    code_in(first.g[0], "k4")
+    link(first.d[0], driver.g[0])
+    outputs["t2"] = driver.d
 
     for net, y in K.items():
         end = {"k0": 1.75, "k1": 4.75, "k2": 7.75, "k3": 17.2, "k4": 19.95}[net]
@@ -283,7 +283,7 @@ def draw(ly):
 
     # BIAS
     # XMbn under XMbp, pb straight up between them; vbn in on Metal3 from the left edge.
-    bn = Mos(d, n_, 12.7, 13.4, 8.0, 1.0, 1, 1, 12.6)
+    bn = Mos(d, "n", 12.7, 13.4, 8.0, 1.0, 1, 1, 12.6)
     via(d, *bn.g, 1, 3)
     wire(d, "m3", [(0.15, bn.g[1]), bn.g])
     d.pin("m3", 0.0, bn.g[1] - 0.15, 0.6, bn.g[1] + 0.15, "vbn")
@@ -354,7 +354,7 @@ def draw(ly):
               (41.2, 3.0, 5.5, 1, "vm", "vm")]
     ends = {k: [] for k in T}
     for x, wn, wp, ng, a, y in stages:
-        n = Mos(d, n_, x, 1.4, wn, 0.13, ng, 1, 0.6)
+        n = Mos(d, "n", x, 1.4, wn, 0.13, ng, 1, 0.6)
         p = Mos(d, "p", x, 21.2, wp, 0.13, ng, -1, 22.0)
         for u, v in ((n.g, p.g), (n.d, p.d)):
             via(d, *u, 1, 2)

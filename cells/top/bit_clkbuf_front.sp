@@ -1,17 +1,20 @@
 * Stands for bit_clkbuf at a spine tap: its local bias and input stage, with the drawn cell's
 * wiring and output load folded into a few capacitors. The devices are those of bit_clkbuf_stage,
 * written out here because the extracted bit_clkbuf is flat and no longer carries that subcircuit.
+* They take pre_layout=0, as the extracted devices do. The kit's default adds its own estimate of
+* the layout's parasitics, about 5 fF at each input of this stage, which the extraction already
+* carries as drawn (10.8 fF against 16.2 fF for the same five transistors and bias, unloaded).
 .subckt bit_clkbuf_front ip an vbn vdd vss
 
 * BIAS
-XMbn pb vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 100 uA, twice the reference
-XMbp pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ local diode, same finger as the tails
+XMbn pb vbn vss vss sg13_lv_nmos w=8u l=1u pre_layout=0 $ 100 uA, twice the reference
+XMbp pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u pre_layout=0 $ local diode, one finger of the tails
 XCpb pb vdd cap_cmim w=8u l=8u $ about 100 fF, holds the tail gates against kickback
 
 * INPUT STAGE
-XMt tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ 400 uA
-XMa am ip tail vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMb ap an tail vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMt tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 pre_layout=0 $ 400 uA
+XMa am ip tail vdd sg13_lv_pmos w=8u l=0.13u ng=2 pre_layout=0
+XMb ap an tail vdd sg13_lv_pmos w=8u l=0.13u ng=2 pre_layout=0
 XRp ap vss vss rppd w=1u l=3.6u b=0 $ 1 kohm
 XRn am vss vss rppd w=1u l=3.6u b=0 $ 1 kohm
 
@@ -22,20 +25,17 @@ XRn am vss vss rppd w=1u l=3.6u b=0 $ 1 kohm
 * (i(ip) - i(an))/(v(ip) - v(an)):
 *
 *   frequency   extracted cell       this cell
-*   0.8 GHz     26.33 fF, 13.79 uS   26.39 fF, 13.75 uS
-*   1.6 GHz     24.38 fF, 37.38 uS   24.36 fF, 37.23 uS
+*   0.8 GHz     11.64 fF, 4.26 uS    11.60 fF, 4.14 uS
+*   1.6 GHz     11.15 fF, 14.16 uS   11.15 fF, 14.61 uS
 *
-* The extraction puts about 3.5 fF of wire between each input and the opposite output (ip to am,
-* an to ap). The stage's gain multiplies it, and it sets most of the input conductance, which no
-* capacitor to ground can give, so the front keeps it as a coupling capacitor. The fit gives it
-* 2.6 fF, because one lumped cap on each output does not reproduce the phase of the drawn output
-* nodes. The rest of the input wiring (to vdd, to the tail and between ip and an) is lumped to
-* ground. Stage A's loads, stage B and about 45 fF of output wiring become one MIM cap on each
-* output.
-Cxip ip am 2.6f $ input to opposite output
-Cxan an ap 2.6f
-Cwip ip vss 7.8f
-Cwan an vss 7.8f
-XCap ap vss cap_cmim w=7.6u l=7.6u $ 88 fF at typical
-XCam am vss cap_cmim w=7.6u l=7.6u $ 88 fF at typical
+* The drawn cell keeps its inputs short, so the extraction puts only about 1 fF of wire on ip
+* and on an. The fit keeps a coupling capacitor from each input to the opposite output, which
+* carries the input conductance that no capacitor to ground can give, and a small one to ground.
+* Stage A's loads, stage B and about 11 fF of output wiring become one MIM cap on each output.
+Cxip ip am 0.63f $ input to opposite output
+Cxan an ap 0.63f
+Cwip ip vss 0.86f
+Cwan an vss 0.86f
+XCap ap vss cap_cmim w=5.3u l=5.3u $ 43 fF at typical
+XCam am vss cap_cmim w=5.3u l=5.3u $ 43 fF at typical
 .ends bit_clkbuf_front
