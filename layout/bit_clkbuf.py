@@ -10,7 +10,7 @@ PAD = 0.15        # half a via landing, 0.3 um square on both metals
 
 # LOCAL HELPERS
 def via(d, x, y, lo, hi):
-    """Cuts from metal lo to metal hi, each with a 0.3 um landing."""
+    """Cuts from metal lo to metal hi on 0.3 um landings, the middle ones longer for their area."""
     for m in range(lo, hi):
         d.sq("v%d" % m, x, y, 0.095)
     for m in range(lo, hi + 1):
@@ -38,7 +38,6 @@ class Mos:
         poly = shapes(pc, "poly")
         ha = max(b.top for b in shapes(pc, "activ"))
         s = face
-        self.top = y + s * ha
 
         def Y(v):
             return y + s * v
@@ -71,7 +70,6 @@ class Mos:
             d.box("m1", x - 0.545, Y(-0.18), x + src[-1][1], Y(-0.46))
             self.s = (x - 0.40, Y(-0.32))
             self.sbar = (x - 0.545, x + src[-1][1], Y(-0.32))
-        self.right = x + strips[-1][1] + 0.07
 
 
 class Load:
@@ -115,7 +113,7 @@ def mim(d, x, y, w, l):
 
 
 def top_plate(d, x, y, xs, ys, lo=3):
-    """A MIM's top plate out on TopMetal1 to a pad at (xs, ys), down to Metal3 there."""
+    """A MIM's top plate out on TopMetal1 to a pad at (xs, ys), down to metal lo there."""
     d.box("tm1", min(xs, x) - 0.82, min(ys, y) - 0.82, max(xs, x) + 0.82, max(ys, y) + 0.82)
     d.sq("tv1", xs, ys, 0.21)
     d.sq("m5", xs, ys, 0.31)
@@ -223,11 +221,11 @@ def draw(ly):
         wire(d, "m3", [(0.15, y), (end, y)])
         d.pin("m3", 0.0, y - 0.1, 0.6, y + 0.1, net)
 
-
     # DESKEW LOADS
-    # Stage A's loads under the input stage, stage B's beside them, one row a gate line: the p
-    # load from the left edge of its block, the m load to the right edge, one poly gate bar
-    # under both. ap, am, cp and cm are Metal2 rails on the blocks' outer edges.
+    # Stage A's loads under the input stage, stage B's beside them, one row for each gate line:
+    # the p load from the left edge of its block, the m load to the right edge, one poly gate bar
+    # under both. ap, am, cp and cm are Metal2 rails on the blocks' outer edges. t3 has a contact
+    # in each block (t3 and t3b).
     ring(d, 0.03, 12.0, 28.0, 26.3, "n")
     a_left, a_right = 1.6, 12.22
     b_left, b_right = 15.0, 25.62
@@ -238,14 +236,14 @@ def draw(ly):
                "t1": 5.2, "t3": 8.2, "t3b": 17.5, "t2": 23.0}
     gates = {}
     rails = {"ap": [], "am": [], "cp": [], "cm": []}
-    for rows, left, right, p, m, tag in ((rows_a, a_left, a_right, "ap", "am", ""),
-                                          (rows_b, b_left, b_right, "cp", "cm", "b")):
+    for rows, left, right, p, m, suffix in ((rows_a, a_left, a_right, "ap", "am", ""),
+                                             (rows_b, b_left, b_right, "cp", "cm", "b")):
         for net, w, ng, y in rows:
             lp = Load(d, left, y, w, 2.0, ng, left, right)
             lm = Load(d, right - lp.width, y, w, 2.0, ng, left, right)
             rails[p].append((lp.first, lp.bar))
             rails[m].append((lm.last, lm.bar))
-            key = net + ("b" if tag and net == "t3" else "")
+            key = net + suffix if net == "t3" else net
             gate_contact(d, contact[key], lp.gy)
             gates[key] = (contact[key], lp.gy)
 
@@ -268,21 +266,20 @@ def draw(ly):
     # On their sides above the loads, the signal end on the block's rail, the other end up to
     # the ring.
     YR = 23.4
-    res = {}
     for net, x_sig, side in (("ap", 1.75, "l"), ("am", 12.07, "r"), ("cp", 15.15, "l"), ("cm", 25.47, "r")):
         x = x_sig + 0.28 if side == "l" else x_sig - 0.28 - 3.6
         left_end, right_end = resistor_h(d, x, YR, 1.0, 3.6)
         sig, gnd = (left_end, right_end) if side == "l" else (right_end, left_end)
         d.box("m1", gnd[0] - 0.15, gnd[1] - 0.45, gnd[0] + 0.15, 25.8)
         via(d, sig[0], sig[1], 1, 2)
-        res[net] = sig
     for net in rails:
         for x, y in rails[net]:
             via(d, x, y, 1, 2)
         rails[net] = (rails[net][0][0], min(y for _, y in rails[net]))
 
     # BIAS
-    # XMbn under XMbp, pb straight up between them; vbn in on Metal3 from the left edge.
+    # XMbn between the load blocks, its drain straight up to pb on the tails' gate line, and vbn
+    # in on Metal3 from the left edge.
     bn = Mos(d, "n", 12.7, 13.4, 8.0, 1.0, 1, 1, 12.6)
     via(d, *bn.g, 1, 3)
     wire(d, "m3", [(0.15, bn.g[1]), bn.g])
@@ -365,7 +362,7 @@ def draw(ly):
         ends[a].append(n.g[0])
         ends[y].append(n.d[0])
 
-    # replica bias and its capacitor
+    # vm capacitor and bias resistors
     mim(d, 51.8, 0.8, 6.0, 6.0)
     via(d, 58.1, 3.0, 1, 5)
     top_plate(d, 55.0, 6.0, 55.0, T["vm"])
@@ -385,8 +382,8 @@ def draw(ly):
     top_plate(d, 55.0, 27.0, *pads["cm"])
 
     # xp and xm: bottom plates down to the inverters and out to the bias resistors
-    for x, y, net in ((34.0, 26.1, "xp"), (45.5, 26.1, "xp"), (49.0, 26.1, "xm"), (61.05, 26.1, "xm")):
-        via(d, x, y, 4, 5)
+    for x in (34.0, 45.5, 49.0, 61.05):
+        via(d, x, 26.1, 4, 5)
     wire(d, "m4", [(34.0, 26.1), (34.0, T["xp"])])
     via(d, 34.0, T["xp"], 3, 4)
     ends["xp"].append(34.0)
