@@ -1,5 +1,5 @@
 .subckt bit_clkbuf_stage inp inn outp outn pb vdd vss
-XMt tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ 400 uA, four times the local diode; 8 um fingers, each one an extracted device
+XMt tail pb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 $ 400 uA, four times the local diode, in 8 um fingers (one extracted device each)
 XMa outn inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ about 12 fF of gate, steers the tail on 0.3 V
 XMb outp inn tail vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ about 12 fF of gate, steers the tail on 0.3 V
 XRp outp vss vss rppd w=1u l=3.6u b=0 $ 1 kohm, 0.4 V swing at 400 uA
@@ -36,7 +36,7 @@ XMnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u $ static decode, size uncritical
 .subckt bit_clkbuf ip an k0 k1 k2 k3 k4 vbn ck ckb vdd vss
 
 * BIAS
-XMbn pb vbn vss vss sg13_lv_nmos w=8u l=1u $ 100 uA, twice the reference; one finger fits beside the loads
+XMbn pb vbn vss vss sg13_lv_nmos w=8u l=1u $ 100 uA, twice the reference, one finger beside the loads
 XMbp pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u $ local diode, one finger of the tails
 XCpb pb vdd cap_cmim w=8u l=8u $ about 100 fF, holds the tail gates against kickback
 

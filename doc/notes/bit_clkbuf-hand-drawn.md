@@ -21,12 +21,12 @@ the CMOS conversion under the two coupling capacitors.
 - CML stages (top left): input pair at the left edge next to ip and an, its tail, the local diode
   XMbp, stage B's tail and pair. The tails face up with pb on Metal2 along their gates, and the
   pairs face down with their sources joined to the tail's drain bar. pb drops straight from the
-  diode's line to XMbn. XCpb sits over stage B's tail with its bottom plate on the ring.
-- Channel: ap and am cross from the input pair to stage B's gates on Metal3 tracks 0.7 um apart;
+  tails' gate line to XMbn. XCpb sits over stage B's tail with its bottom plate on the ring.
+- Channel: ap and am cross from the input pair to stage B's gates on Metal3 tracks 0.7 um apart.
   cp and cm run on Metal3 to the coupling capacitors' pads.
 - CMOS conversion (right): output inverters, hold latch and replica in a row pair, with ck, ckb,
-  vm, xm and xp on Metal3 between the rows. xp and xm come down on Metal4 from the bottom plates;
-  the bias resistors stand at the right edge and XCvm over the NMOS row.
+  vm, xm and xp on Metal3 between the rows. xp and xm come down on Metal4 from the bottom plates.
+  The bias resistors stand at the right edge and XCvm over the NMOS row.
 - ck leaves on Metal4 at x = 31 um to a Metal3 stub on the top edge, ckb on Metal3 to the bottom
   edge. vss is a Metal2 pin on the left edge and vdd one on the right edge of the left half.
 
@@ -52,8 +52,8 @@ drc,lvs,pex`):
 | ck | 19.5 | ckb | 16.8 | all wiring | 200.5 |
 
 The first drawing had about 50 fF on each of ap, am, cp and cm, 554 fF in all, 128 devices and
-5,321 um2. ck and ckb carry 9.4 fF between them; their tracks run side by side between the
-conversion rows.
+5,321 um2. ck and ckb carry 9.4 fF between them, where their tracks run side by side between
+the conversion rows.
 
 Deskew bench, `signoff sim signoff/slice.toml deskew --corner C`, extracted layout, against the
 schematic (`--schematic`, which also takes the sampler's schematic). The window is the aperture
@@ -69,8 +69,8 @@ from code 2 to code 29, D_clk(0) the bench's delay at code 0.
 | D_clk(0) (ps) | 189.0 | 253.5 | 147.0 | 154.7 | 208.0 | 123.0 |
 
 The first drawing read a range of 176 ps at slow, a window of 153.5, 158.5 and 139.6 ps at
-typical, slow and fast, and D_clk(0) about 240 ps above the schematic's; this drawing is 24 to
-46 ps above it. The duty stays inside 47 to 53 % at every corner with the replica at wp 5.5 um,
+typical, slow and fast, and D_clk(0) about 240 ps above the schematic's. This drawing puts
+D_clk(0) 24 to 46 ps above it. The duty stays inside 47 to 53 % at every corner with the replica at wp 5.5 um,
 so the replica is unchanged. The schematic reads the duty low, since the replica was resized for
 the drawn edges of the first drawing.
 
