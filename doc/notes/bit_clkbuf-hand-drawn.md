@@ -28,7 +28,7 @@ the CMOS conversion under the two coupling capacitors.
   vm, xm and xp on Metal3 between the rows. xp and xm come down on Metal4 from the bottom plates.
   The bias resistors stand at the right edge and XCvm over the NMOS row.
 - ck leaves on Metal4 at x = 31 um to a Metal3 stub on the top edge, ckb on Metal3 to the bottom
-  edge. vss is a Metal2 pin on the left edge and vdd one on the right edge of the left half.
+  edge. vss and vdd are Metal2 pins on the left edge.
 
 Only ports, supplies, code lines and the decode outputs run further than one block.
 
@@ -49,11 +49,12 @@ drc,lvs,pex`):
 | am | 10.9 | vm | 8.1 | an | 0.8 |
 | cp | 12.0 | xp | 11.0 | vbn | 2.8 |
 | cm | 12.8 | xm | 11.0 | k0 to k4 | 2.7 to 10.2 |
-| ck | 19.5 | ckb | 16.8 | all wiring | 200.5 |
+| ck | 19.5 | ckb | 16.8 | all wiring | 200.7 |
 
 The first drawing had about 50 fF on each of ap, am, cp and cm, 554 fF in all, 128 devices and
 5,321 um2. ck and ckb carry 9.4 fF between them, where their tracks run side by side between
-the conversion rows.
+the conversion rows. pb carries 25 aF to the code lines and decode outputs together, and vm, xp and xm
+carry none, so a code change no longer reaches the tail bias or the trip-point reference.
 
 Deskew bench, `signoff sim signoff/slice.toml deskew --corner C`, extracted layout, against the
 schematic (`--schematic`, which also takes the sampler's schematic). The window is the aperture
