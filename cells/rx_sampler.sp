@@ -1,7 +1,7 @@
 .subckt rx_sampler inp inn ck t0 t1 t2 t3 t4 t5 q qb vdd vss
 
 * CLOCK
-XMckp ckb ck vdd vdd sg13_lv_pmos w=3u l=0.13u $ ckb drives the reset pair and 20 fF of drawn wire, so xa and xb settle by the next edge at slow
+XMckp ckb ck vdd vdd sg13_lv_pmos w=3u l=0.13u $ ckb drives the reset pair, so xa and xb settle by the next edge at slow
 XMckn ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u $ ckb fall releases xa and xb
 
 * PRE-AMP
@@ -10,8 +10,8 @@ XMckn ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u $ ckb fall releases xa and xb
 XMtail tail vss vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ about 350 uA, pair near 0.2 V overdrive
 XMia xa inp tail vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ input pair, saturated while xa < 0.45 V; drawn A B B A
 XMib xb inn tail vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ input pair, saturated while xb < 0.45 V
-XMrxa xa ckb vss vss sg13_lv_nmos w=2.4u l=0.13u $ resets the drawn xa, 55 fF of wire, within the half cycle
-XMrxb xb ckb vss vss sg13_lv_nmos w=2.4u l=0.13u $ resets the drawn xb, 55 fF of wire, within the half cycle
+XMrxa xa ckb vss vss sg13_lv_nmos w=2.4u l=0.13u $ resets xa within the half cycle; at 1.2u the drawn sampler kept its last decision at slow
+XMrxb xb ckb vss vss sg13_lv_nmos w=2.4u l=0.13u $ resets xb within the half cycle; at 1.2u the drawn sampler kept its last decision at slow
 
 * LATCH
 XMha oa xa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ holds oa high, lets go as xa rises
@@ -54,18 +54,18 @@ XMpa5 sela5 t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static select, small
 XMna5 sela5 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static select, small
 XMpb5 selb5 sela5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ same drive as sela5
 XMnb5 selb5 sela5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ same drive as sela5
-XMga0 xa sela0 tail vdd sg13_lv_pmos w=0.15u l=0.45u $ 1 leg to xa when t0 is set
-XMgb0 xb selb0 tail vdd sg13_lv_pmos w=0.15u l=0.45u $ 1 leg to xb when t0 is clear
-XMga1 xa sela1 tail vdd sg13_lv_pmos w=0.3u l=0.45u $ 2 legs to xa when t1 is set
-XMgb1 xb selb1 tail vdd sg13_lv_pmos w=0.3u l=0.45u $ 2 legs to xb when t1 is clear
-XMga2 xa sela2 tail vdd sg13_lv_pmos w=0.6u l=0.45u $ 4 legs to xa when t2 is set
-XMgb2 xb selb2 tail vdd sg13_lv_pmos w=0.6u l=0.45u $ 4 legs to xb when t2 is clear
-XMga3 xa sela3 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=2 $ 8 legs to xa when t3 is set
-XMgb3 xb selb3 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=2 $ 8 legs to xb when t3 is clear
-XMga4 xa sela4 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=4 $ 16 legs to xa when t4 is set
-XMgb4 xb selb4 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=4 $ 16 legs to xb when t4 is clear
-XMga5 xa sela5 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=8 $ 32 legs to xa when t5 is set
-XMgb5 xb selb5 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=8 $ 32 legs to xb when t5 is clear
+XMga0 xa sela0 tail vdd sg13_lv_pmos w=0.15u l=0.45u $ a 0.15 um leg to xa when t0 is set
+XMgb0 xb selb0 tail vdd sg13_lv_pmos w=0.15u l=0.45u $ a 0.15 um leg to xb when t0 is clear
+XMga1 xa sela1 tail vdd sg13_lv_pmos w=0.3u l=0.45u $ a 0.3 um leg to xa when t1 is set
+XMgb1 xb selb1 tail vdd sg13_lv_pmos w=0.3u l=0.45u $ a 0.3 um leg to xb when t1 is clear
+XMga2 xa sela2 tail vdd sg13_lv_pmos w=0.6u l=0.45u $ one 0.6 um unit to xa when t2 is set
+XMgb2 xb selb2 tail vdd sg13_lv_pmos w=0.6u l=0.45u $ one 0.6 um unit to xb when t2 is clear
+XMga3 xa sela3 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=2 $ 2 units to xa when t3 is set
+XMgb3 xb selb3 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=2 $ 2 units to xb when t3 is clear
+XMga4 xa sela4 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=4 $ 4 units to xa when t4 is set
+XMgb4 xb selb4 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=4 $ 4 units to xb when t4 is clear
+XMga5 xa sela5 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=8 $ 8 units to xa when t5 is set
+XMgb5 xb selb5 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=8 $ 8 units to xb when t5 is clear
 XMgbf xb vss tail vdd sg13_lv_pmos w=0.15u l=0.45u $ fixed leg, centres code 32
 XMgad xa vdd tail vdd sg13_lv_pmos w=0.15u l=0.45u $ off dummy, balances the fixed leg
 

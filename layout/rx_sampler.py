@@ -92,7 +92,6 @@ def top_track(i):
     return TOP0 + i * TOP_PITCH
 
 
-
 def draw(ly):
     d = Cell(ly, "rx_sampler")
     nets = {}
@@ -111,7 +110,7 @@ def draw(ly):
     for k in range(6):
         x0 = 1.4 + 3.2 * k
         for dx, gate, out in ((0.0, "t%d" % k, "sela%d" % k), (1.6, "sela%d" % k, "selb%d" % k)):
-            n = Mos(d, "nmos", 0.3, 0.13, 1, x0 + dx, Y_LT)
+            n = Mos(d, "nmos", 0.3, 0.13, 1, x0 + dx, Y_NA + 2.7)
             n.source_to(0.4)
             p = Mos(d, "pmos", 0.6, 0.13, 1, x0 + dx, Y_P + 0.6, up=False)
             p.source_to(Y_B3 + 0.05)
@@ -144,15 +143,23 @@ def draw(ly):
         m.source_to(Y_NA - 0.55)
         own, other = ("oa", "ob") if name == "a" else ("ob", "oa")
         pin(own, m.drain, "m2")
-        pin(other, m.gate, "m2")
+        if i in (0, 2):
+            pin(other, m.gate, "m2")
         cross.append(m)
+
+    # The drain of each outer device meets the gate beside it on Metal1 (oa on the left, ob on
+    # the right), which leaves three stubs a node and none of them side by side.
+    for drain, gate in ((cross[0], cross[1]), (cross[2], cross[3])):
+        d.box("m1", drain.drain[0] - PAD, drain.top + 0.70, gate.gate[0] + PAD, drain.top + 0.99)
+        d.box("m1", gate.gate[0] - PAD, gate.gate[1] - PAD, gate.gate[0] + PAD, drain.top + 0.99)
     d.box("m1", cross[0].sources[0] - 0.08, Y_NA - 0.70, cross[-1].sources[0] + 0.08, Y_NA - 0.41)
 
     # LATCH ROW, NMOS
     # Outward from the axis: reset device, keeper, the SR latch's inverter and its pull-down.
+    # Their tops line up with the cross pair's, so that every stub to the channel is short.
     def nmos_row(x, step, specs):
         for w, gate, drain in specs:
-            m = Mos(d, "nmos", w, 0.13, 1, x, Y_LT)
+            m = Mos(d, "nmos", w, 0.13, 1, x, Y_NA + 3.0 - w)
             m.source_to(0.4)
             if gate:
                 pin(gate, m.gate, "m2")
