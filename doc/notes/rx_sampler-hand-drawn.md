@@ -1,0 +1,128 @@
+# rx_sampler drawn by hand
+
+The sampler is now drawn by layout/rx_sampler.py, which places every PCell and draws every wire
+at coordinates chosen for this circuit. The cell is 56.29 by 35.95 um (2,024 um2), with its
+origin at the lower-left corner of the NMOS ring and the ck pin on Metal3 at x = 31.0 on the
+bottom edge.
+
+## Placement
+
+From the bottom up:
+
+- NMOS ring: the latch tail (XMlt, two 4 um fingers) on the axis, its gate landed from below
+  so that ck comes straight up from the pin. Above it the cross pair as na nb nb na (one 3 um
+  finger each), whose sources meet the latch tail's drains on one Metal1 bar. On either side,
+  outward from the axis: the reset device, the keeper, the SR latch's inverter and pull-down,
+  and on the right the ckb inverter's NMOS. The select NMOS are on the left.
+- Latch channel: eight Metal3 tracks at 0.7 um pitch (q, ckb, oa, xa, xb, ob, sa or sb, qb),
+  with the code lines t0 to t5 and the local select nets on the same tracks left of the latch.
+  NMOS terminals come up on Metal2, PMOS terminals come down on Metal4.
+- PMOS ring: the input pair as A B B A (one 5 um finger each) on the axis, gates out on Metal5
+  to inp and inn at the right edge. Outward from the pair: the restore device, the load, a free
+  column that takes xa or xb up to the trim legs, and the SR latch devices driven by the same
+  side's latch node (all of oa's on the left, all of ob's on the right). The tail device sits
+  right of the hb load and joins the pair's tail bar on Metal2. The select PMOS are on the left.
+- Trim ring, sharing an edge with the PMOS ring: the legs in one row, xa's left of the axis
+  and xb's right of it, largest bits outermost. Sources go down to one tail bar, which a
+  Metal2 link joins to the pair's tail bar. Drains go up to one Metal1 bar a side.
+- Trim channel: sela0 to sela5, selb0 to selb5 and vss on Metal3, reached by Metal4 from each
+  select inverter. vss comes up the left edge on Metal4 for the fixed leg and the tail gate.
+
+## Trim legs
+
+65 legs of 0.15 um would extract as 65 devices, so each bit had to be drawn with fewer
+devices. We measured the choices on the schematic first (sampler bench, characterise=1,
+schematic):
+
+| legs | corner | lsb_mv | trim_low_mv | trim_high_mv |
+| --- | --- | --- | --- | --- |
+| 0.15 um legs, m = 1 to 32 (before) | typical / slow / fast | 1.87 / 1.55 / 2.49 | -45.7 / -38.7 / -59.8 | 62.1 / 52.7 / 80.9 |
+| one device of the summed width a bit | typical / slow / fast | 0.07 / 0.30 / -0.32 | -38.7 / -38.7 / -41.0 | 45.7 / 48.0 / 48.0 |
+| bits 0 and 1 as 0.15 and 0.3 um, bits 2 to 5 as 1 to 8 units of 0.6 um | typical / slow / fast | 1.55 / 1.63 / 1.87 | -41.0 / -41.0 / -45.7 | 52.7 / 52.7 / 57.4 |
+
+A narrow leg carries more current for its width, so a 4.8 um bit 5 was weaker than bits 0 to 4
+together and the step from code 31 to 32 fell to nothing (negative at fast). With 0.6 um units
+bits 2 to 5 stay in ratio, the mid-scale step stays positive and the range still covers the
+offset spread. The legs extract as 36 devices, and the cell as 93 (at most 96).
+
+## Figures
+
+Wiring is the sum of the C lines at each node of the extraction (`signoff run
+signoff/bit_clock.toml --only drc,lvs,pex`). DRC is clean and LVS matches.
+
+| node | budget, fF | first drawing, fF | this drawing, fF |
+| --- | --- | --- | --- |
+| xa | 15 | 60 | 14.45 |
+| xb | 15 | 63 | 13.71 |
+| tail | 25 | 131 | 17.04 |
+| oa | 10 | 40 to 60 | 13.22 |
+| ob | 10 | 40 to 60 | 14.09 |
+| ck, ckb | | | 4.62, 6.80 |
+| inp, inn | | | 4.97, 4.67 |
+| q, qb | | | 10.01, 10.65 |
+| extracted devices | 96 | 207 | 93 |
+| area, um2 | 2,500 | 5,556 | 2,024 |
+
+Sampler bench with characterise=1, no mismatch:
+
+| figure | corner | schematic as drawn | extracted | first drawing |
+| --- | --- | --- | --- | --- |
+| decision_ps | typical | 157.05 | 219.85 | |
+| decision_ps | slow | 225.52 | 315.15 | 491.6 |
+| decision_ps | fast | 114.18 | 155.67 | 268.9 |
+| lsb_mv | typical / slow / fast | 1.55 / 1.63 / 1.87 | 1.55 / 1.48 / 1.63 | |
+| trim_low_mv | typical / slow / fast | -41.0 / -41.0 / -45.7 | -38.7 / -38.7 / -43.4 | |
+| trim_high_mv | typical / slow / fast | 52.7 / 55.1 / 57.4 | 59.8 / 59.8 / 64.5 | |
+| ck_cap_ff | typical / slow / fast | 27.85 / 22.59 / 29.72 | 29.02 / 23.42 / 30.61 | |
+
+The extraction decides 36 to 40 % later than the schematic, against the 25 % that the
+architecture allows (Views and order of work). The schematic before the changes above read
+157.03, 223.78 and 113.86 ps on the same bench. The extraction is trimmed to code 29 rather
+than 32, about 5 mV of systematic offset.
+
+Offset rows on the extraction (sampler bench, 20 samples): the worst residual offset after trim
+is 0.78 mV at typical, 0.78 mV at slow and 1.09 mV at fast, all within 10 mV. At code 32 over
+32 samples at typical the offset is 4.3 mV on average with a sigma of 13.6 mV. The same 32
+samples give 15.4 mV on the schematic as drawn and 19.2 mV on the schematic with m-multiplied
+0.15 um legs, so the 8.3 mV quoted for the schematic does not come from this bench and seed. A
+leg group written with m takes one mismatch sample for all its legs, while the extraction
+samples every leg.
+
+## Where the decision time goes
+
+We removed the C lines of some nodes from the extracted deck of the sampler bench at slow and
+ran it again (scratch runs):
+
+| wiring left out | decision_ps at slow |
+| --- | --- |
+| none | 315.1 |
+| xa, xb, tail | 302.1 |
+| q, qb, sa, sb | 255.8 |
+| oa, ob | 227.2 |
+
+The latch nodes and the SR latch's nets set the decision time, not the pre-amp's. Of the 13 to
+14 fF on oa and ob, 2.8 fF is between them, which the latch sees twice. The next drawing should
+shorten the stubs across the latch channel (fewer tracks between the two rows) and keep the
+oa and ob stubs apart.
+
+## Reset devices
+
+With about 14 fF on xa and xb we tried the reset devices at 1.2 um. The sampler bench at slow
+then found no falling or rising edge of q in its decision-time run, because the sampler kept
+its previous decision. They stay at 2.4 um, and the ckb inverter at 3 um over 1.5 um.
+
+## DRC and LVS on the way
+
+- The PCell's w is the total width, so a two-finger device is w / ng tall. The loads were
+  first placed as if 6 um tall, ran into the ring, and LVS counted 42 PMOS against 40.
+- pSD.b (0.31 um): each PCell's pSD reaches 0.18 um beyond its active, which left slivers
+  between devices 0.4 to 0.5 um apart. One pSD box now covers each PMOS row.
+- M2.d and M3.d (0.144 um2): a 0.3 um square landing inside a via stack is only 0.09 um2.
+  Intermediate landings are 0.3 by 0.5 um, and so is the Metal4 landing under each input gate.
+- M3.b: two landings on one track 0.085 um apart leave a notch. Where a stub ends on a track,
+  only the cut is drawn, because the two 0.2 um wires already enclose it.
+- LVS shorted xa, xb and selb0: the Metal4 from the latch channel landed on the legs' drain bar
+  with its Metal2 landing on a leg's gate stub. It now steps across on Metal4 to the nearest
+  drain strip and lands there.
+- M1.b: the side drain bar and a short leg's own drain bar were 0.01 um apart. They overlap
+  now.
