@@ -18,7 +18,7 @@ def pin(drawn, net):
     layer = drawn.idx["m3pin"]
     for shape in drawn.cell.shapes(layer).each():
         if shape.is_text() and shape.text_string == net:
-            return shape.dtext_pos
+            return shape.dtext.trans.disp
     raise SystemExit("%s has no Metal3 pin %s" % (drawn.cell.name, net))
 
 
