@@ -58,26 +58,28 @@ carry none, so a code change no longer reaches the tail bias or the trip-point r
 
 Deskew bench, `signoff sim signoff/slice.toml deskew --corner C`, extracted layout, against the
 schematic (`--schematic`, which also takes the sampler's schematic). The window is the aperture
-from code 2 to code 29, D_clk(0) the bench's delay at code 0.
+from code 2 to code 29, D_clk(0) the bench's delay at code 0 (its delay_table.txt).
 
 | figure | typical | slow | fast | schematic typical | schematic slow | schematic fast |
 | --- | --- | --- | --- | --- | --- | --- |
-| range_ps | 195.7 | 211.8 | 173.9 | 209.5 | 237.8 | 181.2 |
-| max_step_ps | 8.22 | 8.63 | 7.11 | 8.58 | 9.72 | 7.20 |
-| min_step_ps | 3.33 | 4.02 | 2.11 | 1.71 | 1.09 | 0.40 |
+| range_ps | 195.7 | 211.7 | 173.9 | 209.5 | 237.8 | 181.2 |
+| max_step_ps | 8.22 | 8.62 | 7.11 | 8.58 | 9.72 | 7.20 |
+| min_step_ps | 3.33 | 4.22 | 2.11 | 1.71 | 1.09 | 0.40 |
 | duty_worst_pct | 49.78 | 50.44 | 50.29 | 46.18 | 44.02 | 47.00 |
-| window, code 2 to 29 (ps) | 170.2 | 185.4 | 150.8 | 181.7 | 207.7 | 156.8 |
-| D_clk(0) (ps) | 189.0 | 253.5 | 147.0 | 154.7 | 208.0 | 123.0 |
+| window, code 2 to 29 (ps) | 170.1 | 185.4 | 150.7 | 181.7 | 207.7 | 156.8 |
+| D_clk(0) (ps) | 189.0 | 253.6 | 147.0 | 154.7 | 208.0 | 123.0 |
 
 The first drawing read a range of 176 ps at slow, a window of 153.5, 158.5 and 139.6 ps at
 typical, slow and fast, and D_clk(0) about 240 ps above the schematic's. This drawing puts
-D_clk(0) 24 to 46 ps above it. The duty stays inside 47 to 53 % at every corner with the replica at wp 5.5 um,
-so the replica is unchanged. The schematic reads the duty low, since the replica was resized for
-the drawn edges of the first drawing.
+D_clk(0) 24 to 46 ps above it. The duty stays inside 47 to 53 % at every corner with the replica
+at wp 5.5 um, so the replica is unchanged. The schematic reads the duty low, since the replica
+was resized for the drawn edges of the first drawing.
 
 Other runs on this drawing: the deskew step at slow and -20 C (`--corner slow --at temp=-20`)
-reads 9.30 ps at most, bit_range (`signoff sim signoff/bit_clock.toml bit_range --corner C`)
+reads 9.29 ps at most, bit_range (`signoff sim signoff/bit_clock.toml bit_range --corner C`)
 182.9, 199.3 and 164.5 ps at typical, slow and fast, and deskew_decode at typical 0 errors.
+With the decode fault (tests/faults) applied to both the schematic and the drawing, LVS still
+matches and deskew_decode at typical reads 8 errors.
 
 ## DRC and LVS on the way
 
@@ -104,7 +106,20 @@ the kit's default pre_layout=1, which adds its own estimate of the layout's para
 front's five transistors and bias alone read 14.9 fF at 0.8 GHz with almost no output load,
 against 11.6 fF for the whole extracted cell. The input stage and bias as the extraction lists
 them, with no wiring and no load, read 10.8 fF with pre_layout=0 and 16.2 fF with the default. The front's transistors now take
-pre_layout=0, as the extraction does.
+pre_layout=0, as the extraction does. The spine bench against spine_front (`signoff sim signoff/slice.toml spine|spine_front
+--corner typical -j 1`, this drawing extracted at the whole taps) then reads:
+
+| figure | spine | spine_front |
+| --- | --- | --- |
+| tap_1_ps | 59.195 | 59.102 |
+| tap_16_ps | 69.735 | 69.875 |
+| dclk_tap8_ps | 264.414 | 264.643 |
+| dclk_tap16_ps | 271.742 | 271.953 |
+| duty_ck_pct | 50.274 | 50.289 |
+| duty_ckb_pct | 49.742 | 49.727 |
+
+The front holds every tap arrival and D_clk at taps 8 and 16 within 0.23 ps and the duty within
+0.02 %, inside the 1 ps and 0.3 % that the cheaper load must hold.
 
 bit_load stands for the samplers' and rx_deser's clock pins, which this drawing does not change,
 so its 31 fF were not refitted. Its fit was made in the spine bench against taps with whole bits,
