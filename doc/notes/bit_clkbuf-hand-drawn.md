@@ -102,12 +102,15 @@ matches and deskew_decode at typical reads 8 errors.
 
 bit_clkbuf_front was refitted to this extraction by its own method (its comment gives the
 table). With the lighter wiring the fit could not be reached while the front's transistors kept
-the kit's default pre_layout=1, which adds its own estimate of the layout's parasitics: the
+the kit's default pre_layout=1, which adds its own estimate of the layout's parasitics. The
 front's five transistors and bias alone read 14.9 fF at 0.8 GHz with almost no output load,
 against 11.6 fF for the whole extracted cell. The input stage and bias as the extraction lists
-them, with no wiring and no load, read 10.8 fF with pre_layout=0 and 16.2 fF with the default. The front's transistors now take
-pre_layout=0, as the extraction does. The spine bench against spine_front (`signoff sim signoff/slice.toml spine|spine_front
---corner typical -j 1`, this drawing extracted at the whole taps) then reads:
+them, with no wiring and no load, read 10.8 fF with pre_layout=0 and 16.2 fF with the default.
+The front's transistors now take pre_layout=0, as the extraction does.
+
+The spine bench against spine_front (`signoff sim signoff/slice.toml spine` and `spine_front`,
+`--corner typical -j 1`) then reads as below. Both ran on this drawing before its vdd pin moved
+to the left edge, which changes no signal node's wiring by more than 0.1 fF.
 
 | figure | spine | spine_front |
 | --- | --- | --- |
