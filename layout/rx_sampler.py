@@ -79,10 +79,6 @@ class Mos:
         for c in strips if strips is not None else self.sources:
             self.d.box("m1", c - 0.08, self.y + self.s * 0.1, c + 0.08, y)
 
-    def source_bar(self, y1, y2, x1=None, x2=None):
-        self.d.box("m1", x1 if x1 is not None else self.sources[0] - 0.08, y1,
-                   x2 if x2 is not None else self.sources[-1] + 0.08, y2)
-
 
 def track(i):
     return TRACK0 + i * PITCH
@@ -147,8 +143,8 @@ def draw(ly):
             pin(other, m.gate, "m2")
         cross.append(m)
 
-    # The drain of each outer device meets the gate beside it on Metal1 (oa on the left, ob on
-    # the right), which leaves three stubs a node and none of them side by side.
+    # na's drain on the left and nb's drain on the right each meet the gate beside them on
+    # Metal1 (oa and ob), which leaves three stubs a node instead of four.
     for drain, gate in ((cross[0], cross[1]), (cross[2], cross[3])):
         d.box("m1", drain.drain[0] - PAD, drain.top + 0.70, gate.gate[0] + PAD, drain.top + 0.99)
         d.box("m1", gate.gate[0] - PAD, gate.gate[1] - PAD, gate.gate[0] + PAD, drain.top + 0.99)
@@ -167,8 +163,8 @@ def draw(ly):
             x += step * (0.81 + 0.4)
             yield m
 
-    list(nmos_row(XC - 2.24 - 0.4 - 0.81, -1, [(2.4, "ckb", "xa"), (0.3, "qb", "q"), (0.8, "oa", "sa"),
-                                             (2.0, "sa", "q")]))
+    list(nmos_row(XC - 2.24 - 0.4 - 0.81, -1, [(2.4, "ckb", "xa"), (0.3, "qb", "q"),
+                                             (0.8, "oa", "sa"), (2.0, "sa", "q")]))
     *_, ckn = nmos_row(XC + 2.24 + 0.4, 1, [(2.4, "ckb", "xb"), (0.3, "q", "qb"), (0.8, "ob", "sb"),
                                            (2.0, "sb", "qb"), (1.5, None, "ckb")])
 
@@ -387,4 +383,5 @@ if __name__ == "__main__":
     cell = draw(layout)
     cell.cell.write(os.path.join(out, "rx_sampler.gds"))
     box = cell.cell.dbbox()
-    print("rx_sampler: %.2f x %.2f um, %.0f um2" % (box.width(), box.height(), box.width() * box.height()))
+    print("rx_sampler: %.2f x %.2f um, %.0f um2"
+          % (box.width(), box.height(), box.width() * box.height()))

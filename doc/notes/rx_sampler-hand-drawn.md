@@ -97,13 +97,20 @@ ran it again (scratch runs):
 | --- | --- |
 | none | 315.1 |
 | xa, xb, tail | 302.1 |
+| sa, sb | 297.8 |
+| the 2.8 fF between oa and ob only | 288.7 |
+| q, qb | 275.2 |
 | q, qb, sa, sb | 255.8 |
 | oa, ob | 227.2 |
 
-The latch nodes and the SR latch's nets set the decision time, not the pre-amp's. Of the 13 to
-14 fF on oa and ob, 2.8 fF is between them, which the latch sees twice. The next drawing should
-shorten the stubs across the latch channel (fewer tracks between the two rows) and keep the
-oa and ob stubs apart.
+The latch nodes and the SR latch's nets set the decision time, not the pre-amp's, and the
+capacitance between oa and ob counts about twice. Most of it is in the stubs that cross the
+latch channel side by side (the restore devices' gate and drain, the cross pair's stubs), and
+most of q's and qb's is in their tracks across both wings. We tried joining the cross pair's
+last two gates on Metal3 so that no oa stub runs beside an ob stub, with the channel moved
+1 um clear of both rings: oa rose by 0.4 fF and q by 0.7 fF, so that drawing was not kept. The
+next step is an SR latch placed as one block beside the latch, so that q and qb stay short,
+and fewer tracks between the two rows.
 
 ## Reset devices
 
