@@ -1,8 +1,8 @@
 * Stands for the clock pins of one bit (two samplers and rx_deser), so the bits around the victim
-* cost no devices. In the spine bench at typical, against the three taps with whole bits, 14 fF a
-* phase read the other taps' ck about 15 ps early and 47 fF (the charge that the extracted pins
-* draw over an ideal 50 ps edge) 13 ps late, so each capacitor takes the 31 fF between them.
+* cost no devices. In the spine bench at typical, against the three taps with whole bits on the
+* hand-drawn samplers, 17.4 fF a phase read the other taps' ck 2.9 ps early and 20.6 fF 0.3 ps
+* early (taps 2, 7 and 9 against taps 1 and 8), so each capacitor takes about 21 fF.
 .subckt bit_load ck ckb vss
-XCck ck vss cap_cmim w=4.5u l=4.5u $ about 31 fF
-XCckb ckb vss cap_cmim w=4.5u l=4.5u $ about 31 fF
+XCck ck vss cap_cmim w=3.7u l=3.7u $ about 21 fF
+XCckb ckb vss cap_cmim w=3.7u l=3.7u $ about 21 fF
 .ends bit_load
