@@ -21,3 +21,6 @@ whole-bit taps 1 and 8 on either side:
 
 bit_load now takes 3.7 um (about 21 fF) a phase. The same runs read clock_spread 17.5, 15.2 and
 13.2 ps at typical.
+
+With 3.7 um the spine bench reads clock_spread 16.4 ps at slow and 14.9 ps at fast, and the far
+tap's duty 49.46 and 49.81 % (spine, extracted).
