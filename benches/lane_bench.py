@@ -161,6 +161,8 @@ def train_margin(setup, model):
         {"lanes": result["trace_lanes"], "trace": result["trace"], "codes": [lane["code"] for lane in result["lanes"]]}))
 
     setting = tuple(result["mission"])
+    seconds = slice_model.add_ends(setup, blocks, setting)
+    print(f"tx_clkgen supply-step block runs: {seconds:.0f} CPU seconds", file=sys.stderr)
     trained = [bool((result["bit_ok"] >> lane) & 1) and result["done"] == 1 for lane in range(TAPS)]
     codes = [lane["code"] if ok else None for lane, ok in zip(result["lanes"], trained)]
     thresholds = slice_model.thresholds(blocks.trim, np.asarray(blocks.offsets).reshape(TAPS, 2),

@@ -1,5 +1,6 @@
 """The forwarded clock's coarse phase: cf's delay against ci at each (qsel, cd) setting, and the setting the logic keeps."""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -25,17 +26,28 @@ class ClockGenerator:
 SUPPLY_STEP = 0.03  # TX supply either side of the corner's, V
 
 
-def simulate_clkgen(setup, supply_step=0.0):
+def simulate_clkgen(setup, supply_step=0.0, settings=SETTINGS):
     name = "tx_clkgen" if not supply_step else f"tx_clkgen_{'high' if supply_step > 0 else 'low'}"
-    parameters = {"unit": UNIT_PARAMETER} | ({"dvdd": supply_step} if supply_step else {})
+    settings = sorted(set(settings))
+    parameters = {"unit": UNIT_PARAMETER, "settings": sum(1 << (4 * qsel + cd) for qsel, cd in settings)}
+    parameters |= {"dvdd": supply_step} if supply_step else {}
     run = simulate(name, DECKS / "tx_clkgen.sp", setup, parameters)
-    names = [f"cf_delay_{qsel}_{cd}_ps" for qsel, cd in SETTINGS] + ["cf_delay_spread_ps"]
-    return clkgen_of(run.values(names)), run
+    names = [f"cf_delay_{qsel}_{cd}_ps" for qsel, cd in settings] + ["cf_delay_spread_ps"]
+    return clkgen_of(run.values(names), settings), run
 
 
-def clkgen_of(values):
+def simulate_ends(setup, setting):
+    """tx_clkgen at both ends of the supply step, at the setting and at tap 0 of its qsel, which
+    are all that tap_change reads; the two runs go side by side."""
+    settings = {setting, (setting[0], 0)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ends = [pool.submit(simulate_clkgen, setup, step, settings) for step in (-SUPPLY_STEP, SUPPLY_STEP)]
+        return [end.result() for end in ends]
+
+
+def clkgen_of(values, settings=SETTINGS):
     """The delays from the deck's printed figures (ps); cf must have settled on the cycles read."""
-    delay = {(qsel, cd): values[f"cf_delay_{qsel}_{cd}_ps"] * 1e-12 for qsel, cd in SETTINGS}
+    delay = {(qsel, cd): values[f"cf_delay_{qsel}_{cd}_ps"] * 1e-12 for qsel, cd in settings}
     spread = values["cf_delay_spread_ps"] * 1e-12
     if spread > SETTLED_SPREAD:
         raise SimulationError(f"tx_clkgen: cf's delay moves by {spread * 1e12:.2f} ps between cycles, so it has not settled")

@@ -25,14 +25,14 @@ class Blocks:
     clkgen: coarse.ClockGenerator
     cpu_seconds: dict = field(default_factory=dict)
     offsets: np.ndarray = None  # mismatch offset of each sampler at the nominal trim code, V (margin runs)
-    clkgen_low: coarse.ClockGenerator = None  # at the TX supply less SUPPLY_STEP (margin runs)
+    clkgen_low: coarse.ClockGenerator = None  # at the TX supply less SUPPLY_STEP, trained setting only (margin runs)
     clkgen_high: coarse.ClockGenerator = None
 
 
 def simulate_blocks(setup, vdd, margin=False):
     """The block runs go four side by side, one single-threaded ngspice each, so that the lane waits
-    for the deskew run alone, the longest of them. The margin adds the sampler's mismatch samples and
-    tx_clkgen at both ends of the supply step."""
+    for the deskew run alone, the longest of them. The margin adds the sampler's mismatch samples;
+    tx_clkgen at both ends of the supply step waits for the trained setting (add_ends)."""
     with ThreadPoolExecutor(max_workers=4) as pool:
         deskew = pool.submit(clock.simulate_deskew, setup)
         spine = pool.submit(clock.run_spine, setup)
@@ -40,7 +40,6 @@ def simulate_blocks(setup, vdd, margin=False):
         clkgen = pool.submit(coarse.simulate_clkgen, setup)
         trim = pool.submit(clock.simulate_sampler, setup)
         if margin:
-            ends = [pool.submit(coarse.simulate_clkgen, setup, step) for step in (-coarse.SUPPLY_STEP, coarse.SUPPLY_STEP)]
             samples = [pool.submit(clock.simulate_offset, setup, seed) for seed in clock.OFFSET_SEEDS]
         responses, pulse_run = pulse.result()
         spine_run = spine.result()
@@ -50,15 +49,21 @@ def simulate_blocks(setup, vdd, margin=False):
         runs = [pulse_run, spine_run, deskew_run, clkgen_run, sampler_run]
         extra = {}
         if margin:
-            (low, low_run), (high, high_run) = (end.result() for end in ends)
             raw = [sample.result() for sample in samples]
-            runs += [low_run, high_run]
             nominal = decision.trim_threshold(trim_figures, clock.OFFSET_CODE)
-            extra = dict(offsets=np.array([offset for offset, _ in raw]) - nominal, clkgen_low=low, clkgen_high=high)
+            extra = dict(offsets=np.array([offset for offset, _ in raw]) - nominal)
     cpu = {run.name: run.cpu_seconds for run in runs}
     if margin:
         cpu["sampler mismatch"] = sum(run.cpu_seconds for _, run in raw)
     return Blocks(responses, clock.spine_of(spine_run, vdd, responses.edge), deskew_table, trim_figures, delays, cpu, **extra)
+
+
+def add_ends(setup, blocks, setting):
+    """tx_clkgen at both ends of the supply step, at the trained setting and tap 0 of its qsel. The
+    other six settings would cost three quarters of each run and move no figure."""
+    (low, low_run), (high, high_run) = coarse.simulate_ends(setup, setting)
+    blocks.clkgen_low, blocks.clkgen_high = low, high
+    return low_run.cpu_seconds + high_run.cpu_seconds
 
 
 def link_of(responses):

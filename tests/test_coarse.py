@@ -95,3 +95,10 @@ def test_clkgen_figures_are_read_in_seconds_and_must_have_settled():
         coarse.clkgen_of(values | {"cf_delay_spread_ps": 3.0})
     with pytest.raises(KeyError):
         coarse.clkgen_of(values)
+
+
+def test_clkgen_figures_of_some_settings_are_read_alone():
+    values = {"cf_delay_1_2_ps": 480.0, "cf_delay_1_0_ps": 300.0, "cf_delay_spread_ps": 0.2}
+    found = coarse.clkgen_of(values, [(1, 0), (1, 2)])
+    assert set(found.delay) == {(1, 0), (1, 2)}
+    assert coarse.tap_change(found, found, (1, 2)) == 0.0

@@ -3,6 +3,11 @@ tx_clkgen: cf against ci at the eight (qsel, cd) settings, each static from rese
 .param unit=625p
 .csparam unit={unit}
 
+* Settings to run, one bit each at 4*qsel + cd. The margin's supply-step runs need only the
+* trained setting and tap 0 of its qsel, which they learn after training.
+.param settings=255
+.csparam settings={settings}
+
 * dvdd moves the supply for the coarse taps' drift
 .param dvdd=0
 Vdd vdd 0 {vdd+dvdd}
@@ -42,6 +47,8 @@ let vsup = @vdd[dc]
 let vhalf = vsup/2
 let spread = 0
 let failed = 0
+* A .csparam can arrive a hair below its integer value, so the mask is rounded.
+let mask = floor(settings + 0.5)
 
 * SETTINGS
 * Each setting is static from before reset, so cf never parks across a change. cf is read after
@@ -56,34 +63,37 @@ let failed = 0
 * is larger.
 foreach q 0 1
   foreach c 0 1 2 3
-    let tstop = 0.8n + 8*unit - (3 - $c)*75p - (1 - $q)*(unit/2 - 17.5p)
-    let level_qsel = $q*vsup
-    let level_cd0 = ($c - 2*floor($c/2))*vsup
-    let level_cd1 = floor($c/2)*vsup
-    alter vqsel dc = $&level_qsel
-    alter vcd0 dc = $&level_cd0
-    alter vcd1 dc = $&level_cd1
-    tran 1p $&tstop 0 20p
+    let index = 4*$q + $c
+    if floor(mask/2^index) - 2*floor(mask/2^(index + 1)) eq 1
+      let tstop = 0.8n + 8*unit - (3 - $c)*75p - (1 - $q)*(unit/2 - 17.5p)
+      let level_qsel = $q*vsup
+      let level_cd0 = ($c - 2*floor($c/2))*vsup
+      let level_cd1 = floor($c/2)*vsup
+      alter vqsel dc = $&level_qsel
+      alter vcd0 dc = $&level_cd0
+      alter vcd1 dc = $&level_cd1
+      tran 1p $&tstop 0 20p
 
-    let delay = vector(2)
-    let cycle = 0
-    repeat 2
-      let count = 2 + cycle
-      let tci = -1
-      meas tran tci when v(ci)=$&vhalf rise=$&count > /dev/null
-      let tfrom = tci - 100p
-      let tcf = -1
-      meas tran tcf when v(cf)=$&vhalf rise=1 td=$&tfrom > /dev/null
-      let failed = failed + (tci lt 0) + (tcf lt tfrom)
-      let delay[cycle] = tcf - tci
-      let cycle = cycle + 1
+      let delay = vector(2)
+      let cycle = 0
+      repeat 2
+        let count = 2 + cycle
+        let tci = -1
+        meas tran tci when v(ci)=$&vhalf rise=$&count > /dev/null
+        let tfrom = tci - 100p
+        let tcf = -1
+        meas tran tcf when v(cf)=$&vhalf rise=1 td=$&tfrom > /dev/null
+        let failed = failed + (tci lt 0) + (tcf lt tfrom)
+        let delay[cycle] = tcf - tci
+        let cycle = cycle + 1
+      end
+
+      let delay_ps = 0.5e12*(delay[0] + delay[1])
+      let step = abs(delay[1] - delay[0])
+      let spread = spread + (step gt spread)*(step - spread)
+      echo "cf_delay_{$q}_{$c}_ps = $&delay_ps"
+      destroy all
     end
-
-    let delay_ps = 0.5e12*(delay[0] + delay[1])
-    let step = abs(delay[1] - delay[0])
-    let spread = spread + (step gt spread)*(step - spread)
-    echo "cf_delay_{$q}_{$c}_ps = $&delay_ps"
-    destroy all
   end
 end
 

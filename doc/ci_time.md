@@ -72,6 +72,7 @@ and the figures before and after are in the note named.
 | spine bench, trapezoidal instead of gear | 15 to 20 % | 0.33 ps, 0.07 points | `doc/notes/spine-run-time.md` |
 | mode_change bench, trapezoidal instead of gear | 14 to 30 % | 3.1 ps on phases, 4.1 ps on parks | `doc/notes/spine-run-time.md` |
 | model's tx_clkgen deck stops after its last read edge, its spine deck at trtol 10 | 1 to 7 % | 0.11 ps | `doc/notes/model-block-cost.md` |
+| model bench's supply-step tx_clkgen runs at the trained setting and its tap 0 only | 70 % of those two runs, about 1 CPU-minute a corner | nothing (same delays to the last digit) | `doc/notes/model-block-cost.md` |
 
 ## What was tried
 

@@ -106,3 +106,29 @@ runs build/cpuC/typical_final, build/cpuC/slow_final and build/cpuC/fast.
   CPU-seconds).
 - A 15 ps step limit in spine.sp, with trtol=10, moved the clock pad and the taps by up to 0.93 ps
   at typical.
+
+## Supply-step runs at the trained setting only
+
+The model bench ran tx_clkgen twice more at each corner, at the TX supply 30 mV below and above
+the corner's, for the coarse taps' drift. Those two runs took all eight settings, but the drift
+reads only the trained setting and tap 0 of its qsel (`coarse.tap_change`). The deck now takes a
+mask of settings (`settings`, one bit at 4*qsel + cd, all eight by default), and the two runs go
+side by side after training on those two settings alone. Each setting is its own transient from
+reset, so leaving the other six out changes nothing in the two that run.
+
+Old and new runs were made side by side on the same machine, ngspice alone on the deck that the
+model writes, extracted bit_clkbuf and samplers:
+
+| case | old, eight settings (CPU s) | new, two settings (CPU s) |
+| --- | ---: | ---: |
+| fast, -30 mV, (1, 2) and (1, 0) | 45.2 | 13.3 |
+| typical, -30 mV, (0, 3) and (0, 0) | 43.2 | 11.8 |
+
+Every cf_delay that both printed is the same to the last digit, at fast and at typical, at both
+ends of the step. The new deck with its default mask printed all eight delays of the old one to
+the last digit at fast. The model bench at typical with the change (`lane_bench.py --margin`
+by hand, block runs three at a time) trained Q off and tap 3 and read tap_change_ps 31.6325,
+drift_ps 25.8162 and margin_ui 0.696151; the old eight-setting runs at typical, made beside it,
+give the same tap change from their (0, 3) and (0, 0) delays. The margin equals the 0.696 UI of
+the whole CI on d492e48. The two runs now take about 25 CPU-seconds a corner against about 87,
+and the bench waits about 13 s longer, because they can start only once training has ended.
