@@ -170,7 +170,8 @@ lane bench and stops before the transistor lane. Its block runs add two sets of 
 
 - 32 mismatch samples of the sampler at its corner, named seeds 101 to 132, each bisected to its
   signed offset at trim code 32;
-- tx_clkgen at the TX supply 30 mV below and above the corner's, for the coarse taps' drift.
+- tx_clkgen at the TX supply 30 mV below and above the corner's, for the coarse taps' drift. These
+  two runs follow training and take only the kept setting and tap 0 of its qsel.
 
 The logic then trains sixteen bits in Icarus on the model, with per-bit skews within ±12.5 ps
 (seed 16) about the spine's simulated taps and the 32 simulated offsets. The margin is the least
