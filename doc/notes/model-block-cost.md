@@ -124,11 +124,24 @@ model writes, extracted bit_clkbuf and samplers:
 | fast, -30 mV, (1, 2) and (1, 0) | 45.2 | 13.3 |
 | typical, -30 mV, (0, 3) and (0, 0) | 43.2 | 11.8 |
 
-Every cf_delay that both printed is the same to the last digit, at fast and at typical, at both
-ends of the step. The new deck with its default mask printed all eight delays of the old one to
-the last digit at fast. The model bench at typical with the change (`lane_bench.py --margin`
-by hand, block runs three at a time) trained Q off and tap 3 and read tap_change_ps 31.6325,
-drift_ps 25.8162 and margin_ui 0.696151; the old eight-setting runs at typical, made beside it,
-give the same tap change from their (0, 3) and (0, 0) delays. The margin equals the 0.696 UI of
-the whole CI on d492e48. The two runs now take about 25 CPU-seconds a corner against about 87,
-and the bench waits about 13 s longer, because they can start only once training has ended.
+Every cf_delay that both printed is the same to the last digit, at fast 30 mV below and at
+typical at both ends of the step (the typical ends of the model bench below against old runs made
+beside it). The new deck with its default mask printed all eight delays of the old one to
+the last digit at fast.
+
+We then ran the model bench with the change at each corner (`lane_bench.py --margin` by hand on
+the extracted cells, block runs three at a time). Every figure below equals the whole CI's in
+the README's model bench table to its printed digits:
+
+| figure | typical | slow | fast |
+| --- | --- | --- | --- |
+| kept setting | I, 3 | Q, 0 | Q, 2 |
+| tap_change_ps, drift_ps | 31.6325, 25.8162 | 0, 10 | 14.465, 17.2325 |
+| margin_ui (centre, early, late) | 0.696151 (0.778763, 0.696151, 0.705853) | 0 | 0.733081 (0.788225, 0.733081, 0.752318) |
+| trained bits (held) | 16 (16) | 6 (5) | 16 (16) |
+| supply-step runs, CPU seconds | 25 | 13 | 25 |
+
+The two runs took 25, 13 and 25 CPU-seconds in these benches against about 87 before, so the
+model bench saves about 60 CPU-seconds a corner on this machine, and 75 at the slow corner,
+where the kept setting is tap 0 and each run has one setting. The bench waits about 13 s
+longer, because the runs can start only once training has ended.
