@@ -200,6 +200,11 @@ let cell = 450e-12/128
 let next = 50
 let which = 0
 save v(qe)
+
+* Every search run's operating point fails ngspice's 100 plain Newton iterations and then
+* converges by gmin stepping, so the search starts with gmin stepping. The sweep keeps the
+* default start: with noopiter there, the slow sweep's edges moved by up to 0.2 ps.
+option noopiter
 repeat 6
   let code = probes[which]
   let weight = 1

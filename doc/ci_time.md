@@ -73,6 +73,7 @@ and the figures before and after are in the note named.
 | mode_change bench, trapezoidal instead of gear | 14 to 30 % | 3.1 ps on phases, 4.1 ps on parks | `doc/notes/spine-run-time.md` |
 | model's tx_clkgen deck stops after its last read edge, its spine deck at trtol 10 | 1 to 7 % | 0.11 ps | `doc/notes/model-block-cost.md` |
 | model bench's supply-step tx_clkgen runs at the trained setting and its tap 0 only | 70 % of those two runs, about 1 CPU-minute a corner | nothing (same delays to the last digit) | `doc/notes/model-block-cost.md` |
+| deskew bench's aperture search starts its operating points with gmin stepping (noopiter) | 2.8 to 4.1 % of the iterations of every deskew run, the model's included | nothing (same table to the last digit) | `doc/notes/deskew-run-time.md` |
 
 ## What was tried
 
@@ -90,6 +91,10 @@ and the figures before and after are in the note named.
 - All eight tx_clkgen settings in one stepped transient: cheaper per setting but less accurate,
   and accurate only with more simulated time than the eight short runs.
 - Earlier: optran as the first operating-point method, and nodesets on tx_clkgen's inner nodes.
+- noopiter for the whole deskew deck: the slow sweep's delays moved by up to 0.2 ps and
+  duty_worst_pct by 0.04 points, so only the search runs take it.
+- A shorter stop for the model's spine deck: at typical the far tap's ckb and high-time reads end
+  at 24.97 ns of its 25 ns, so any cut reads other cycles.
 
 ## What comes next
 
@@ -103,6 +108,13 @@ and the figures before and after are in the note named.
   0.68 ps and leaves taps 8 and 16 on their codes at every corner (the model replayed on the block
   runs of the run on f546f70), for about 15 % of that deck.
 - A leaner tx_clkgen control path, which carries about 40 % of tx_clkgen's 388 transistors.
+- The lane, model and logic benches each run the model's five block decks, and the deskew bench
+  runs the same deskew deck, so at typical the deskew deck runs four times and the other block
+  decks three times, and at slow and fast three times and twice. By hand on the extracted cells
+  at typical the block runs took 85 (pulse), 167 (spine), 203 (deskew), 38 (tx_clkgen) and 19
+  (sampler) CPU-seconds, so the repeats cost about 44 CPU-minutes a CI on this machine, the
+  fault check's reruns not counted. Sharing them needs
+  one set of block runs a corner that every bench reads, which separate benches cannot do today.
 
 ## Earlier runs
 

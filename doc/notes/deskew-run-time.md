@@ -139,3 +139,29 @@ the deck that signoff wrote for the case in that CI run, with `rusage all` added
 the counts (schematic). The two runs of a case went one after the other, about two minutes
 apart, with five to seven other simulations on the machine. With equal step counts, the gap at
 typical is the machine's drift.
+
+## Search runs without plain Newton
+
+Every operating point of this deck fails ngspice's 100 plain Newton iterations and then
+converges by dynamic gmin stepping: 26 of 26 at typical, 32 at slow, 22 at fast and 40 at slow
+with -20 C (extracted bit_clkbuf and samplers). The search now sets noopiter before its first
+run, so each of its operating points starts with gmin stepping, as the sampler bench's do.
+
+We first set noopiter for the whole deck. Every figure at typical, fast and slow with -20 C was
+unchanged, but at slow the sweep took 32 more iterations and one more time point, its delays
+moved by up to 0.2 ps from code 3 on, aperture_ps_N by up to 0.27 ps, max_step_ps from 7.583 to
+7.497 ps and duty_worst_pct from 47.115 to 47.077 %. The sweep therefore keeps ngspice's default
+start, and only the search runs skip the plain Newton attempt.
+
+| case | iterations, old | iterations, new | change |
+| --- | ---: | ---: | ---: |
+| typical | 74,623 | 72,223 | -3.2 % |
+| slow | 79,308 | 76,308 | -3.8 % |
+| fast | 70,696 | 68,696 | -2.8 % |
+| slow, -20 C | 91,592 | 87,792 | -4.1 % |
+
+The transient iterations and time points are the same in each pair, and so is every printed
+figure and the whole delay table (delay, aperture, duty of ck and ckb, probe offsets and search
+counts) to the last digit. Each run was the deck that the model writes for the corner, run by
+hand with `rusage all` added (the slow, -20 C case with the header's temperature changed), with
+up to two other simulations beside it.
