@@ -164,4 +164,8 @@ The transient iterations and time points are the same in each pair, and so is ev
 figure and the whole delay table (delay, aperture, duty of ck and ckb, probe offsets and search
 counts) to the last digit. Each run was the deck that the model writes for the corner, run by
 hand with `rusage all` added (the slow, -20 C case with the header's temperature changed), with
-up to two other simulations beside it.
+up to two other simulations beside it. The old and new deck at slow with -20 C, run again side by
+side while the machine carried a load of 8 to 13, took 257.0 and 250.5 CPU-seconds (2.5 % less),
+with the same counts and table. At about 2.4 ms an iteration the change saves 5 to 9 CPU-seconds
+a run, and the deskew deck runs about a dozen times a CI (four rows, and the block runs of the
+lane, model, lane2g and logic benches), the fault check's reruns aside.
