@@ -75,6 +75,12 @@ and the figures before and after are in the note named.
 | model bench's supply-step tx_clkgen runs at the trained setting and its tap 0 only | 70 % of those two runs, about 1 CPU-minute a corner | nothing (same delays to the last digit) | `doc/notes/model-block-cost.md` |
 | deskew bench's aperture search starts its operating points with gmin stepping (noopiter) | 2.8 to 4.1 % of the iterations of every deskew run, the model's included | nothing (same table to the last digit) | `doc/notes/deskew-run-time.md` |
 
+With the last two changes the lane bench at typical (`lane_bench.py` by hand on the extracted
+cells, block runs three at a time) kept Q and tap 1 and read 128 bits with no error, an eye of
+133.42 mV and 0.928 UI, model errors of 1.13 and 0.34 % and energy of 11.43 pJ/bit, as in the
+README's table of results. Its deskew block run took 181 CPU-seconds and its three lane parts 320,
+283 and 287.
+
 ## What was tried
 
 - A trtol of 15 in the lane: 5.7 % less CPU time than 10, but ck16 moved by 1.4 ps and the RX pad
