@@ -106,3 +106,42 @@ runs build/cpuC/typical_final, build/cpuC/slow_final and build/cpuC/fast.
   CPU-seconds).
 - A 15 ps step limit in spine.sp, with trtol=10, moved the clock pad and the taps by up to 0.93 ps
   at typical.
+
+## Supply-step runs at the trained setting only
+
+The model bench ran tx_clkgen twice more at each corner, at the TX supply 30 mV below and above
+the corner's, for the coarse taps' drift. Those two runs took all eight settings, but the drift
+reads only the trained setting and tap 0 of its qsel (`coarse.tap_change`). The deck now takes a
+mask of settings (`settings`, one bit at 4*qsel + cd, all eight by default), and the two runs go
+side by side after training on those two settings alone. Each setting is its own transient from
+reset, so leaving the other six out changes nothing in the two that run.
+
+Old and new runs were made side by side on the same machine, ngspice alone on the deck that the
+model writes, extracted bit_clkbuf and samplers:
+
+| case | old, eight settings (CPU s) | new, two settings (CPU s) |
+| --- | ---: | ---: |
+| fast, -30 mV, (1, 2) and (1, 0) | 45.2 | 13.3 |
+| typical, -30 mV, (0, 3) and (0, 0) | 43.2 | 11.8 |
+
+Every cf_delay that both printed is the same to the last digit, at fast 30 mV below and at
+typical at both ends of the step (the typical ends of the model bench below against old runs made
+beside it). The new deck with its default mask printed all eight delays of the old one to
+the last digit at fast.
+
+We then ran the model bench with the change at each corner (`lane_bench.py --margin` by hand on
+the extracted cells, block runs three at a time). Every figure below equals the whole CI's in
+the README's model bench table to its printed digits:
+
+| figure | typical | slow | fast |
+| --- | --- | --- | --- |
+| kept setting | I, 3 | Q, 0 | Q, 2 |
+| tap_change_ps, drift_ps | 31.6325, 25.8162 | 0, 10 | 14.465, 17.2325 |
+| margin_ui (centre, early, late) | 0.696151 (0.778763, 0.696151, 0.705853) | 0 | 0.733081 (0.788225, 0.733081, 0.752318) |
+| trained bits (held) | 16 (16) | 6 (5) | 16 (16) |
+| supply-step runs, CPU seconds | 25 | 13 | 25 |
+
+The two runs took 25, 13 and 25 CPU-seconds in these benches against about 87 before, so the
+model bench saves about 60 CPU-seconds a corner on this machine, and 75 at the slow corner,
+where the kept setting is tap 0 and each run has one setting. The bench waits about 13 s
+longer, because the runs can start only once training has ended.
