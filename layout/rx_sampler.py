@@ -7,22 +7,21 @@ from draw import RING, Draw, new_layout, ring, shapes, um  # noqa: E402
 
 XC = 31.0          # axis of the pre-amp and latch, and the ck pin
 PAD = 0.15         # half a via landing
-PITCH = 0.7        # latch channel tracks: 0.2 wide, 0.5 apart
 TOP_PITCH = 0.55   # trim channel tracks
 
 # RINGS AND ROWS (y)
 Y_LT = 1.5         # latch tail and the small NMOS, bottom of the active
 Y_NA = 6.6         # cross pair, bottom of the active
 Y_B1 = 11.0        # NMOS ring, top edge
-TRACK0 = 11.5      # first track of the latch channel
-Y_B2 = 15.9        # PMOS ring, bottom edge
-Y_P = 18.0         # PMOS row, gate side of the active
-Y_B3 = 24.1        # edge shared by the two PMOS rings
-Y_LEG = 25.6       # trim legs, source side of the active
-Y_XBAR = 26.88     # trim legs, bottom of the drain bar
-Y_B3T = 28.1       # trim ring, top edge
-TOP0 = 29.2        # first track of the trim channel
-Y_TIE = 20.2       # the tail device's gate to vss, on Metal5
+TRACKS = (11.5, 12.2, 12.75, 13.3, 13.85, 14.4, 14.95, 15.6)   # latch channel, 0.2 wide
+Y_B2 = 15.05       # PMOS ring, bottom edge
+Y_P = 17.15        # PMOS row, gate side of the active
+Y_B3 = 23.25       # edge shared by the two PMOS rings
+Y_LEG = 24.75      # trim legs, source side of the active
+Y_XBAR = 26.03     # trim legs, bottom of the drain bar
+Y_B3T = 27.25      # trim ring, top edge
+TOP0 = 28.35       # first track of the trim channel
+Y_TIE = 19.35      # the tail device's gate to vss, on Metal5
 
 
 class Cell(Draw):
@@ -80,8 +79,30 @@ class Mos:
             self.d.box("m1", c - 0.08, self.y + self.s * 0.1, c + 0.08, y)
 
 
+def guard(d, x1, y1, x2, y2, kind, band):
+    """A guard ring whose edge toward the latch channel is a 0.3 um band at (band, band + 0.3),
+    so that the channel's tracks and stubs do not run over a full-width ring."""
+    for (a, b, c, e) in [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                         (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)]:
+        horizontal = c - a > e - b
+        if horizontal and b <= band < e:
+            b, e = band, band + 0.3
+        d.box("activ", a, b, c, e)
+        d.box("m1", a, b, c, e)
+        if kind == "n":
+            d.box("psd", a - 0.03, b - 0.03, c + 0.03, e + 0.03)
+        n = int((max(c - a, e - b) - 0.6) / 0.4) + 1
+        for i in range(n):
+            if horizontal:
+                d.sq("cont", a + 0.3 + i * 0.4, (b + e) / 2, 0.08)
+            elif 0.9 < 0.3 + i * 0.4 < e - b - 0.9:
+                d.sq("cont", (a + c) / 2, b + 0.3 + i * 0.4, 0.08)
+    if kind == "p":
+        d.box("nwell", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
+
+
 def track(i):
-    return TRACK0 + i * PITCH
+    return TRACKS[i]
 
 
 def top_track(i):
@@ -95,7 +116,9 @@ def draw(ly):
     def pin(net, point, layer):
         """A terminal on the device's Metal1 landing, taken up to the metal of its wiring."""
         x, y = point
-        d.stack(x, y, 1, 2 if layer == "m2" else 4)
+        if net == "oa" and layer == "m4":
+            layer = "m3"    # oa has the top track, so nothing lies between
+        d.stack(x, y, 1, {"m2": 2, "m3": 3, "m4": 4}[layer])
         nets.setdefault(net, []).append((x, y, layer))
 
     # SELECTS
@@ -138,16 +161,21 @@ def draw(ly):
         m = Mos(d, "nmos", 3.0, 0.2, 1, XC - 2.24 + 1.2 * i, Y_NA)
         m.source_to(Y_NA - 0.55)
         own, other = ("oa", "ob") if name == "a" else ("ob", "oa")
-        pin(own, m.drain, "m2")
-        if i in (0, 2):
+        if i != 2:
+            pin(own, m.drain, "m2")
+        if i == 0:
             pin(other, m.gate, "m2")
         cross.append(m)
 
     # na's drain on the left and nb's drain on the right each meet the gate beside them on
-    # Metal1 (oa and ob), which leaves three stubs a node instead of four.
+    # Metal1. The two nb gates share a poly bar and the two nb drains meet over the middle, so
+    # oa and ob each come up twice.
     for drain, gate in ((cross[0], cross[1]), (cross[2], cross[3])):
         d.box("m1", drain.drain[0] - PAD, drain.top + 0.70, gate.gate[0] + PAD, drain.top + 0.99)
         d.box("m1", gate.gate[0] - PAD, gate.gate[1] - PAD, gate.gate[0] + PAD, drain.top + 0.99)
+    d.box("m1", cross[1].drain[0] - PAD, cross[1].top + 0.70, cross[2].drain[0] + PAD,
+          cross[1].top + 0.99)
+    d.box("poly", cross[1].x, cross[1].top + 0.08, cross[2].right, cross[1].top + 0.60)
     d.box("m1", cross[0].sources[0] - 0.08, Y_NA - 0.70, cross[-1].sources[0] + 0.08, Y_NA - 0.41)
 
     # LATCH ROW, NMOS
@@ -197,19 +225,29 @@ def draw(ly):
                 d.stack(m.gate[0], m.gate[1], 1, 4)
             else:
                 m.source_to(Y_B3 + 0.05)
-                pin(gate, m.gate, "m4")
-                pin(drain, m.drain, "m4")
+                if gate:
+                    pin(gate, m.gate, "m4")
+                if drain:
+                    pin(drain, m.drain, "m4")
             x += step * gap + (width if step > 0 else 0)
             yield m
 
     left = list(pmos_row(XC - 2.055 - 0.4, -1, [
-        (0.6, 1, "ob", "oa", 0.4), (6.0, 2, "xa", "oa", 0.9), (0.3, 1, "qb", "q", 0.4),
-        (3.0, 1, "oa", "qb", 0.4), (2.4, 1, "oa", "sa", 0.4)]))
+        (0.6, 1, "ob", None, 0.4), (6.0, 2, "xa", "oa", 0.9), (0.3, 1, "qb", "q", 0.4),
+        (3.0, 1, "oa", "qb", 0.4), (2.4, 1, None, "sa", 0.4)]))
     right = list(pmos_row(XC + 2.055 + 0.4, 1, [
-        (0.6, 1, "oa", "ob", 0.4), (6.0, 2, "xb", "ob", 0.9), (3.5, 1, "vss", "tail", 0.4),
-        (0.3, 1, "q", "qb", 0.4), (3.0, 1, "ob", "q", 0.4), (2.4, 1, "ob", "sb", 0.4),
+        (0.6, 1, "oa", None, 0.4), (6.0, 2, "xb", "ob", 0.9), (3.0, 1, "ob", "q", 0.4),
+        (2.4, 1, None, "sb", 0.4), (0.3, 1, "q", "qb", 0.4), (3.5, 1, "vss", "tail", 0.4),
         (3.0, 1, "ck", "ckb", 0.4)]))
-    ckp, tail = right[-1], right[2]
+    ckp, tail = right[-1], right[5]
+
+    # The restore device's drain meets the load's on Metal1, and the two SR latch devices on
+    # one latch node share a poly bar, so each latch node comes down from this row three times.
+    for restore, load in ((left[0], left[1]), (right[0], right[1])):
+        xs = (restore.drain[0], load.drain[0])
+        d.box("m1", min(xs) - 0.08, Y_P - 0.99, max(xs) + 0.08, Y_P - 0.70)
+    for a, b in ((left[4], left[3]), (right[2], right[3])):
+        d.box("poly", a.x, Y_P - 0.60, b.right, Y_P - 0.08)
     x_xa = left[1].x - 0.45
     x_xb = right[1].right + 0.45
     # one implant over the row, as the PCells' own leave slivers between devices
@@ -265,8 +303,8 @@ def draw(ly):
     width = max(leg_sources) + 0.08 + 0.6 + RING + 0.5
 
     # RINGS
-    ring(d, 0.5, 0.03, width - 0.5, Y_B1 + RING, "n")
-    ring(d, 0.5, Y_B2, width - 0.5, Y_B3 + RING, "p")
+    guard(d, 0.5, 0.03, width - 0.5, Y_B1 + RING, "n", Y_B1)
+    guard(d, 0.5, Y_B2, width - 0.5, Y_B3 + RING, "p", Y_B2)
     ring(d, 0.5, Y_B3, width - 0.5, Y_B3T + RING, "p")
     d.box("m1pin", 1.0, 0.03, 3.0, 0.63)
     d.label("m1pin", 2.0, 0.33, "vss")
@@ -317,7 +355,7 @@ def draw(ly):
 
     # LATCH CHANNEL
     # Code lines on the left; the latch nets from the axis, oa and ob three tracks apart.
-    tracks = {"q": 0, "ckb": 1, "oa": 2, "xa": 3, "xb": 4, "ob": 5, "sa": 6, "sb": 6, "qb": 7}
+    tracks = {"ob": 0, "sa": 1, "sb": 1, "q": 2, "xa": 3, "ckb": 4, "qb": 5, "xb": 6, "oa": 7}
     for k in range(6):
         tracks["t%d" % k] = k
         tracks["sela%d" % k] = 6
@@ -331,9 +369,9 @@ def draw(ly):
             continue
         y_t = track(tracks[net])
         for x, y, layer in low:
-            metal = "m2" if layer == "m2" else "m4"
-            d.vwire(metal, x, y, y_t)
-            d.cut(2 if metal == "m2" else 3, x, y_t)
+            d.vwire(layer, x, y, y_t)
+            if layer != "m3":
+                d.cut(2 if layer == "m2" else 3, x, y_t)
         spans[net] = [x for x, _, _ in low]
     for net, x in list(select_up.items()) + [("xa", x_xa), ("xb", x_xb)]:
         spans[net].append(x)
