@@ -354,7 +354,8 @@ def draw(ly):
         d.pin("m3", width - 0.6, y - 0.1, width, y + 0.1, net)
 
     # LATCH CHANNEL
-    # Code lines on the left; the latch nets from the axis, oa and ob three tracks apart.
+    # Code lines on the left. oa and ob take the outer tracks, each beside a net that overlaps
+    # it little, and q and qb are three tracks apart.
     tracks = {"ob": 0, "sa": 1, "sb": 1, "q": 2, "xa": 3, "ckb": 4, "qb": 5, "xb": 6, "oa": 7}
     for k in range(6):
         tracks["t%d" % k] = k
