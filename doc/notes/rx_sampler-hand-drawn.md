@@ -74,7 +74,9 @@ signoff/bit_clock.toml --only drc,lvs,pex`). DRC is clean and LVS matches.
 | extracted devices | 96 | 207 | 93 | 93 |
 | area, um2 | 2,500 | 5,556 | 2,024 | 1,976 |
 
-The capacitance between oa and ob is 1.19 fF, down from 2.83 fF.
+The capacitance between oa and ob is 1.19 fF, down from 2.83 fF. The wiring bench (`signoff sim
+signoff/bit_clock.toml wiring --corner typical`) reads the same figures and meets every row,
+sampler_latch_wiring at 9.75 fF.
 
 Sampler bench with characterise=1, no mismatch (`--samples 0`):
 
