@@ -30,6 +30,9 @@ XMlt lt ck vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ latch tail on ck, ahead of t
 * 0.15 um would not fit the device count. One device of the summed width for each bit took the
 * mid-scale step to 0.07 mV at typical and -0.32 mV at fast, since a narrow leg carries more
 * current for its width, while units of one width keep bits 2 to 5 in ratio.
+* The legs are 0.4 um long. At 0.45 um the drawn trim reached -45.7 to +48.0 mV at typical, and
+* one of the model's 32 mismatch samples sat 44.8 mV from nominal, beyond the calibration's reach.
+* At 0.35 um the legs' own mismatch took the worst sample to 50.1 mV, 2.6 mV inside the range.
 XMpa0 sela0 t0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static select, small
 XMna0 sela0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static select, small
 XMpb0 selb0 sela0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ same drive as sela0
@@ -54,20 +57,20 @@ XMpa5 sela5 t5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static select, small
 XMna5 sela5 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ static select, small
 XMpb5 selb5 sela5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ same drive as sela5
 XMnb5 selb5 sela5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ same drive as sela5
-XMga0 xa sela0 tail vdd sg13_lv_pmos w=0.15u l=0.45u $ a 0.15 um leg to xa when t0 is set
-XMgb0 xb selb0 tail vdd sg13_lv_pmos w=0.15u l=0.45u $ a 0.15 um leg to xb when t0 is clear
-XMga1 xa sela1 tail vdd sg13_lv_pmos w=0.3u l=0.45u $ a 0.3 um leg to xa when t1 is set
-XMgb1 xb selb1 tail vdd sg13_lv_pmos w=0.3u l=0.45u $ a 0.3 um leg to xb when t1 is clear
-XMga2 xa sela2 tail vdd sg13_lv_pmos w=0.6u l=0.45u $ one 0.6 um unit to xa when t2 is set
-XMgb2 xb selb2 tail vdd sg13_lv_pmos w=0.6u l=0.45u $ one 0.6 um unit to xb when t2 is clear
-XMga3 xa sela3 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=2 $ 2 units to xa when t3 is set
-XMgb3 xb selb3 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=2 $ 2 units to xb when t3 is clear
-XMga4 xa sela4 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=4 $ 4 units to xa when t4 is set
-XMgb4 xb selb4 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=4 $ 4 units to xb when t4 is clear
-XMga5 xa sela5 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=8 $ 8 units to xa when t5 is set
-XMgb5 xb selb5 tail vdd sg13_lv_pmos w=0.6u l=0.45u m=8 $ 8 units to xb when t5 is clear
-XMgbf xb vss tail vdd sg13_lv_pmos w=0.15u l=0.45u $ fixed leg, centres code 32
-XMgad xa vdd tail vdd sg13_lv_pmos w=0.15u l=0.45u $ off dummy, balances the fixed leg
+XMga0 xa sela0 tail vdd sg13_lv_pmos w=0.15u l=0.4u $ a 0.15 um leg to xa when t0 is set
+XMgb0 xb selb0 tail vdd sg13_lv_pmos w=0.15u l=0.4u $ a 0.15 um leg to xb when t0 is clear
+XMga1 xa sela1 tail vdd sg13_lv_pmos w=0.3u l=0.4u $ a 0.3 um leg to xa when t1 is set
+XMgb1 xb selb1 tail vdd sg13_lv_pmos w=0.3u l=0.4u $ a 0.3 um leg to xb when t1 is clear
+XMga2 xa sela2 tail vdd sg13_lv_pmos w=0.6u l=0.4u $ one 0.6 um unit to xa when t2 is set
+XMgb2 xb selb2 tail vdd sg13_lv_pmos w=0.6u l=0.4u $ one 0.6 um unit to xb when t2 is clear
+XMga3 xa sela3 tail vdd sg13_lv_pmos w=0.6u l=0.4u m=2 $ 2 units to xa when t3 is set
+XMgb3 xb selb3 tail vdd sg13_lv_pmos w=0.6u l=0.4u m=2 $ 2 units to xb when t3 is clear
+XMga4 xa sela4 tail vdd sg13_lv_pmos w=0.6u l=0.4u m=4 $ 4 units to xa when t4 is set
+XMgb4 xb selb4 tail vdd sg13_lv_pmos w=0.6u l=0.4u m=4 $ 4 units to xb when t4 is clear
+XMga5 xa sela5 tail vdd sg13_lv_pmos w=0.6u l=0.4u m=8 $ 8 units to xa when t5 is set
+XMgb5 xb selb5 tail vdd sg13_lv_pmos w=0.6u l=0.4u m=8 $ 8 units to xb when t5 is clear
+XMgbf xb vss tail vdd sg13_lv_pmos w=0.15u l=0.4u $ fixed leg, centres code 32
+XMgad xa vdd tail vdd sg13_lv_pmos w=0.15u l=0.4u $ off dummy, balances the fixed leg
 
 * SR LATCH
 * Each output is pulled up by the falling latch node directly and pulled down through one

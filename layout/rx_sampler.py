@@ -8,6 +8,7 @@ from draw import RING, Draw, new_layout, ring, shapes, um  # noqa: E402
 XC = 31.0          # axis of the pre-amp and latch, and the ck pin
 PAD = 0.15         # half a via landing
 TOP_PITCH = 0.55   # trim channel tracks
+LEG_L = 0.40       # trim legs
 
 # RINGS AND ROWS (y)
 Y_LT = 1.5         # latch tail and the small NMOS, bottom of the active
@@ -279,7 +280,7 @@ def draw(ly):
             width = 0.3 + 0.83 * ng + (0.06 if w < 0.3 else 0)
             if step < 0:
                 x -= width
-            m = Mos(d, "pmos", w, 0.45, ng, x, Y_LEG)
+            m = Mos(d, "pmos", w, LEG_L, ng, x, Y_LEG)
             m.source_to(Y_LEG - 0.5)
             leg_sources += m.sources
             drains.append(m.drain[0])
