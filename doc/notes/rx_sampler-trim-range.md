@@ -12,16 +12,28 @@ trim reached further there.
 The trim legs had changed with the drawing: bits 2 to 5 became units of 0.6 um at 0.45 um
 length, which cut the range from -45.7/+62.1 mV on the 0.15 um legs of the schematic before.
 
-Fix: every leg is 0.35 um long, with the same widths and the same drawing (the legs' pitch is
-unchanged, so only the poly narrows). Sampler bench, characterise=1, extracted, no mismatch:
+Fix: every leg is 0.4 um long, with the same widths and the same drawing (the legs' pitch is
+unchanged, so only the poly narrows). We tried 0.35 um first: its range was wider, but the legs'
+own mismatch grew with their smaller area, and the worst of the 32 samples moved out to 50.1 mV
+against a reach of 52.7 mV. At 0.4 um the worst sample is 43.0 mV against 50.4 mV. Sampler bench,
+characterise=1, extracted, no mismatch, and the model bench at typical (scratch runs of the
+configuration, extracted):
 
-| figure | typical | slow | fast |
-| --- | --- | --- | --- |
-| trim_low_mv, 0.45 um legs | -45.7 | -45.7 | -50.4 |
-| trim_high_mv, 0.45 um legs | 48.0 | 48.0 | 52.7 |
-| trim_low_mv, 0.35 um legs | -52.7 | -52.7 | -57.4 |
-| trim_high_mv, 0.35 um legs | 59.8 | 62.1 | 66.8 |
-| lsb_mv, 0.35 um legs | 1.71 | 1.63 | 1.79 |
-| decision_ps, 0.35 um legs | 196.1 | 284.6 | 140.7 |
+| legs | trim_low_mv, typical | trim_high_mv, typical | lsb_mv, typical | decision_ps, typical | offset sigma, worst of 32 (mV) |
+| --- | --- | --- | --- | --- | --- |
+| 0.45 um | -45.7 | 48.0 | 1.40 | 195.7 | 16.3, 44.8 |
+| 0.35 um | -52.7 | 59.8 | 1.71 | 196.1 | 16.8, 50.1 |
+| 0.4 um | -50.4 | 55.1 | 1.48 | 195.9 | 17.3, 43.0 |
 
-The wiring on xa and xb moved from 14.05 and 13.44 fF to 14.09 and 13.5 fF.
+With 0.4 um legs the model bench trains all sixteen bits at typical and reads model_margin
+0.696 UI. The wiring on xa and xb is 14.06 and 13.45 fF.
+
+The same runs read trained_code_from_best 2 codes at typical with either leg length (bit 6 at
+0.35 um, bits 1 and 7 at 0.4 um), against 1 code at slow and fast. Nearly every bit trains one
+code below the model's best-margin code at typical, so the offset lies between the logic's flip
+centre and the model's margin centre on these cells, not in the trim. That row stands in
+signoff/pending.
+
+With three mismatch samples at fast and 0.4 um legs, the mid-scale step reads 1.40 to 1.63 mV
+(sampler, characterise=1, extracted), inside the plan's 3 mV at the strongest corner, where the
+schematic's 0.15 um legs had read up to 3.04 mV.
