@@ -501,8 +501,69 @@ fast in that order, from the whole sign-off run on d492e48 unless the row names 
        between the coarse settings (Q follows I by about two taps there) plus 30 to 55 ps between
        a bit's two flips, so the flips of most bits fall at the edge of every setting's window.
      - breaks training at slow
-     - None yet. Five recorded attempts on the sampler's clock inverter, the deskew loads and the
-       replica (``doc/notes/lane-slow-extracted-window.md``) held at most 13 bits. The lane and
-       model rows stay in signoff/pending.
-     - ``model`` at slow: bits held 5 of 16; ``lane`` at slow stops before the
-       transistor lane (extracted).
+     - Five recorded attempts on the sampler's clock inverter, the deskew loads and the replica
+       (``doc/notes/lane-slow-extracted-window.md``) held at most 13 bits. The cells redrawn by
+       hand (P2) widen the window to 186.6 ps at slow.
+     - ``model`` at slow on the hand-drawn cells: 16 of 16 bits trained, margin 0.682 UI;
+       ``lane`` at slow: 0 errors in 128 bits (whole sign-off run on 59e6114, extracted).
+
+Review of the drawn bit and the trained slice
+---------------------------------------------
+
+The logic, the trained slice and the first drawing of the bit were read as a design review: the
+RTL's rule and walks, the model bench, the layout script, both extracted netlists (wiring per net),
+the pending list, the notes and the logs of a fresh-clone sign-off run. Figures are from the
+extracted layout, at typical, slow and fast in that order, from the whole sign-off run on
+59e6114 unless the row names another run. Findings P1 and P3 to P7 concern parts that are not
+built yet, and their items stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At slow the coarse tap (162 ps) is half the I-to-Q step, so the eight (qsel, cd) settings
+       fall on four phases about 150 ps apart, and with the first drawing's 158.5 ps window no
+       setting held every bit.
+     - blocked every slow row of the lane and the model
+     - A quadrature interpolator with sixteen phases a UI, not built yet. On the hand-drawn cells
+       the window from code 2 to 29 is 186.6 ps at slow, and every bit trains at slow on the
+       coarse taps.
+     - ``model`` at slow: margin 0.682 UI, every bit trained at Q and tap 1; ``lane`` at slow: 0 errors in 128 bits, eye 135.4 mV and 0.909 UI. No interpolator run yet.
+   * - P2
+     - The first drawing was placed and wired by a general packer: every net on a Metal3 track
+       across its unit and Metal4 trunks up the cell. It carried 60, 63 and 131 fF on the
+       sampler's xa, xb and tail and about 50 fF on each of ap, am, cp and cm, and extracted as
+       207 and 134 devices against 64 and 70.
+     - degraded the slow window, the sampler and CI time
+     - Both cells redrawn by hand, each by a script of its own that places every device and
+       wire for its circuit (``doc/notes/rx_sampler-hand-drawn.md``,
+       ``doc/notes/bit_clkbuf-hand-drawn.md``); budgets held by rows.
+     - ``wiring`` in ``signoff/bit_clock.toml``: xa and xb 14.06 and 13.45 fF, tail 17.40 fF, oa and ob 9.75 and 9.73 fF, ap, am, cp and cm 10.9 to 12.9 fF; 93 and 100 extracted devices against 64 and 70; areas 1,972 and 2,480 um2. Decision for
+       5 mV 195.9, 284.0 and 140.8 ps (sampler block of ``model``) against 157.1, 225.5 and
+       114.2 ps on the schematic (sampler bench, characterise=1). D_clk(0) at tap 16 is 317, 420 and 255 ps (lane bench; 475 and 379 ps at typical and fast on the first drawing, 243, 324 and 186 ps on the schematic); deskew range 193.1, 213.1 and 168.0 ps; sampler offset sigma at code 32 17.3, 14.5 and 17.4 mV (``model``, 32 samples; 18.8, 16.1 and 18.3 mV on the first drawing).
+   * - P3
+     - With the forwarded clock stopped, bit_clkbuf's AC-coupled conversion holds ck and ckb near
+       mid-supply, and after a start it settles with a long tail at slow.
+     - undefined RX state in reset
+     - A DC-coupled conversion, not built yet.
+     - No covering run yet (pending ``bit_clkbuf-idle-state`` and ``bit_clkbuf-start-settling``).
+   * - P4 to P7
+     - The interpolator's step and half-UI limits, its current-mode edges, its upward-only walk and
+       the RX clock path's share of the drift.
+     - block the interpolator's rows and model_margin at slow
+     - Limits and structure fixed in the plan; the interpolator is not built yet.
+     - No covering run yet.
+   * - P8
+     - The CI budget was read at reference speed by scaling with the lane bench's pulse block run,
+       which itself simulates the drawn sampler, so the recorded 112 CPU-minutes at reference
+       speed was in fact about 260.
+     - the CI budget claim was untrue
+     - ``benches/speed_ref.sp``, a frozen chain of 200 kit inverters, now scales every CI time
+       (``make speed-ref``).
+     - ``doc/ci_time.md``: the whole run on 59e6114 took 199.2 CPU-minutes and 29.3 minutes at reference speed (195.4 and 28.7 raw, speed reference 30.4 CPU-seconds), the lane at fast 18.6; the CPU time is still over, and ci-budget stands in ``signoff/pending``.

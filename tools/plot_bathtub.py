@@ -5,6 +5,7 @@ Usage: plot_bathtub.py RUN_FOLDER OUTPUT.png [BIT]
 
 import json
 import pickle
+import re
 import sys
 from pathlib import Path
 
@@ -31,7 +32,11 @@ def main(argv):
     lane = found["lanes"][bit - 1]
     setting = tuple(found["mission"])
     model = slice_model.Model(blocks).at(setting)
-    moved, _ = slice_model.drift(blocks, setting)
+    # the drift that the bench applied: its supply-step runs follow training, after blocks.pickle
+    printed = re.findall(r"(?m)^drift_ps = (\S+)$", (folder / "command.log").read_text())
+    if len(printed) != 1:
+        sys.exit(f"plot_bathtub: {folder}/command.log prints drift_ps {len(printed)} times")
+    moved = float(printed[0]) * 1e-12
     phases = model.sample(bit, lane["code"], order["skews"][bit - 1])
     offsets = order["offsets"][2 * (bit - 1):2 * bit]
     pair = slice_model.thresholds(blocks.trim, [offsets], [lane["trims"]])[0]

@@ -16,8 +16,8 @@ pre-amplifier whose tail never switches off, followed by a separate NMOS latch c
 earlier, and an SR latch. A single-stage PMOS StrongARM decided a 5 mV input in 402 ps at typical
 against the plan's 150 ps, because its pair sat in triode after about 30 ps
 (`doc/notes/rx_sampler-decision-time.md`). The split sampler costs about 470 µA of static current.
-Drawn and extracted, it takes 383 ps at typical and 492 ps at slow for 5 mV, and the drawing
-adds about 60 fF of wiring to each pre-amp node. The plan's 150 ps stays in `signoff/pending`.
+Drawn by hand and extracted, it decides 5 mV in 196 ps at typical and 284 ps at slow, with about
+14 fF of wiring on each pre-amp node. The plan's 150 ps stays in `signoff/pending`.
 
 ## Block diagram
 
@@ -32,30 +32,30 @@ adds about 60 fF of wiring to each pre-amp node. The plan's 150 ps stays in `sig
 
 ## Results
 
-Figures are from the whole sign-off run on commit d492e48 (`bash .ci/run` in a fresh clone with an
-empty HOME). bit_clkbuf and rx_sampler are simulated from their C-only extraction in every bench
-that uses them, and the other blocks from their schematics with the kit's junction areas. A bench
-column that says extracted holds the drawn cells. Each row's limit is the specification's, or the
-project's where the row is the project's own. Where a bench has mismatch samples, the worst sample
-is given.
+Figures are from the whole sign-off run on commit 59e6114 (`bash .ci/run` in a fresh clone with an
+empty HOME). bit_clkbuf and rx_sampler are simulated from the C-only extraction of their
+hand drawing in every bench that uses them, and the other blocks from their schematics with the
+kit's junction areas. A bench column that says extracted holds the drawn cells. Each row's limit
+is the specification's, or the project's where the row is the project's own. Where a bench has
+mismatch samples, the worst sample is given.
 
 | row | limit | unit | typical | slow | fast | bench |
 | --- | --- | --- | --- | --- | --- | --- |
-| lane_errors | 0 | bits | 0 | not run, pending | 0 | lane, on codes trained on the model of the lane, extracted |
-| lane_bits | >= 127 | bits | 128 | not run, pending | 128 | lane, extracted |
-| eye_height | >= 70 | mV | 133.4 | not run, pending | 129.6 | lane, extracted |
-| eye_width | >= 0.55 | UI | 0.928 | not run, pending | 0.933 | lane, extracted |
-| model_height | <= 20 | % | 1.1 | not run, pending | 1.2 | lane (model against lane), extracted |
-| model_width | <= 20 | % | 0.3 | not run, pending | 0.7 | lane (model against lane), extracted |
-| taps_outside_codes_2_29 | 0 | taps | 0 | not run, pending | 0 | lane (model), extracted |
-| clock_spread | <= 25 | ps | 14.7 | 23.3 | 18.1 | spine, extracted |
-| duty_far | 47..53 | % | 49.20 | 48.04 | 49.58 | spine, extracted |
-| deskew_range | >= 100 | ps | 176.0 | 176.5 | 160.5 | deskew, extracted |
-| deskew_step | <= 10 | ps | 7.02 | 7.58 | 6.54 | deskew, extracted |
-| deskew_monotonic | >= 0 | ps | 2.35 | 2.50 | 1.49 | deskew, extracted |
+| lane_errors | 0 | bits | 0 | 0 | 0 | lane, on codes trained on the model of the lane, extracted |
+| lane_bits | >= 127 | bits | 128 | 128 | 128 | lane, extracted |
+| eye_height | >= 70 | mV | 133.1 | 135.4 | 129.4 | lane, extracted |
+| eye_width | >= 0.55 | UI | 0.930 | 0.909 | 0.930 | lane, extracted |
+| model_height | <= 20 | % | 0.8 | 1.9 | 0.9 | lane (model against lane), extracted |
+| model_width | <= 20 | % | 0.2 | 1.2 | 1.4 | lane (model against lane), extracted |
+| taps_outside_codes_2_29 | 0 | taps | 0 | 0 | 0 | lane (model), extracted |
+| clock_spread | <= 25 | ps | 13.2 | 17.1 | 14.6 | spine, extracted |
+| duty_far | 47..53 | % | 50.27 | 49.46 | 49.81 | spine, extracted |
+| deskew_range | >= 100 | ps | 193.1 | 213.1 | 168.0 | deskew, extracted |
+| deskew_step | <= 10 | ps | 8.01 | 8.57 | 6.73 | deskew, extracted |
+| deskew_monotonic | >= 0 | ps | 3.24 | 2.52 | 2.02 | deskew, extracted |
 | deskew_decode | 0 | gates | 0 | 0 | 0 | deskew_decode, extracted |
-| deskew_duty | 47..53 | % | 48.93 | 47.12 | 49.50 | deskew, extracted |
-| sampler_offset | <= 10 | mV | 0.78 | 0.78 | 1.09 | sampler, worst of 20 samples, extracted |
+| deskew_duty | 47..53 | % | 49.82 | 49.75 | 50.28 | deskew, extracted |
+| sampler_offset | <= 10 | mV | 0.78 | 1.09 | 1.09 | sampler, worst of 20 samples, extracted |
 | tx_reset_order | 0 | releases | 0 | 0 | 0 | tx_clocks |
 | tx_iq_reset | <= 5 | ps | 1.83 | 3.20 | 1.56 | tx_clocks |
 | tx_first_phase | >= 560 | ps | 628.2 | 629.4 | 626.5 | tx_clocks |
@@ -63,30 +63,30 @@ is given.
 | tx_cf_duty | 49..51 | % | 50.48 | 50.62 | 50.28 | tx_clocks, second cycle after each park |
 | idle_level | <= 5 | mV | 0.001 | 0.001 | 0.001 | idle |
 | idle_resume | >= 90 | % | 100.5 | 102.3 | 98.9 | idle |
-| mode_change_ck_phase | >= 560 | ps | 374.8, missed | 59.7, missed | 450.7, missed | mode_change, longest park, extracted, pending |
-| mode_change_q4_order | 0 | edges | 0 | 1, missed | 0 | mode_change, extracted, pending |
-| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 48.34 | | | duty_mismatch, extracted |
-| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 8.17 | | deskew, extracted |
-| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 305.6 | clk_rx |
+| mode_change_ck_phase | >= 560 | ps | 476.7, missed | 391.6, missed | 510.5, missed | mode_change, longest park, extracted, pending |
+| mode_change_q4_order | 0 | edges | 0 | 0 | 0 | mode_change, extracted |
+| duty_far_mismatch (3 samples at codes 2 and 29) | 47..53 | % | 48.06 | | | duty_mismatch, extracted |
+| deskew_step_cold (slow devices at -20 °C) | <= 10 | ps | | 9.11 | | deskew, extracted |
+| spine_swing_hot_low (fast devices at 1.14 V, 105 °C) | >= 300 | mV | | | 307.2 | clk_rx |
 | logic_bench | 0 | checks | 0 | | | logic (13 cases around the model of the typical corner's extracted block runs) |
 | logic_reset | 0 | outputs | 0 | | | reset (Icarus) |
-| model_margin | >= 0.3 | UI | 0.696 | 0, missed | 0.733 | model (sixteen bits trained by the logic, model), pending |
-| trained_code_from_best | <= 1 | codes | 1 | 2, missed | 1 | model (finding R2, model), pending |
-| energy | <= 6 (stretch) | pJ/bit | 11.4 |  |  | lane, extracted |
+| model_margin | >= 0.3 | UI | 0.696 | 0.682 | 0.769 | model (sixteen bits trained by the logic, model) |
+| trained_code_from_best | <= 1 | codes | 2, missed | 1 | 1 | model (finding R2, model), pending |
+| energy | <= 6 (stretch) | pJ/bit | 11.2 |  |  | lane, extracted |
 | lane_2g0 | 0 (stretch) | bits | 0 of 128 | | | lane2g (2.0 Gb/s, codes trained at that rate), extracted |
 
-bit_range, the row of `signoff/bit_clock.toml`, reads 161.8, 155.5 and 150.98 ps at typical, slow
-and fast on the drawn bit_clkbuf with its two drawn samplers (same run, extracted layout).
+bit_range, the row of `signoff/bit_clock.toml`, reads 180.0, 199.9 and 162.2 ps at typical, slow
+and fast on the drawn bit_clkbuf with its two drawn samplers (same run, extracted layout), and
+its other rows, the drawn cells' budgets, are in Layout.
 
-At slow no row of the lane or the model bench is met. Training on the model of the lane keeps Q
-and tap 0 with 4 of the 16 bits, leaves bit 16 without a code, and the lane bench stops before the
-transistor lane (the model bench, with its per-bit skews, holds 5). The drawn bit_clkbuf's window from code 2 to 29 is 158.5 ps at slow, against
-about 150 ps between the coarse settings there plus 30 to 55 ps between the two flips of a bit, so
-the flips of most bits fall at the edge of every setting's window. Five recorded attempts on the
-sampler's clock inverter, the deskew loads and the replica held at most 13 bits
-(`doc/notes/lane-slow-extracted-window.md`), and these rows stand in `signoff/pending`. The same
-drawn buffer also drifts further while the forwarded clock is parked at slow, so ck8 carries a
-59.7 ps runt after the longest park and rx_clkdiv takes one step out of order.
+Every row of the lane and the model bench is met at slow on the hand-drawn cells. The drawn
+bit_clkbuf's window from code 2 to 29 is now 186.6 ps at slow against 158.5 ps on the first
+drawing, and training keeps Q and tap 1 there with all sixteen bits (the lane bench's slice of
+copies, and the model bench's bits with their skews and offsets). At typical the logic trains
+nearly every bit of the model bench one code below the code of the model's best margin, and two
+bits two codes below, so trained_code_from_best misses there while model_margin is met
+(`doc/notes/rx_sampler-trim-range.md`). After the longest park of the forwarded clock, tap 8's
+shortest clock phase is still short of 560 ps at every corner.
 
 The lane carries PRBS7 from tx_ser through the flying-capacitor driver, the package trace with
 two neighbours at full strength, the samplers and rx_deser, with the whole forwarded-clock path
@@ -96,9 +96,13 @@ filled. That is a short run: it shows no low error rate, and ngspice adds no dev
 
 The lane2g bench runs the same entry at 2.0 Gb/s (`SLICE_RATE_GBPS=2.0`): the block runs, the
 model, the training and the lane all take a 500 ps UI and a 1.0 GHz forwarded clock. At typical
-the logic keeps Q and tap 0, and the lane on tap 16's code 5 and tap 8's code 6 carries 128 bits
-without error, with an eye of 124.7 mV and 0.910 UI. The model's eye is within 0.5 % of it (same
+the logic keeps Q and tap 1, and the lane on tap 16's code 10 and tap 8's code 11 carries 128 bits
+without error, with an eye of 127.3 mV and 0.910 UI. The model's eye is within 1.4 % of it (same
 run, extracted; `doc/notes/lane-2g0-timing.md` has the schematic runs).
+
+The fault check caught all four planted faults: the decode slip of bit_clkbuf (deskew_decode),
+tx_clkgen's Q splitter fed from I (model_margin), the logic's even-sampler slip (logic_bench) and,
+in `signoff/bit_clock.toml`, the sampler pair's finger on the wrong drain (LVS).
 
 Every other row of the specification (IBIS and the logic's flow) is not built yet and stands in `signoff/pending`, as do the plan figures that are missed. The
 crossed-corner runs, which the locked corners do not cover, are in `doc/corners.md`.
@@ -115,37 +119,35 @@ the spine.
 The figures below come from the same sign-off run (lane, tx_clocks and mode_change benches; the
 lane and mode_change with the drawn cells extracted). tx_clocks reads each setting on cf's second
 rise after its park, because the first rise comes up to 7.2 ps late at slow
-(`doc/notes/tx_clkgen-first-edge-after-park.md`). The lane bench stops after training at slow, so
-its column there is empty.
+(`doc/notes/tx_clkgen-first-edge-after-park.md`).
 
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
-| setting trained on the model of the lane, lane | Q, 1 | Q, 0 with 4 bits, pending | Q, 2 |
-| trained codes at taps 16 and 8, lane | 5, 6 | | 13, 15 |
-| setting by the centring-code rule, model | Q, 1 | | Q, 2 |
+| setting trained on the model of the lane, lane | Q, 2 | Q, 1 | I, 0 |
+| trained codes at taps 16 and 8, lane | 11, 12 | 6, 7 | 10, 11 |
+| setting by the centring-code rule, model | Q, 2 | Q, 1 | I, 0 |
 | coarse tap d, tx_clocks (ps) | 112.5 | 162.1 | 80.8 |
 | I-to-Q step at taps 0, 1, 2, 3, tx_clocks (ps) | 310.5, 310.6, 310.2, 310.3 | 309.6, 309.4, 309.3, 308.9 | 311.4, 311.1, 311.1, 311.1 |
 | cf against ci at I and tap 0, tx_clocks (ps) | -7.8 | -10.9 | -6.3 |
-| centring codes at the model's setting, taps 1 to 16 | 7 to 6 | | 17 to 14 |
-| D_clk(0) at taps 1, 8, 16 (ps) | 464, 469, 475 | | 367, 372, 379 |
-| lane sampling instant from its eye centre, even and odd (ps) | -3.8, -0.1 | | -5.2, -2.7 |
+| centring codes at the model's setting, taps 1 to 16 | 14 to 12 | 8 to 7 | 12 to 10 |
+| D_clk(0) at taps 1, 8, 16 (ps) | 306, 311, 317 | 411, 415, 420 | 243, 248, 255 |
+| lane sampling instant from its eye centre, even and odd (ps) | -4.1, -5.6 | -1.8, -3.8 | 3.8, 3.5 |
 | tap delay change over ±30 mV of TX supply, taps 1 to 3, tx_clocks (ps) | 8.8, 20.0, 30.1 | 15.2, 33.6, 49.3 | 5.5, 12.1, 19.0 |
-| longest park at the pad, I and tap 0 to Q and tap 3, mode_change (ps) | 2527.6 | 2679.5 | 2435.8 |
+| longest park at the pad, I and tap 0 to Q and tap 3, mode_change (ps) | 2527.6 | 2679.4 | 2436.0 |
 
-The drawn bit_clkbuf and sampler add about 240 ps to D_clk(0) at typical against their
-schematics (226 to 237 ps on a433b00), and the lane now trains at Q with one or two coarse taps. The lane runs at the setting and codes that the logic trains on a
+The hand-drawn bit_clkbuf and samplers add about 75 ps to D_clk(0) at typical against their
+schematics, where the first drawing added about 240 ps. The lane runs at the setting and codes that the logic trains on a
 model of that lane (see Model). The logic keeps the setting with the most bits whose two flips lie
 in codes 2 to 29, then the fewest coarse taps, then the median code nearest 16. The model also
 applies the same rule to its own centring codes, which gives the row taps_outside_codes_2_29. At
-typical and fast the two rules keep the same setting, and the lane samples within 5.2 ps of its
-own eye centre. At slow no setting holds more than 5 bits (see Results and
-`doc/notes/lane-slow-extracted-window.md`).
+every corner the two rules keep the same setting, and the lane samples within 5.6 ps of its own
+eye centre.
 A change parks every RX clock too, and bit_clkbuf's AC-coupled
 conversion drifts while the clock stands still, so after the longest park tap 8's clock gets one
 phase shorter than the 560 ps that the mode_change bench holds it to (pending,
 `doc/notes/bit_clkbuf-park-hold.md`).
 
-![Eye at the sampler input, lane bench at typical, drawn cells extracted (make lane on df58538)](doc/plots/eye_typical.png)
+![Eye at the sampler input, lane bench at typical, hand-drawn cells extracted (whole sign-off run on 59e6114)](doc/plots/eye_typical.png)
 
 ![Package trace insertion loss, channel bench at typical](doc/plots/channel_loss.png)
 
@@ -185,22 +187,22 @@ R2), and the row trained_code_from_best holds the largest difference to one code
 
 | figure | typical | slow | fast |
 | --- | --- | --- | --- |
-| margin_ui, row model_margin (UI) | 0.696 | 0, pending | 0.733 |
-| margin at the trained point, early, late (UI) | 0.779, 0.696, 0.706 | 0, 0, 0 | 0.788, 0.733, 0.752 |
-| kept setting | I, 3 | Q, 0 | Q, 2 |
-| coarse-tap change over ±30 mV, drift applied (ps) | 31.6, ±25.8 | 0, ±10 | 14.5, ±17.2 |
-| bits trained, mission words in error | 16, 0 | 6 (5 held), 0 | 16, 0 |
-| sampler offset sigma and worst of 32 samples (mV) | 18.8, 30.9 | 16.1, 26.6 | 18.3, 30.9 |
-| worst residual threshold after trim (mV) | 2.4 | 1.6 | 2.7 |
-| largest trained code from the best-margin code, row trained_code_from_best | 1 | 2, pending | 1 |
-| sampler decision for 5 mV, sampler block (ps) | 383.1 | 491.6 | 268.9 |
+| margin_ui, row model_margin (UI) | 0.696 | 0.682 | 0.769 |
+| margin at the trained point, early, late (UI) | 0.764, 0.696, 0.734 | 0.742, 0.682, 0.712 | 0.801, 0.769, 0.771 |
+| kept setting | Q, 2 | Q, 1 | I, 0 |
+| coarse-tap change over ±30 mV, drift applied (ps) | 22.7, ±21.3 | 17.1, ±18.5 | 0, ±10 |
+| bits trained, mission words in error | 16, 0 | 16 (15 held), 0 | 16, 0 |
+| sampler offset sigma and worst of 32 samples (mV) | 17.3, 43.0 | 14.5, 34.6 | 17.4, 45.2 |
+| worst residual threshold after trim (mV) | 2.2 | 2.5 | 2.7 |
+| largest trained code from the best-margin code, row trained_code_from_best | 2, pending | 1 | 1 |
+| sampler decision for 5 mV, sampler block (ps) | 195.9 | 284.0 | 140.8 |
 
-These figures come from the whole sign-off run on d492e48 (model, on block runs with the drawn
-cells extracted). The margin is an estimate of the model. It assumes 4 ps rms of clock jitter,
-2 ps rms of data jitter and 3 mV rms of noise at the sampler input, and no drift other than the
-one applied. The drawn sampler's offsets spread about twice as wide as the schematic's (8.3 mV
-sigma at typical on a433b00), and its trim range of -43 to +69 mV at typical still covers the
-worst sample. The plots come from `make model` at typical on df58538, whose model bench gave the same figures.
+These figures come from the whole sign-off run on 59e6114 (model, on block runs with the
+hand-drawn cells extracted). The margin is an estimate of the model. It assumes 4 ps rms of clock
+jitter, 2 ps rms of data jitter and 3 mV rms of noise at the sampler input, and no drift other
+than the one applied. The drawn sampler's trim reaches -50.4 to +55.1 mV at typical and covers the
+widest sample. The plots come from the same run, drawn by `tools/plot_training.py` and
+`tools/plot_bathtub.py` on its model folder.
 
 ![Training trace of bits 1, 8 and 16, model bench at typical (model on extracted block runs)](doc/plots/training_typical.png)
 
@@ -296,57 +298,92 @@ resets and prints the number of output ports with an X or Z bit. The logic's fau
 (`tests/faults/deskew_cal-even-sampler-only.patch`) takes each bit's code from its even sampler
 alone, which the normal cases catch.
 
-In the whole sign-off run on d492e48 all thirteen cases passed, on the model of the typical
-corner's blocks with bit_clkbuf and rx_sampler extracted. The reset test found no unknown output,
-and the fault check caught the logic's fault. The cases took 344 CPU seconds in Icarus, after
-620 CPU seconds of block runs. The run on 0ea1407 (schematic) gave the timing figures: a training
+In the whole sign-off run on 59e6114 all thirteen cases passed, on the model of the typical
+corner's blocks with the hand-drawn bit_clkbuf and rx_sampler extracted. The reset test found no
+unknown output, and the fault check caught the logic's fault. The cases took 316 CPU seconds in
+Icarus, after 349 CPU seconds of block runs. The run on 0ea1407 (schematic) gave the timing figures: a training
 of sixteen bits reached DONE after about 52 µs of simulated time, most of it in DESKEW, the first
 counted word came at least 370 ns after any sideband write, and with ck200 stopped, training
 ended in FAIL with CLOCK_LOST 202 ns later.
 
 ## Layout
 
-bit_clkbuf and rx_sampler are drawn from the kit's SG13_dev parameterised cells by
-`layout/bit_clock.py` (`make layout`, KLayout in batch). It writes `build/layout/bit_clkbuf.gds`,
-`rx_sampler.gds` and `bit_clock.gds`, the bit with bit_clkbuf between the two samplers, the odd one
-mirrored below it, so that their clock wires leave bit_clkbuf alike. Every bench of
-`signoff/slice.toml` simulates the two cells from their C-only extraction, and their schematics
-carry no estimated wire loads.
+bit_clkbuf and rx_sampler are drawn from the kit's SG13_dev parameterised cells, each by a short
+script of its own (`layout/bit_clkbuf.py`, `layout/rx_sampler.py`) that places every device and
+draws every wire at coordinates chosen for that circuit. `layout/draw.py` holds the few drawing
+primitives that both share (a via stack, a pin with its label, a guard ring). `layout/bit_clock.py`
+(`make layout`, KLayout in batch) writes both cells and the bit into `build/layout/`. The bit has
+bit_clkbuf between the two samplers, the odd one mirrored below it, and straight Metal3 clock
+wires of equal length from bit_clkbuf's ck and ckb pins, at the same x on its top and bottom
+edges, to the samplers' ck pins. Every bench of `signoff/slice.toml` simulates the two cells from
+their C-only extraction, and their schematics carry no estimated wire loads.
 
-Each cell is a stack of units. A unit is an NMOS row in a p+ guard ring on vss, a channel of
-Metal3 tracks, and a PMOS row in an n-well with an n+ guard ring on vdd, mirrored so that gates and
-drains face the channel. Every terminal reaches its net's track by one straight stub, Metal2 from
-the NMOS row and Metal4 from the PMOS row, so stubs never cross. A net used in two units runs on a
-Metal4 trunk at the cell's edge, and vss and vdd on Metal2 rails over the rings and Metal3 trunks
-at the right edge. The MIM capacitors sit over the channels on Metal5 and TopMetal1.
+- rx_sampler: the latch tail and the cross pair (na nb nb na) sit on the axis of the NMOS row, and
+  the input pair (A B B A) on the axis of the PMOS row above them, so xa, xb and the tail are
+  short Metal1 and Metal2 wires between the two. The loads and restore devices stand beside the
+  pair, each SR-latch device on the side of the latch node that drives it, and an eight-track
+  channel between the rows gives each latch node an outer track. The trim legs form one row
+  above the pair, xa's to the left and xb's to the right, with the selects and the code lines at
+  the left edge.
+- bit_clkbuf: the decode sits at the bottom left, with the code lines at the left edge. The
+  deskew loads of stage A and stage B stand above it, p and m mirrored about each block, on
+  Metal2 rails that are ap, am, cp and cm themselves. The two CML pairs, their tails, the local
+  diode and its capacitor are at the top left, and the CMOS conversion under the two coupling
+  capacitors on the right. No code line runs beside pb or vm.
 
-- The sampler's input pair is interdigitated ABBAABBAAB and its latch pair ABBA, each between
-  dummies. Its trim legs are mirrored about the middle of their rows, with the xa side's on the
-  left, and xa and xb leave by opposite edges.
-- Both CML pairs of bit_clkbuf are interdigitated ABBAABBA between dummies, with the tails split on
-  both sides. The deskew loads of the p and m sides alternate along one row.
-- Differential wires take the tracks on either side of a quiet one, twice as far apart as the
-  others. Trunks of a pair have a free slot between them, and the bias lines pb and vm are kept
-  clear of the code lines.
+Every finger and dummy extracts as a device of its own, so the tails and pairs take fewer, wider
+fingers, the sampler's trim legs are units of 0.6 um for bits 2 to 5 (65 legs of 0.15 um would
+extract as 65 devices; one device of the summed width per bit lost the mid-scale step, because a
+narrow leg carries more current for its width), and no dummy is drawn.
 
-| cell | width (along the spine) | height | devices in the schematic | devices in the extraction |
-| --- | --- | --- | --- | --- |
-| bit_clkbuf | 61.8 µm | 86.1 µm | 70 | 128 |
-| rx_sampler | 59.6 µm | 93.2 µm | 64 | 207 |
-| bit (bit_clkbuf and two samplers) | 61.8 µm | 276.5 µm | | |
+`signoff/bit_clock.toml` (kind analog) runs the kit's KLayout DRC deck, LVS by Magic and netgen,
+and the extraction. Its rows hold the drawn cells to their budgets, from the `wiring` bench, which
+sums the extracted capacitors at each node, and from signoff's own area figure, and bit_range (the
+range at ck from code 0 to 31 of the drawn bit_clkbuf with its two drawn samplers) at every corner.
+Its fault, `tests/faults/layout-sampler-pair-pattern.patch`, draws one finger of the sampler's
+input pair on the other side's drain, and LVS refuses it. The figures below are from the whole sign-off run on 59e6114
+(extracted layout), against the first drawing's on d492e48.
 
-The extraction lists each finger and each dummy as a device of its own, which is what the lane
-pays for in CPU time.
+| row or figure | limit | this drawing | first drawing |
+| --- | --- | --- | --- |
+| sampler_xa_xb_wiring: xa, xb | <= 15 fF each | 14.06, 13.45 | 59.6, 63.1 |
+| sampler_tail_wiring: tail | <= 25 fF | 17.40 | 131.5 |
+| sampler_latch_wiring: oa, ob | <= 10 fF each | 9.75, 9.73 | 28.2, 28.6 |
+| clkbuf_clock_wiring: ap, am, cp, cm | <= 20 fF each | 11.1, 10.9, 12.0, 12.9 | 51.5, 53.5, 49.5, 53.4 |
+| sampler_devices: extracted against 64 in the schematic | <= 1.5 times | 93 (1.45) | 207 (3.23) |
+| clkbuf_devices: extracted against 70 in the schematic | <= 1.5 times | 100 (1.43) | 134 (1.91) |
+| sampler_area | <= 2,500 um2 | 1,972 (56.2 by 35.1 um) | 5,556 |
+| clkbuf_area | <= 2,500 um2 | 2,480 (62.0 by 40.0 um) | 5,321 |
+| bit_range at typical, slow, fast | >= 100 ps | 180.0, 199.9, 162.2 | 161.8, 155.5, 151.0 |
+| bit (bit_clkbuf and two samplers) | 62.5 um pitch | 62.0 by 114.2 um | 61.8 by 276.5 um |
 
-The bit fits the 62.5 µm tap pitch. `signoff/bit_clock.toml` (kind analog) runs the kit's KLayout
-DRC deck, LVS by Magic and netgen, and the extraction, and holds the row bit_range (the range at
-ck from code 0 to 31 of the drawn bit_clkbuf with its two drawn samplers, at least 100 ps) at every
-corner. Its fault, `tests/faults/layout-sampler-pair-pattern.patch`, draws the sampler's input
-pair from a mistyped pattern, and LVS refuses the sizes. The drawing met these rules and the
-extracted circuit was re-centred on the way (`doc/notes/layout-drc-lvs.md`,
-`doc/notes/bit_clock-extracted.md`, `doc/notes/rx_sampler-extracted-memory.md`). In the whole
-sign-off run on d492e48 both cells were clean in DRC and matched in LVS, the extraction held
-553.7 fF of wiring in bit_clkbuf and 572.1 fF in rx_sampler, and the fault was caught by LVS.
+signoff's own extraction figure puts 179.4 fF of wiring in all of rx_sampler and
+200.7 fF in bit_clkbuf (pex, CELL.wiring_fF), against 572.1 and 553.7 fF in the first
+drawing.
+
+The drawing moves the circuit's figures back towards the schematic's. Each figure is given at
+typical, slow and fast.
+
+| figure | this drawing, extracted | first drawing, extracted (d492e48) | schematic |
+| --- | --- | --- | --- |
+| D_clk(0) at taps 1, 8 and 16, lane bench (ps) | 306, 311, 317; 411, 415, 420; 243, 248, 255 | 464, 469, 475 at typical and 367, 372, 379 at fast (slow stopped after training) | 232, 237, 243; 314, 318, 324; 174, 179, 186 |
+| sampler decision for 5 mV (ps) | 195.9, 284.0, 140.8 | 383.1, 491.6, 268.9 | 157.1, 225.5, 114.2 |
+| sampler offset sigma at trim code 32, 32 samples, model bench (mV) | 17.3, 14.5, 17.4 | 18.8, 16.1, 18.3 | 8.3 at typical (a433b00) |
+| deskew range, code 0 to 31, deskew bench (ps) | 193.1, 213.1, 168.0 | 176.0, 176.5, 160.5 | 209.5, 237.8, 181.2 |
+| deskew window, code 2 to 29, deskew bench (ps) | 168.5, 186.6, 145.8 | 153.5, 158.5, 139.6 | 181.7, 207.7, 156.8 |
+
+The extracted columns come from the whole sign-off run on 59e6114 (the decision from the
+model bench's sampler block). The schematic columns come from `--schematic` runs of the deskew
+bench on 12f9ac3 and of the sampler bench on bfef824 (characterise=1), from the lane runs of
+`doc/notes/model-lane-codes.md` for D_clk(0), and from the model bench on a433b00 for the offset
+sigma. Part of the wider offset spread is in how the samples are drawn: a trim group written with
+m takes one mismatch sample for all its legs, while the extraction samples every leg, and the
+sampler bench's own 32 samples give 15.4 mV on the present schematic against 16.3 mV on the
+extraction (`doc/notes/rx_sampler-hand-drawn.md`). The trim reaches -50.4 to +55.1 mV at typical
+with its legs 0.4 um long, and the widest of the model bench's samples there is 43.0 mV
+(`doc/notes/rx_sampler-trim-range.md`). The decision for 5 mV is 25 % over the schematic's at
+typical and 26 % at slow, against the plan's 25 %, and the latch nodes and the SR latch's outputs
+set it.
 
 ![The bit as drawn: rx_sampler, bit_clkbuf and the mirrored rx_sampler (layout/bit_clock.py)](doc/plots/layout_bit.png)
 
@@ -377,6 +414,7 @@ and fast corners and holds each figure to the specification. Only a run whose la
 | `make logic` | runs the logic bench (block simulations at typical, then every case in Icarus) and the reset test |
 | `make review` | runs the block and design-review benches at every corner |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `signoff/crossed.toml`, outside CI |
+| `make speed-ref` | runs the frozen speed reference deck `benches/speed_ref.sp` and prints its CPU time, by which `doc/ci_time.md` scales CI times |
 
 Every target that runs the project's Python builds `.venv` first when it is missing.
 
@@ -389,8 +427,8 @@ Every target that runs the project's Python builds `.venv` first when it is miss
 | `model/` | the Python model and the decks of its block simulations |
 | `rtl/` | the SystemVerilog logic, one part a file, with `slice_logic` as its top |
 | `tb/` | the logic bench (cocotb on Icarus, around the model), the training run that the lane and model benches call, and the reset test |
-| `layout/` | the drawing script of bit_clkbuf and rx_sampler |
+| `layout/` | the drawing scripts of bit_clkbuf and rx_sampler, one a cell, their shared primitives and the script that builds the bit |
 | `signoff/` | `slice.toml`, the locked `slice.limits.toml`, `bit_clock.toml` for the drawn cells, `pending`, and `crossed.toml` for the crossed corners |
 | `doc/` | design review table, crossed corners, CI time, design notes and plots |
-| `tests/` | unit tests of the measurement code, the model and the logic's synthesis; `tests/faults/` holds the planted faults, `tests/cases/` the project's own test inputs |
+| `tests/` | unit tests of the measurement code, the wiring bench, the model and the logic's synthesis; `tests/faults/` holds the planted faults, `tests/cases/` the project's own test inputs |
 | `tools/` | plot scripts and the CI time table |

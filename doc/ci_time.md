@@ -1,63 +1,66 @@
 # CI time
 
-The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit df58538, on this
-machine's 8 cores with nothing else running) took 41.9 minutes of wall time and 294.6
+The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit 59e6114, on this
+machine's 8 cores with nothing else running) took 28.7 minutes of wall time and 195.4
 CPU-minutes (user and system time of the whole process tree, from `/usr/bin/time`). Its verdict
 was SIGNOFF PASS on `signoff/bit_clock.toml` and SIGNOFF OPEN on `signoff/slice.toml`, with exit
-0. The fault check caught the decode fault and the logic's fault, and the tx_clkgen fault stands
-in `signoff/pending` while its row misses at slow. The lane bench's pulse block run at typical
-took 121 CPU-seconds against 46 at reference speed, so every time of the run is scaled by
-46/121 = 0.380. The run on d492e48, which differs only in `signoff/pending`, gave every figure the
-same and took 39.1 minutes and 271.9 CPU-minutes raw (18.7 and 130.3 scaled by 46/96).
+0, and the fault check caught all four faults.
+
+Every time is scaled to reference speed by the frozen speed reference deck
+`benches/speed_ref.sp` (200 minimum inverters, `make speed-ref`), whose CPU time at reference
+speed is 31 s. Run alone on the idle machine just before the CI, it took 30.4 CPU-seconds, so
+every time of the run is scaled by 31/30.4 = 1.020.
 
 | figure | raw | at reference speed | budget |
 | --- | --- | --- | --- |
-| CPU time, minutes | 294.6 | 112.0 | 180 |
-| wall time, minutes | 41.9 | 15.9 | 30 |
-| longest run, minutes (the lane at fast) | 24.3 | 9.2 | 25 |
+| CPU time, minutes | 195.4 | 199.2 | 180 |
+| wall time, minutes | 28.7 | 29.3 | 30 |
+| longest run, minutes (the lane at fast) | 18.2 | 18.6 | 25 |
 
-The run is within the budget at reference speed. Raw, it is 114.6 CPU-minutes and 11.9 minutes of
-wall time over, on a machine whose pulse run took 2.6 times as long as at reference speed. Against
-the run on b36cad0 (191.9 CPU-minutes raw, 135.8 scaled), every bench with a whole bit now
-simulates the extracted cells (207 devices in the sampler against 64, and 128 in bit_clkbuf
-against 70), and the run adds:
+The wall time and the longest run are within the budget, and the CPU time is 19 minutes over
+it, so ci-budget stays in `signoff/pending`. Earlier runs were scaled by the lane bench's pulse
+block run, which simulates the drawn sampler and so slowed with it (finding P8): the run on
+df58538, recorded here as 112 CPU-minutes at reference speed, took 262 CPU-minutes and 37
+minutes at reference speed by the inverter chain. Against that run the CPU time fell by a
+quarter, mostly from the hand-drawn cells: 93 extracted devices in rx_sampler against 207 and
+100 in bit_clkbuf against 134 (`doc/notes/rx_sampler-hand-drawn.md`,
+`doc/notes/bit_clkbuf-hand-drawn.md`). The lane and model benches now run their whole course at
+slow, which they did not on df58538, and the tx_clkgen fault now reruns the model bench at every
+corner, because model_margin is met without it.
 
-- `signoff/bit_clock.toml`: DRC, LVS and extraction of the two drawn cells and the row bit_range
-  at three corners (36 s of wall time in all);
-- the layout drawn once by `make check` and once more by the decode fault, which redraws the
-  patched schematic;
-- the model's spine block run stopping at 25 ns instead of 19 ns
-  (`doc/notes/bit_clkbuf-start-settling.md`).
+An earlier run on 494fba8, before the trim legs took 0.4 um (`doc/notes/rx_sampler-trim-range.md`),
+took 198.1 CPU-minutes and 28.6 minutes raw, scaled by 31/29.2 from the speed reference run just
+before it: 210.3 and 30.3.
 
-The table comes from `tools/ci_time.py` on that run's folder. report.json gives only the wall
-time of each check, so each run's time is taken from its own files, from the command line that
-signoff writes when it starts a deck or a command bench to the newest file of the run. For a deck
-run that is wall time, which equals its CPU time only while every run has a core to itself. The
-lane, lane2g, model and logic benches print the CPU seconds of each of their ngspice runs and of
-their Icarus runs, and their CPU column sums them.
+The table comes from `tools/ci_time.py` on that run's folder, with the speed reference's CPU
+seconds as its second argument. report.json gives only the wall time of each check, so each
+run's time is taken from its own files, from the command line that signoff writes when it starts
+a deck or a command bench to the newest file of the run. For a deck run that is wall time, which
+equals its CPU time only while every run has a core to itself. The lane, lane2g, model and logic
+benches print the CPU seconds of each of their ngspice runs and of their Icarus runs, and their
+CPU column sums them.
 
-| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes |
-| --- | --- | --- | --- | --- |
-| clk_rx | 1 | 1.2 | 1.2 | 1.2 (fast, 105 °C, 1.14 V) |
-| deskew | 4 | 27.8 | 27.8 | 8.3 (fast) |
-| deskew_decode | 3 | 0.1 | 0.1 | 0.0 (typical) |
-| duty_mismatch | 3 | 9.0 | 9.0 | 3.4 (typical, sample 1) |
-| idle | 3 | 3.9 | 3.9 | 1.5 (fast) |
-| lane | 3 | 56.8 | 76.3 | 24.3 (fast) |
-| lane2g | 1 | 19.3 | 26.5 | 19.3 (typical) |
-| logic | 1 | 14.5 | 16.4 | 14.5 (typical) |
-| mode_change | 3 | 6.9 | 6.9 | 2.6 (fast) |
-| model | 3 | 40.2 | 47.1 | 13.9 (slow) |
-| reset | 1 | 0.0 | 0.0 | 0.0 (typical) |
-| sampler | 60 | 12.9 | 12.9 | 0.4 (fast, sample 19) |
-| spine | 3 | 22.1 | 22.1 | 8.4 (fast) |
-| tx_clocks | 3 | 16.4 | 16.4 | 6.0 (fast) |
-| all | 92 | 231.1 | 266.5 | |
+| bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes | CPU minutes at reference speed | longest run at reference speed |
+| --- | --- | --- | --- | --- | --- | --- |
+| clk_rx | 1 | 0.7 | 0.7 | 0.7 (fast, 105 °C, 1.14 V) | 0.7 | 0.7 |
+| deskew | 4 | 10.4 | 10.4 | 3.2 (typical) | 10.6 | 3.2 |
+| deskew_decode | 3 | 0.0 | 0.0 | 0.0 (slow) | 0.0 | 0.0 |
+| duty_mismatch | 3 | 4.2 | 4.2 | 1.4 (typical, sample 1) | 4.3 | 1.5 |
+| idle | 3 | 4.1 | 4.1 | 1.7 (fast) | 4.2 | 1.7 |
+| lane | 3 | 50.3 | 63.9 | 18.2 (fast) | 65.1 | 18.6 |
+| lane2g | 1 | 13.8 | 18.7 | 13.8 (typical) | 19.1 | 14.0 |
+| logic | 1 | 9.5 | 11.1 | 9.5 (typical) | 11.3 | 9.7 |
+| mode_change | 3 | 5.0 | 5.0 | 1.7 (typical) | 5.1 | 1.8 |
+| model | 3 | 25.4 | 23.6 | 8.6 (fast) | 24.0 | 8.8 |
+| reset | 1 | 0.0 | 0.0 | 0.0 (typical) | 0.0 | 0.0 |
+| sampler | 60 | 6.1 | 6.1 | 0.2 (slow, sample 9) | 6.2 | 0.2 |
+| spine | 3 | 14.6 | 14.6 | 6.0 (fast) | 14.9 | 6.1 |
+| tx_clocks | 3 | 15.7 | 15.7 | 5.8 (fast) | 16.0 | 5.9 |
+| all | 92 | 159.9 | 178.1 | | 181.6 | |
 
-The spec check took 30.7 minutes of wall time and the fault check 9.9 minutes. The table's CPU sum
-stays below the measured total because the fault check's runs, the unit tests, the layout and the
-virtual environment's set-up are not in it. The lane at slow stops after training, so its run is
-shorter than it would be.
+The spec check took 21.4 minutes of wall time and the fault check 6.4 minutes. The table's CPU
+sum stays below the measured total because the fault check's runs, the unit tests, the layout,
+the drawn cells' configuration and the virtual environment's set-up are not in it.
 
 ## What was cut
 
@@ -104,10 +107,13 @@ README's table of results. Its deskew block run took 181 CPU-seconds and its thr
 
 ## What comes next
 
-- The lane bench is the largest share (59.8 of the table's 136.7 CPU-minutes), and every one of its runs evaluates about 2,000 PSP
+- The lane bench is the largest share (65.1 of the table's 181.6 CPU-minutes at reference speed), and every one of its runs evaluates about 1,700 PSP
   devices at every Newton iteration, so its cost goes with device count and time steps. Its three
   parts reach their first compared word 15.5 to 17.6 ns into the run and end 0.9 to 3.0 ns after
   the last word is read. A stop set from the word clock's own phase would save up to 7 % at fast.
+  ngspice's `stop when` with `resume` adds a time point where it pauses, so every later step
+  moves, and the eye fold, the energy window and the clock offsets all read to the end of each
+  run, so this cut would move figures (a small test deck, not the lane).
 - Ordering the long tx_clocks runs ahead of the short benches would shorten the tail of the CI's
   wall time, which they now end.
 - Dropping the code 20 anchor from the model's spine deck moves the model's table by at most
@@ -116,10 +122,11 @@ README's table of results. Its deskew block run took 181 CPU-seconds and its thr
 - A leaner tx_clkgen control path, which carries about 40 % of tx_clkgen's 388 transistors.
 - The lane, model and logic benches each run the model's five block decks, and the deskew bench
   runs the same deskew deck, so at typical the deskew deck runs four times and the other block
-  decks three times, and at slow and fast three times and twice. By hand on the extracted cells
-  at typical the block runs took 85 (pulse), 167 (spine), 203 (deskew), 38 (tx_clkgen) and 19
-  (sampler) CPU-seconds, so the repeats cost about 44 CPU-minutes a CI on this machine, the
-  fault check's reruns not counted. Sharing them needs
+  decks three times, and at slow and fast three times and twice. On the first drawing at typical
+  the block runs took 85 (pulse), 167 (spine), 203 (deskew), 38 (tx_clkgen) and 19 (sampler)
+  CPU-seconds, so the repeats cost about 44 CPU-minutes a CI; on the hand-drawn cells the lane's
+  took 69, 122, 100, 50 and 11 (whole CI on 59e6114), about 30 CPU-minutes of repeats, the fault
+  check's reruns not counted. Sharing them needs
   one set of block runs a corner that every bench reads, which separate benches cannot do today.
 
 ## Earlier runs
@@ -143,7 +150,16 @@ README's table of results. Its deskew block run took 181 CPU-seconds and its thr
 | the model bench at every corner, lane2g, the model's fault (scaled by 46/65) | b36cad0 | 135.8 | 19.6 | 12.6 |
 | drawn bit_clkbuf and samplers in every bench, the layout's configuration (scaled by 46/121) | df58538 | 112.0 | 15.9 | 9.2 |
 
-The run on 2 cores has not been made. At 121 CPU-minutes on this machine it should take about an
-hour there, and about two hours, at CI's limit, on a machine as slow as the one of the run on
-8764c33. The block and review benches (`make review`) and the crossed corners (`make
+The table above gives each run as it was recorded: raw, except the last three rows, which were
+scaled by the lane bench's pulse block run and understate the time at reference speed (finding
+P8). The table below scales by the speed reference deck.
+
+| run | commit | CPU-minutes, raw | wall minutes, raw | lane at fast, minutes, raw | speed reference, CPU-seconds | CPU-minutes and wall minutes at reference speed |
+| --- | --- | --- | --- | --- | --- | --- |
+| the first drawing in every bench | df58538 | 294.6 | 41.9 | 24.3 | not run then | 262 and 37 (finding P8) |
+| hand-drawn cells, trim legs 0.45 um (model_margin missed at typical) | 494fba8 | 198.1 | 28.6 | 18.8 | 29.2 | 210.3 and 30.3 |
+| hand-drawn cells, trim legs 0.4 um | 59e6114 | 195.4 | 28.7 | 18.2 | 30.4 | 199.2 and 29.3 |
+
+The run on 2 cores has not been made. At 195 CPU-minutes on this machine it should take about
+an hour and a half there. The block and review benches (`make review`) and the crossed corners (`make
 crossed`) are not part of CI.

@@ -60,13 +60,13 @@ offset spread. The legs extract as 36 devices, and the cell as 93 (at most 96).
 Wiring is the sum of the C lines at each node of the extraction (`signoff run
 signoff/bit_clock.toml --only drc,lvs,pex`). DRC is clean and LVS matches.
 
-| node | budget, fF | first drawing, fF | previous drawing, fF | this drawing, fF |
+| node | budget, fF | first drawing, fF | first hand drawing, fF | this drawing, fF |
 | --- | --- | --- | --- | --- |
 | xa | 15 | 60 | 14.45 | 14.05 |
 | xb | 15 | 63 | 13.71 | 13.44 |
 | tail | 25 | 131 | 17.04 | 17.39 |
-| oa | 10 | 40 to 60 | 13.22 | 9.75 |
-| ob | 10 | 40 to 60 | 14.09 | 9.73 |
+| oa | 10 | 28.2 | 13.22 | 9.75 |
+| ob | 10 | 28.6 | 14.09 | 9.73 |
 | sa, sb | | | 4.09, 4.85 | 3.16, 3.34 |
 | q, qb | | | 10.01, 10.65 | 11.44, 11.03 |
 | ck, ckb | | | 4.62, 6.80 | 4.04, 8.15 |
@@ -76,7 +76,9 @@ signoff/bit_clock.toml --only drc,lvs,pex`). DRC is clean and LVS matches.
 
 The capacitance between oa and ob is 1.19 fF, down from 2.83 fF. The wiring bench (`signoff sim
 signoff/bit_clock.toml wiring --corner typical`) reads the same figures and meets every row,
-sampler_latch_wiring at 9.75 fF.
+sampler_latch_wiring at 9.75 fF. The first drawing's figures are the same bench's reading of
+its extraction. With the trim legs at 0.4 um (doc/notes/rx_sampler-trim-range.md) xa, xb and
+tail read 14.06, 13.45 and 17.40 fF and the cell is 1,972 um2.
 
 Sampler bench with characterise=1, no mismatch (`--samples 0`):
 
