@@ -67,15 +67,18 @@ def shapes(cell, layer):
     return sorted(sh.dbbox() for sh in cell.each_shape(cell.layout().layer(*L[layer])))
 
 
-def ring(d, x1, y1, x2, y2, kind):
-    """Guard ring of taps on the box's edge: p+ in the substrate (vss) or n+ in the well (vdd)."""
+def ring(d, x1, y1, x2, y2, kind, band=None):
+    """Guard ring of taps on the box's edge: p+ in the substrate (vss) or n+ in the well (vdd).
+    band: y of a horizontal edge drawn as a 0.3 um band from there up, clear of a channel."""
     for (a, b, c, e) in [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
                          (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)]:
+        horizontal = c - a > e - b
+        if band is not None and horizontal and b <= band < e:
+            b, e = band, band + 0.3
         d.box("activ", a, b, c, e)
         d.box("m1", a, b, c, e)
         if kind == "n":
             d.box("psd", a - 0.03, b - 0.03, c + 0.03, e + 0.03)
-        horizontal = c - a > e - b
         n = int((max(c - a, e - b) - 0.6) / 0.4) + 1
         for i in range(n):
             if horizontal:

@@ -80,28 +80,6 @@ class Mos:
             self.d.box("m1", c - 0.08, self.y + self.s * 0.1, c + 0.08, y)
 
 
-def guard(d, x1, y1, x2, y2, kind, band):
-    """A guard ring whose edge toward the latch channel is a 0.3 um band at (band, band + 0.3),
-    so that the channel's tracks and stubs do not run over a full-width ring."""
-    for (a, b, c, e) in [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
-                         (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)]:
-        horizontal = c - a > e - b
-        if horizontal and b <= band < e:
-            b, e = band, band + 0.3
-        d.box("activ", a, b, c, e)
-        d.box("m1", a, b, c, e)
-        if kind == "n":
-            d.box("psd", a - 0.03, b - 0.03, c + 0.03, e + 0.03)
-        n = int((max(c - a, e - b) - 0.6) / 0.4) + 1
-        for i in range(n):
-            if horizontal:
-                d.sq("cont", a + 0.3 + i * 0.4, (b + e) / 2, 0.08)
-            elif 0.9 < 0.3 + i * 0.4 < e - b - 0.9:
-                d.sq("cont", (a + c) / 2, b + 0.3 + i * 0.4, 0.08)
-    if kind == "p":
-        d.box("nwell", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
-
-
 def track(i):
     return TRACKS[i]
 
@@ -304,8 +282,8 @@ def draw(ly):
     width = max(leg_sources) + 0.08 + 0.6 + RING + 0.5
 
     # RINGS
-    guard(d, 0.5, 0.03, width - 0.5, Y_B1 + RING, "n", Y_B1)
-    guard(d, 0.5, Y_B2, width - 0.5, Y_B3 + RING, "p", Y_B2)
+    ring(d, 0.5, 0.03, width - 0.5, Y_B1 + RING, "n", Y_B1)
+    ring(d, 0.5, Y_B2, width - 0.5, Y_B3 + RING, "p", Y_B2)
     ring(d, 0.5, Y_B3, width - 0.5, Y_B3T + RING, "p")
     d.box("m1pin", 1.0, 0.03, 3.0, 0.63)
     d.label("m1pin", 2.0, 0.33, "vss")
