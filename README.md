@@ -378,12 +378,12 @@ bench on 12f9ac3 and of the sampler bench on bfef824 (characterise=1), from the 
 `doc/notes/model-lane-codes.md` for D_clk(0), and from the model bench on a433b00 for the offset
 sigma. Part of the wider offset spread is in how the samples are drawn: a trim group written with
 m takes one mismatch sample for all its legs, while the extraction samples every leg, and the
-sampler bench's own 32 samples give 15.4 mV on the present schematic against 16.3 mV on the
-extraction (`doc/notes/rx_sampler-hand-drawn.md`). The trim reaches -50.4 to +55.1 mV at typical
+sampler bench's own 32 samples gave 15.4 mV on the schematic against 16.3 mV on the extraction,
+both with 0.45 um legs (`doc/notes/rx_sampler-hand-drawn.md`). The trim reaches -50.4 to +55.1 mV at typical
 with its legs 0.4 um long, and the widest of the model bench's samples there is 43.0 mV
-(`doc/notes/rx_sampler-trim-range.md`). The decision for 5 mV is 25 % over the schematic's at
-typical and 26 % at slow, against the plan's 25 %, and the latch nodes and the SR latch's outputs
-set it.
+(`doc/notes/rx_sampler-trim-range.md`). The decision for 5 mV is 24.7, 25.9 and 23.3 % over the
+schematic's at typical, slow and fast, against the plan's 25 %, and the latch nodes and the SR
+latch's outputs set it.
 
 ![The bit as drawn: rx_sampler, bit_clkbuf and the mirrored rx_sampler (layout/bit_clock.py)](doc/plots/layout_bit.png)
 

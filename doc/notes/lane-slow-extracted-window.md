@@ -42,3 +42,11 @@ A window of about 200 ps at slow after the separation (about 230 ps of range) wo
 gaps, which the 10 ps step limit does not allow with 32 codes at the present step spread.
 Smaller coarse taps, a finer I/Q interleave at slow or a deskew with more codes would each do it.
 The rows of the lane and the model bench stay in signoff/pending until then.
+
+## On the hand-drawn cells
+
+With bit_clkbuf and rx_sampler redrawn by hand (doc/notes/bit_clkbuf-hand-drawn.md,
+doc/notes/rx_sampler-hand-drawn.md), the window from code 2 to 29 at slow is 186.6 ps (deskew,
+whole sign-off run on 59e6114, extracted). Training keeps Q and tap 1 at slow with all sixteen
+bits, both on the lane bench's copies of the lane and on the model bench's bits with their skews
+and offsets, and the lane at slow carries 128 bits without error.
