@@ -566,4 +566,4 @@ built yet, and their items stand in ``signoff/pending``.
      - the CI budget claim was untrue
      - ``benches/speed_ref.sp``, a frozen chain of 200 kit inverters, now scales every CI time
        (``make speed-ref``).
-     - ``doc/ci_time.md``: the whole run on 59e6114 took 199.2 CPU-minutes and 29.3 minutes at reference speed (195.4 and 28.7 raw, speed reference 30.4 CPU-seconds), the lane at fast 18.6; the CPU time is still over, and ci-budget stands in ``signoff/pending``.
+     - ``doc/ci_time.md``: the whole run on 194362e took 198.3 CPU-minutes and 29.1 minutes raw, 176.6 and 25.9 at reference speed by the speed reference run just before it (34.8 CPU-seconds), but that deck read 29.2 to 35.0 CPU-seconds over the session, and by the 30.4 s before the run on 59e6114 the same run is 202 CPU-minutes, so ci-budget stays in ``signoff/pending``.

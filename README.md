@@ -33,7 +33,7 @@ Drawn by hand and extracted, it decides 5 mV in 196 ps at typical and 284 ps at 
 ## Results
 
 Figures are from the whole sign-off run on commit 59e6114 (`bash .ci/run` in a fresh clone with an
-empty HOME). bit_clkbuf and rx_sampler are simulated from the C-only extraction of their
+empty HOME). The final run on 194362e, whose drawing is the same, gave every figure the same. bit_clkbuf and rx_sampler are simulated from the C-only extraction of their
 hand drawing in every bench that uses them, and the other blocks from their schematics with the
 kit's junction areas. A bench column that says extracted holds the drawn cells. Each row's limit
 is the specification's, or the project's where the row is the project's own. Where a bench has

@@ -1,36 +1,41 @@
 # CI time
 
-The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit 59e6114, on this
-machine's 8 cores with nothing else running) took 28.7 minutes of wall time and 195.4
+The whole CI (`bash .ci/run` in a fresh clone with an empty HOME, commit 194362e, on this
+machine's 8 cores with nothing else running) took 29.1 minutes of wall time and 198.3
 CPU-minutes (user and system time of the whole process tree, from `/usr/bin/time`). Its verdict
 was SIGNOFF PASS on `signoff/bit_clock.toml` and SIGNOFF OPEN on `signoff/slice.toml`, with exit
-0, and the fault check caught all four faults.
+0, and the fault check caught all four faults. Every figure of the run equals that of the run on
+59e6114, which differs only in how the sampler's guard ring is written (the same geometry) and in
+documents.
 
 Every time is scaled to reference speed by the frozen speed reference deck
 `benches/speed_ref.sp` (200 minimum inverters, `make speed-ref`), whose CPU time at reference
-speed is 31 s. Run alone on the idle machine just before the CI, it took 30.4 CPU-seconds, so
-every time of the run is scaled by 31/30.4 = 1.020.
+speed is 31 s. Run alone on the idle machine just before the CI, it took 34.8 CPU-seconds, so
+every time of the run is scaled by 31/34.8 = 0.891.
 
 | figure | raw | at reference speed | budget |
 | --- | --- | --- | --- |
-| CPU time, minutes | 195.4 | 199.2 | 180 |
-| wall time, minutes | 28.7 | 29.3 | 30 |
-| longest run, minutes (the lane at fast) | 18.2 | 18.6 | 25 |
+| CPU time, minutes | 198.3 | 176.6 | 180 |
+| wall time, minutes | 29.1 | 25.9 | 30 |
+| longest run, minutes (the lane at fast) | 18.5 | 16.5 | 25 |
 
-The wall time and the longest run are within the budget, and the CPU time is 19 minutes over
-it, so ci-budget stays in `signoff/pending`. Earlier runs were scaled by the lane bench's pulse
-block run, which simulates the drawn sampler and so slowed with it (finding P8): the run on
-df58538, recorded here as 112 CPU-minutes at reference speed, took 262 CPU-minutes and 37
-minutes at reference speed by the inverter chain. Against that run the CPU time fell by a
-quarter, mostly from the hand-drawn cells: 93 extracted devices in rx_sampler against 207 and
-100 in bit_clkbuf against 134 (`doc/notes/rx_sampler-hand-drawn.md`,
-`doc/notes/bit_clkbuf-hand-drawn.md`). The lane and model benches now run their whole course at
-slow, which they did not on df58538, and the tx_clkgen fault now reruns the model bench at every
-corner, because model_margin is met without it.
+By that reading the run is within the budget. The reading itself is not steady on this machine,
+though. Eight runs of the same deck in this session, each alone on the idle machine, took 29.2,
+30.4, 34.8, 35.0, 31.9, 31.7, 29.6 and 29.9 CPU-seconds, and the whole CI took 195.4 and 198.3
+CPU-minutes raw in two runs of the same figures. At the 30.4 s read before the run on 59e6114 the
+same run is 202 CPU-minutes and 29.6 minutes at reference speed, so ci-budget stays in
+`signoff/pending` until a run is within the budget by a steadier reference (for example the
+median of several runs of the deck before the CI).
 
-An earlier run on 494fba8, before the trim legs took 0.4 um (`doc/notes/rx_sampler-trim-range.md`),
-took 198.1 CPU-minutes and 28.6 minutes raw, scaled by 31/29.2 from the speed reference run just
-before it: 210.3 and 30.3.
+Earlier runs were scaled by the lane bench's pulse block run, which simulates the drawn sampler
+and so slowed with it (finding P8): the run on df58538, recorded here as 112 CPU-minutes at
+reference speed, took 262 CPU-minutes and 37 minutes at reference speed by the inverter chain.
+Against that run the CPU time fell by about a quarter, mostly from the hand-drawn cells: 93
+extracted devices in rx_sampler against 207 and 100 in bit_clkbuf against 134
+(`doc/notes/rx_sampler-hand-drawn.md`, `doc/notes/bit_clkbuf-hand-drawn.md`). The lane and
+model benches now run their whole course at slow, which they did not on df58538, and the
+tx_clkgen fault now reruns the model bench at every corner, because model_margin is met without
+it.
 
 The table comes from `tools/ci_time.py` on that run's folder, with the speed reference's CPU
 seconds as its second argument. report.json gives only the wall time of each check, so each
@@ -42,23 +47,23 @@ CPU column sums them.
 
 | bench | runs | wall minutes, all runs | CPU minutes, all runs | longest run, wall minutes | CPU minutes at reference speed | longest run at reference speed |
 | --- | --- | --- | --- | --- | --- | --- |
-| clk_rx | 1 | 0.7 | 0.7 | 0.7 (fast, 105 °C, 1.14 V) | 0.7 | 0.7 |
-| deskew | 4 | 10.4 | 10.4 | 3.2 (typical) | 10.6 | 3.2 |
-| deskew_decode | 3 | 0.0 | 0.0 | 0.0 (slow) | 0.0 | 0.0 |
-| duty_mismatch | 3 | 4.2 | 4.2 | 1.4 (typical, sample 1) | 4.3 | 1.5 |
-| idle | 3 | 4.1 | 4.1 | 1.7 (fast) | 4.2 | 1.7 |
-| lane | 3 | 50.3 | 63.9 | 18.2 (fast) | 65.1 | 18.6 |
-| lane2g | 1 | 13.8 | 18.7 | 13.8 (typical) | 19.1 | 14.0 |
-| logic | 1 | 9.5 | 11.1 | 9.5 (typical) | 11.3 | 9.7 |
-| mode_change | 3 | 5.0 | 5.0 | 1.7 (typical) | 5.1 | 1.8 |
-| model | 3 | 25.4 | 23.6 | 8.6 (fast) | 24.0 | 8.8 |
+| clk_rx | 1 | 0.8 | 0.8 | 0.8 (fast, 105 °C, 1.14 V) | 0.7 | 0.7 |
+| deskew | 4 | 10.1 | 10.1 | 3.1 (slow) | 9.0 | 2.7 |
+| deskew_decode | 3 | 0.0 | 0.0 | 0.0 (typical) | 0.0 | 0.0 |
+| duty_mismatch | 3 | 4.6 | 4.6 | 1.7 (typical, sample 1) | 4.1 | 1.5 |
+| idle | 3 | 4.0 | 4.0 | 1.6 (fast) | 3.5 | 1.4 |
+| lane | 3 | 51.0 | 63.8 | 18.5 (fast) | 56.8 | 16.5 |
+| lane2g | 1 | 14.8 | 19.4 | 14.8 (typical) | 17.3 | 13.2 |
+| logic | 1 | 10.3 | 12.0 | 10.3 (typical) | 10.7 | 9.2 |
+| mode_change | 3 | 4.8 | 4.8 | 1.9 (fast) | 4.3 | 1.7 |
+| model | 3 | 26.7 | 25.6 | 9.1 (fast) | 22.8 | 8.1 |
 | reset | 1 | 0.0 | 0.0 | 0.0 (typical) | 0.0 | 0.0 |
-| sampler | 60 | 6.1 | 6.1 | 0.2 (slow, sample 9) | 6.2 | 0.2 |
-| spine | 3 | 14.6 | 14.6 | 6.0 (fast) | 14.9 | 6.1 |
-| tx_clocks | 3 | 15.7 | 15.7 | 5.8 (fast) | 16.0 | 5.9 |
-| all | 92 | 159.9 | 178.1 | | 181.6 | |
+| sampler | 60 | 5.4 | 5.4 | 0.1 (fast, sample 20) | 4.8 | 0.1 |
+| spine | 3 | 13.6 | 13.6 | 5.4 (fast) | 12.1 | 4.8 |
+| tx_clocks | 3 | 15.6 | 15.6 | 5.7 (fast) | 13.9 | 5.1 |
+| all | 92 | 161.9 | 179.8 | | 160.2 | |
 
-The spec check took 21.4 minutes of wall time and the fault check 6.4 minutes. The table's CPU
+The spec check took 21.6 minutes of wall time and the fault check 6.2 minutes. The table's CPU
 sum stays below the measured total because the fault check's runs, the unit tests, the layout,
 the drawn cells' configuration and the virtual environment's set-up are not in it.
 
@@ -107,7 +112,7 @@ README's table of results. Its deskew block run took 181 CPU-seconds and its thr
 
 ## What comes next
 
-- The lane bench is the largest share (65.1 of the table's 181.6 CPU-minutes at reference speed), and every one of its runs evaluates about 1,700 PSP
+- The lane bench is the largest share (63.8 of the table's 179.8 CPU-minutes, raw), and every one of its runs evaluates about 1,700 PSP
   devices at every Newton iteration, so its cost goes with device count and time steps. Its three
   parts reach their first compared word 15.5 to 17.6 ns into the run and end 0.9 to 3.0 ns after
   the last word is read. A stop set from the word clock's own phase would save up to 7 % at fast.
@@ -159,7 +164,8 @@ P8). The table below scales by the speed reference deck.
 | the first drawing in every bench | df58538 | 294.6 | 41.9 | 24.3 | not run then | 262 and 37 (finding P8) |
 | hand-drawn cells, trim legs 0.45 um (model_margin missed at typical) | 494fba8 | 198.1 | 28.6 | 18.8 | 29.2 | 210.3 and 30.3 |
 | hand-drawn cells, trim legs 0.4 um | 59e6114 | 195.4 | 28.7 | 18.2 | 30.4 | 199.2 and 29.3 |
+| the same figures, guard ring in the shared primitive | 194362e | 198.3 | 29.1 | 18.5 | 34.8 | 176.6 and 25.9 |
 
-The run on 2 cores has not been made. At 195 CPU-minutes on this machine it should take about
+The run on 2 cores has not been made. At 198 CPU-minutes on this machine it should take about
 an hour and a half there. The block and review benches (`make review`) and the crossed corners (`make
 crossed`) are not part of CI.
